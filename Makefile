@@ -1,0 +1,27 @@
+SHELL := bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all setup test signoff pending clean
+
+all: rtl synth
+
+setup:
+	scripts/setup.sh
+
+-include $(wildcard mk/*.mk)
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config || status=1; \
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+.subckt amplifier CSB X Y AZ OFS CLR VBN VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt column_sink COL ICOL ENH ENHB VDDH VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt comparator INP INN OUT VBC EN VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt level_shifter IN OUT OUTB VDD VDDH VSS
+.ends

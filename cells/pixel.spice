@@ -1,0 +1,2 @@
+.subckt pixel COL RSTB SEL PD VDDH VSS
+.ends

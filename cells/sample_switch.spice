@@ -1,0 +1,2 @@
+.subckt sample_switch COL CSB SAMH SAMHB VDDH VSS
+.ends
