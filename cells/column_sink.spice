@@ -1,2 +1,26 @@
 .subckt column_sink COL ICOL ENH ENHB VDDH VSS
+
+* cascode gate from a long pull-up into two diodes
+* the pull-up is switched at its source, because switching its own 12 um2 gate injects
+* enough channel charge to kick G, and ICOL with it, above 1.5 V
+xmps Q ENHB VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
+xmpg G VSS Q VDDH sg13_hv_pmos w=0.3u l=40u $ about 0.5 uA, G moves only by n*vt*ln of its spread
+xmg1 G G H VSS sg13_hv_nmos w=1.5u l=1u $ gm/id near 18 at 0.5 uA
+xmg2 H H VSS VSS sg13_hv_nmos w=1.5u l=1u $ sets V(H), and so ICOL, 0.45 to 0.75 V
+
+* ICOL input and mirror
+xmnc P G ICOL VSS sg13_hv_nmos w=3u l=1u $ xmg1 density at 0.75 uA, so ICOL sits near V(H)
+xmpd P P VDDH VDDH sg13_hv_pmos w=3u l=1u $ gm/id near 12 at 0.75 uA
+xmpm C P VDDH VDDH sg13_hv_pmos w=3u l=1u $ 1:1 copy of xmpd
+
+* sink, 1:16
+xmnd C C VSS VSS sg13_hv_nmos w=0.6u l=2u $ gm/id 8 for low noise, 0.21 V saturation voltage
+xms S C VSS VSS sg13_hv_nmos w=9.6u l=2u $ 16 x xmnd, 10 uA for line settling from above
+xmsc COL G S VSS sg13_hv_nmos w=12u l=1u $ gm/id 13 at 10 uA keeps S near 0.6 V under G
+
+* power-down
+xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
+xmzc C ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
+xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
+xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
 .ends

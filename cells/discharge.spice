@@ -1,2 +1,32 @@
 .subckt discharge X DIS VG VC1 VC2 VDD VSS
+
+* main sink, two strings in parallel
+* Thin-oxide gates of this area leak several nA at fast_hot, which the 3 Mohm filter and the
+* 66 nA reference cannot carry, so the sink and its reference are hv devices.
+xma1 S0 VG ma_1 VSS sg13_hv_nmos w=3.0u l=10u $ thick oxide against gate leakage, 6 x 10 um per string, 2 strings: 360 um2 at gm/id near 7.5
+xma2 ma_1 VG ma_2 VSS sg13_hv_nmos w=3.0u l=10u
+xma3 ma_2 VG ma_3 VSS sg13_hv_nmos w=3.0u l=10u
+xma4 ma_3 VG ma_4 VSS sg13_hv_nmos w=3.0u l=10u
+xma5 ma_4 VG ma_5 VSS sg13_hv_nmos w=3.0u l=10u
+xma6 ma_5 VG VSS VSS sg13_hv_nmos w=3.0u l=10u
+xmb1 S0 VG mb_1 VSS sg13_hv_nmos w=3.0u l=10u $ second string
+xmb2 mb_1 VG mb_2 VSS sg13_hv_nmos w=3.0u l=10u
+xmb3 mb_2 VG mb_3 VSS sg13_hv_nmos w=3.0u l=10u
+xmb4 mb_3 VG mb_4 VSS sg13_hv_nmos w=3.0u l=10u
+xmb5 mb_4 VG mb_5 VSS sg13_hv_nmos w=3.0u l=10u
+xmb6 mb_5 VG VSS VSS sg13_hv_nmos w=3.0u l=10u
+
+* cascodes, weak inversion so each needs about 0.1 V
+xc1 S1 VC1 S0 VSS sg13_lv_nmos w=2u l=1u $ gm/id near 22 at 293 nA, vdsat 0.1 V
+xc2 S2 VC2 S1 VSS sg13_lv_nmos w=2u l=1u $ same as xc1
+
+* steering pair, the sink never turns off
+xon X DISQ S2 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum area to keep charge injection on X small
+xdump VDD DISN S2 VSS sg13_lv_nmos w=0.5u l=0.13u $ matches xon so S2 barely moves when steering
+
+* DIS buffer
+xi1n DISN DIS VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
+xi1p DISN DIS VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
+xi2n DISQ DISN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
+xi2p DISQ DISN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
 .ends

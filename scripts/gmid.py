@@ -53,17 +53,19 @@ def simulate(device, corner, folder):
                           env={**os.environ, "PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)})
     if done.returncode != 0 or not (folder / "sweep.txt").exists():
         sys.exit(f"ngspice failed for {device} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    with open(folder / "sweep.txt") as handle:
+        names = handle.readline().split()
     data = numpy.loadtxt(folder / "sweep.txt", skiprows=1)
     (folder / "sweep.txt").unlink()
-    return data
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def rows(device, data):
-    polarity, _, vds, _, lengths, width = DEVICES[device]
-    vgs = numpy.abs(data[:, 0])
+    _, _, vds, _, lengths, width = DEVICES[device]
+    vgs = numpy.abs(data["v(g)"])
     for index, length in enumerate(lengths):
-        ids, gm, gds, cgg, vdss, vth = (numpy.abs(data[:, 1 + index * len(QUANTITIES) + k]) for k in range(len(QUANTITIES)))
-        vth = polarity * data[:, 1 + index * len(QUANTITIES) + 5]
+        ids, gm, gds, cgg, vdss, vth = (data[f"@n.xm{index}.n{device}[{name}]"] for name in QUANTITIES)
+        ids, gm, gds, cgg, vdss, vth = numpy.abs(ids), numpy.abs(gm), numpy.abs(gds), numpy.abs(cgg), numpy.abs(vdss), numpy.abs(vth)
         for point in range(len(vgs)):
             if ids[point] < 1e-12 * width or gds[point] <= 0 or cgg[point] <= 0:
                 continue

@@ -123,3 +123,37 @@ def read_columns(path, count):
     if not rows:
         raise ValueError(f"{path}: no data")
     return [list(column) for column in zip(*rows)]
+
+
+def crossings(times, values, threshold, rising=True):
+    """Times at which a waveform crosses the threshold in one direction, interpolated."""
+    times, values = _pairs(times, values, ("times", "values"), 2)
+    found = []
+    for (ta, va), (tb, vb) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (va < threshold <= vb) if rising else (va > threshold >= vb):
+            found.append(ta + (threshold - va) * (tb - ta) / (vb - va))
+    return found
+
+
+def sample(times, values, at):
+    """Waveform value at one time, interpolated."""
+    times, values = _pairs(times, values, ("times", "values"), 2)
+    if not times[0] <= at <= times[-1]:
+        raise ValueError(f"{at:g} s is outside the waveform ({times[0]:g} to {times[-1]:g} s)")
+    for (ta, va), (tb, vb) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if ta <= at <= tb:
+            return va if tb == ta else va + (vb - va) * (at - ta) / (tb - ta)
+
+
+def decode(bits_msb_first, vdd):
+    """Unsigned code from bit voltages, refusing any bit that is not within 20 % of a rail."""
+    bits = _numbers(bits_msb_first, "bits")
+    code = 0
+    for volts in bits:
+        if volts >= 0.8 * vdd:
+            code = 2 * code + 1
+        elif volts <= 0.2 * vdd:
+            code = 2 * code
+        else:
+            raise ValueError(f"bit at {volts:g} V is neither 0 nor 1 at {vdd:g} V")
+    return code

@@ -113,3 +113,24 @@ def test_read_columns():
         measure.read_columns(CASES / "wrdata_garbled.txt", 4)
     with pytest.raises(FileNotFoundError):
         measure.read_columns(CASES / "absent.txt", 4)
+
+
+def test_crossings_direction_and_interpolation():
+    times, values = [0, 1, 2, 3, 4], [0, 1, 0, 1, 0]
+    assert measure.crossings(times, values, 0.5) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(times, values, 0.5, rising=False) == pytest.approx([1.5, 3.5])
+    assert measure.crossings(times, values, 0.25) == pytest.approx([0.25, 2.25])
+
+
+def test_sample():
+    assert measure.sample([0, 1, 2], [0, 2, 6], 1.5) == pytest.approx(4)
+    with pytest.raises(ValueError):
+        measure.sample([0, 1, 2], [0, 2, 6], 3)
+
+
+def test_decode():
+    assert measure.decode([1.2, 0, 0, 0, 0, 0, 0, 0, 0, 1.2], 1.2) == 513
+    assert measure.decode([0, 0, 0, 0, 0, 0, 0, 0, 0, 1.2], 1.2) == 1
+    assert measure.decode([1.2, 0, 0, 0, 0, 0, 0, 0, 0, 0], 1.2) == 512
+    with pytest.raises(ValueError):
+        measure.decode([1.2, 0.6, 0], 1.2)

@@ -1,0 +1,100 @@
+* input-referred noise per conversion, a .noise estimate of each path
+* ngspice has no periodic noise analysis, so each path is taken from .noise in the configuration
+* where it acts and weighted in benches/noise_post.py. The figure is an estimate from .noise.
+.include $ROOT/cells/sample_switch.spice
+.include $ROOT/cells/level_shifter.spice
+.include $ROOT/cells/amplifier.spice
+.include $ROOT/cells/discharge.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/comparator.spice
+
+* supplies and reference
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
+iref VDD IREF dc {73n*iref_scale} ac 1
+vicol ICOL 0 0.8
+ven EN 0 {vdd}
+vofs OFS 0 {vdd}
+vclr CLR 0 0
+vaz AZ 0 {vdd}
+vdis DIS 0 0
+vsam SAM 0 {vdd}
+
+* column source and sampling switch
+vcol COLS 0 dc 1.5 ac 1
+rcol COLS COL 2k
+ccol COL 0 1p
+xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
+xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
+
+* amplifier with its comparator load, the sink steered to the dump
+xamp CSB X Y AZ OFS CLR VBN VDD 0 amplifier
+xdis X DIS VG VC1 VC2 VDD 0 discharge
+xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
+xcmp Y X CMP VBC EN VDD 0 comparator
+cwx X 0 40f
+cwy Y 0 30f
+ccmp CMP 0 5f
+cwvg VG 0 20f
+
+* The 100 Mohm path holds the conversion operating point at the auto-zero level. Its pole is near
+* 500 Hz, and it keeps junction leakage from offsetting the comparator. Gains are read at 100 kHz.
+rdc Y X 100meg noisy=0
+ix 0 X dc 0 ac 0
+
+* a second sink with its drain held at a typical X level, current read by a noiseless transimpedance
+vdis2 DIS2 0 {vdd}
+xdis2 SD DIS2 VG VC1 VC2 VDD 0 discharge
+vsense SX SD 0
+vsx SX 0 {vdd-0.4}
+hsense SINK 0 vsense 1
+
+* rppd thermal noise check
+xrtest RT 0 0 rppd w=0.5u l=192u
+itest 0 RT dc 1u ac 1
+
+.control
+set num_threads=1
+op
+let vsupply = v(vdd)
+set supply = "$&vsupply"
+let rtest = v(rt) / 1u
+let cs = @c.xamp.xcs1.c1[capacitance] + @c.xamp.xcs2.c1[capacitance] + @c.xamp.xcs3.c1[capacitance] + @c.xamp.xcs4.c1[capacitance] + @c.xamp.xcs5.c1[capacitance] + @c.xamp.xcs6.c1[capacitance]
+let cs = cs + @c.xamp.xcs7.c1[capacitance] + @c.xamp.xcs8.c1[capacitance] + @c.xamp.xcs9.c1[capacitance] + @c.xamp.xcs10.c1[capacitance] + @c.xamp.xcs11.c1[capacitance] + @c.xamp.xcs12.c1[capacitance]
+let cf = @c.xamp.xcf1.c1[capacitance] + @c.xamp.xcf2.c1[capacitance] + @c.xamp.xcf3.c1[capacitance] + @c.xamp.xcf4.c1[capacitance] + @c.xamp.xcf5.c1[capacitance] + @c.xamp.xcf6.c1[capacitance]
+let cf = cf + @c.xamp.xcf7.c1[capacitance] + @c.xamp.xcf8.c1[capacitance] + @c.xamp.xcf9.c1[capacitance] + @c.xamp.xcf10.c1[capacitance] + @c.xamp.xcf11.c1[capacitance] + @c.xamp.xcf12.c1[capacitance]
+let cf = cf + @c.xamp.xcf13.c1[capacitance] + @c.xamp.xcf14.c1[capacitance] + @c.xamp.xcf15.c1[capacitance] + @c.xamp.xcf16.c1[capacitance] + @c.xamp.xcf17.c1[capacitance] + @c.xamp.xcf18.c1[capacitance]
+let cf = cf + @c.xamp.xcf19.c1[capacitance] + @c.xamp.xcf20.c1[capacitance] + @c.xamp.xcf21.c1[capacitance] + @c.xamp.xcf22.c1[capacitance] + @c.xamp.xcf23.c1[capacitance] + @c.xamp.xcf24.c1[capacitance]
+let isink = i(vsense)
+print cs cf rtest isink > noise_values.txt
+
+* rppd check: its voltage noise against 4kTR
+noise v(rt) itest dec 5 1k 1meg
+setplot previous
+wrdata noise_rppd.txt onoise_spectrum
+
+* sampling: voltage across Cs while the auto-zero switch is closed
+noise v(x,csb) vcol dec 20 10 100g
+setplot previous
+wrdata noise_sampling.txt onoise_spectrum
+
+* sink current, and the filtered gate that carries the reference noise
+noise v(sink) iref dec 20 1 100meg
+setplot previous
+wrdata noise_sink.txt onoise_spectrum
+noise v(vg) iref dec 20 1 100meg
+setplot previous
+wrdata noise_gate.txt onoise_spectrum
+ac dec 20 1 100meg
+wrdata gate_transfer.txt v(sink) v(vg) v(iref)
+
+* decisions: conversion loop, comparator third stage output
+alter vaz dc=0
+noise v(xcmp.a3p,xcmp.a3m) ix dec 20 10 10g
+setplot previous
+wrdata noise_decision.txt onoise_spectrum
+alter ix acmag=1
+ac dec 20 10 10g
+wrdata decision_transfer.txt v(xcmp.a3p,xcmp.a3m) v(y,x) v(y)
+.endc
+.end

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Input-referred noise per conversion from the .noise spectra that benches/noise.sp wrote.
+
+Every figure is an estimate from .noise, since ngspice has no periodic noise analysis. Each path is
+weighted by the difference that digital CDS takes: the two auto-zero samples, the two discharge
+windows and the two comparator decisions.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CYCLE_S = 4e-9
+RESET_WINDOW_S = 145 * CYCLE_S
+WINDOW_SPACING_S = (1615 - 230) * CYCLE_S
+SAMPLE_SPACING_S = (1570 - 125) * CYCLE_S
+FULL_SCALE_S = 1024 * CYCLE_S
+GAIN_FREQUENCY_HZ = 1e5
+
+
+def values(path):
+    """The name = value lines that ngspice printed into a file."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, number = line.partition("=")
+        if number.strip():
+            found[name.strip()] = float(number)
+    return found
+
+
+def spectrum(path):
+    freq, density = measure.read_columns(path, 2)
+    return numpy.array(freq), numpy.array(density) ** 2
+
+
+def transfer(path, pairs):
+    """Complex vectors from a wrdata file of complex vectors, each written as frequency, real, imaginary."""
+    columns = measure.read_columns(path, 3 * pairs)
+    freq = numpy.array(columns[0])
+    return freq, [numpy.array(columns[3 * k + 1]) + 1j * numpy.array(columns[3 * k + 2]) for k in range(pairs)]
+
+
+def window(freq, length):
+    """Fourier transform of a unit window of the given length."""
+    omega = 2 * math.pi * freq
+    return (1 - numpy.exp(-1j * omega * length)) / (1j * omega)
+
+
+def difference_weight(freq, spacing_s):
+    """|H|^2 of one sample minus another taken spacing_s later."""
+    return 4 * numpy.sin(math.pi * freq * spacing_s) ** 2
+
+
+def cds_weight(freq, signal_s):
+    """|H|^2 of the signal window minus the reset window that follows it."""
+    difference = window(freq, signal_s) - numpy.exp(-2j * math.pi * freq * WINDOW_SPACING_S) * window(freq, RESET_WINDOW_S)
+    return numpy.abs(difference) ** 2
+
+
+def worst(results):
+    """Name of the case with the largest total, from {name: (total, paths)}."""
+    if not results:
+        raise ValueError("no cases")
+    return max(results, key=lambda name: results[name][0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    known = values(folder / "noise_values.txt")
+    cs, cf, rtest = known["cs"], known["cf"], known["rtest"]
+
+    freq, psd = spectrum(folder / "noise_rppd.txt")
+    rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)
+
+    freq, psd = spectrum(folder / "noise_sampling.txt")
+    sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
+
+    freq, psd_sink = spectrum(folder / "noise_sink.txt")
+    gate_freq, psd_gate = spectrum(folder / "noise_gate.txt")
+    transfer_freq, (sink_gain, gate_gain, diode_gain) = transfer(folder / "gate_transfer.txt", 3)
+    if not (numpy.array_equal(freq, gate_freq) and numpy.array_equal(freq, transfer_freq)):
+        raise ValueError("sink, gate and transfer sweeps differ")
+    # Above the filter corner the gate transfer is lost in the gate capacitance, so the
+    # reference part is taken with the low-frequency transconductance and never above the total.
+    transconductance = abs(sink_gain[0] / gate_gain[0])
+    psd_reference = numpy.minimum(psd_gate * transconductance ** 2, psd_sink)
+    psd_own = psd_sink - psd_reference
+    filter_gain = numpy.abs(gate_gain / diode_gain)
+    corner = freq[numpy.argmax(filter_gain < filter_gain[0] / math.sqrt(2))]
+
+    freq, psd_decision = spectrum(folder / "noise_decision.txt")
+    transfer_freq, (stage, difference, output) = transfer(folder / "decision_transfer.txt", 3)
+    if not numpy.array_equal(freq, transfer_freq):
+        raise ValueError("decision sweeps differ")
+    comparator_gain = numpy.abs(stage / difference)
+    middle = numpy.argmin(numpy.abs(freq - GAIN_FREQUENCY_HZ))
+    enbw = measure.integrate_psd(freq, comparator_gain ** 2, freq[0], freq[-1]) ** 2 / comparator_gain[middle] ** 2
+    slope_factor = abs(difference[middle] / output[middle])
+    weight = difference_weight(freq, WINDOW_SPACING_S)
+    decisions = measure.integrate_psd(freq, psd_decision * weight, freq[0], freq[-1]) / comparator_gain[middle] * cf / (cs * slope_factor)
+
+    results = {}
+    for name, signal_s in (("dark", RESET_WINDOW_S), ("full_scale", RESET_WINDOW_S + FULL_SCALE_S)):
+        weight = cds_weight(freq_sink := gate_freq, signal_s)
+        sink = measure.integrate_psd(freq_sink, psd_own * weight, freq_sink[0], freq_sink[-1]) / cs
+        reference = measure.integrate_psd(freq_sink, psd_reference * weight, freq_sink[0], freq_sink[-1]) / cs
+        paths = {"sampling": sampling, "sink": sink, "reference": reference, "decision": decisions}
+        results[name] = (measure.rss(list(paths.values())), paths)
+
+    total, paths = results[worst(results)]
+    for path, value in paths.items():
+        print(f"{path}_uv = {value * 1e6:.2f}")
+    print(f"dark_uv = {results['dark'][0] * 1e6:.2f}")
+    print(f"full_scale_uv = {results['full_scale'][0] * 1e6:.2f}")
+    print(f"comparator_enbw_mhz = {enbw / 1e6:.3f}")
+    print(f"filter_corner_hz = {corner:.0f}")
+    print(f"rppd_noise_ratio = {rppd_ratio:.3f}")
+    print(f"total_uv = {total * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

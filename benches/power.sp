@@ -1,0 +1,84 @@
+power: average power of one column over an 8 us row, full-well input, logic from its synthesized netlist
+
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/column.spice
+.include $ROOT/build/synth/fatramp_column_logic.spice
+.option method=gear
+
+.param cyc=4n tr=150p t0=20n
+.func at(cycle) {t0 + cycle*cyc}
+
+* supplies and reference; the logic has its own supply so that its phases can be weighted
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vddl vddl 0 {vdd}
+iref vdd iref {73n*iref_scale}
+
+* row control from the phase table, through 1 kohm
+ven ens 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
+vsam sams 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
+vaz azs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(125)} {vdd} {at(125)+tr} 0
++ {at(1510)} 0 {at(1510)+tr} {vdd} {at(1570)} {vdd} {at(1570)+tr} 0)
+vclr clrs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(50)} {vdd} {at(50)+tr} 0 {at(132)} 0 {at(132)+tr} {vdd}
++ {at(190)} {vdd} {at(190)+tr} 0 {at(1510)} 0 {at(1510)+tr} {vdd} {at(1525)} {vdd} {at(1525)+tr} 0)
+vofs ofss 0 pwl(0 0 {at(130)} 0 {at(130)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0
++ {at(1575)} 0 {at(1575)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
+vdis diss 0 pwl(0 0 {at(230)} 0 {at(230)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0
++ {at(1615)} 0 {at(1615)+tr} {vdd} {at(1871)} {vdd} {at(1871)+tr} 0)
+vsel sels 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
+vrst rsts 0 pwl(0 0 {at(135)} 0 {at(135)+tr} {vdd} {at(185)} {vdd} {at(185)+tr} 0)
+ren ens en 1k
+rsam sams sam 1k
+raz azs az 1k
+rclr clrs clr 1k
+rofs ofss ofs 1k
+rdis diss dis 1k
+rsel sels sel_in 1k
+rrst rsts rst_in 1k
+
+* one pixel row on the column line, integrated to full well
+xlssel sel_in sel sel_b vdd vddh 0 level_shifter
+xlsrst rst_in rst_h rstb vdd vddh 0 level_shifter
+cpd pd 0 10f
+xpix col rstb sel pd vddh 0 pixel
+ccol col 0 1p
+.ic v(pd)={vddh-0.82}
+
+xcol col iref en sam az ofs dis clr cmp vdd vddh 0 column
+ccmp cmp 0 5f
+
+* column logic phases, 100 cycles each: clock without a window, counting, window after the
+* crossing, then the clock stopped as in power-down
+vclk clk 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 300)
+vrstn rst_n 0 pwl(0 0 10n 0 {10n+tr} {vdd})
+vup up 0 pwl(0 0 {at(100)-1n} 0 {at(100)-1n+tr} {vdd} {at(300)-1n} {vdd} {at(300)-1n+tr} 0)
+vcmpl cmpl 0 pwl(0 0 {at(200)+1.3n} 0 {at(200)+1.3n+tr} {vdd})
+xlogic clk rst_n cmpl 0 0 0 0 0 0 0 up 0 0 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid vddl 0 fatramp_column_logic
+cq q9 0 2f
+cq8 q8 0 2f
+cq7 q7 0 2f
+cq6 q6 0 2f
+cq5 q5 0 2f
+cq4 q4 0 2f
+cq3 q3 0 2f
+cq2 q2 0 2f
+cq1 q1 0 2f
+cq0 q0 0 2f
+cvalid valid 0 2f
+
+.control
+set num_threads=1
+
+tran 2n 8.02u
+let vhalf = v(vdd)[0]/2
+meas tran analog_vdd avg i(vdd) from=20n to=8.02u
+meas tran analog_vddh avg i(vddh) from=20n to=8.02u
+meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=940n
+meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=6.48u
+meas tran logic_clock avg i(vddl) from=20n to=420n
+meas tran logic_count avg i(vddl) from=420n to=820n
+meas tran logic_window avg i(vddl) from=820n to=1.22u
+meas tran logic_stopped avg i(vddl) from=1.62u to=2.02u
+print analog_vdd analog_vddh signal_s reset_s logic_clock logic_count logic_window logic_stopped > power_phases.txt
+.endc
+.end

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Average column power over a row, from the analog row and the logic phases that benches/power.sp measured."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+ROW_CYCLES = 2000
+WINDOW_CYCLES = 1280 + 256
+ACTIVE_CYCLES = 1875
+DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd"]
+NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s", "logic_clock", "logic_count", "logic_window", "logic_stopped"]
+
+
+def read_phases(path, names=NAMES):
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if missing := [name for name in names if name not in values]:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def row_power(values, vdd, vddh):
+    """Analog and logic power in W; supply currents come in as ngspice gives them, negative when drawn."""
+    analog = -(values["analog_vdd"] * vdd + values["analog_vddh"] * vddh)
+    counting = (values["signal_s"] + values["reset_s"]) / (measure.NS_PER_LSB * 1e-9)
+    if not 0 < counting <= WINDOW_CYCLES:
+        raise ValueError(f"{counting:g} counting cycles do not fit the count windows")
+    cycles = {"logic_count": counting, "logic_window": WINDOW_CYCLES - counting,
+              "logic_clock": ACTIVE_CYCLES - WINDOW_CYCLES, "logic_stopped": ROW_CYCLES - ACTIVE_CYCLES}
+    logic = sum(-values[name] * vdd * count for name, count in cycles.items()) / ROW_CYCLES
+    if analog <= 0 or logic <= 0:
+        raise ValueError("a supply delivers no power")
+    return analog, logic, counting
+
+
+def powerdown_current(values):
+    """Current drawn from every supply together, in A."""
+    currents = [-values[name] for name in DOWN_NAMES]
+    if any(current < 0 for current in currents):
+        raise ValueError("a supply takes current back in power-down")
+    return sum(currents)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    if sys.argv[1:] == ["powerdown"]:
+        values = read_phases(folder / "powerdown_currents.txt", DOWN_NAMES)
+        for name in DOWN_NAMES:
+            print(f"{name}_ua = {-values[name] * 1e6:.4f}")
+        print(f"idd_ua = {powerdown_current(values) * 1e6:.4f}")
+        return
+    vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
+    analog, logic, counting = row_power(read_phases(folder / "power_phases.txt"), vdd, vddh)
+    print(f"counting_cycles = {counting:.1f}")
+    print(f"analog_uw = {analog * 1e6:.2f}")
+    print(f"logic_uw = {logic * 1e6:.2f}")
+    print(f"avg_uw = {(analog + logic) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+* wake from power-down, EN to signal sample delay swept
+.include $ROOT/cells/column.spice
+.include $ROOT/cells/core.spice
+.option method=gear
+
+* cases: power-down after a row of 1 us and of 50 us, and a long power-down with CSB leaked to VSS
+.param tpd=1u active=1 delay=500n
+.param cyc=4n tr=150p
+.param tw={20n+tpd} ts={tw+delay}
+* CLR keeps its nominal share of the delay (cycle 50 of 125), so it is released before AZ at every delay
+.param tclr={tw+0.4*delay}
+.param iph={4.8n}
+
+* supplies and reference
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
+iref VDD IREF {73n*iref_scale}
+
+* row control through 1 kohm
+* the run starts inside the previous row (active=1) or in power-down with SAM closed, so that
+* CSB starts at the held column voltage (active=0); either way no node floats in the operating point
+ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
+vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
+vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0)
+vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {ts+7*cyc} 0 {ts+7*cyc+tr} {vdd} {ts+65*cyc} {vdd} {ts+65*cyc+tr} 0)
+vofs ofss 0 pwl(0 0 {ts+5*cyc} 0 {ts+5*cyc+tr} {vdd})
+vdis diss 0 pwl(0 0 {ts+105*cyc} 0 {ts+105*cyc+tr} {vdd})
+vsel sels 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
+vrst rsts 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {ts+10*cyc} 0 {ts+10*cyc+tr} {vdd} {ts+60*cyc} {vdd} {ts+60*cyc+tr} 0)
+ren ens EN 1k
+rsam sams SAM 1k
+raz azs AZ 1k
+rclr clrs CLR 1k
+rofs ofss OFS 1k
+rdis diss DIS 1k
+rsel sels sel_in 1k
+rrst rsts rst_in 1k
+
+* row drivers
+xlssel sel_in SEL sel_out_b VDD VDDH 0 level_shifter
+xlsrst rst_in rst_out RSTB VDD VDDH 0 level_shifter
+
+* pixel with its photodiode, integrated to a mid-level row during power-down
+cpd PD 0 5f
+iph PD 0 pwl(0 0 40n 0 {40n+tr} {iph} 840n {iph} {840n+tr} 0)
+xpx COL RSTB SEL PD VDDH 0 pixel
+cline COL 0 1p
+
+xcol COL IREF EN SAM AZ OFS DIS CLR CMP VDD VDDH 0 column
+ccmp CMP 0 5f
+
+.control
+save v(DIS) v(CMP) v(COL) v(VDD)
+let tpds = vector(3)
+let tpds[0] = 1u
+let tpds[1] = 50u
+let tpds[2] = 1u
+let actives = vector(3)
+let actives[0] = 1
+let actives[1] = 1
+let actives[2] = 0
+let delays = 100n + 50n*vector(10)
+let delays[9] = 1500n
+let runs = 30
+let case_of = vector(runs)
+let delay_of = vector(runs)
+let tsig_of = vector(runs) * 0 - 1
+let k = 0
+while k < runs
+  let c = floor(k / 10)
+  let d = delays[k - 10*c]
+  let p = tpds[c]
+  let a = actives[c]
+  alterparam tpd = $&p
+  alterparam active = $&a
+  alterparam delay = $&d
+  reset
+  let tdis = 20n + p + d + 105*4n
+  let tstop = tdis + 3.4u
+  tran 10n $&tstop
+  let vhalf = v(VDD)[0]/2
+  let tfrom = tdis - 5n
+  let tcmp = tdis + 20n
+  let tsig = -1
+  meas tran tsig trig v(DIS) val=$&vhalf rise=1 td=$&tfrom targ v(CMP) val=$&vhalf rise=1 td=$&tcmp
+  let case_of[k] = c
+  let delay_of[k] = d
+  let tsig_of[k] = tsig
+  echo case $&c delay $&d s: signal time $&tsig s
+  let k = k + 1
+end
+print case_of delay_of tsig_of > wake_times.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+export DESIGN_NAME = fatramp_column_logic
+export DESIGN_NICKNAME = fatramp_column_logic
+export PLATFORM = ihp-sg13g2
+
+export FATRAMP_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export FATRAMP_SDC := $(FATRAMP_FLOW)constraint.sdc
+
+export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_column.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FATRAMP_SDC)
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# both corners repaired, with some hold margin for the fast one
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' grid
+export MAKE_TRACKS = $(FATRAMP_FLOW)make_tracks.tcl
+export FASTROUTE_TCL = $(FATRAMP_FLOW)fastroute.tcl
+
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,20 @@
+current_design fatramp_column_logic
+
+set period 4.0
+set budget [expr {0.25 * $period}]
+
+create_clock -name CLK -period $period [get_ports CLK]
+
+# window controls and reset come registered from the sequencer on the same clock
+set_input_delay $budget -clock CLK [get_ports {LOAD UP DOWN LATCH RST_N}]
+set_output_delay $budget -clock CLK [get_ports {D[*] VALID}]
+
+# CMP is asynchronous and enters through the synchronizer, PEDESTAL is static
+set_false_path -from [get_ports {CMP PEDESTAL[*]}]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}

@@ -1,0 +1,326 @@
+`timescale 1ns / 1ps
+
+module tb_fatramp_logic;
+
+    localparam real PERIOD = 4.0;
+    localparam int ROW_CYCLES = 2000;
+    localparam int SIGNAL_WIDTH = 1280;
+    localparam int RESET_WIDTH = 256;
+    // the column ignores the first two edges of each window while its synchronizer refills
+    localparam int FLUSH = 2;
+    localparam int NEVER = -1;
+    localparam int RESET_WATCH = 100;
+
+    logic       CLK = 1'b0;
+    logic       RST_N = 1'b0;
+    logic       START = 1'b0;
+    logic       CMP = 1'b0;
+    logic [5:0] PEDESTAL = '0;
+    logic       clock_running = 1'b1;
+
+    logic       EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST;
+    logic       LOAD, UP, DOWN, LATCH;
+    logic [9:0] D;
+    logic       VALID;
+
+    int failures = 0;
+    int checks = 0;
+    int reset_unknowns = 0;
+    integer seed = 1870;
+
+    always #(PERIOD / 2) if (clock_running) CLK = !CLK;
+
+    fatramp_sequencer sequencer (
+        .CLK, .RST_N, .START,
+        .EN, .SAM, .AZ, .OFS, .DIS, .CLR, .PX_SEL, .PX_RST,
+        .LOAD, .UP, .DOWN, .LATCH
+    );
+
+    fatramp_column_logic column (
+        .CLK, .RST_N, .CMP, .PEDESTAL,
+        .LOAD, .UP, .DOWN, .LATCH,
+        .D, .VALID
+    );
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.1f ns: %s", $realtime, what);
+    endtask
+
+    function automatic int low(input int a, input int b);
+        return a < b ? a : b;
+    endfunction
+
+    // reference model of the phase table
+
+    int  row_cycle = 0;
+    bit  row_active = 1'b0;
+    bit  row_latched = 1'b0;
+    int  window_edges = 0;
+    int  latch_edges = 0;
+
+    function automatic bit during(input int c, input int first, input int last);
+        return c >= first && c < last;
+    endfunction
+
+    function automatic logic [11:0] expected_phase(input int c, input bit active);
+        logic [11:0] phase;
+        phase = '0;
+        if (active) begin
+            phase[11] = during(c, 0, 1875);                                               // EN
+            phase[10] = during(c, 0, 1875);                                               // SAM
+            phase[9]  = during(c, 0, 125) || during(c, 1510, 1570);                       // AZ
+            phase[8]  = during(c, 130, 1510) || during(c, 1575, 1875);                    // OFS
+            phase[7]  = during(c, 230, 1510) || during(c, 1615, 1871);                    // DIS
+            phase[6]  = during(c, 0, 50) || during(c, 132, 190) || during(c, 1510, 1525); // CLR
+            phase[5]  = during(c, 0, 1875);                                               // PX_SEL
+            phase[4]  = during(c, 135, 185);                                              // PX_RST
+            phase[3]  = during(c, 0, 1);                                                  // LOAD
+            phase[2]  = during(c, 230, 1510);                                             // UP
+            phase[1]  = during(c, 1615, 1871);                                            // DOWN
+            phase[0]  = during(c, 1874, 1875);                                            // LATCH
+        end
+        return phase;
+    endfunction
+
+    string phase_names [12] = '{"EN", "SAM", "AZ", "OFS", "DIS", "CLR", "PX_SEL",
+                                "PX_RST", "LOAD", "UP", "DOWN", "LATCH"};
+
+    bit [11:0] phase_failed = '0;
+
+    always @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            row_active = 1'b0;
+            row_cycle = 0;
+            row_latched = 1'b0;
+        end else if (START && (!row_active || row_cycle == ROW_CYCLES - 1)) begin
+            if (row_active && window_edges != 1 + SIGNAL_WIDTH + RESET_WIDTH)
+                fail($sformatf("window clock ran %0d edges in the row", window_edges));
+            row_active = 1'b1;
+            row_cycle = 0;
+            phase_failed = '0;
+            window_edges = 0;
+        end else if (row_active) begin
+            if (row_cycle == ROW_CYCLES - 1) begin
+                row_active = 1'b0;
+                if (window_edges != 1 + SIGNAL_WIDTH + RESET_WIDTH)
+                    fail($sformatf("window clock ran %0d edges in the row", window_edges));
+            end else begin
+                row_cycle++;
+            end
+        end
+    end
+
+    always @(posedge CLK) begin
+        logic [11:0] expected, seen;
+        #1;
+        if (RST_N) begin
+            expected = expected_phase(row_cycle, row_active);
+            seen = {EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST, LOAD, UP, DOWN, LATCH};
+            checks++;
+            for (int i = 0; i < 12; i++) begin
+                if (seen[11 - i] !== expected[11 - i] && !phase_failed[11 - i]) begin
+                    phase_failed[11 - i] = 1'b1;
+                    fail($sformatf("%s is %b in cycle %0d of the row (active %0d), expected %b",
+                                   phase_names[i], seen[11 - i], row_cycle, row_active,
+                                   expected[11 - i]));
+                end
+            end
+            if (row_active && row_cycle >= 1 && row_cycle < 1875 && VALID !== 1'b0)
+                fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
+            if (row_active && row_cycle >= 1875 && VALID !== 1'b1)
+                fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
+        end
+    end
+
+    always @(posedge column.window_clock) window_edges++;
+
+    // output latch changes only at cycle 1875
+    always @(D) begin
+        if (RST_N && $time > 0 && !(row_active && row_cycle == 1875))
+            fail($sformatf("D changed to %0d in cycle %0d", D, row_cycle));
+    end
+
+    // unknown outputs after reset
+
+    task automatic count_unknowns(input int cycles);
+        logic [22:0] outputs;
+        repeat (cycles) begin
+            @(posedge CLK);
+            #1;
+            outputs = {EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST, LOAD, UP, DOWN, LATCH, D, VALID};
+            for (int i = 0; i < 23; i++)
+                if ($isunknown(outputs[i])) reset_unknowns++;
+        end
+    endtask
+
+    // one conversion with a comparator stand-in
+
+    function automatic int window_count(input int width, input bit rest_high, input int fall,
+                                        input int rise);
+        int first, last;
+        last = rise == NEVER ? width - FLUSH : low(rise, width - FLUSH);
+        first = !rest_high ? 0 : fall == NEVER ? width - FLUSH : low(fall, width - FLUSH);
+        return last > first ? last - first : 0;
+    endfunction
+
+    function automatic real jitter();
+        // crossing phase within the cycle, kept 0.2 ns clear of the clock edges
+        return 0.2 + (PERIOD - 0.4) * ($unsigned($random(seed)) % 1000) / 1000.0;
+    endfunction
+
+    task automatic drive_window(input bit rest_high, input int fall, input int rise);
+        real fall_at, rise_at;
+        @(posedge DIS);
+        fall_at = fall * PERIOD + jitter();
+        rise_at = rise * PERIOD + jitter();
+        fork
+            if (rest_high && fall != NEVER) #(fall_at) CMP = 1'b0;
+            if (rise != NEVER) #(rise_at) CMP = 1'b1;
+        join_none
+    endtask
+
+    // rows run back to back when the previous one is still active
+    task automatic start_row();
+        @(negedge CLK);
+        while (row_active && row_cycle != ROW_CYCLES - 1) @(negedge CLK);
+        START = 1'b1;
+        @(negedge CLK) START = 1'b0;
+    endtask
+
+    task automatic convert(input string name, input int pedestal,
+                           input bit sig_rest, input int sig_fall, input int sig_rise,
+                           input bit rst_rest, input int rst_fall, input int rst_rise);
+        int expected, total;
+        PEDESTAL = 6'(pedestal);
+        total = window_count(SIGNAL_WIDTH, sig_rest, sig_fall, sig_rise)
+              - window_count(RESET_WIDTH, rst_rest, rst_fall, rst_rise) + pedestal;
+        expected = total < 0 ? 0 : total > 1023 ? 1023 : total;
+
+        start_row();
+
+        // comparator rests high or low after each auto-zero and offset step
+        @(posedge OFS) #1.3 CMP = sig_rest;
+        drive_window(sig_rest, sig_fall, sig_rise);
+        @(posedge AZ) #0.7 CMP = 1'b1;
+        @(posedge OFS) #1.1 CMP = rst_rest;
+        drive_window(rst_rest, rst_fall, rst_rise);
+
+        @(posedge VALID);
+        #1;
+        checks++;
+        if (D !== 10'(expected))
+            fail($sformatf("%s: D = %0d, expected %0d (before clamp %0d)", name, D, expected, total));
+        else
+            $display("pass %s: D = %0d", name, D);
+    endtask
+
+    task automatic convert_normal(input string name, input int pedestal, input int sig_rise,
+                                  input int rst_rise);
+        convert(name, pedestal, 1'b0, NEVER, sig_rise, 1'b0, NEVER, rst_rise);
+    endtask
+
+    task automatic idle(input int cycles);
+        repeat (cycles) @(negedge CLK);
+    endtask
+
+    initial begin
+        // reset
+        idle(5);
+        RST_N = 1'b1;
+        count_unknowns(RESET_WATCH);
+
+        // normal codes
+        convert_normal("dark", 0, 128, 128);
+        convert_normal("one code", 0, 129, 128);
+        convert_normal("quarter", 0, 128 + 256, 128);
+        convert_normal("mid", 0, 128 + 512, 128);
+        convert_normal("late reset level", 0, 150 + 700, 150);
+        convert_normal("top code", 0, 128 + 1023, 128);
+        for (int level = 0; level < 6; level++) begin
+            int sig;
+            sig = 128 + 25 + ($unsigned($random(seed)) % 1000);
+            convert_normal($sformatf("level %0d", level), 0, sig, 128 + 25);
+        end
+
+        // comparator high at the window start (F2)
+        convert("early signal", 0, 1'b1, 5, 405, 1'b0, NEVER, 130);
+        convert("early reset", 0, 1'b0, NEVER, 405, 1'b1, 7, 130);
+        convert("early both", 0, 1'b1, 3, 405, 1'b1, 3, 130);
+        convert("early at the first edge", 0, 1'b1, 0, 300, 1'b1, 1, 140);
+        convert("never low in signal", 0, 1'b1, NEVER, NEVER, 1'b0, NEVER, 130);
+        convert("stopped at once", 0, 1'b0, NEVER, 1, 1'b0, NEVER, 1);
+
+        // late or no crossing
+        convert_normal("over range by one", 0, 128 + 1024, 128);
+        convert_normal("signal never crosses", 0, NEVER, 128);
+        convert_normal("neither crosses", 0, NEVER, NEVER);
+        convert_normal("signal crosses after the window", 0, SIGNAL_WIDTH + 40, 128);
+        convert_normal("reset never crosses", 0, 1200, NEVER);
+
+        // pedestal (F3)
+        convert_normal("dark, pedestal 16", 16, 130, 130);
+        convert_normal("mid, pedestal 16", 16, 130 + 400, 130);
+        convert_normal("slightly negative, pedestal 16", 16, 120, 130);
+        convert_normal("top, pedestal 16", 16, 130 + 1007, 130);
+        convert_normal("over range, pedestal 16", 16, 130 + 1008, 130);
+        convert_normal("full count, pedestal 63", 63, NEVER, 0);
+
+        // negative results (F5)
+        convert_normal("minus one", 0, 127, 128);
+        convert_normal("negative, pedestal 16", 16, 100, 130);
+        convert_normal("most negative", 0, 0, NEVER);
+
+        // back-to-back rows against rows after a pause
+        fork
+            convert_normal("after a pause", 0, 400, 128);
+            begin
+                // START during a row is ignored
+                repeat (700) @(negedge CLK);
+                START = 1'b1;
+                @(negedge CLK) START = 1'b0;
+            end
+        join
+        idle(200);
+        convert_normal("after a long pause", 0, 500, 128);
+
+        // clock stopped in power-down
+        idle(200);
+        @(negedge CLK) clock_running = 1'b0;
+        #5000;
+        clock_running = 1'b1;
+        convert_normal("after a stopped clock", 0, 600, 128);
+
+        // reset in the middle of a row
+        PEDESTAL = '0;
+        start_row();
+        repeat (800) @(negedge CLK);
+        #0.9 RST_N = 1'b0;
+        #1;
+        checks++;
+        if ({EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST, LOAD, UP, DOWN, LATCH, D, VALID} !== '0)
+            fail("outputs not cleared by an asynchronous reset");
+        idle(3);
+        RST_N = 1'b1;
+        count_unknowns(RESET_WATCH);
+        CMP = 1'b0;
+        convert_normal("after a reset", 0, 700, 128);
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("bench complete");
+        $finish;
+    end
+
+    initial begin
+        #(80 * ROW_CYCLES * PERIOD);
+        fail("watchdog: the bench did not finish");
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("bench complete");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,66 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("convert_post", pathlib.Path(__file__).parents[1] / "benches" / "convert_post.py")
+convert_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(convert_post)
+
+VDD = 1.2
+CYCLE = 4e-9
+
+
+def waveforms(rows, count=None):
+    """A run on a 2 ns grid: each row (code, signal level, reset level, valid) starts at 20 ns + k * 8 us."""
+    count = len(rows) if count is None else count
+    end = 20e-9 + 8e-6 * count + 100e-9
+    times = [index * 2e-9 for index in range(int(end / 2e-9))]
+    columns = {name: [] for name in convert_post.SIGNALS}
+    for t in times:
+        row = min(int((t - 20e-9) // 8e-6), len(rows) - 1) if t >= 20e-9 else -1
+        offset = t - 20e-9 - max(row, 0) * 8e-6
+        code, signal, reset, valid = rows[max(row, 0)]
+        active = row >= 0 and offset < 1875 * CYCLE
+        columns["en"].append(VDD if active else 0.0)
+        columns["csb"].append(signal if offset < 125 * CYCLE or offset >= 1875 * CYCLE else (reset if offset >= 190 * CYCLE else signal))
+        latched = row >= 0 and offset >= 1876 * CYCLE
+        columns["valid"].append(VDD if latched and valid else 0.0)
+        for bit in range(10):
+            columns[f"d{bit}"].append(VDD * (code >> bit & 1) if latched else 0.0)
+    data = []
+    for name in convert_post.SIGNALS:
+        data += [times, columns[name]]
+    return data
+
+
+def test_rows_known_codes_and_steps():
+    found = convert_post.rows(waveforms([(12, 2.40, 2.41, 1), (510, 2.00, 2.40, 1), (900, 1.70, 2.40, 1)]), VDD)
+    assert [code for code, _, _ in found] == [12, 510, 900]
+    assert [ideal for _, _, ideal in found] == pytest.approx([12.8, 512, 896], abs=0.01)
+
+
+def test_rows_step_sign():
+    found = convert_post.rows(waveforms([(0, 2.40, 2.30, 1)]), VDD)
+    assert found[0][2] == pytest.approx(-128, abs=0.01)
+
+
+def test_rows_invalid_row():
+    found = convert_post.rows(waveforms([(512, 2.0, 2.4, 0)]), VDD)
+    assert found[0][1] == 0
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    data = waveforms([(12, 2.40, 2.41, 1), (520, 2.00, 2.40, 1), (890, 1.70, 2.40, 1)])
+    with open(tmp_path / "convert_rows.txt", "w") as file:
+        for row in zip(*data):
+            file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    convert_post.main("convert_rows", tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert "order_ok = 1" in out
+    assert f"worst_error_pct = {8 / 1024 * 100:.3f}" in out
+
+
+def test_main_refuses_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        convert_post.main("convert_rows", tmp_path, VDD)
