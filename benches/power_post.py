@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Average column power over a row, from the analog row and the logic phases that benches/power.sp measured."""
+"""Column power over a row and in power-down, from the currents that the power benches measured."""
 
 import os
 import pathlib
@@ -12,7 +12,9 @@ ROW_CYCLES = 2000
 WINDOW_CYCLES = 1280 + 256
 ACTIVE_CYCLES = 1875
 DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd"]
-NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s", "logic_clock", "logic_count", "logic_window", "logic_stopped"]
+ROW_NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s"]
+LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped"]
+NAMES = ROW_NAMES + LOGIC_NAMES
 
 
 def read_phases(path, names=NAMES):
@@ -48,20 +50,20 @@ def powerdown_current(values):
     return sum(currents)
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    if sys.argv[1:] == ["powerdown"]:
-        values = read_phases(folder / "powerdown_currents.txt", DOWN_NAMES)
-        for name in DOWN_NAMES:
-            print(f"{name}_ua = {-values[name] * 1e6:.4f}")
-        print(f"idd_ua = {powerdown_current(values) * 1e6:.4f}")
-        return
-    vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
-    analog, logic, counting = row_power(read_phases(folder / "power_phases.txt"), vdd, vddh)
+def report(values, vdd, vddh):
+    analog, logic, counting = row_power(values, vdd, vddh)
     print(f"counting_cycles = {counting:.1f}")
     print(f"analog_uw = {analog * 1e6:.2f}")
     print(f"logic_uw = {logic * 1e6:.2f}")
     print(f"avg_uw = {(analog + logic) * 1e6:.2f}")
+
+
+def main():
+    """Power-down figures from the currents that benches/powerdown.sp wrote."""
+    values = read_phases(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "powerdown_currents.txt", DOWN_NAMES)
+    for name in DOWN_NAMES:
+        print(f"{name}_ua = {-values[name] * 1e6:.4f}")
+    print(f"idd_ua = {powerdown_current(values) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,48 +1,48 @@
 .subckt amplifier CSB X Y AZ OFS CLR VBN VDD VSS
 
 * common-source stage
-xmp Y X VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ gm/id near 24 at 5.5 uA, vsg 0.45 V at slow_cold
-xmn Y VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ gm/id above 20, vdsat near 0.1 V at the lowest output
+xmp Y X VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 $ gm/id near 25 at 5 uA, vsg 0.44 V at slow_cold
+xmn Y VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2 $ gm/id above 20, vdsat near 0.1 V at the lowest output
 
 * sampling capacitor, 12 units
 xcs1 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
-xcs2 X CSB cap_cmim w=9.07u l=9.07u
-xcs3 X CSB cap_cmim w=9.07u l=9.07u
-xcs4 X CSB cap_cmim w=9.07u l=9.07u
-xcs5 X CSB cap_cmim w=9.07u l=9.07u
-xcs6 X CSB cap_cmim w=9.07u l=9.07u
-xcs7 X CSB cap_cmim w=9.07u l=9.07u
-xcs8 X CSB cap_cmim w=9.07u l=9.07u
-xcs9 X CSB cap_cmim w=9.07u l=9.07u
-xcs10 X CSB cap_cmim w=9.07u l=9.07u
-xcs11 X CSB cap_cmim w=9.07u l=9.07u
-xcs12 X CSB cap_cmim w=9.07u l=9.07u
+xcs2 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs3 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs4 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs5 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs6 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs7 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs8 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs9 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs10 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs11 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcs12 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit
 
 * feedback capacitor, 24 units
 xcf1 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
-xcf2 X Y cap_cmim w=9.07u l=9.07u
-xcf3 X Y cap_cmim w=9.07u l=9.07u
-xcf4 X Y cap_cmim w=9.07u l=9.07u
-xcf5 X Y cap_cmim w=9.07u l=9.07u
-xcf6 X Y cap_cmim w=9.07u l=9.07u
-xcf7 X Y cap_cmim w=9.07u l=9.07u
-xcf8 X Y cap_cmim w=9.07u l=9.07u
-xcf9 X Y cap_cmim w=9.07u l=9.07u
-xcf10 X Y cap_cmim w=9.07u l=9.07u
-xcf11 X Y cap_cmim w=9.07u l=9.07u
-xcf12 X Y cap_cmim w=9.07u l=9.07u
-xcf13 X Y cap_cmim w=9.07u l=9.07u
-xcf14 X Y cap_cmim w=9.07u l=9.07u
-xcf15 X Y cap_cmim w=9.07u l=9.07u
-xcf16 X Y cap_cmim w=9.07u l=9.07u
-xcf17 X Y cap_cmim w=9.07u l=9.07u
-xcf18 X Y cap_cmim w=9.07u l=9.07u
-xcf19 X Y cap_cmim w=9.07u l=9.07u
-xcf20 X Y cap_cmim w=9.07u l=9.07u
-xcf21 X Y cap_cmim w=9.07u l=9.07u
-xcf22 X Y cap_cmim w=9.07u l=9.07u
-xcf23 X Y cap_cmim w=9.07u l=9.07u
-xcf24 X Y cap_cmim w=9.07u l=9.07u
+xcf2 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf3 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf4 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf5 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf6 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf7 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf8 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf9 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf10 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf11 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf12 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf13 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf14 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf15 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf16 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf17 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf18 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf19 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf20 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf21 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf22 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf23 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
+xcf24 X Y cap_cmim w=9.07u l=9.07u $ 125 fF unit
 
 * offset step, one unit driven from VSS to VDD
 xco X OFSQ cap_cmim w=9.07u l=9.07u $ 125 fF unit
@@ -61,5 +61,5 @@ xa1p AZB AZ VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the switch gate
 xcy Y VSS cap_cmim w=60.5u l=60.5u $ 5.5 pF keeps both loops crossing below the Cf zero at gm/Cf
 
 * output clear
-xclr Y CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ about 110 uA peak, limits the fight with xmp
+xclr Y CLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ sets X = Y to one level within the 60 ns clear, whatever the signal window left
 .ends

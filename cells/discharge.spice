@@ -1,28 +1,34 @@
 .subckt discharge X DIS VG VC1 VC2 VDD VSS
 
 * main sink, two strings in parallel
-* Thin-oxide gates of this area leak several nA at fast_hot, which the 3 Mohm filter and the
+* Thin-oxide gates of this area leak several nA at fast_hot, which the gate filter resistor and the
 * 66 nA reference cannot carry, so the sink and its reference are hv devices.
-xma1 S0 VG ma_1 VSS sg13_hv_nmos w=3.0u l=10u $ thick oxide against gate leakage, 6 x 10 um per string, 2 strings: 360 um2 at gm/id near 7.5
-xma2 ma_1 VG ma_2 VSS sg13_hv_nmos w=3.0u l=10u
-xma3 ma_2 VG ma_3 VSS sg13_hv_nmos w=3.0u l=10u
-xma4 ma_3 VG ma_4 VSS sg13_hv_nmos w=3.0u l=10u
-xma5 ma_4 VG ma_5 VSS sg13_hv_nmos w=3.0u l=10u
-xma6 ma_5 VG VSS VSS sg13_hv_nmos w=3.0u l=10u
-xmb1 S0 VG mb_1 VSS sg13_hv_nmos w=3.0u l=10u $ second string
-xmb2 mb_1 VG mb_2 VSS sg13_hv_nmos w=3.0u l=10u
-xmb3 mb_2 VG mb_3 VSS sg13_hv_nmos w=3.0u l=10u
-xmb4 mb_3 VG mb_4 VSS sg13_hv_nmos w=3.0u l=10u
-xmb5 mb_4 VG mb_5 VSS sg13_hv_nmos w=3.0u l=10u
-xmb6 mb_5 VG VSS VSS sg13_hv_nmos w=3.0u l=10u
+xma1 S0 VG ma_1 VSS sg13_hv_nmos w=4.2u l=10u $ 9 x 10 um per string, 2 strings: 756 um2 at gm/id near 7, for hv vth mismatch and reference flicker noise
+xma2 ma_1 VG ma_2 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma3 ma_2 VG ma_3 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma4 ma_3 VG ma_4 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma5 ma_4 VG ma_5 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma6 ma_5 VG ma_6 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma7 ma_6 VG ma_7 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma8 ma_7 VG ma_8 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xma9 ma_8 VG VSS VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb1 S0 VG mb_1 VSS sg13_hv_nmos w=4.2u l=10u $ second string
+xmb2 mb_1 VG mb_2 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb3 mb_2 VG mb_3 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb4 mb_3 VG mb_4 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb5 mb_4 VG mb_5 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb6 mb_5 VG mb_6 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb7 mb_6 VG mb_7 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb8 mb_7 VG mb_8 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
+xmb9 mb_8 VG VSS VSS sg13_hv_nmos w=4.2u l=10u $ string unit
 
 * cascodes, weak inversion so each needs about 0.1 V
 xc1 S1 VC1 S0 VSS sg13_lv_nmos w=2u l=1u $ gm/id near 22 at 293 nA, vdsat 0.1 V
 xc2 S2 VC2 S1 VSS sg13_lv_nmos w=2u l=1u $ same as xc1
 
 * steering pair, the sink never turns off
-xon X DISQ S2 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum area to keep charge injection on X small
-xdump VDD DISN S2 VSS sg13_lv_nmos w=0.5u l=0.13u $ matches xon so S2 barely moves when steering
+xon X DISQ S2 VSS sg13_lv_nmos w=2u l=0.13u $ wide enough to sit in triode, so S2 follows X and leaves the cascodes room
+xdump VDD DISN S2 VSS sg13_lv_nmos w=2u l=0.13u $ matches xon so S2 barely moves when steering
 
 * DIS buffer
 xi1n DISN DIS VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive

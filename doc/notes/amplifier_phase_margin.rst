@@ -15,7 +15,7 @@ is not the limit.
 Fix
 ---
 
-A 4.5 pF MIM load on Y (``xcy``) moves the crossover to about 1.5 MHz in both configurations. The
-margins are then 78 degrees in conversion and 61 to 62 degrees in auto-zero at every corner. The
-larger load slows the second auto-zero, which leaves a constant offset of about 4 LSB at the dark
-level. The offset cancels in the linearity fit and is common to every column.
+A 5.5 pF MIM load on Y (``xcy``) moves the crossover to about 1.5 MHz in both configurations. The
+margins are then 80 degrees in conversion and 62.6 to 64.1 degrees in auto-zero over the corners
+(4.5 pF gave 61 to 62 degrees). The auto-zero loop keeps a ratio of crossover to zero near
+Cf / (C_Y + Cs), so more margin costs more load and a slower second auto-zero.

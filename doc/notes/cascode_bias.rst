@@ -25,6 +25,18 @@ Fix
 ---
 
 VC1 and VC2 are the gates of long diode-connected strings of 10 um units (15 and 30 units of
-``w=0.15u``), fed from a copy of the reference current. Their overdrive tracks the cascodes' own. With
-the hv sink (see gate_leakage.rst) the main-device drain stays between 0.25 V (slow_cold) and 0.27 V
-(fast_hot), and it moves by less than 0.1 mV for any X above 0.45 V.
+``w=0.15u``), fed with 44 nA from a copy of the reference current. Their overdrive tracks the
+cascodes' own.
+
+Second failure
+--------------
+
+With the hv sink of gate_leakage.rst and 22 nA in the strings, the main-device drain sat at 0.25 V,
+and the top unit of each sink string was in triode (0.10 V across it against a saturation voltage of
+0.125 V). The cascode and bias-string mismatch then moved I_DIS, and four mismatch samples at
+slow_cold gave a full-scale gain sigma of 0.72 %, against the 0.5 % limit.
+
+The strings now carry 44 nA, and the steering switches are 2 um wide, so that the switch on X sits in
+triode and its source follows X instead of sitting a threshold below VDD. The main-device drain is at
+0.37 to 0.39 V over the corners, the top unit has 0.21 V across it, and the second cascode keeps
+36 mV at slow_cold. Four samples then give a gain sigma of 0.39 %.

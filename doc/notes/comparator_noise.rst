@@ -19,7 +19,8 @@ not remove.
 Fixes
 -----
 
-The bandwidth-setting capacitors (265 fF) are on the third-stage outputs, so that every stage is
-filtered to about 5 MHz of noise bandwidth. The first-stage pair is 10 um2 (``w=10u l=1u``). The noise
-bench biases the conversion loop through 100 Mohm and reads its gains at 100 kHz. The decision noise
-is then 197 uV at typical and 253 uV at fast_hot, with the comparator delay at 48 ns.
+The bandwidth-setting capacitors (350 fF) are on the third-stage outputs, so that every stage is
+filtered to a noise bandwidth of 3.4 to 4.9 MHz over the corners. The first-stage pair is 10 um2
+(``w=10u l=1u``). The noise bench biases the conversion loop through 100 Mohm and reads its gains at
+100 kHz. Together with the load bias fix of amplifier_load_noise.rst, the decision noise is 122 to
+207 uV over the corners.

@@ -18,8 +18,9 @@ Fix
 ---
 
 The sink strings, the reference diode and the two copies on its gate (cascode bias and enabled
-mirrors) are sg13_hv_nmos, whose gate current is zero in the models. At gm/ID near 7.5 they need about
-5 times the W/L of the lv units, so the strings are 2 x 6 and 12 units of ``w=3u l=10u`` (360 um2 each).
-The diode now carries IREF exactly at every corner, VG equals the diode's gate, and I_DIS is 1 % below
+mirrors) are sg13_hv_nmos, whose gate current is zero in the models. At gm/ID near 7 they need about
+5 times the W/L of the lv units. The strings are 2 x 9 and 18 units of ``w=4.2u l=10u`` (756 um2 each),
+twice the area that matching needs, which lowers the flicker noise of the reference. The diode now
+carries IREF exactly at every corner, VG equals the diode's gate, and I_DIS is within 0.3 % of
 4 x IREF at every corner. Note that the IREF pin now sits at 0.73 to 0.92 V (fast_hot to slow_cold),
 which leaves the reference source 0.16 V of compliance at slow_cold.

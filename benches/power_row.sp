@@ -1,17 +1,13 @@
-power: average power of one column over an 8 us row, full-well input, logic from its synthesized netlist
+power_row: one 8 us row of the column, full-well input, controls from the phase table
 
-.include $ROOT/cells/core.spice
-.include $ROOT/cells/column.spice
-.include $ROOT/build/synth/fatramp_column_logic.spice
 .option method=gear
 
 .param cyc=4n tr=150p t0=20n
 .func at(cycle) {t0 + cycle*cyc}
 
-* supplies and reference; the logic has its own supply so that its phases can be weighted
+* supplies and reference
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-vddl vddl 0 {vdd}
 iref vdd iref {73n*iref_scale}
 
 * row control from the phase table, through 1 kohm
@@ -47,25 +43,6 @@ ccol col 0 1p
 xcol col iref en sam az ofs dis clr cmp vdd vddh 0 column
 ccmp cmp 0 5f
 
-* column logic phases, 100 cycles each: clock without a window, counting, window after the
-* crossing, then the clock stopped as in power-down
-vclk clk 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 300)
-vrstn rst_n 0 pwl(0 0 10n 0 {10n+tr} {vdd})
-vup up 0 pwl(0 0 {at(100)-1n} 0 {at(100)-1n+tr} {vdd} {at(300)-1n} {vdd} {at(300)-1n+tr} 0)
-vcmpl cmpl 0 pwl(0 0 {at(200)+1.3n} 0 {at(200)+1.3n+tr} {vdd})
-xlogic clk rst_n cmpl 0 0 0 0 0 0 0 up 0 0 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid vddl 0 fatramp_column_logic
-cq q9 0 2f
-cq8 q8 0 2f
-cq7 q7 0 2f
-cq6 q6 0 2f
-cq5 q5 0 2f
-cq4 q4 0 2f
-cq3 q3 0 2f
-cq2 q2 0 2f
-cq1 q1 0 2f
-cq0 q0 0 2f
-cvalid valid 0 2f
-
 .control
 set num_threads=1
 
@@ -75,10 +52,6 @@ meas tran analog_vdd avg i(vdd) from=20n to=8.02u
 meas tran analog_vddh avg i(vddh) from=20n to=8.02u
 meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=940n
 meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=6.48u
-meas tran logic_clock avg i(vddl) from=20n to=420n
-meas tran logic_count avg i(vddl) from=420n to=820n
-meas tran logic_window avg i(vddl) from=820n to=1.22u
-meas tran logic_stopped avg i(vddl) from=1.62u to=2.02u
-print analog_vdd analog_vddh signal_s reset_s logic_clock logic_count logic_window logic_stopped > power_phases.txt
+print analog_vdd analog_vddh signal_s reset_s > power_row.txt
 .endc
 .end

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Average column power: one analog row of the column and three phases of the column logic, side by side."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import power_post  # noqa: E402
+
+# count window opens (up_from) and the crossing comes (cmp_from), in cycles; 1000 is never
+PHASES = {"logic_clock": (1000, 1000), "logic_count": (2, 1000), "logic_window": (2, 6)}
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
+
+
+def cell_text(name):
+    """A project cell without its own .include lines, which the netlist of the run already holds."""
+    return "\n".join(line for line in (ROOT / "cells" / name).read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def start(folder, name, includes, deck, params=""):
+    """One ngspice run in a folder of its own, so that each writes its own result file."""
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    body = body.replace("\n.control", f"\n{params}\n.control", 1) if params else body
+    (place / "run.sp").write_text(f"* {name}\n" + "".join(f".include {path}\n" for path in includes) + body)
+    log = open(place / "run.log", "w")
+    return place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def finish(runs):
+    """Wait for every run, then refuse the lot if any of them failed."""
+    for place, log, process in runs.values():
+        process.wait()
+        log.close()
+    failed = [str(place / "run.log") for place, _, process in runs.values()
+              if process.returncode or ERROR.search((place / "run.log").read_text())]
+    if failed:
+        sys.exit("power: ngspice failed; see " + ", ".join(failed))
+    return {name: place for name, (place, _, _) in runs.items()}
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    assemblies = folder / "assemblies.spice"
+    assemblies.write_text(cell_text("core.spice") + "\n" + cell_text("column.spice") + "\n")
+    cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    logic = ROOT / "build/synth/fatramp_column_logic.spice"
+    if not logic.is_file():
+        sys.exit(f"power: {logic} is missing; run make synth")
+
+    # the logic phases are slow at transistor level, so they run side by side
+    runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp")}
+    for phase, (up_from, cmp_from) in PHASES.items():
+        runs[phase] = start(folder, phase, [header, cells, logic], "power_logic.sp", f".param up_from={up_from} cmp_from={cmp_from}")
+    places = finish(runs)
+
+    values = power_post.read_phases(places["row"] / "power_row.txt", power_post.ROW_NAMES)
+    for phase in PHASES:
+        logic = power_post.read_phases(places[phase] / "power_logic.txt", ["logic_phase", "logic_stopped"])
+        values[phase] = logic["logic_phase"]
+        if phase == "logic_clock":
+            values["logic_stopped"] = logic["logic_stopped"]
+    power_post.report(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]))
+
+
+if __name__ == "__main__":
+    main()

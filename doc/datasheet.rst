@@ -1,0 +1,100 @@
+Fatramp datasheet
+=================
+
+Fatramp converts the difference between a 3T pixel's reset and signal levels into a 10-bit code in
+one 8 us row, and powers down between rows. One column holds the sampling switch, the column sink,
+an auto-zeroed common-source amplifier with the Cs/Cf network, a double-cascoded discharge sink, an
+enable bias and a continuous-time zero-crossing comparator. The counter and the output latch sit in
+the column logic, and an array-level sequencer drives every column.
+
+Conversion
+----------
+
+The amplifier is auto-zeroed with Cs on the column line, so the signal level V_sig is stored on Cs.
+C_ofs is then stepped from VSS to VDD, which adds a fixed charge, and the pixel is reset. The
+upward step of the column line moves the charge Cs(V_rst - V_sig) onto Cf. When DIS is asserted,
+I_DIS drains the summing node X until the amplifier output Y returns to its auto-zero level, where
+the comparator trips. The signal conversion takes
+
+   T_sig = [Cs(V_rst - V_sig) + C_ofs VDD] / I_DIS + t_d
+
+The amplifier is then auto-zeroed again at the reset level and the same discharge gives
+T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts the signal window up and the reset window
+down at 250 MHz, so the code D = N_sig - N_rst + PEDESTAL is free of the offset charge, the
+comparator delay and offset and the synchronizer latency. The result is clamped to 0 to 1023.
+
+The gain is 4 ns per LSB with LSB = 0.78125 mV, so full scale (0.8 V) takes 4.096 us. The zero
+crossing does not depend on the amplifier gain or on the parasitic capacitance of X, because the
+crossing happens when exactly the transferred charge has been drained.
+
+Changes from the reference design
+---------------------------------
+
+The reference design ("Power Efficient Analog-to-Digital Converters using Both Voltage and Time
+Domain Information", section 4.3.2) is a pipelined converter with a voltage MDAC front end and
+time-domain pipeline stages. In a column converter the MDAC and the time-domain stages are dropped,
+and a counter quantizes the zero-crossing time directly. The pixel's own reset level serves as the
+reference voltage, so no reference buffer is needed. The amplifier and comparator are switched off
+between rows, while the discharge sink, its cascodes and the reference stay on so that the sink gate
+is never disturbed.
+
+A CLR switch pulls Y, and X through the closed auto-zero switch, to VSS while the column line
+moves at wake and at the pixel reset, and at the start of the second auto-zero. The charge of a
+rising column then enters Cf at once, X never reaches the well diodes above VDD, and every auto-zero
+starts from the same state.
+
+Ports
+-----
+
+======  ======  =========  ==========================================================
+port    domain  direction  function
+======  ======  =========  ==========================================================
+COL     3.3 V   in         column line from the pixel array
+IREF    1.2 V   in         reference current, 73 nA times the MIM corner factor
+EN      logic   in         power enable, high during the row read
+SAM     logic   in         closes the sampling switch
+AZ      logic   in         auto-zero of the amplifier
+OFS     logic   in         offset charge step
+DIS     logic   in         steers I_DIS into the summing node
+CLR     logic   in         holds Y at VSS while the column line moves
+CMP     logic   out        zero-crossing comparator output, high when Y is above X
+VDD             supply     1.2 V (1.08 to 1.32 V)
+VDDH            supply     3.3 V (3.0 to 3.6 V)
+VSS             supply     ground
+======  ======  =========  ==========================================================
+
+Row timing
+----------
+
+A row is 2000 cycles of 4 ns. Cycle A to B means asserted at the clock edge that starts cycle A and
+released at the edge that starts cycle B.
+
+==================================  ===========================================
+signal                              asserted cycles
+==================================  ===========================================
+EN, SAM, PX_SEL                     0 to 1875
+AZ                                  0 to 125, 1510 to 1570
+CLR                                 0 to 50, 132 to 190, 1510 to 1525
+OFS                                 130 to 1510, 1575 to 1875
+PX_RST                              135 to 185
+DIS and count up (signal window)    230 to 1510
+DIS and count down (reset window)   1615 to 1871
+D and VALID latched                 1875
+==================================  ===========================================
+
+The synchronizer is clocked only inside the count windows, so it holds the previous window's CMP
+for two edges. Each window ignores its first two edges, which removes the same two counts from both
+windows.
+
+Performance
+-----------
+
+The figures are in the results table of the README, each with its run and view. Every figure so
+far comes from the schematic, with estimated wire loads.
+
+Power-on
+--------
+
+The reference, the sink gate filter and the cascode bias start from 0 V when the supplies come up.
+The startup bench shows how long they take to settle within 1 %. Rows converted before then code
+low and must be discarded.
