@@ -34,7 +34,7 @@ def rows(columns, vdd):
 def main(bench, folder, vdd):
     data = measure.read_columns(folder / f"{bench}.txt", 2 * len(SIGNALS))
     results = rows(data, vdd)
-    expected = {"convert_rows": 3, "convert_full": 1}[bench]
+    expected = {"convert_rows": 3, "convert_full": 1, "convert_over": 1}[bench]
     if len(results) != expected:
         raise SystemExit(f"{bench}: {len(results)} rows completed, {expected} expected")
     for index, (code, valid, ideal) in enumerate(results):
@@ -45,10 +45,12 @@ def main(bench, folder, vdd):
     if bench == "convert_rows":
         print(f"order_ok = {measure.in_order(codes, flags)}")
         print(f"worst_error_pct = {measure.worst_error_pct(codes, ideals):.3f}")
-    else:
-        if not flags[0]:
-            raise SystemExit(f"{bench}: the row's code was never latched")
+    elif not flags[0]:
+        raise SystemExit(f"{bench}: the row's code was never latched")
+    elif bench == "convert_full":
         print(f"error_pct = {measure.code_error_pct(codes[0], ideals[0]):.3f}")
+    else:
+        print(f"code = {codes[0]}")
 
 
 if __name__ == "__main__":

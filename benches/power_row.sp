@@ -41,6 +41,9 @@ ccol col 0 1p
 .ic v(pd)={vddh-0.82}
 
 xcol col iref en sam az ofs dis clr cmp vdd vddh 0 column
+* X and CSB float in power-down; they start where a previous row left them, so that the operating
+* point converges and keeps the photodiode level
+.ic v(xcol.xcore.x)=0.6 v(xcol.csb)=0.7
 ccmp cmp 0 5f
 
 .control

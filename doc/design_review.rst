@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the requirements. Each finding
 below gives the failing case, its severity, the fix taken into the plan and the bench or test of
-this project that covers it. Findings R1 to R3 come from a second reading of the plan and were
-checked by simulation where a part existed.
+this project that covers it. Findings R1 to R3 come from a second reading of the plan. Each was
+taken into the design (the CLR switch and its windows) and is covered by the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +111,11 @@ checked by simulation where a part existed.
      - serious
      - CLR holds Y, and X through the AZ switch, at VSS while COL rises, then the PMOS input
        pulls them up to the auto-zero level.
-     - wake (case with CSB at VSS)
+     - wake (case with CSB at VSS; the row is not met yet)
    * - R3
      - An overexposed pixel lifts COL by more than 2 V at the pixel reset. X rises above VDD,
        charge is lost through the AZ switch and the pixel codes about 900 instead of 1023.
      - serious
      - CLR pulls Y to VSS while COL rises after PX_RST, so the charge enters Cf at once and X
        stays below the diode clamp.
-     - convert_full overexposed case (not built yet)
+     - overexposed (convert_over at fast_hot, must code 1023)

@@ -64,3 +64,21 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_main_refuses_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         convert_post.main("convert_rows", tmp_path, VDD)
+
+
+def test_overexposed_row_prints_its_code(tmp_path, capsys):
+    data = waveforms([(1023, 0.4, 2.5, 1)])
+    with open(tmp_path / "convert_over.txt", "w") as file:
+        for row in zip(*data):
+            file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    convert_post.main("convert_over", tmp_path, VDD)
+    assert "code = 1023" in capsys.readouterr().out
+
+
+def test_unlatched_row_fails(tmp_path):
+    data = waveforms([(900, 1.7, 2.4, 0)])
+    with open(tmp_path / "convert_full.txt", "w") as file:
+        for row in zip(*data):
+            file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    with pytest.raises(SystemExit):
+        convert_post.main("convert_full", tmp_path, VDD)
