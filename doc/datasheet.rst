@@ -43,6 +43,19 @@ moves at wake and at the pixel reset, and at the start of the second auto-zero. 
 rising column then enters Cf at once, X never reaches the well diodes above VDD, and every auto-zero
 starts from the same state.
 
+Deviations from the plan
+------------------------
+
+The discharge sink strings, the reference diode and the two copies on its gate are thick-oxide
+sg13_hv_nmos devices. The thin-oxide devices leak several nA of gate current at fast_hot, which
+took a visible share of the 66 nA reference and raised the V-T gain by 9.7 %. As a result the IREF
+pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must have
+that compliance.
+
+The column sink carries about 10 uA rather than 5 uA, because the line must settle from above
+after the CLR release (see the note on column line settling). A 5.5 pF MIM load on Y sets the
+crossover of both amplifier loops below the zero that Cf forms, for 60 degrees of phase margin.
+
 Ports
 -----
 

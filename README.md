@@ -27,10 +27,41 @@ one column with no pipeline stages.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the whole `signoff run`
-named above the table. Rows that are not met stand in `signoff/pending` with their reason.
+The table comes from the whole `signoff run` named above it. No block is drawn yet, so every
+analog figure comes from the schematic with estimated wire loads, including the rows that the
+specification holds on the extracted core. The logic rows come from Icarus and from the routed
+flow. The wake row has no figure because its sweep did not settle within 2 LSB by 500 ns at
+typical and fast_hot; rows that are not met stand in `signoff/pending` with their measured values.
+The model rows wait for the real-number model, and the stretch rows gate nothing.
 
 <!-- results: written by scripts/results_table.py -->
+Run: `signoff run signoff/fatramp.toml` on commit 2277f76, schematic netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 0.693 | % FS | typical | 0.693 | 0.693 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 0.666 | % FS | typical | 0.088 | 0.666 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.0958 | LSB | fast_hot | 0.0402 | 0.0958 | met on the schematic |
+| enable to the first conversion within 2 LSB of steady state | at most 500 |  | ns |  |  |  | not measured |
+| stretch goal for the wake time | at most 200 |  | ns |  |  |  | not measured (stretch) |
+| bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.649 | deg | slow_cold | 62.649 | 64.126 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 347.9 | uV rms | fast_hot | 255.49 | 347.9 | met on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.27652 | LSB | slow_cold, sigma of 20 samples | 0.27652 | 0.27652 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0027484 |  | slow_cold, sigma/mean of 20 samples | 0.0027484 | 0.0027484 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 162.62 | uW | typical | 162.62 | 162.62 | missed on the schematic |
+| power-down current per column, logic included | at most 1 | 1.9576 | uA | fast_hot | 1.9576 | 1.9576 | missed on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 |  | LSB |  |  |  | not measured |
+| model DNL over 1024 levels | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| routed, slow corner, 5% derate | at least 0 | 1.8966 | ns | typical | 1.8966 | 1.8966 | met |
+| routed, slow corner, 5% derate | at least 0 | 0.2721 | ns | typical | 0.2721 | 0.2721 | met |
+| routed, fast corner, 5% derate | at least 0 | 2.5309 | ns | typical | 2.5309 | 2.5309 | met |
+| routed, fast corner, 5% derate | at least 0 | 0.1146 | ns | typical | 0.1146 | 0.1146 | met |
+| detailed-route violations | at most 0 | 0 |  | typical | 0 | 0 | met |
+| pixel discharged to 0.2 V, code of the row | at least 1023 | 1023 |  | fast_hot | 1023 | 1023 | met on the schematic |
 <!-- end of results -->
 
 ## Use
