@@ -22,7 +22,7 @@ taken into the design (the CLR switch and its windows) and is covered by the ben
      - serious
      - An hv NMOS in the column sink holds COL at VSS in power-down, so every row settles from
        below. The column line is 1 pF.
-     - convert_rows (full-well row after the mid row), wake, benches/column_line.sp
+     - convert_rows (full-well row after the mid row), wake, column_settling (column_line)
    * - F2
      - After the second auto-zero CMP rests where the comparator offset puts it. With OFS 40 ns
        before counting, the count starts late or stops at once (about 12.8 % FS error).

@@ -11,18 +11,17 @@ Converters using Both Voltage and Time Domain Information" (T. Oh, section 4.3.2
 one column with no pipeline stages.
 
 ```
-             VDDH (3.3 V)                          VDD (1.2 V)
-   pixel  ┌──────────────┐                   ┌───────────────────────────────────────────┐
-  PD ─ SF │ sample_switch│ CSB  Cs   X       │                                           │
- ──┬──────┤  (hv TG)     ├──┤├──┬──┤├──┐     │  amplifier  ┌─────────┐     comparator     │
-   │ COL  └──────────────┘      │  Cf  │     │  (PMOS CS)  │  3 low- │                    │
- column_sink (hv, holds COL     ├──────┼─Y───┼─────────────┤  gain   ├── CMP ──► column   │
- at VSS in power-down)          │  AZ  │     │             │  stages │          logic     │
-   ▲ ICOL                       ├─/ ───┘     │             └─────────┘   (sync, counter,  │
-   │                        discharge        │                            latch D, VALID) │
- bias (IREF, rppd/MIM       (I_DIS into X    │                                           │
- filter, EN mirrors)         or the dump)    │  sequencer (array): EN SAM AZ OFS DIS CLR │
-                                             └───────────────────────────────────────────┘
+                 3.3 V domain                          1.2 V domain (core)
+  pixel rows    ┌──────────────┐  CSB   Cs     X               Y
+  PD ─ SF ─ SEL │ sample_switch├───────┤├──────┬───[amplifier]───┬──────────┐
+  ──────┬──── COL ─────────────┘               ├──┤├── Cf ───────┤          │
+        │                                      ├── AZ switch ────┤ CLR      │
+   column_sink ◄── ICOL ── bias ◄── IREF       │                 │          │
+   (holds COL at VSS       │ VG VC1 VC2        │             [comparator] ◄─┘
+    in power-down)         └──────────► [discharge] ── I_DIS     │ CMP
+                                                                 ▼
+                  sequencer (array): EN SAM AZ OFS DIS CLR ──► column logic: sync,
+                                                               counter, D[9:0], VALID
 ```
 
 ## Results
