@@ -1,18 +1,20 @@
-* input-referred noise per conversion, a .noise estimate of each path
+* input-referred noise per conversion, a .noise estimate of each path, schematic
 * ngspice has no periodic noise analysis, so each path is taken from .noise in the configuration
 * where it acts and weighted in benches/noise_post.py. The figure is an estimate from .noise.
+* The loop is opened and X, Y and VG are loaded, so the subcells' schematics are included here.
 .include $ROOT/cells/sample_switch.spice
 .include $ROOT/cells/level_shifter.spice
 .include $ROOT/cells/amplifier.spice
 .include $ROOT/cells/discharge.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/comparator.spice
+.include $ROOT/cells/pixel.spice
+.include $ROOT/cells/column_sink.spice
 
 * supplies and reference
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
 iref VDD IREF dc {73n*iref_scale} ac 1
-vicol ICOL 0 0.8
 ven EN 0 {vdd}
 vofs OFS 0 {vdd}
 vclr CLR 0 0
@@ -20,10 +22,15 @@ vaz AZ 0 {vdd}
 vdis DIS 0 0
 vsam SAM 0 {vdd}
 
-* column source and sampling switch
-vcol COLS 0 dc 1.5 ac 1
-rcol COLS COL 2k
+* column line: one selected pixel with its photodiode held, the column sink fed from the bias
+.param vpd={vddh-0.6}
+vpd PD 0 dc {vpd} ac 1
+vrstb RSTB 0 {vddh}
+xlssel SAM SEL SELB VDD VDDH 0 level_shifter
+xpix COL RSTB SEL PD VDDH 0 pixel
 ccol COL 0 1p
+xlsen EN ENH ENHB VDD VDDH 0 level_shifter
+xsink COL ICOL ENH ENHB VDDH 0 column_sink
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
@@ -42,9 +49,13 @@ cwvg VG 0 20f
 rdc Y X 100meg noisy=0
 ix 0 X dc 0 ac 0
 
-* a second sink with its drain held at a typical X level, current read by a noiseless transimpedance
+* a second sink on a bias of its own, its drain held at a typical X level, current read by a
+* noiseless transimpedance; sharing the main bias would hang a second gate on VG
+iref2 VDD IREF2 dc {73n*iref_scale} ac 0
+xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VBC2 VDD VDD 0 bias
+cwvg2 VG2 0 20f
 vdis2 DIS2 0 {vdd}
-xdis2 SD DIS2 VG VC1 VC2 VDD 0 discharge
+xdis2 SD DIS2 VG2 VC12 VC22 VDD 0 discharge
 vsense SX SD 0
 vsx SX 0 {vdd-0.4}
 hsense SINK 0 vsense 1
@@ -74,22 +85,30 @@ setplot previous
 wrdata noise_rppd.txt onoise_spectrum
 
 * sampling: voltage across Cs while the auto-zero switch is closed
-noise v(x,csb) vcol dec 20 10 100g
+noise v(x,csb) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum
 
+
 * sink current, and the filtered gate that carries the reference noise
-noise v(sink) iref dec 20 1 100meg
+noise v(sink) iref2 dec 20 1 100meg
 setplot previous
 wrdata noise_sink.txt onoise_spectrum
-noise v(vg) iref dec 20 1 100meg
+noise v(vg2) iref2 dec 20 1 100meg
 setplot previous
 wrdata noise_gate.txt onoise_spectrum
+alter iref acmag=0
+alter vpd acmag=0
+alter iref2 acmag=1
 ac dec 20 1 100meg
-wrdata gate_transfer.txt v(sink) v(vg) v(iref)
+wrdata gate_transfer.txt v(sink) v(vg2) v(iref2)
+alter iref2 acmag=0
 
-* decisions: conversion loop, comparator third stage output
+* conversion: column line at the decisions, then the decisions themselves
 alter vaz dc=0
+noise v(csb) vpd dec 20 1 100meg
+setplot previous
+wrdata noise_column.txt onoise_spectrum
 noise v(xcmp.a3p,xcmp.a3m) ix dec 20 10 10g
 setplot previous
 wrdata noise_decision.txt onoise_spectrum

@@ -3,7 +3,7 @@
 
 Every figure is an estimate from .noise, since ngspice has no periodic noise analysis. Each path is
 weighted by the difference that digital CDS takes: the two auto-zero samples, the two discharge
-windows and the two comparator decisions.
+windows, the two comparator decisions, and the column line at the two samples and two decisions.
 """
 import math
 import os
@@ -18,8 +18,12 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 CYCLE_S = 4e-9
 RESET_WINDOW_S = 145 * CYCLE_S
-WINDOW_SPACING_S = (1615 - 230) * CYCLE_S
-SAMPLE_SPACING_S = (1570 - 125) * CYCLE_S
+SIGNAL_SAMPLE_S = 125 * CYCLE_S
+SIGNAL_WINDOW_S = 230 * CYCLE_S
+RESET_SAMPLE_S = 1570 * CYCLE_S
+RESET_WINDOW_START_S = 1615 * CYCLE_S
+WINDOW_SPACING_S = RESET_WINDOW_START_S - SIGNAL_WINDOW_S
+SAMPLE_SPACING_S = RESET_SAMPLE_S - SIGNAL_SAMPLE_S
 FULL_SCALE_S = 1024 * CYCLE_S
 GAIN_FREQUENCY_HZ = 1e5
 
@@ -63,6 +67,26 @@ def cds_weight(freq, signal_s):
     return numpy.abs(difference) ** 2
 
 
+def line_weight(freq, signal_s):
+    """|H|^2 of the column line seen at the signal decision minus its sample, less the same for reset."""
+    omega = 2 * math.pi * freq
+
+    def at(time_s):
+        return numpy.exp(-1j * omega * time_s)
+
+    signal = at(SIGNAL_WINDOW_S + signal_s) - at(SIGNAL_SAMPLE_S)
+    reset = at(RESET_WINDOW_START_S + RESET_WINDOW_S) - at(RESET_SAMPLE_S)
+    return numpy.abs(signal - reset) ** 2
+
+
+def temperature_k():
+    """Corner temperature in kelvin from SIGNOFF_TEMP, which must be given."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    return float(text) + 273.15
+
+
 def worst(results):
     """Name of the case with the largest total, from {name: (total, paths)}."""
     if not results:
@@ -72,15 +96,17 @@ def worst(results):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = temperature_k()
     known = values(folder / "noise_values.txt")
     cs, cf, rtest = known["cs"], known["cf"], known["rtest"]
 
     freq, psd = spectrum(folder / "noise_rppd.txt")
     rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)
 
+    # the voltage held on Cs carries the column line's noise as well as the switch's and the loop's
     freq, psd = spectrum(folder / "noise_sampling.txt")
     sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
+    line_freq, psd_line = spectrum(folder / "noise_column.txt")
 
     freq, psd_sink = spectrum(folder / "noise_sink.txt")
     gate_freq, psd_gate = spectrum(folder / "noise_gate.txt")
@@ -107,16 +133,20 @@ def main():
     decisions = measure.integrate_psd(freq, psd_decision * weight, freq[0], freq[-1]) / comparator_gain[middle] * cf / (cs * slope_factor)
 
     results = {}
+    lines = {}
     for name, signal_s in (("dark", RESET_WINDOW_S), ("full_scale", RESET_WINDOW_S + FULL_SCALE_S)):
         weight = cds_weight(freq_sink := gate_freq, signal_s)
         sink = measure.integrate_psd(freq_sink, psd_own * weight, freq_sink[0], freq_sink[-1]) / cs
         reference = measure.integrate_psd(freq_sink, psd_reference * weight, freq_sink[0], freq_sink[-1]) / cs
         paths = {"sampling": sampling, "sink": sink, "reference": reference, "decision": decisions}
         results[name] = (measure.rss(list(paths.values())), paths)
+        # the line is inside the sampling and decision paths already, so its share is only shown
+        lines[name] = measure.integrate_psd(line_freq, psd_line * line_weight(line_freq, signal_s), line_freq[0], line_freq[-1])
 
     total, paths = results[worst(results)]
     for path, value in paths.items():
         print(f"{path}_uv = {value * 1e6:.2f}")
+    print(f"column_share_uv = {lines[worst(results)] * 1e6:.2f}")
     print(f"dark_uv = {results['dark'][0] * 1e6:.2f}")
     print(f"full_scale_uv = {results['full_scale'][0] * 1e6:.2f}")
     print(f"comparator_enbw_mhz = {enbw / 1e6:.3f}")

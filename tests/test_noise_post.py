@@ -46,6 +46,85 @@ def test_values_and_missing_files(monkeypatch, tmp_path):
     with pytest.raises(ValueError):
         noise_post.values(tmp_path / "values.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "empty"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(FileNotFoundError):
         noise_post.main()
     assert math.isfinite(noise_post.BOLTZMANN)
+
+
+def write_white(path, freq, density_v2):
+    path.write_text("".join(f"{f:.9e} {math.sqrt(density_v2):.9e}\n" for f in freq))
+
+
+def write_complex(path, freq, gains):
+    rows = []
+    for f in freq:
+        rows.append(" ".join(f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for g in gains))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def white_spectra(tmp_path, monkeypatch):
+    """Flat spectra up to 20 MHz with Cs = 1 pF and Cf = 3 pF, so a swapped ratio shows."""
+    freq = numpy.linspace(10.0, 20e6, 200_001)
+    band = freq[-1] - freq[0]
+    cs, cf = 1e-12, 3e-12
+    temperature = 85 + 273.15
+    (tmp_path / "noise_values.txt").write_text(f"cs = {cs}\ncf = {cf}\nrtest = 1e5\nisink = 2.9e-7\n")
+    write_white(tmp_path / "noise_rppd.txt", freq, 4 * noise_post.BOLTZMANN * temperature * 1e5)
+    write_white(tmp_path / "noise_sampling.txt", freq, 1e-16)
+    write_white(tmp_path / "noise_column.txt", freq, 4e-16)
+    write_white(tmp_path / "noise_sink.txt", freq, 4e-26)
+    write_white(tmp_path / "noise_gate.txt", freq, 1e-16)
+    write_white(tmp_path / "noise_decision.txt", freq, 9e-14)
+    # sink gain 1e-5 A/V at the gate, so the gate's share is 1e-26 of the 4e-26 A^2/Hz
+    write_complex(tmp_path / "gate_transfer.txt", freq, [1e-5 + 0j, 1.0 + 0j, 1.0 + 0j])
+    # comparator gain 30 from Y - X, Y - X equal to Y
+    write_complex(tmp_path / "decision_transfer.txt", freq, [30 + 0j, 1 + 0j, 1 + 0j])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    return {"band": band, "cs": cs, "cf": cf}
+
+
+def printed(capsys):
+    return {name.strip(): float(value) for name, _, value in (line.partition("=") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_white_spectra_give_known_paths(white_spectra, capsys):
+    noise_post.main()
+    figures = printed(capsys)
+    band, cs, cf = white_spectra["band"], white_spectra["cs"], white_spectra["cf"]
+    full_scale_s = noise_post.RESET_WINDOW_S + noise_post.FULL_SCALE_S
+
+    # a difference of two samples doubles white noise power, the four line instants take it four times
+    assert figures["sampling_uv"] == pytest.approx(math.sqrt(2 * 1e-16 * band) * 1e6, rel=0.02)
+    assert figures["column_share_uv"] == pytest.approx(math.sqrt(4 * 4e-16 * band) * 1e6, rel=0.02)
+    # the decision is referred through Cf / Cs and the comparator gain
+    assert figures["decision_uv"] == pytest.approx(math.sqrt(2 * 9e-14 * band) / 30 * cf / cs * 1e6, rel=0.02)
+    # charge over both windows on Cs, full scale being the worst
+    assert figures["sink_uv"] == pytest.approx(math.sqrt(3e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
+    assert figures["reference_uv"] == pytest.approx(math.sqrt(1e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
+    assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-3)
+    paths = [figures[name] for name in ("sampling_uv", "sink_uv", "reference_uv", "decision_uv")]
+    assert figures["total_uv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in paths)), rel=1e-3)
+    assert figures["total_uv"] == pytest.approx(figures["full_scale_uv"])
+    assert figures["dark_uv"] < figures["full_scale_uv"]
+
+
+def test_missing_temperature_is_refused(white_spectra, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(ValueError):
+        noise_post.main()
+
+
+def test_garbled_spectrum_is_refused(white_spectra, tmp_path):
+    (tmp_path / "noise_column.txt").write_text("1e3 2e-9\n2e3\n")
+    with pytest.raises(ValueError):
+        noise_post.main()
+
+
+def test_line_weight_cancels_slow_noise_and_quadruples_white():
+    assert noise_post.line_weight(numpy.array([1.0]), noise_post.RESET_WINDOW_S)[0] < 1e-6
+    freq = numpy.linspace(1e3, 50e6, 500_001)
+    weight = noise_post.line_weight(freq, noise_post.RESET_WINDOW_S + noise_post.FULL_SCALE_S)
+    assert numpy.mean(weight) == pytest.approx(4.0, rel=0.02)
