@@ -1,30 +1,40 @@
-* column line settling, three pixels on one line
+* column line settling, three pixels on one line, whole column
 
+.include $ROOT/cells/column.spice
+.include $ROOT/cells/core.spice
 .option method=gear
 
-* supplies
+* supplies and reference
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
+iref VDD IREF {73n*iref_scale}
 
 * row control, 1.2 V logic through 1 kohm with 150 ps edges
+* EN, SAM and AZ span the row, CLR its first 50 cycles, as in the sequencer
 .param tr=150p
-.param row1=1.5u row2=5.0u
+.param row1=1.5u row2=5.0u clear=200n
 venable enable_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0
 + {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0)
+vclr clr_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+clear} {vdd} {row1+clear+tr} 0
++ {row2} 0 {row2+tr} {vdd} {row2+clear} {vdd} {row2+clear+tr} 0)
 vsel1 sel1_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0)
 vsel2 sel2_src 0 pwl(0 0 {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0)
 vrst1 rst1_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row1+2.04u} 0 {row1+2.04u+tr} {vdd} {row1+2.24u} {vdd} {row1+2.24u+tr} 0)
 vrst2 rst2_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row2+2.04u} 0 {row2+2.04u+tr} {vdd} {row2+2.24u} {vdd} {row2+2.24u+tr} 0)
 vrst3 rst3_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0)
 renable enable_src enable 1k
+rsam enable_src sam 1k
+raz enable_src az 1k
+rclr clr_src clr 1k
 rsel1 sel1_src sel1_in 1k
 rsel2 sel2_src sel2_in 1k
 rrst1 rst1_src rst1_in 1k
 rrst2 rst2_src rst2_in 1k
 rrst3 rst3_src rst3_in 1k
+vofs ofs 0 0
+vdis dis 0 0
 
-* level shifters: column enable and row drivers
-xlsen enable ENH ENHB VDD VDDH 0 level_shifter
+* row drivers
 xlssel1 sel1_in SEL1 sel1_out_b VDD VDDH 0 level_shifter
 xlssel2 sel2_in SEL2 sel2_out_b VDD VDDH 0 level_shifter
 xlsrst1 rst1_in rst1_out RSTB1 VDD VDDH 0 level_shifter
@@ -43,56 +53,78 @@ xpx1 COL RSTB1 SEL1 PD1 VDDH 0 pixel
 xpx2 COL RSTB2 SEL2 PD2 VDDH 0 pixel
 xpx3 COL RSTB3 0 PD3 VDDH 0 pixel
 
-* line
+* line, with the column's own sink, switch and core
 cline COL 0 1p
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
-
-* core side: switch, Cs to the held summing node, lv mirror standing in for the core's ICOL sink
-xsw COL CSB ENH ENHB VDDH 0 sample_switch
-xcs X CSB cap_cmim w=31.6u l=31.6u
-vx X 0 0.6
-cwcsb CSB 0 30f
-iref VDD nref {0.75u*iref_scale}
-xmref nref nref 0 0 sg13_lv_nmos w=1.2u l=2u
-xmcol ICOL nref 0 0 sg13_lv_nmos w=1.2u l=2u
+xcol COL IREF enable sam az ofs dis clr CMP VDD VDDH 0 column
+ccmp CMP 0 5f
+.ic v(xcol.xcore.x)=0.6 v(xcol.csb)=0.7
 
 .control
-save v(COL) v(CSB) v(ICOL)
+set num_threads=1
+save v(COL) v(xcol.csb) v(xcol.icol) v(PD1) v(PD2)
 tran 1n 8.1u 0 2n
 
-* each row: signal sample at 500 ns, then a straight line through 1.0 and 2.0 us
-* the line takes out the pixel's own leakage drift, so that only the settling is left
-meas tran col1_s find v(COL) at=2.0u
-meas tran col1_a find v(COL) at=2.5u
-meas tran col1_b find v(COL) at=3.5u
-meas tran csb1_s find v(CSB) at=2.0u
-meas tran csb1_a find v(CSB) at=2.5u
-meas tran csb1_b find v(CSB) at=3.5u
-meas tran col1_r find v(COL) at=4.4u
-meas tran col2_s find v(COL) at=5.5u
-meas tran col2_a find v(COL) at=6.0u
-meas tran col2_b find v(COL) at=7.0u
-meas tran csb2_s find v(CSB) at=5.5u
-meas tran csb2_a find v(CSB) at=6.0u
-meas tran csb2_b find v(CSB) at=7.0u
-meas tran col2_r find v(COL) at=7.9u
-meas tran col_hold max v(COL) from=4.6u to=5.0u
-meas tran icol_max max v(ICOL) from=1.0u to=8.1u
-
-let col1_line = col1_b - 1.5*(col1_b - col1_a)
-let csb1_line = csb1_b - 1.5*(csb1_b - csb1_a)
-let col2_line = col2_b - 1.5*(col2_b - col2_a)
-let csb2_line = csb2_b - 1.5*(csb2_b - csb2_a)
-let settle_mid_mv = 1000*max(abs(col1_s - col1_line), abs(csb1_s - csb1_line))
-let settle_full_mv = 1000*max(abs(col2_s - col2_line), abs(csb2_s - csb2_line))
+* each row: signal sample at 500 ns, settled references 1.0 and 1.5 us later
+* the pixel leaks on, so the reference is moved back by the follower's share of the PD drift
+let failed = 0
+let k = 1
+while k < 3
+  if k = 1
+    let row = 1.5u
+    set pdnode = PD1
+  else
+    let row = 5.0u
+    set pdnode = PD2
+  end
+  let ts = row + 500n
+  let ta = row + 1.5u
+  let tb = row + 2.0u
+  let tr = row + 2.9u
+  let col_s = -1
+  let col_a = -1
+  let col_b = -1
+  let col_r = -1
+  let csb_s = -1
+  let csb_b = -1
+  meas tran col_s find v(COL) at=$&ts
+  meas tran col_a find v(COL) at=$&ta
+  meas tran col_b find v(COL) at=$&tb
+  meas tran col_r find v(COL) at=$&tr
+  meas tran csb_s find v(xcol.csb) at=$&ts
+  meas tran csb_b find v(xcol.csb) at=$&tb
+  meas tran pd_s find v($pdnode) at=$&ts
+  meas tran pd_a find v($pdnode) at=$&ta
+  meas tran pd_b find v($pdnode) at=$&tb
+  if col_s < 0 or col_a < 0 or col_b < 0 or col_r < 0 or csb_s < 0 or csb_b < 0
+    let failed = 1
+  end
+  let gain = 1
+  if abs(pd_b - pd_a) > 0.2m
+    let gain = (col_b - col_a) / (pd_b - pd_a)
+  end
+  let drift = gain * (pd_b - pd_s)
+  let settle = 1000*max(abs(col_s - col_b + drift), abs(csb_s - csb_b + drift))
+  if k = 1
+    let settle_mid_mv = settle
+    let step_mid_v = col_r - col_b
+    let signal_mid_v = col_b
+    let drift_mid_mv_per_us = 1000*abs(pd_b - pd_s)/1.5
+  else
+    let settle_full_mv = settle
+    let step_full_v = col_r - col_b
+    let signal_full_v = col_b
+    let drift_full_mv_per_us = 1000*abs(pd_b - pd_s)/1.5
+  end
+  let k = k + 1
+end
+meas tran hold_v max v(COL) from=4.6u to=5.0u
+meas tran icol_max_v max v(xcol.icol) from=1.0u to=8.1u
+if failed = 1
+  echo "column_line: a measure failed, no figure"
+  quit 1
+end
 let settle_mv = max(settle_mid_mv, settle_full_mv)
-let drift_mv_per_us = 1000*max(abs(col1_b - col1_a), abs(col2_b - col2_a))
-let step_mid_v = col1_r - col1_b
-let step_full_v = col2_r - col2_b
-let signal_mid_v = col1_b
-let signal_full_v = col2_b
-let hold_v = col_hold
-let icol_max_v = icol_max
-print settle_mid_mv settle_full_mv settle_mv drift_mv_per_us step_mid_v step_full_v signal_mid_v signal_full_v hold_v icol_max_v
+let pd_drift_mv_per_us = max(drift_mid_mv_per_us, drift_full_mv_per_us)
+print settle_mid_mv settle_full_mv settle_mv pd_drift_mv_per_us step_mid_v step_full_v signal_mid_v signal_full_v hold_v icol_max_v
 .endc
 .end
