@@ -21,9 +21,9 @@ xmr17 mr_16 IREF mr_17 VSS sg13_hv_nmos w=4.2u l=10u $ string unit
 xmr18 mr_17 IREF VSS VSS sg13_hv_nmos w=4.2u l=10u $ string unit
 
 * sink gate low-pass, about 6 pF with the sink gate
-* The capacitor is kept small because every pF on VG or IREF adds about 12 us to the cold start.
-xrf1 IREF RF VSS rppd w=0.5u l=4327u $ 2.25 Mohm, two halves for 4.5 Mohm: corner 5 to 7 kHz over the corners
-xrf2 RF VG VSS rppd w=0.5u l=4327u $ second half
+* Every pF on VG or IREF adds about 25 us to the cold start, and so does every Mohm of the filter.
+xrf1 IREF RF VSS rppd w=0.5u l=3420u $ 1.8 Mohm, two halves for 3.6 Mohm: corner 10 to 14 kHz, and I_DIS within 1 % of its current by 180 us at slow_cold
+xrf2 RF VG VSS rppd w=0.5u l=3420u $ second half
 xcf VG VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF beside the 4.4 pF sink gate
 
 * cascode bias, always on
