@@ -1,16 +1,28 @@
-* amplifier loop stability in the auto-zero and conversion configurations
-.include $ROOT/cells/core.spice
+* amplifier loop stability in the auto-zero and conversion configurations, schematic
+* The loops are opened inside the core, so the subcells' schematics are included here.
+.include $ROOT/cells/amplifier.spice
+.include $ROOT/cells/discharge.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/level_shifter.spice
+.include $ROOT/cells/column_sink.spice
 
 * supplies and reference
 vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
 iref VDD IREF {73n*iref_scale}
-vicol ICOL 0 0.8
 ven EN 0 {vdd}
 vofs OFS 0 {vdd}
 vdis DIS 0 0
 vclr CLR 0 0
 vaz AZ 0 0
-vcsb CSB 0 1.5
+
+* column at a mid level through the follower's 13 kohm, loaded by the column sink on ICOL
+vcol COL_SOURCE 0 1.5
+rcol COL_SOURCE CSB 13k
+ccol CSB 0 1p
+xlsen EN ENH ENHB VDD VDDH 0 level_shifter
+xsink CSB ICOL ENH ENHB VDDH 0 column_sink
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
 xamp CSB X Y AZ OFS CLR VBN VDD 0 amplifier
@@ -21,9 +33,9 @@ cwx X 0 40f
 cwy Y 0 30f
 ccmp CMP 0 5f
 
-* In the conversion loop the 1 Gohm path holds the conversion operating point at the auto-zero level, its pole is near 50 Hz.
-* DIS is low so that the sink drains the dump and X keeps a DC level.
-rdc Y X 1g
+* In the conversion loop the 100 Mohm path holds the conversion operating point at the auto-zero level,
+* its pole near 350 Hz is far below the loop's crossover. DIS is low so that the sink drains the dump.
+rdc Y X 100meg
 
 * The auto-zero loop is closed through a bench copy of the cell's switch (xazn, xazp) with a Tian probe
 * in series, because the cell's own switch has no node to break. The cell's switch stays off and adds its
@@ -53,6 +65,8 @@ let cf = cf + @c.xamp.xcf19.c1[capacitance] + @c.xamp.xcf20.c1[capacitance] + @c
 alter vaz dc=0
 alter ix acmag=1
 ac dec 40 100 10g
+let fu_conv = -1
+let ph_conv = 0
 let t = -v(y) * 2 * pi * j(frequency) * op1.cf
 let loop = t / (1 - t)
 let mag = abs(loop)
@@ -74,6 +88,8 @@ let iforward = i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 100 10g
+let fu_az = -1
+let ph_az = 0
 let loop = -1 / (1 - 1 / (2 * (ac2.iforward * v(x) - ac2.vforward * i(vprobe)) - ac2.vforward - i(vprobe)))
 let mag = abs(loop)
 meas ac fu_az when mag=1 fall=1
@@ -83,6 +99,10 @@ let pm_az = 180 + ph_az
 echo phase_margin_az_deg = $&pm_az
 echo unity_az_hz = $&fu_az
 
+if ac1.fu_conv <= 0 | fu_az <= 0
+  echo "stability: a loop has no unity-gain crossing, no figure"
+  quit 1
+end
 let worst = pm_az
 if ac1.pm_conv < pm_az
   let worst = ac1.pm_conv
