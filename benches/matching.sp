@@ -20,7 +20,7 @@ while k < 2
   let level = levels[k]
   alterparam vin = $&level
   reset
-  tran 1n 7.8u
+  tran 4n 7.8u
   let vhalf = v(vdd)[0] / 2
 
   * every measure starts from a failing value, so a missed one is never a stale figure
