@@ -9,6 +9,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import row_timing  # noqa: E402
+
 SOURCES = [
     "rtl/fatramp_sequencer.sv",
     "rtl/fatramp_column.sv",
@@ -66,8 +69,12 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found on PATH")
 
+    try:
+        timing = row_timing.load()
+    except (OSError, ValueError) as error:
+        raise BenchError(f"row timing: {error}") from None
     image = work / "tb_fatramp_logic.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image)]
+    run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image)] + row_timing.defines(timing)
         + [str(ROOT / source) for source in SOURCES], work, 120)
     log = run(["vvp", "-n", str(image)], work, RUN_SECONDS)
     (work / "tb_fatramp_logic.log").write_text(log)

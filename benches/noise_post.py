@@ -14,14 +14,17 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
+import row_timing  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-CYCLE_S = 4e-9
+TIMING = row_timing.load()
+CYCLE_S = TIMING["cycle"]
+# the offset step alone discharges in C_ofs VDD / I_DIS plus the comparator delay
 RESET_WINDOW_S = 145 * CYCLE_S
-SIGNAL_SAMPLE_S = 125 * CYCLE_S
-SIGNAL_WINDOW_S = 230 * CYCLE_S
-RESET_SAMPLE_S = 1570 * CYCLE_S
-RESET_WINDOW_START_S = 1615 * CYCLE_S
+SIGNAL_SAMPLE_S = TIMING["sample_signal"] * CYCLE_S
+SIGNAL_WINDOW_S = TIMING["signal_window_start"] * CYCLE_S
+RESET_SAMPLE_S = TIMING["sample_reset"] * CYCLE_S
+RESET_WINDOW_START_S = TIMING["reset_window_start"] * CYCLE_S
 WINDOW_SPACING_S = RESET_WINDOW_START_S - SIGNAL_WINDOW_S
 SAMPLE_SPACING_S = RESET_SAMPLE_S - SIGNAL_SAMPLE_S
 FULL_SCALE_S = 1024 * CYCLE_S

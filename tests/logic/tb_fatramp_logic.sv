@@ -3,9 +3,10 @@
 module tb_fatramp_logic;
 
     localparam real PERIOD = 4.0;
-    localparam int ROW_CYCLES = 2000;
-    localparam int SIGNAL_WIDTH = 1280;
-    localparam int RESET_WIDTH = 256;
+    // the phase table comes from the row timing that the analog benches use, as defines
+    localparam int ROW_CYCLES = `ROW_ROW_LENGTH;
+    localparam int SIGNAL_WIDTH = `ROW_SIGNAL_WINDOW_END - `ROW_SIGNAL_WINDOW_START;
+    localparam int RESET_WIDTH = `ROW_RESET_WINDOW_END - `ROW_RESET_WINDOW_START;
     // the column ignores the first two edges of each window while its synchronizer refills
     localparam int FLUSH = 2;
     localparam int NEVER = -1;
@@ -67,18 +68,23 @@ module tb_fatramp_logic;
         logic [11:0] phase;
         phase = '0;
         if (active) begin
-            phase[11] = during(c, 0, 1875);                                               // EN
-            phase[10] = during(c, 0, 1875);                                               // SAM
-            phase[9]  = during(c, 0, 125) || during(c, 1510, 1570);                       // AZ
-            phase[8]  = during(c, 130, 1510) || during(c, 1575, 1875);                    // OFS
-            phase[7]  = during(c, 230, 1510) || during(c, 1615, 1871);                    // DIS
-            phase[6]  = during(c, 0, 50) || during(c, 132, 190) || during(c, 1510, 1525); // CLR
-            phase[5]  = during(c, 0, 1875);                                               // PX_SEL
-            phase[4]  = during(c, 135, 185);                                              // PX_RST
-            phase[3]  = during(c, 0, 1);                                                  // LOAD
-            phase[2]  = during(c, 230, 1510);                                             // UP
-            phase[1]  = during(c, 1615, 1871);                                            // DOWN
-            phase[0]  = during(c, 1874, 1875);                                            // LATCH
+            phase[11] = during(c, 0, `ROW_ROW_END);                                        // EN
+            phase[10] = during(c, 0, `ROW_ROW_END);                                        // SAM
+            phase[9]  = during(c, 0, `ROW_SAMPLE_SIGNAL)
+                        || during(c, `ROW_SIGNAL_WINDOW_END, `ROW_SAMPLE_RESET);             // AZ
+            phase[8]  = during(c, `ROW_OFFSET_SIGNAL, `ROW_SIGNAL_WINDOW_END)
+                        || during(c, `ROW_OFFSET_RESET, `ROW_ROW_END);                      // OFS
+            phase[7]  = during(c, `ROW_SIGNAL_WINDOW_START, `ROW_SIGNAL_WINDOW_END)
+                        || during(c, `ROW_RESET_WINDOW_START, `ROW_RESET_WINDOW_END);       // DIS
+            phase[6]  = during(c, 0, `ROW_CLEAR_WAKE_END)
+                        || during(c, `ROW_CLEAR_PIXEL_START, `ROW_CLEAR_PIXEL_END)
+                        || during(c, `ROW_CLEAR_RESET_START, `ROW_CLEAR_RESET_END);         // CLR
+            phase[5]  = during(c, 0, `ROW_ROW_END);                                        // PX_SEL
+            phase[4]  = during(c, `ROW_PIXEL_RESET_START, `ROW_PIXEL_RESET_END);            // PX_RST
+            phase[3]  = during(c, 0, 1);                                                   // LOAD
+            phase[2]  = during(c, `ROW_SIGNAL_WINDOW_START, `ROW_SIGNAL_WINDOW_END);        // UP
+            phase[1]  = during(c, `ROW_RESET_WINDOW_START, `ROW_RESET_WINDOW_END);          // DOWN
+            phase[0]  = during(c, `ROW_ROW_END - 1, `ROW_ROW_END);                          // LATCH
         end
         return phase;
     endfunction
@@ -126,18 +132,18 @@ module tb_fatramp_logic;
                                    expected[11 - i]));
                 end
             end
-            if (row_active && row_cycle >= 1 && row_cycle < 1875 && VALID !== 1'b0)
+            if (row_active && row_cycle >= 1 && row_cycle < `ROW_ROW_END && VALID !== 1'b0)
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
-            if (row_active && row_cycle >= 1875 && VALID !== 1'b1)
+            if (row_active && row_cycle >= `ROW_ROW_END && VALID !== 1'b1)
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
         end
     end
 
     always @(posedge column.window_clock) window_edges++;
 
-    // output latch changes only at cycle 1875
+    // output latch changes only at the row's end
     always @(D) begin
-        if (RST_N && $time > 0 && !(row_active && row_cycle == 1875))
+        if (RST_N && $time > 0 && !(row_active && row_cycle == `ROW_ROW_END))
             fail($sformatf("D changed to %0d in cycle %0d", D, row_cycle));
     end
 
