@@ -65,8 +65,8 @@ def write_complex(path, freq, gains):
 
 @pytest.fixture
 def white_spectra(tmp_path, monkeypatch):
-    """Flat spectra up to 20 MHz with Cs = 1 pF and Cf = 3 pF, so a swapped ratio shows."""
-    freq = numpy.linspace(10.0, 20e6, 200_001)
+    """Flat spectra up to 5 MHz with Cs = 1 pF and Cf = 3 pF, so a swapped ratio shows."""
+    freq = numpy.linspace(10.0, 5e6, 50_001)
     band = freq[-1] - freq[0]
     cs, cf = 1e-12, 3e-12
     temperature = 85 + 273.15
