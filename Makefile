@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup test signoff pending clean
+.PHONY: all setup test signoff pending clean crossed
 
 all: rtl synth
 
@@ -25,3 +25,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossed corners, outside CI; the record goes to doc/
+crossed: all
+	$(PYTHON) scripts/crossed_corners.py
