@@ -25,7 +25,7 @@ def start(folder, name, includes, deck, params=""):
     """One ngspice run in a folder of its own, so that each writes its own result file."""
     place = folder / name
     place.mkdir(exist_ok=True)
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     body = body.replace("\n.control", f"\n{params}\n.control", 1) if params else body
     (place / "run.sp").write_text(f"* {name}\n" + "".join(f".include {path}\n" for path in includes) + body)
     log = open(place / "run.log", "w")

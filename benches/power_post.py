@@ -7,10 +7,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
+import row_timing  # noqa: E402
 
-ROW_CYCLES = 2000
-WINDOW_CYCLES = 1280 + 256
-ACTIVE_CYCLES = 1875
+TIMING = row_timing.load()
+ROW_CYCLES = TIMING["row_length"]
+WINDOW_CYCLES = (TIMING["signal_window_end"] - TIMING["signal_window_start"]
+                 + TIMING["reset_window_end"] - TIMING["reset_window_start"])
+ACTIVE_CYCLES = TIMING["row_end"]
 DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd"]
 ROW_NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s"]
 LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped"]

@@ -2,33 +2,18 @@ power_row: one 8 us row of the column, full-well input, controls from the phase 
 
 .option method=gear
 
-.param cyc=4n tr=150p t0=20n
-.func at(cycle) {t0 + cycle*cyc}
+.param t0=20n
+.include $ROOT/benches/row_timing.inc
+.include $ROOT/benches/row_controls.inc
 
 * supplies and reference
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 iref vdd iref {73n*iref_scale}
 
-* row control from the phase table, through 1 kohm
-ven ens 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
-vsam sams 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
-vaz azs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(125)} {vdd} {at(125)+tr} 0
-+ {at(1510)} 0 {at(1510)+tr} {vdd} {at(1570)} {vdd} {at(1570)+tr} 0)
-vclr clrs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(50)} {vdd} {at(50)+tr} 0 {at(132)} 0 {at(132)+tr} {vdd}
-+ {at(190)} {vdd} {at(190)+tr} 0 {at(1510)} 0 {at(1510)+tr} {vdd} {at(1525)} {vdd} {at(1525)+tr} 0)
-vofs ofss 0 pwl(0 0 {at(130)} 0 {at(130)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0
-+ {at(1575)} 0 {at(1575)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
-vdis diss 0 pwl(0 0 {at(230)} 0 {at(230)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0
-+ {at(1615)} 0 {at(1615)+tr} {vdd} {at(1871)} {vdd} {at(1871)+tr} 0)
-vsel sels 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
-vrst rsts 0 pwl(0 0 {at(135)} 0 {at(135)+tr} {vdd} {at(185)} {vdd} {at(185)+tr} 0)
-ren ens en 1k
-rsam sams sam 1k
-raz azs az 1k
-rclr clrs clr 1k
-rofs ofss ofs 1k
-rdis diss dis 1k
+* pixel row select and reset through 1 kohm
+vsel sels 0 pwl(0 0 {at(0)} 0 {at(0)+edge} {vdd} {at(row_end)} {vdd} {at(row_end)+edge} 0)
+vrst rsts 0 pwl(0 0 {at(pixel_reset_start)} 0 {at(pixel_reset_start)+edge} {vdd} {at(pixel_reset_end)} {vdd} {at(pixel_reset_end)+edge} 0)
 rsel sels sel_in 1k
 rrst rsts rst_in 1k
 
@@ -53,8 +38,12 @@ tran 2n 8.02u
 let vhalf = v(vdd)[0]/2
 meas tran analog_vdd avg i(vdd) from=20n to=8.02u
 meas tran analog_vddh avg i(vddh) from=20n to=8.02u
-meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=940n
-meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=6.48u
+meas tran tdis1 when v(dis)=$&vhalf rise=1
+meas tran tdis2 when v(dis)=$&vhalf rise=2
+let after1 = tdis1 + 10n
+let after2 = tdis2 + 10n
+meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=$&after1
+meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=$&after2
 print analog_vdd analog_vddh signal_s reset_s > power_row.txt
 .endc
 .end
