@@ -61,5 +61,9 @@ xa1p AZB AZ VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the switch gate
 xcy Y VSS cap_cmim w=60.5u l=60.5u $ 5.5 pF keeps both loops crossing below the Cf zero at gm/Cf
 
 * output clear
-xclr Y CLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ sets X = Y to one level within the 60 ns clear, whatever the signal window left
+* The pull-down is driven by X, so it is strong while the column pushes X up and nearly lets go
+* near the auto-zero level. A plain switch to VSS overrode the input device at 222 uA and left X
+* 0.28 V low, which kicked the column line at the release.
+xclr Y CLR YC VSS sg13_lv_nmos w=0.6u l=0.13u $ switch only
+xclx YC X VSS VSS sg13_lv_nmos w=1u l=1u $ about 20 uA at the auto-zero level, X settles 50 to 60 mV below it
 .ends

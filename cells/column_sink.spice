@@ -13,10 +13,10 @@ xmnc P G ICOL VSS sg13_hv_nmos w=3u l=1u $ xmg1 density at 0.75 uA, so ICOL sits
 xmpd P P VDDH VDDH sg13_hv_pmos w=3u l=1u $ gm/id near 12 at 0.75 uA
 xmpm C P VDDH VDDH sg13_hv_pmos w=3u l=1u $ 1:1 copy of xmpd
 
-* sink, 1:16
+* sink, 1:8
 xmnd C C VSS VSS sg13_hv_nmos w=0.6u l=2u $ gm/id 8 for low noise, 0.21 V saturation voltage
-xms S C VSS VSS sg13_hv_nmos w=9.6u l=2u $ 16 x xmnd, 10 uA for line settling from above
-xmsc COL G S VSS sg13_hv_nmos w=12u l=1u $ gm/id 13 at 10 uA keeps S near 0.6 V under G
+xms S C VSS VSS sg13_hv_nmos w=4.8u l=2u $ 8 x xmnd, about 5 uA on the line
+xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0.6 V under G
 
 * power-down
 xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only

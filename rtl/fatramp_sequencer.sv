@@ -65,7 +65,7 @@ module fatramp_sequencer (
             SAM    <= active_next && during(cycle_next, 0, 1875);
             PX_SEL <= active_next && during(cycle_next, 0, 1875);
             AZ     <= active_next && (during(cycle_next, 0, 125) || during(cycle_next, 1510, 1570));
-            CLR    <= active_next && (during(cycle_next, 0, 50) || during(cycle_next, 132, 190)
+            CLR    <= active_next && (during(cycle_next, 0, 25) || during(cycle_next, 132, 190)
                                       || during(cycle_next, 1510, 1525));
             OFS    <= active_next && (during(cycle_next, 130, 1510) || during(cycle_next, 1575, 1875));
             PX_RST <= active_next && during(cycle_next, 135, 185);
