@@ -1,4 +1,4 @@
-* wake from power-down, EN to signal sample delay swept
+* wake from power-down, EN to signal sample delay swept, signal and reset conversions of the row
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/core.spice
 .option method=gear
@@ -6,27 +6,31 @@
 * cases: power-down after a row of 1 us and of 50 us, and a long power-down with CSB leaked to VSS
 .param tpd=1u active=1 delay=500n
 .param cyc=4n tr=150p
-.param tw={20n+tpd} ts={tw+delay}
-* CLR keeps its nominal share of the delay (cycle 50 of 125), so it is released before AZ at every delay
-.param tclr={tw+0.4*delay}
-.param iph={4.8n}
+.param tw={20n+tpd} ts={tw+delay} t0={ts-125*cyc}
+* CLR keeps its nominal share of the delay (cycle 25 of 125), so it is released before AZ at every delay
+.param tclr={tw+0.2*delay}
+.param iph={48n}
 
 * supplies and reference
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
 iref VDD IREF {73n*iref_scale}
 
-* row control through 1 kohm
+* row control through 1 kohm, cycles after the signal sample as in the row
 * the run starts inside the previous row (active=1) or in power-down with SAM closed, so that
 * CSB starts at the held column voltage (active=0); either way no node floats in the operating point
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
 vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0)
-vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {ts+7*cyc} 0 {ts+7*cyc+tr} {vdd} {ts+65*cyc} {vdd} {ts+65*cyc+tr} 0)
-vofs ofss 0 pwl(0 0 {ts+5*cyc} 0 {ts+5*cyc+tr} {vdd})
-vdis diss 0 pwl(0 0 {ts+105*cyc} 0 {ts+105*cyc+tr} {vdd})
+vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0
++ {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1570*cyc} {vdd} {t0+1570*cyc+tr} 0)
+vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {t0+132*cyc} 0 {t0+132*cyc+tr} {vdd}
++ {t0+190*cyc} {vdd} {t0+190*cyc+tr} 0 {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1525*cyc} {vdd} {t0+1525*cyc+tr} 0)
+vofs ofss 0 pwl(0 0 {t0+130*cyc} 0 {t0+130*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0
++ {t0+1575*cyc} 0 {t0+1575*cyc+tr} {vdd})
+vdis diss 0 pwl(0 0 {t0+230*cyc} 0 {t0+230*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0
++ {t0+1615*cyc} 0 {t0+1615*cyc+tr} {vdd})
 vsel sels 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vrst rsts 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {ts+10*cyc} 0 {ts+10*cyc+tr} {vdd} {ts+60*cyc} {vdd} {ts+60*cyc+tr} 0)
+vrst rsts 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {t0+135*cyc} 0 {t0+135*cyc+tr} {vdd} {t0+185*cyc} {vdd} {t0+185*cyc+tr} 0)
 ren ens EN 1k
 rsam sams SAM 1k
 raz azs AZ 1k
@@ -41,7 +45,9 @@ xlssel sel_in SEL sel_out_b VDD VDDH 0 level_shifter
 xlsrst rst_in rst_out RSTB VDD VDDH 0 level_shifter
 
 * pixel with its photodiode, integrated to a mid-level row during power-down
-cpd PD 0 5f
+* The photodiode is ten times the usual 5 fF so that its leakage, which runs for a different time
+* before each conversion, moves the references by a tenth as much and is not read as a wake error.
+cpd PD 0 50f
 iph PD 0 pwl(0 0 40n 0 {40n+tr} {iph} 840n {iph} {840n+tr} 0)
 xpx COL RSTB SEL PD VDDH 0 pixel
 cline COL 0 1p
@@ -50,7 +56,7 @@ xcol COL IREF EN SAM AZ OFS DIS CLR CMP VDD VDDH 0 column
 ccmp CMP 0 5f
 
 .control
-save v(DIS) v(CMP) v(COL) v(VDD)
+save v(DIS) v(CMP) v(VDD)
 let tpds = vector(3)
 let tpds[0] = 1u
 let tpds[1] = 50u
@@ -59,36 +65,50 @@ let actives = vector(3)
 let actives[0] = 1
 let actives[1] = 1
 let actives[2] = 0
-let delays = 100n + 50n*vector(10)
-let delays[9] = 1500n
-let runs = 30
+
+* three delays for the interpolated figure, then the 1.5 us reference and the 5 us check on it
+let delays = vector(5)
+let delays[0] = 200n
+let delays[1] = 350n
+let delays[2] = 500n
+let delays[3] = 1500n
+let delays[4] = 5000n
+let count = length(delays)
+let runs = 3 * count
+
 let case_of = vector(runs)
 let delay_of = vector(runs)
 let tsig_of = vector(runs) * 0 - 1
+let trst_of = vector(runs) * 0 - 1
 let k = 0
 while k < runs
-  let c = floor(k / 10)
-  let d = delays[k - 10*c]
+  let c = floor(k / count)
+  let d = delays[k - count*c]
   let p = tpds[c]
   let a = actives[c]
   alterparam tpd = $&p
   alterparam active = $&a
   alterparam delay = $&d
   reset
-  let tdis = 20n + p + d + 105*4n
-  let tstop = tdis + 3.4u
+  let start = 20n + p + d - 125*4n
+  let tstop = start + 1871*4n
   tran 10n $&tstop
   let vhalf = v(VDD)[0]/2
-  let tfrom = tdis - 5n
-  let tcmp = tdis + 20n
+  let tfrom = start + 230*4n - 5n
+  let tcmp = tfrom + 25n
+  let tfrom2 = start + 1615*4n - 5n
+  let tcmp2 = tfrom2 + 25n
   let tsig = -1
+  let trst = -1
   meas tran tsig trig v(DIS) val=$&vhalf rise=1 td=$&tfrom targ v(CMP) val=$&vhalf rise=1 td=$&tcmp
+  meas tran trst trig v(DIS) val=$&vhalf rise=1 td=$&tfrom2 targ v(CMP) val=$&vhalf rise=1 td=$&tcmp2
   let case_of[k] = c
   let delay_of[k] = d
   let tsig_of[k] = tsig
-  echo case $&c delay $&d s: signal time $&tsig s
+  let trst_of[k] = trst
+  echo case $&c delay $&d s: signal time $&tsig s, reset time $&trst s
   let k = k + 1
 end
-print case_of delay_of tsig_of > wake_times.txt
+print case_of delay_of tsig_of trst_of > wake_times.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake time from the signal conversions that benches/wake.sp wrote into $SIGNOFF_DIR."""
+"""Wake time from the row conversions that benches/wake.sp wrote into $SIGNOFF_DIR."""
 import os
 import sys
 from pathlib import Path
@@ -8,52 +8,83 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 
 CASES = ["pd1us", "pd50us", "csb_vss"]
-DELAYS_NS = [100, 150, 200, 250, 300, 350, 400, 450, 500]
+DELAYS_NS = [200, 350, 500]
 REFERENCE_NS = 1500
+CHECK_NS = 5000
 LIMIT_LSB = 2
+AGREEMENT_LSB = 0.2
 
 
 def read_table(path):
-    """Signal times by case and delay in ns, refusing a short, garbled or failed table."""
+    """Signal and reset times by case and delay in ns, refusing a short, garbled or failed table."""
     times = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) != 4 or not words[0].isdigit():
+        if len(words) != 5 or not words[0].isdigit():
             continue
-        case, delay_ns, time = int(float(words[1])), round(float(words[2]) * 1e9), float(words[3])
+        case, delay_ns = int(float(words[1])), round(float(words[2]) * 1e9)
+        signal, reset = float(words[3]), float(words[4])
         if not 0 <= case < len(CASES):
             raise ValueError(f"{path}: case {case} out of range")
-        if time <= 0:
-            raise ValueError(f"{path}: the conversion of case {CASES[case]} at {delay_ns} ns did not cross")
-        times[CASES[case], delay_ns] = time
-    expected = {(case, delay) for case in CASES for delay in DELAYS_NS + [REFERENCE_NS]}
+        for name, time in (("signal", signal), ("reset", reset)):
+            if time <= 0:
+                raise ValueError(f"{path}: the {name} conversion of case {CASES[case]} at {delay_ns} ns did not cross")
+        times[CASES[case], delay_ns] = (signal, reset)
+    expected = {(case, delay) for case in CASES for delay in DELAYS_NS + [REFERENCE_NS, CHECK_NS]}
     if set(times) != expected:
         raise ValueError(f"{path}: {len(times)} conversions, missing {sorted(expected - set(times))}")
     return times
 
 
+def settle_time_ns(delays_ns, errors_lsb, limit_lsb):
+    """Delay at which the error falls within the limit for good, interpolated linearly.
+
+    The reference delay is the last point with zero error, so a sweep that never settles
+    still gives a figure, beyond the swept delays.
+    """
+    points = sorted(zip(delays_ns, errors_lsb))
+    if len({delay for delay, _ in points}) != len(points):
+        raise ValueError("a delay is given twice")
+    if abs(points[-1][1]) > limit_lsb:
+        raise ValueError(f"the longest delay, {points[-1][0]:g} ns, is off by more than {limit_lsb:g} LSB")
+    for (early, early_error), (late, late_error) in zip(reversed(points[:-1]), reversed(points[1:])):
+        if abs(early_error) > limit_lsb:
+            early_error, late_error = abs(early_error), abs(late_error)
+            return early + (early_error - limit_lsb) / (early_error - late_error) * (late - early)
+    return points[0][0]
+
+
 def main():
     times = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_times.txt")
+
+    # signal window alone and signal minus reset, each against the 1.5 us reference
+    figures = {"signal": lambda pair: pair[0], "difference": lambda pair: pair[0] - pair[1]}
     errors = {}
     for case in CASES:
-        reference = times[case, REFERENCE_NS]
-        errors[case] = [(times[case, delay] - reference) * 1e9 / measure.NS_PER_LSB for delay in DELAYS_NS]
-        for delay, error in zip(DELAYS_NS, errors[case]):
-            print(f"error_{case}_{delay}ns_lsb = {error:.3f}")
+        for name, figure in figures.items():
+            reference = figure(times[case, REFERENCE_NS])
+            errors[case, name] = [(figure(times[case, delay]) - reference) * 1e9 / measure.NS_PER_LSB
+                                  for delay in DELAYS_NS + [CHECK_NS]]
+            for delay, error in zip(DELAYS_NS, errors[case, name]):
+                print(f"error_{name}_{case}_{delay}ns_lsb = {error:.3f}")
 
-    # every case is printed before a case that never settles stops the figure
-    values, failures = [], []
+    # the 5 us conversion checks that the reference itself has settled
+    gaps = {key: values[-1] for key, values in errors.items()}
+    for (case, name), gap in gaps.items():
+        print(f"reference_gap_{name}_{case}_lsb = {gap:.3f}")
+    refused = [f"{case} {name} moves {gap:.3f} LSB from 1.5 to 5 us" for (case, name), gap in gaps.items()
+               if abs(gap) > AGREEMENT_LSB]
+    if refused:
+        sys.exit("no wake time, the 1.5 us reference has not settled: " + "; ".join(refused))
+    print(f"reference_gap_lsb = {max(abs(gap) for gap in gaps.values()):.3f}")
+
+    values = []
     for case in CASES:
-        try:
-            value = measure.wake_time_ns(DELAYS_NS, errors[case], LIMIT_LSB)
-        except ValueError as error:
-            failures.append(f"{case}: {error}")
-            continue
-        print(f"time_{case}_ns = {value:g}")
-        values.append(value)
-    if failures:
-        sys.exit("no wake time: " + "; ".join(failures))
-    print(f"time_ns = {max(values):g}")
+        for name in figures:
+            value = settle_time_ns(DELAYS_NS + [REFERENCE_NS], errors[case, name][:-1] + [0.0], LIMIT_LSB)
+            print(f"time_{name}_{case}_ns = {value:.0f}")
+            values.append(value)
+    print(f"time_ns = {max(values):.0f}")
 
 
 if __name__ == "__main__":

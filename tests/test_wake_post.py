@@ -15,21 +15,55 @@ def run(monkeypatch, tmp_path, source):
     wake_post.main()
 
 
-def test_worst_case_sets_the_wake_time(monkeypatch, tmp_path, capsys):
+def figures(out):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines() if "=" in line)}
+
+
+def test_worst_case_and_figure_set_the_wake_time(monkeypatch, tmp_path, capsys):
     run(monkeypatch, tmp_path, "wake_times_settled.txt")
-    out = capsys.readouterr().out
-    assert "time_pd1us_ns = 300" in out
-    assert "time_pd50us_ns = 250" in out
-    assert "time_csb_vss_ns = 400" in out
-    assert "time_ns = 400" in out
-    assert "error_pd1us_100ns_lsb = 5.000" in out
-    assert "error_pd50us_100ns_lsb = -3.000" in out
+    found = figures(capsys.readouterr().out)
+    assert found["time_signal_pd1us_ns"] == 320
+    assert found["time_difference_pd1us_ns"] == 320
+    assert found["time_signal_pd50us_ns"] == 425
+    assert found["time_difference_pd50us_ns"] == 200
+    assert found["time_signal_csb_vss_ns"] == 200
+    assert found["time_difference_csb_vss_ns"] == 370
+    assert found["time_ns"] == 425
+    assert found["error_signal_pd1us_200ns_lsb"] == 6.0
+    assert found["error_signal_pd50us_200ns_lsb"] == -4.0
+    assert found["error_difference_csb_vss_200ns_lsb"] == 4.0
+    assert found["reference_gap_signal_pd1us_lsb"] == 0.1
+    assert found["reference_gap_lsb"] == 0.1
 
 
-def test_unsettled_case_gives_no_figure(monkeypatch, tmp_path, capsys):
+def test_worst_case_last(monkeypatch, tmp_path, capsys):
+    run(monkeypatch, tmp_path, "wake_times_late.txt")
+    found = figures(capsys.readouterr().out)
+    assert found["time_difference_csb_vss_ns"] == 453
+    assert found["time_ns"] == 453
+
+
+def test_unsettled_sweep_reaches_toward_the_reference(monkeypatch, tmp_path, capsys):
+    run(monkeypatch, tmp_path, "wake_times_unsettled.txt")
+    found = figures(capsys.readouterr().out)
+    assert found["time_signal_csb_vss_ns"] == 833
+    assert found["time_ns"] == 833
+
+
+def test_drifting_reference_gives_no_figure(monkeypatch, tmp_path, capsys):
     with pytest.raises(SystemExit):
-        run(monkeypatch, tmp_path, "wake_times_unsettled.txt")
-    assert "time_ns" not in capsys.readouterr().out
+        run(monkeypatch, tmp_path, "wake_times_drifting.txt")
+    out = capsys.readouterr().out
+    assert "reference_gap_signal_pd50us_lsb = 0.300" in out
+    assert "time_ns" not in out
+
+
+def test_settle_time_interpolates_in_both_orders():
+    assert wake_post.settle_time_ns([200, 350, 500, 1500], [6.0, 1.0, 0.5, 0.0], 2) == 320
+    assert wake_post.settle_time_ns([1500, 500, 350, 200], [0.0, 0.5, 1.0, 6.0], 2) == 320
+    assert wake_post.settle_time_ns([200, 350, 500, 1500], [-1.0, 3.0, 0.5, 0.0], 2) == 350 + 60
+    with pytest.raises(ValueError):
+        wake_post.settle_time_ns([200, 200, 1500], [1.0, 1.0, 0.0], 2)
 
 
 def test_missing_and_garbled_tables_fail(monkeypatch, tmp_path):
@@ -43,7 +77,7 @@ def test_missing_and_garbled_tables_fail(monkeypatch, tmp_path):
 
 def test_failed_crossing_fails(monkeypatch, tmp_path):
     text = (CASES / "wake_times_settled.txt").read_text().splitlines()
-    text[4] = text[4].rsplit("\t", 1)[0] + "\t-1.000000e+00"
+    text[6] = text[6].rsplit("\t", 1)[0] + "\t-1.000000e+00"
     (tmp_path / "wake_times.txt").write_text("\n".join(text))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
