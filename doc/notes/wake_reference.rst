@@ -1,0 +1,32 @@
+Wake bench: the reference drifts after enable
+=============================================
+
+The wake bench converts the same row after each delay from EN to the signal sample and compares it
+with the conversion 1.5 us after the same wake. A third conversion 5 us after wake checks that
+reference, and the bench gives no wake time when the two differ by more than 0.2 LSB in the signal
+window or in signal minus reset.
+
+Failure
+-------
+
+At typical the 5 us conversion was 0.30 to 0.33 LSB shorter than the 1.5 us one after a 50 us
+power-down and after a long power-down with CSB at VSS (wake, typical, schematic), so the bench
+refused. The sink gate VG rose by 0.2 mV over the first 3 us after EN and peaked near 8 us, which
+raises I_DIS by about 0.14 %. With the bias cell's EN switch (``xen``) and PB pull-up (``xpu``) tied
+on, VG stayed flat and the two references agreed within 0.001 LSB (the same deck on a copy of the
+cells, typical, schematic). The drift therefore comes from the branch ``xbr``, whose gate is IREF
+and whose drain collapses to VSS in power-down. At EN its channel charge changes and is drawn from
+IREF, and VG follows through the filter.
+
+With those two devices tied on, the wake time was 368 ns at typical, set by a power-down of 1 us,
+with every error at 500 ns within 0.39 LSB.
+
+Fix
+---
+
+Not made here, since the bias cell is outside this change. ``xbr`` must keep its drain in saturation
+in power-down, for example by steering its current into VDD while EN is low instead of opening it.
+
+The bench no longer counts photodiode leakage as a wake error. Its photodiode model is 50 fF with
+the photocurrent scaled to the same mid-level row, so the leakage over the extra 3.5 us before the
+5 us conversion moves the column a tenth as far as with 5 fF.
