@@ -38,10 +38,11 @@ reference voltage, so no reference buffer is needed. The amplifier and comparato
 between rows, while the discharge sink, its cascodes and the reference stay on so that the sink gate
 is never disturbed.
 
-A CLR switch pulls Y, and X through the closed auto-zero switch, to VSS while the column line
-moves at wake and at the pixel reset, and at the start of the second auto-zero. The charge of a
-rising column then enters Cf at once, X never reaches the well diodes above VDD, and every auto-zero
-starts from the same state.
+CLR pulls Y down, and X with it through the closed auto-zero switch, while the column line moves
+at wake and at the pixel reset, and at the start of the second auto-zero. The pull-down is driven by
+X, so it is strong while a rising column pushes X up and balances the input device a little below
+the auto-zero level. The charge of a rising column then enters Cf at once, X never reaches the well
+diodes above VDD, and every auto-zero starts from nearly the same state.
 
 Deviations from the plan
 ------------------------
@@ -52,8 +53,7 @@ took a visible share of the 66 nA reference and raised the V-T gain by 9.7 %. As
 pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must have
 that compliance.
 
-The column sink carries about 10 uA rather than 5 uA, because the line must settle from above
-after the CLR release (see the note on column line settling). A 5.5 pF MIM load on Y sets the
+A 5.5 pF MIM load on Y sets the
 crossover of both amplifier loops below the zero that Cf forms, for 60 degrees of phase margin.
 
 Ports
@@ -69,7 +69,7 @@ SAM     logic   in         closes the sampling switch
 AZ      logic   in         auto-zero of the amplifier
 OFS     logic   in         offset charge step
 DIS     logic   in         steers I_DIS into the summing node
-CLR     logic   in         holds Y at VSS while the column line moves
+CLR     logic   in         pulls Y down while the column line moves
 CMP     logic   out        zero-crossing comparator output, high when Y is above X
 VDD             supply     1.2 V (1.08 to 1.32 V)
 VDDH            supply     3.3 V (3.0 to 3.6 V)
