@@ -22,7 +22,7 @@ ccol COL 0 1p
 ven ENS 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t0+1875*cyc} {vdd} {t0+1875*cyc+edge} 0)
 vsam SAMS 0 PWL(0 {vdd} 20n {vdd} {20n+edge} 0 {t0} 0 {t0+edge} {vdd} {t0+1875*cyc} {vdd} {t0+1875*cyc+edge} 0)
 vaz AZS 0 PWL(0 {vdd} 20n {vdd} {20n+edge} 0 {t0} 0 {t0+edge} {vdd} {t0+125*cyc} {vdd} {t0+125*cyc+edge} 0 {t0+1510*cyc} 0 {t0+1510*cyc+edge} {vdd} {t0+1570*cyc} {vdd} {t0+1570*cyc+edge} 0)
-vclr CLRS 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t0+25*cyc} {vdd} {t0+25*cyc+edge} 0 {t0+132*cyc} 0 {t0+132*cyc+edge} {vdd} {t0+190*cyc} {vdd} {t0+190*cyc+edge} 0 {t0+1510*cyc} 0 {t0+1510*cyc+edge} {vdd} {t0+1525*cyc} {vdd} {t0+1525*cyc+edge} 0)
+vclr CLRS 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t0+25*cyc} {vdd} {t0+25*cyc+edge} 0 {t0+132*cyc} 0 {t0+132*cyc+edge} {vdd} {t0+190*cyc} {vdd} {t0+190*cyc+edge} 0 {t0+1510*cyc} 0 {t0+1510*cyc+edge} {vdd} {t0+1535*cyc} {vdd} {t0+1535*cyc+edge} 0)
 vofs OFSS 0 PWL(0 0 {t0+130*cyc} 0 {t0+130*cyc+edge} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+edge} 0 {t0+1575*cyc} 0 {t0+1575*cyc+edge} {vdd} {t0+1875*cyc} {vdd} {t0+1875*cyc+edge} 0)
 vdis DISS 0 PWL(0 0 {t0+230*cyc} 0 {t0+230*cyc+edge} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+edge} 0 {t0+1615*cyc} 0 {t0+1615*cyc+edge} {vdd} {t0+1871*cyc} {vdd} {t0+1871*cyc+edge} 0)
 ren ENS EN 1k

@@ -16,7 +16,7 @@ vsam sams 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
 vaz azs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(125)} {vdd} {at(125)+tr} 0
 + {at(1510)} 0 {at(1510)+tr} {vdd} {at(1570)} {vdd} {at(1570)+tr} 0)
 vclr clrs 0 pwl(0 0 {at(0)} 0 {at(0)+tr} {vdd} {at(25)} {vdd} {at(25)+tr} 0 {at(132)} 0 {at(132)+tr} {vdd}
-+ {at(190)} {vdd} {at(190)+tr} 0 {at(1510)} 0 {at(1510)+tr} {vdd} {at(1525)} {vdd} {at(1525)+tr} 0)
++ {at(190)} {vdd} {at(190)+tr} 0 {at(1510)} 0 {at(1510)+tr} {vdd} {at(1535)} {vdd} {at(1535)+tr} 0)
 vofs ofss 0 pwl(0 0 {at(130)} 0 {at(130)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0
 + {at(1575)} 0 {at(1575)+tr} {vdd} {at(1875)} {vdd} {at(1875)+tr} 0)
 vdis diss 0 pwl(0 0 {at(230)} 0 {at(230)+tr} {vdd} {at(1510)} {vdd} {at(1510)+tr} 0

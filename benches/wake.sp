@@ -24,7 +24,7 @@ vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
 vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0
 + {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1570*cyc} {vdd} {t0+1570*cyc+tr} 0)
 vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {t0+132*cyc} 0 {t0+132*cyc+tr} {vdd}
-+ {t0+190*cyc} {vdd} {t0+190*cyc+tr} 0 {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1525*cyc} {vdd} {t0+1525*cyc+tr} 0)
++ {t0+190*cyc} {vdd} {t0+190*cyc+tr} 0 {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1535*cyc} {vdd} {t0+1535*cyc+tr} 0)
 vofs ofss 0 pwl(0 0 {t0+130*cyc} 0 {t0+130*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0
 + {t0+1575*cyc} 0 {t0+1575*cyc+tr} {vdd})
 vdis diss 0 pwl(0 0 {t0+230*cyc} 0 {t0+230*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0

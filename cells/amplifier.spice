@@ -65,5 +65,5 @@ xcy Y VSS cap_cmim w=60.5u l=60.5u $ 5.5 pF keeps both loops crossing below the 
 * near the auto-zero level. A plain switch to VSS overrode the input device at 222 uA and left X
 * 0.28 V low, which kicked the column line at the release.
 xclr Y CLR YC VSS sg13_lv_nmos w=0.6u l=0.13u $ switch only
-xclx YC X VSS VSS sg13_lv_nmos w=1u l=1u $ balances the input device at 13 to 53 uA, 53 to 160 mV below the auto-zero level
+xclx YC X VSS VSS sg13_lv_nmos w=2u l=1u $ balances the input device at 23 to 85 uA, 77 to 205 mV below the auto-zero level
 .ends

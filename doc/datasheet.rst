@@ -87,7 +87,7 @@ signal                              asserted cycles
 ==================================  ===========================================
 EN, SAM, PX_SEL                     0 to 1875
 AZ                                  0 to 125, 1510 to 1570
-CLR                                 0 to 25, 132 to 190, 1510 to 1525
+CLR                                 0 to 25, 132 to 190, 1510 to 1535
 OFS                                 130 to 1510, 1575 to 1875
 PX_RST                              135 to 185
 DIS and count up (signal window)    230 to 1510

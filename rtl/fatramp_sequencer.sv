@@ -66,7 +66,7 @@ module fatramp_sequencer (
             PX_SEL <= active_next && during(cycle_next, 0, 1875);
             AZ     <= active_next && (during(cycle_next, 0, 125) || during(cycle_next, 1510, 1570));
             CLR    <= active_next && (during(cycle_next, 0, 25) || during(cycle_next, 132, 190)
-                                      || during(cycle_next, 1510, 1525));
+                                      || during(cycle_next, 1510, 1535));
             OFS    <= active_next && (during(cycle_next, 130, 1510) || during(cycle_next, 1575, 1875));
             PX_RST <= active_next && during(cycle_next, 135, 185);
             DIS    <= active_next && (during(cycle_next, 230, 1510) || during(cycle_next, 1615, 1871));

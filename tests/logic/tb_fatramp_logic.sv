@@ -72,7 +72,7 @@ module tb_fatramp_logic;
             phase[9]  = during(c, 0, 125) || during(c, 1510, 1570);                       // AZ
             phase[8]  = during(c, 130, 1510) || during(c, 1575, 1875);                    // OFS
             phase[7]  = during(c, 230, 1510) || during(c, 1615, 1871);                    // DIS
-            phase[6]  = during(c, 0, 25) || during(c, 132, 190) || during(c, 1510, 1525); // CLR
+            phase[6]  = during(c, 0, 25) || during(c, 132, 190) || during(c, 1510, 1535); // CLR
             phase[5]  = during(c, 0, 1875);                                               // PX_SEL
             phase[4]  = during(c, 135, 185);                                              // PX_RST
             phase[3]  = during(c, 0, 1);                                                  // LOAD
