@@ -9,17 +9,17 @@ window or in signal minus reset.
 Failure
 -------
 
-The 5 us conversion was 0.29 to 0.33 LSB shorter than the 1.5 us one at typical and 0.30 to
-0.54 LSB shorter at fast_hot (wake, schematic), so the bench refused at both corners. Every error at
-500 ns against the 1.5 us reference was within 0.54 LSB at typical and 0.72 LSB at fast_hot. The sink gate VG rose by 0.2 mV over the first 3 us after EN and peaked near 8 us, which
+The 5 us conversion was shorter than the 1.5 us one by up to 0.25 LSB at slow_cold, 0.33 LSB at
+typical and 0.54 LSB at fast_hot (wake, schematic), so the bench refused at every corner. Every
+error at 500 ns against the 1.5 us reference was within 0.27, 0.54 and 0.72 LSB at those corners. The sink gate VG rose by 0.2 mV over the first 3 us after EN and peaked near 8 us, which
 raises I_DIS by about 0.14 %. With the bias cell's EN switch (``xen``) and PB pull-up (``xpu``) tied
 on, VG stayed flat and the two references agreed within 0.001 LSB (the same deck on a copy of the
-cells, typical, schematic, with the 1/1 um clamp device of the time). The drift therefore comes from the branch ``xbr``, whose gate is IREF
+cells, typical, schematic). The drift therefore comes from the branch ``xbr``, whose gate is IREF
 and whose drain collapses to VSS in power-down. At EN its channel charge changes and is drawn from
 IREF, and VG follows through the filter.
 
-With those two devices tied on, the same run gave a wake time of 368 ns at typical, set by a
-power-down of 1 us, with every error at 500 ns within 0.39 LSB.
+With those two devices tied on, the same run gave a wake time of 407 ns at typical, set by a
+power-down of 1 us, with every error at 500 ns within 0.52 LSB.
 
 Fix
 ---
