@@ -30,3 +30,12 @@ in power-down, for example by steering its current into VDD while EN is low inst
 The bench no longer counts photodiode leakage as a wake error. Its photodiode model is 50 fF with
 the photocurrent scaled to the same mid-level row, so the leakage over the extra 3.5 us before the
 5 us conversion moves the column a tenth as far as with 5 fF.
+
+Time step
+---------
+
+The bench runs with a 10 ns maximum step. The same deck at typical with the 1/1 um clamp device
+was run at 5 ns and at 20 ns. At 5 ns no error moved by more than 0.06 LSB and no reference gap by
+more than 0.01 LSB. At 20 ns an error at 350 ns moved by 0.21 LSB, more than a tenth of its margin,
+so 20 ns was not taken. The three corners took 3.4, 3.4 and 4.9 CPU-minutes (typical, fast_hot,
+slow_cold).
