@@ -35,7 +35,7 @@ Time step
 ---------
 
 The bench runs with a 10 ns maximum step. The same deck at typical with the 1/1 um clamp device
-was run at 5 ns and at 20 ns. At 5 ns no error moved by more than 0.06 LSB and no reference gap by
-more than 0.01 LSB. At 20 ns an error at 350 ns moved by 0.21 LSB, more than a tenth of its margin,
+was run at 5 ns and at 20 ns. At 5 ns the errors below 5 LSB moved by at most 0.06 LSB, an error
+of 129 LSB by 0.1 LSB, and no reference gap by more than 0.01 LSB. At 20 ns an error at 350 ns moved by 0.21 LSB, more than a tenth of its margin,
 so 20 ns was not taken. The three corners took 3.4, 3.4 and 4.9 CPU-minutes (typical, fast_hot,
 slow_cold).
