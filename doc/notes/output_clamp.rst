@@ -81,10 +81,10 @@ Results on the schematic:
      - 1023
      - 1023
      - convert_over, fast_hot
-   * - INL, slow_cold
+   * - INL, slow_cold, typical, fast_hot
      - 0.096 LSB or less
-     - 0.32 LSB
-     - linearity, slow_cold (before: the whole run on commit 2277f76)
+     - 0.32, 0.061, 0.148 LSB
+     - linearity (before: the whole run on commit 2277f76)
 
 The wake bench itself refuses its figure at present, because its 5 us check does not agree with
 the 1.5 us reference (``wake_reference.rst``).
