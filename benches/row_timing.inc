@@ -6,5 +6,5 @@
 .param sample_reset=1570 offset_reset=1575
 .param reset_window_start=1615 reset_window_end=1871
 .param row_end=1875 row_length=2000
-.param clear_wake_end=50 clear_pixel_start=132 clear_pixel_end=190
-.param clear_reset_start=1510 clear_reset_end=1525
+.param clear_wake_end=25 clear_pixel_start=132 clear_pixel_end=190
+.param clear_reset_start=1510 clear_reset_end=1535

@@ -13,8 +13,8 @@ GOOD = """* phase table
 .param sample_reset=1570 offset_reset=1575
 .param reset_window_start=1615 reset_window_end=1871
 .param row_end=1875 row_length=2000
-.param clear_wake_end=50 clear_pixel_start=132 clear_pixel_end=190
-.param clear_reset_start=1510 clear_reset_end=1525
+.param clear_wake_end=25 clear_pixel_start=132 clear_pixel_end=190
+.param clear_reset_start=1510 clear_reset_end=1535
 """
 
 
@@ -45,7 +45,7 @@ def test_project_table_loads():
     ("row_end=1875", "row_end=1875 row_end=1876"),
     ("offset_signal=130", "offset_signal=120"),
     (".param cycle=4n", "cycle=4n"),
-    ("clear_reset_end=1525", "clear_reset_end=1525 clear_spare=3"),
+    ("clear_reset_end=1535", "clear_reset_end=1525 clear_spare=3"),
 ])
 def test_broken_tables_are_refused(tmp_path, change):
     with pytest.raises(ValueError):

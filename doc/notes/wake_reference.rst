@@ -1,0 +1,41 @@
+Wake bench: the reference drifts after enable
+=============================================
+
+The wake bench converts the same row after each delay from EN to the signal sample and compares it
+with the conversion 1.5 us after the same wake. A third conversion 5 us after wake checks that
+reference, and the bench gives no wake time when the two differ by more than 0.2 LSB in the signal
+window or in signal minus reset.
+
+Failure
+-------
+
+The 5 us conversion was shorter than the 1.5 us one by up to 0.25 LSB at slow_cold, 0.33 LSB at
+typical and 0.54 LSB at fast_hot (wake, schematic), so the bench refused at every corner. Every
+error at 500 ns against the 1.5 us reference was within 0.27, 0.54 and 0.72 LSB at those corners. The sink gate VG rose by 0.2 mV over the first 3 us after EN and peaked near 8 us, which
+raises I_DIS by about 0.14 %. With the bias cell's EN switch (``xen``) and PB pull-up (``xpu``) tied
+on, VG stayed flat and the two references agreed within 0.001 LSB (the same deck on a copy of the
+cells, typical, schematic). The drift therefore comes from the branch ``xbr``, whose gate is IREF
+and whose drain collapses to VSS in power-down. At EN its channel charge changes and is drawn from
+IREF, and VG follows through the filter.
+
+With those two devices tied on, the same run gave a wake time of 407 ns at typical, set by a
+power-down of 1 us, with every error at 500 ns within 0.52 LSB.
+
+Fix
+---
+
+Not made here, since the bias cell is outside this change. ``xbr`` must keep its drain in saturation
+in power-down, for example by steering its current into VDD while EN is low instead of opening it.
+
+The bench no longer counts photodiode leakage as a wake error. Its photodiode model is 50 fF with
+the photocurrent scaled to the same mid-level row, so the leakage over the extra 3.5 us before the
+5 us conversion moves the column a tenth as far as with 5 fF.
+
+Time step
+---------
+
+The bench runs with a 10 ns maximum step. The same deck at typical with the 1/1 um clamp device
+was run at 5 ns and at 20 ns. At 5 ns the errors below 5 LSB moved by at most 0.06 LSB, an error
+of 129 LSB by 0.1 LSB, and no reference gap by more than 0.01 LSB. At 20 ns an error at 350 ns moved by 0.21 LSB, more than a tenth of its margin,
+so 20 ns was not taken. The three corners took 3.4, 3.4 and 4.9 CPU-minutes (typical, fast_hot,
+slow_cold).
