@@ -4,11 +4,13 @@
 .option method=gear
 
 * cases: power-down after a row of 1 us and of 50 us, and a long power-down with CSB leaked to VSS
+.include $ROOT/benches/row_timing.inc
 .param tpd=1u active=1 delay=500n
-.param cyc=4n tr=150p
-.param tw={20n+tpd} ts={tw+delay} t0={ts-125*cyc}
-* CLR keeps its nominal share of the delay (cycle 25 of 125), so it is released before AZ at every delay
-.param tclr={tw+0.2*delay}
+.param tr=150p
+.param tw={20n+tpd} ts={tw+delay} t0={ts-sample_signal*cycle}
+.func at(c) {t0 + c*cycle}
+* CLR keeps its nominal share of the delay, so it is released before AZ at every delay
+.param tclr={tw+clear_wake_end/sample_signal*delay}
 .param iph={48n}
 
 * supplies and reference
@@ -22,15 +24,15 @@ iref VDD IREF {73n*iref_scale}
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
 vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
 vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0
-+ {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1570*cyc} {vdd} {t0+1570*cyc+tr} 0)
-vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {t0+132*cyc} 0 {t0+132*cyc+tr} {vdd}
-+ {t0+190*cyc} {vdd} {t0+190*cyc+tr} 0 {t0+1510*cyc} 0 {t0+1510*cyc+tr} {vdd} {t0+1535*cyc} {vdd} {t0+1535*cyc+tr} 0)
-vofs ofss 0 pwl(0 0 {t0+130*cyc} 0 {t0+130*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0
-+ {t0+1575*cyc} 0 {t0+1575*cyc+tr} {vdd})
-vdis diss 0 pwl(0 0 {t0+230*cyc} 0 {t0+230*cyc+tr} {vdd} {t0+1510*cyc} {vdd} {t0+1510*cyc+tr} 0
-+ {t0+1615*cyc} 0 {t0+1615*cyc+tr} {vdd})
++ {at(signal_window_end)} 0 {at(signal_window_end)+tr} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+tr} 0)
+vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {at(clear_pixel_start)} 0 {at(clear_pixel_start)+tr} {vdd}
++ {at(clear_pixel_end)} {vdd} {at(clear_pixel_end)+tr} 0 {at(clear_reset_start)} 0 {at(clear_reset_start)+tr} {vdd} {at(clear_reset_end)} {vdd} {at(clear_reset_end)+tr} 0)
+vofs ofss 0 pwl(0 0 {at(offset_signal)} 0 {at(offset_signal)+tr} {vdd} {at(signal_window_end)} {vdd} {at(signal_window_end)+tr} 0
++ {at(offset_reset)} 0 {at(offset_reset)+tr} {vdd})
+vdis diss 0 pwl(0 0 {at(signal_window_start)} 0 {at(signal_window_start)+tr} {vdd} {at(signal_window_end)} {vdd} {at(signal_window_end)+tr} 0
++ {at(reset_window_start)} 0 {at(reset_window_start)+tr} {vdd})
 vsel sels 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vrst rsts 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {t0+135*cyc} 0 {t0+135*cyc+tr} {vdd} {t0+185*cyc} {vdd} {t0+185*cyc+tr} 0)
+vrst rsts 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {at(pixel_reset_start)} 0 {at(pixel_reset_start)+tr} {vdd} {at(pixel_reset_end)} {vdd} {at(pixel_reset_end)+tr} 0)
 ren ens EN 1k
 rsam sams SAM 1k
 raz azs AZ 1k
@@ -54,6 +56,11 @@ cline COL 0 1p
 
 xcol COL IREF EN SAM AZ OFS DIS CLR CMP VDD VDDH 0 column
 ccmp CMP 0 5f
+
+* phase times for the control section, which cannot read parameters, as the values of idle sources
+vmark_window1 mark_window1 0 dc {at(signal_window_start)}
+vmark_window2 mark_window2 0 dc {at(reset_window_start)}
+vmark_stop mark_stop 0 dc {at(reset_window_end)}
 
 .control
 save v(DIS) v(CMP) v(VDD)
@@ -90,13 +97,12 @@ while k < runs
   alterparam active = $&a
   alterparam delay = $&d
   reset
-  let start = 20n + p + d - 125*4n
-  let tstop = start + 1871*4n
+  let tstop = @vmark_stop[dc]
+  let tfrom = @vmark_window1[dc] - 5n
+  let tfrom2 = @vmark_window2[dc] - 5n
   tran 10n $&tstop
   let vhalf = v(VDD)[0]/2
-  let tfrom = start + 230*4n - 5n
   let tcmp = tfrom + 25n
-  let tfrom2 = start + 1615*4n - 5n
   let tcmp2 = tfrom2 + 25n
   let tsig = -1
   let trst = -1
