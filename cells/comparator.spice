@@ -40,14 +40,4 @@ xcsn OC VBC VSS VSS sg13_lv_nmos w=1u l=1u $ one tail unit, 1.5 uA pull-down
 xoffc OC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds OUT low while the tails are off
 xb2n OUT OC VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the synchronizer flop
 xb2p OUT OC VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the synchronizer flop
-
-* wire estimates
-cw1m A1M VSS 10f
-cw1p A1P VSS 10f
-cw2m A2M VSS 10f
-cw2p A2P VSS 10f
-cw3m A3M VSS 10f
-cw3p A3P VSS 10f
-cw4 O4 VSS 5f
-cw5 OC VSS 5f
 .ends

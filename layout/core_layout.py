@@ -1,0 +1,244 @@
+"""The drawn core: amplifier with its capacitor array, discharge sink, bias and comparator.
+
+usage: core_layout.py PCELLS_GDS OUT_GDS [CELL]
+"""
+
+import sys
+
+import gdstk
+
+import capacitor_array
+from draw import M2, Block, Device, capacitor, mos, rect, resistor
+
+PARTS = {}
+LIBRARY = None
+
+
+def part(name):
+    return PARTS[name]
+
+
+def n(block, name, size, d, g, s):
+    return mos(f"{block}_{name}", part(size), d, g, s)
+
+
+def hv(block, name, size, d, g, s):
+    return mos(f"{block}_{name}", part(size), d, g, s, high_voltage=True)
+
+
+def renamed(device, mapping):
+    terminals = []
+    for terminal in device.terminals:
+        moved = terminal.moved(0, 0)
+        moved.net = mapping.get(terminal.net, terminal.net)
+        terminals.append(moved)
+    return Device(device.name, device.cell, terminals, device.extra)
+
+
+def build_block(block):
+    return block.build(LIBRARY, part("ptap"), part("ntap"))
+
+
+def comparator():
+    b = "cmp"
+    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True)
+
+    # input pair, common centroid between dummies
+    dummy = ("VSS", "VSS", "VSS")
+    halves = {"A": ("A1M", "INP", "T1"), "B": ("A1P", "INN", "T1")}
+    pair = [n(b, "xt1", "n_4_1", "T1", "VBC", "VSS"), n(b, "dummy1", "n_5_1", *dummy)]
+    for index, side in enumerate("ABBA"):
+        pair.append(n(b, f"x{'p' if side == 'A' else 'n'}1_{index}", "n_5_1", *halves[side]))
+    pair.append(n(b, "dummy2", "n_5_1", *dummy))
+    block.row(pair)
+
+    block.row([
+        n(b, "xt2", "n_2_1", "T2", "VBC", "VSS"),
+        n(b, "xp2", "n_2_0p5", "A2M", "A1P", "T2"),
+        n(b, "xn2", "n_2_0p5", "A2P", "A1M", "T2"),
+        n(b, "xt3", "n_2_1", "T3", "VBC", "VSS"),
+        n(b, "xp3", "n_2_0p5", "A3M", "A2P", "T3"),
+        n(b, "xn3", "n_2_0p5", "A3P", "A2M", "T3"),
+        n(b, "xt4", "n_2_1", "T4", "VBC", "VSS"),
+        n(b, "xp4", "n_2_0p5", "D4", "A3P", "T4"),
+        n(b, "xn4", "n_2_0p5", "O4", "A3M", "T4"),
+        n(b, "xcsn", "n_1_1", "OC", "VBC", "VSS"),
+        n(b, "xb2n", "n_0p6_0p13", "OUT", "OC", "VSS"),
+    ])
+    block.row([
+        n(b, "xm4a", "p_2_0p5", "D4", "D4", "VDD"),
+        n(b, "xm4b", "p_2_0p5", "O4", "D4", "VDD"),
+        n(b, "xoff", "p_0p3_0p13", "O4", "EN", "VDD"),
+        n(b, "xcsp", "p_1_0p5", "OC", "O4", "VDD"),
+        n(b, "xoffc", "p_0p3_0p13", "OC", "EN", "VDD"),
+        n(b, "xb2p", "p_1p2_0p13", "OUT", "OC", "VDD"),
+    ], well="n", taps="n")
+    block.row([
+        resistor(f"{b}_xr1m", part("rppd_100k"), "VDD", "A1M"),
+        resistor(f"{b}_xr1p", part("rppd_100k"), "VDD", "A1P"),
+        resistor(f"{b}_xr2m", part("rppd_200k"), "VDD", "A2M"),
+        resistor(f"{b}_xr2p", part("rppd_200k"), "VDD", "A2P"),
+        resistor(f"{b}_xr3m", part("rppd_200k"), "VDD", "A3M"),
+        resistor(f"{b}_xr3p", part("rppd_200k"), "VDD", "A3P"),
+        capacitor(f"{b}_xc3m", part("cap_pole"), "A3M", "VSS"),
+        capacitor(f"{b}_xc3p", part("cap_pole"), "A3P", "VSS"),
+    ])
+    return build_block(block)
+
+
+def strings_row(b):
+    """Sink units (two strings of 9) and reference units (one string of 18), interleaved, a dummy at each end."""
+    def unit(name, string, k, length, top, gate):
+        drain = top if k == 1 else f"{string}_{k - 1}"
+        source = "VSS" if k == length else f"{string}_{k}"
+        return hv(b, f"{name}{k}", "hvn_unit", drain, gate, source)
+
+    row = [hv(b, "dummy1", "hvn_unit", "VSS", "VSS", "VSS")]
+    for k in range(1, 10):
+        row.append(unit("xma", "ma", k, 9, "S0", "VG"))
+        row.append(unit("xmr", "mr", 2 * k - 1, 18, "IREF", "IREF"))
+        row.append(unit("xmb", "mb", k, 9, "S0", "VG"))
+        row.append(unit("xmr", "mr", 2 * k, 18, "IREF", "IREF"))
+    row.append(hv(b, "dummy2", "hvn_unit", "VSS", "VSS", "VSS"))
+    return row
+
+
+def discharge():
+    b = "dis"
+    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True)
+    block.row(strings_row(b))
+    block.row([
+        n(b, "xc1", "n_2_1", "S1", "VC1", "S0"),
+        n(b, "xc2", "n_2_1", "S2", "VC2", "S1"),
+        n(b, "xon", "n_2_0p13", "X", "DISQ", "S2"),
+        n(b, "xdump", "n_2_0p13", "VDD", "DISN", "S2"),
+        n(b, "xi1n", "n_0p3_0p13", "DISN", "DIS", "VSS"),
+        n(b, "xi2n", "n_0p3_0p13", "DISQ", "DISN", "VSS"),
+    ])
+    block.row([
+        n(b, "xi1p", "p_0p6_0p13", "DISN", "DIS", "VDD"),
+        n(b, "xi2p", "p_0p6_0p13", "DISQ", "DISN", "VDD"),
+    ], well="n", taps="n")
+    return build_block(block)
+
+
+def bias():
+    b = "bias"
+    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"])
+
+    # cascode bias strings
+    cascode = []
+    for k in range(1, 5):
+        cascode.append(hv(b, f"xmc{k}", "hvn_cascode_bias", "PC" if k == 1 else f"mc_{k - 1}", "IREF",
+                          "VSS" if k == 4 else f"mc_{k}"))
+    cascode.append(hv(b, "xbr", "hvn_branch", "NB", "IREF", "VSS"))
+    block.row(cascode)
+
+    def diode_string(name, gate, count):
+        units = []
+        for k in range(1, count + 1):
+            units.append(n(b, f"x{name}{k}", "n_0p15_10", gate if k == 1 else f"{name}_{k - 1}", gate,
+                           "VSS" if k == count else f"{name}_{k}"))
+        return units
+
+    second = diode_string("d2", "VC2", 30)
+    block.row(diode_string("d1", "VC1", 15))
+    block.row(second[:15])
+    block.row(second[15:])
+
+    block.row([
+        n(b, "xen", "n_0p5_0p13", "PB", "EN", "NB"),
+        n(b, "xdn", "n_6_2", "VBN", "VBN", "VSS"),
+        n(b, "xdc", "n_1_1", "VBC", "VBC", "VSS"),
+        n(b, "xcol", "n_2_2", "ICOL", "VBN", "VSS"),
+        n(b, "xoffn", "n_0p3_0p13", "VBN", "ENB", "VSS"),
+        n(b, "xoffc", "n_0p3_0p13", "VBC", "ENB", "VSS"),
+        n(b, "xin", "n_0p3_0p13", "ENB", "EN", "VSS"),
+    ])
+    block.row([
+        n(b, "xpc0", "p_0p5_2", "PC", "PC", "VDD"),
+        n(b, "xpc1", "p_1_2", "VC1", "PC", "VDD"),
+        n(b, "xpc2", "p_1_2", "VC2", "PC", "VDD"),
+        n(b, "xpu", "p_0p3_0p13", "PB", "EN", "VDD"),
+        n(b, "xpb0", "p_2_4", "PB", "PB", "VDD"),
+        n(b, "xpbn", "p_2p7_4", "VBN", "PB", "VDD"),
+        n(b, "xpbc", "p_1p6_4", "VBC", "PB", "VDD"),
+        n(b, "xip", "p_0p6_0p13", "ENB", "EN", "VDD"),
+    ], well="n", taps="n")
+    block.row([
+        resistor(f"{b}_xrf1", part("rppd_filter"), "IREF", "RF"),
+        resistor(f"{b}_xrf2", part("rppd_filter"), "RF", "VG"),
+        capacitor(f"{b}_xcf", part("cap_filter"), "VG", "VSS"),
+    ])
+    return build_block(block)
+
+
+def amplifier(swaps=()):
+    b = "amp"
+    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "VDD", "VSS"])
+    array, _ = capacitor_array.build(LIBRARY, part("cap_unit"), swaps=swaps)
+
+    # transistors, kept to two short rows so that a changed device is a local edit
+    block.row([
+        n(b, "xmn", "n_12_2_x2", "Y", "VBN", "VSS"),
+        n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "VSS"),
+        n(b, "xazn", "n_4_0p13", "X", "AZ", "Y"),
+        n(b, "xa1n", "n_0p5_0p13", "AZB", "AZ", "VSS"),
+        n(b, "xo1n", "n_0p3_0p13", "OFSN", "OFS", "VSS"),
+        n(b, "xo2n", "n_0p6_0p13", "OFSQ", "OFSN", "VSS"),
+    ])
+    block.row([
+        n(b, "xmp", "p_32_0p5_x4", "Y", "X", "VDD"),
+        n(b, "xazp", "p_8_0p13", "X", "AZB", "Y"),
+        n(b, "xa1p", "p_1_0p13", "AZB", "AZ", "VDD"),
+        n(b, "xo1p", "p_0p6_0p13", "OFSN", "OFS", "VDD"),
+        n(b, "xo2p", "p_1p2_0p13", "OFSQ", "OFSN", "VDD"),
+    ], well="n", taps="n")
+    block.row([array, capacitor(f"{b}_xcy", part("cap_load"), "Y", "VSS")], gap=4.0)
+    return build_block(block)
+
+
+PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "VSS"]
+
+
+def core(swaps=()):
+    block = Block("core", PORTS)
+    block.row([discharge()], taps=None)
+    block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"})], taps=None, gap=4.0)
+    block.row([amplifier(swaps)], taps=None)
+    device = block.build(LIBRARY, part("ptap"), part("ntap"), spine_order=PORTS)
+
+    # pins on the port stubs
+    for terminal in device.terminals:
+        x, y = terminal.x, terminal.y
+        rect(device.cell, (M2[0], 2), x - 0.13, y - 0.6, x + 0.13, y + 0.15)
+        for texttype in (2, 25):
+            device.cell.add(gdstk.Label(terminal.net, (x, y - 0.2), layer=M2[0], texttype=texttype))
+    return device
+
+
+CELLS = {"core": core, "comparator": comparator, "discharge": discharge, "bias": bias, "amplifier": amplifier}
+
+
+def main():
+    global LIBRARY
+    pcells, out = sys.argv[1], sys.argv[2]
+    name = sys.argv[3] if len(sys.argv) > 3 else "core"
+    LIBRARY = gdstk.Library("fatramp_core", unit=1e-6, precision=1e-9)
+    for cell in gdstk.read_gds(pcells).cells:
+        PARTS[cell.name] = cell
+    device = CELLS[name]()
+    top = device.cell
+    if name != "core":
+        for terminal in device.terminals:
+            x, y = terminal.x, terminal.y
+            rect(top, (M2[0], 2), x - 0.13, y - 0.6, x + 0.13, y + 0.15)
+            for texttype in (2, 25):
+                top.add(gdstk.Label(terminal.net, (x, y - 0.2), layer=M2[0], texttype=texttype))
+    out_library = gdstk.Library("fatramp_core", unit=1e-6, precision=1e-9)
+    out_library.add(top, *top.dependencies(True))
+    out_library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
