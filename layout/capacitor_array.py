@@ -64,7 +64,9 @@ def build(library, unit, name="cap_array", swaps=()):
     # X down to Metal4 at the corner above the centre row, between the centre columns
     corner_x = (COLUMNS // 2 + 1) * PITCH - (PITCH - size) / 2
     corner_y = (ROWS // 2 + 2) * PITCH - (PITCH - size) / 2
-    rect(cell, TOPMETAL1, corner_x - 1.8, corner_y - 1.8, corner_x + 1.8, corner_y + 1.8)
+    # a band between the plates, flush with their edges so that it leaves no notch (TM1.a)
+    gap_low = corner_y - (PITCH - plate[1] + plate[0]) / 2
+    rect(cell, TOPMETAL1, corner_x - PITCH / 2, gap_low, corner_x + PITCH / 2, gap_low + PITCH - plate[1] + plate[0])
     square(cell, TOPVIA1, corner_x, corner_y, 0.42)
     square(cell, M5, corner_x, corner_y, 0.66)
     square(cell, VIA4, corner_x, corner_y, 0.19)

@@ -204,8 +204,8 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 def core(swaps=()):
     block = Block("core", PORTS)
     block.row([discharge()], taps=None)
-    block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"})], taps=None, gap=4.0)
-    block.row([amplifier(swaps)], taps=None)
+    block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
+              taps=None, gap=4.0)
     device = block.build(LIBRARY, part("ptap"), part("ntap"), spine_order=PORTS)
 
     # pins on the port stubs

@@ -29,12 +29,18 @@ VIA = 0.19
 GAP = 1.0
 
 
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
 def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -45,7 +51,7 @@ def via_stack(cell, x, y, top, bottom="m2"):
     vias = [VIA1, VIA2, VIA3, VIA4]
     low, high = levels.index(bottom), levels.index(top)
     for level in range(low, high + 1):
-        square(cell, metals[level], x, y, 0.3 if level == 0 else 0.34)
+        square(cell, metals[level], x, y, 0.3 if level == 0 else 0.4)
     for level in range(low, high):
         square(cell, vias[level], x, y, VIA)
 
@@ -159,11 +165,13 @@ def guard_ring(cell, x0, y0, x1, y1, width=0.6):
         rect(cell, SUBSTRATE, a, b, c, d)
         rect(cell, PSD, a - 0.1, b - 0.1, c + 0.1, d + 0.1)
         rect(cell, M1, a, b, c, d)
-        length = max(c - a, d - b)
-        count = int((length - 0.6) / 0.5)
-        for index in range(count + 1):
-            offset = 0.3 + index * 0.5 + 0.08
-            if c - a > d - b:
+        # corners belong to the horizontal sides only
+        horizontal = c - a > d - b
+        start = 0.3 if horizontal else width + 0.3
+        length = (c - a if horizontal else d - b) - 2 * start
+        for index in range(int(length / 0.5) + 1):
+            offset = start + index * 0.5
+            if horizontal:
                 square(cell, CONT, a + offset, (b + d) / 2, 0.16)
             else:
                 square(cell, CONT, (a + c) / 2, b + offset, 0.16)
@@ -194,9 +202,18 @@ class Block:
         for index, (devices, well, taps, gap) in enumerate(self.rows):
             row = list(devices)
             if taps == "p":
-                row = [tap(f"{self.name}_t{index}a", ptap, "VSS")] + row + [tap(f"{self.name}_t{index}b", ptap, "VSS")]
+                # a substrate tie within every 20 um of n+ (LU.b)
+                row, run = [tap(f"{self.name}_t{index}_0", ptap, "VSS")], 0.0
+                for device in devices:
+                    width = device.x1 - device.x0 + gap
+                    if run + width > 14.0 and run > 0:
+                        row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
+                        run = 0.0
+                    row.append(device)
+                    run += width
+                row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
             elif taps == "n":
-                row = [tap(f"{self.name}_t{index}a", ntap, "VDD")] + row + [tap(f"{self.name}_t{index}b", ntap, "VDD")]
+                row = [tap(f"{self.name}_n{index}a", ntap, "VDD")] + row + [tap(f"{self.name}_n{index}b", ntap, "VDD")]
             layouts.append(row)
 
         # channel contents first, to know each channel's height
@@ -204,7 +221,7 @@ class Block:
         for row in layouts:
             x, positions = 0.0, []
             for device in row:
-                positions.append(x - device.x0)
+                positions.append(snap(x - device.x0, 0.01))
                 x += device.x1 - device.x0 + self.rows[len(x_positions)][3]
             x_positions.append(positions)
         width = max(p[-1] + d[-1].x1 for p, d in zip(x_positions, layouts))
@@ -224,7 +241,7 @@ class Block:
         assert not missing, f"{self.name}: ports without a device {missing}"
         if spine_order:
             spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-        spine_x = {net: width + 1.5 + i * PITCH for i, net in enumerate(spined)}
+        spine_x = {net: snap(width + 1.5 + i * PITCH, 0.01) for i, net in enumerate(spined)}
 
         # tracks by left-edge packing, spined nets running to their spine
         tracks = {}
@@ -256,7 +273,7 @@ class Block:
             low = min(d.y0 for d in row)
             high = max(d.y1 for d in row)
             count_below = 1 + max([slot for slot, _, _ in below.values()], default=-1)
-            base = y + count_below * PITCH + 0.8 - low
+            base = snap(y + count_below * PITCH + 0.8 - low, 0.01)
             for net, (slot, left, right) in below.items():
                 track_y[(index, "bottom", net)] = base + low - 0.8 - slot * PITCH
             for net, (slot, left, right) in above.items():
@@ -274,9 +291,10 @@ class Block:
 
             # one well over a pmos row and its taps
             if self.rows[index][1] == "n":
+                # wide enough that the generated buried layer covers the taps' own (NBL.a)
                 x0, y0, x1, y1 = row_boxes[-1]
-                rect(cell, NWELL, x0, base - 0.31, x1, base + max(
-                    max(b[3] for b in boxes(d.cell, NWELL)) for d in row if boxes(d.cell, NWELL)))
+                high = max(max(b[3] for b in boxes(d.cell, NWELL)) for d in row if boxes(d.cell, NWELL))
+                rect(cell, NWELL, x0 - 1.3, base - 1.3, x1 + 1.3, base + max(high, 2.3))
 
         # risers to the tracks
         for index, terminal in placed:
@@ -299,7 +317,7 @@ class Block:
         top = y
         if self.ring:
             bottom = -0.8
-            ring = (-1.6, bottom - 0.6, max(spine_x.values(), default=width) + 1.2, top + 0.2)
+            ring = (-3.4, bottom - 1.2, max(spine_x.values(), default=width) + 1.2, top + 1.6)
             guard_ring(cell, *ring)
             top = ring[3] + 0.6
 

@@ -11,7 +11,7 @@ def rppd_segment(resistance, w, bends):
     width = w + width_delta
     segment = (width * resistance - bends * (2.0 / kappa * width + space) * sheet
                - 2.0 * width / w * end) / (sheet * (bends + 1))
-    return round(segment, 3)
+    return round(segment, 2)
 
 
 def rppd_resistance(length, w):
@@ -36,7 +36,7 @@ PARTS = {
     "rppd_100k": rppd(192, 0.5, 3),
     "rppd_200k": rppd(385, 0.5, 5),
     "ptap": ("ptap1", {"w": "0.5u", "l": "0.5u"}),
-    "ntap": ("ntap1", {"w": "1u", "l": "0.5u"}),
+    "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
 }
 
 LV = {
