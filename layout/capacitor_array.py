@@ -74,7 +74,7 @@ def build(library, unit, name="cap_array", swaps=()):
     rect(cell, M4, corner_x - 0.15, x_line_y - 0.15, corner_x + 0.15, corner_y + 0.2)
 
     # bottom plates down to one Metal4 line per net under each row
-    columns_x = {net: -2.0 - index * 1.0 for index, net in enumerate(["VSS", "CSB", "Y", "OFSQ", "X"])}
+    columns_x = {net: -2.0 - index * 1.5 for index, net in enumerate(["VSS", "OFSQ", "CSB", "Y", "X"])}
     for row in range(ROWS + 2):
         nets = {}
         for column in range(COLUMNS + 2):

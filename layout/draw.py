@@ -22,7 +22,7 @@ M5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-PITCH = 0.6
+PITCH = 0.9
 WIRE = 0.3
 RISER = 0.26
 VIA = 0.19
@@ -241,7 +241,18 @@ class Block:
         assert not missing, f"{self.name}: ports without a device {missing}"
         if spine_order:
             spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-        spine_x = {net: snap(width + 1.5 + i * PITCH, 0.01) for i, net in enumerate(spined)}
+        # ports at the right of the widest row, other nets just right of the rows that they join
+        right = [p[-1] + d[-1].x1 for p, d in zip(x_positions, layouts)]
+        spine_x, taken = {}, []
+        for net in spined:
+            rows_used = [key[0] for key in uses[net]]
+            low, high = (0, len(layouts) - 1) if net in self.ports else (min(rows_used), max(rows_used))
+            x = snap(max(right[low:high + 1]) + 1.5, 0.01)
+            while any(abs(x - other) < 0.01 and low <= other_high and other_low <= high
+                      for other, other_low, other_high in taken):
+                x = snap(x + PITCH, 0.01)
+            spine_x[net] = x
+            taken.append((x, low, high))
 
         # tracks by left-edge packing, spined nets running to their spine
         tracks = {}

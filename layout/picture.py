@@ -21,4 +21,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(out, 1200, 800)
+view.save_image(out, 1000, 440)
