@@ -1,0 +1,94 @@
+Drawn core
+==========
+
+The core (``cells/core.spice``) is drawn by ``layout/core_layout.py`` with gdstk. Every device is a
+PCell of the kit's SG13_dev library, made one at a time in KLayout by ``layout/pcells.py`` from the
+list in ``layout/parts.py``. ``make layout`` writes ``build/layout/pcells.gds`` and
+``build/layout/core.gds``, and ``make layout_png`` renews ``doc/core_layout.png``. Nothing under
+``build/`` is committed.
+
+Floorplan
+---------
+
+The top cell ``core`` holds four subcells. The discharge cell runs along the bottom, and the bias,
+comparator and amplifier cells sit side by side above it.
+
+.. image:: ../core_layout.png
+
+============ ======================================================================================
+cell         contents
+============ ======================================================================================
+discharge    one row of 38 hv units (sink strings A and B, reference string R, interleaved as
+             A R B R, a dummy at each end), cascodes, steering pair and DIS buffer, in a p+ ring
+bias         cascode bias strings, the two lv diode strings folded over three rows, mirrors,
+             the bent rppd filter (2 x 2.25 Mohm) and the 1.5 pF filter capacitor
+comparator   input pair as dummy, A, B, B, A, dummy (each half 5/1 um), later stages, output
+             stage, six bent rppd loads and the two 350 fF pole capacitors, in a p+ ring
+amplifier    the capacitor array and the 5.5 pF load beside it, with the amplifier's transistors
+             in two short rows below them
+============ ======================================================================================
+
+The reference units (``xbias.xmr1`` to ``xmr18``) are drawn in the discharge cell's row so that they
+interleave with the sink units. LVS flattens the core, so the split of devices between subcells does
+not have to follow the schematic's.
+
+Capacitor array
+---------------
+
+Cs (12 units), Cf (24) and C_ofs (1) share one array of 8 x 5 units of 125 fF on an 11.5 um pitch,
+inside a ring of 26 dummy units. The inner units are filled in point-symmetric pairs, so the
+centroids of Cs and Cf are both at the array's centre. C_ofs takes one unit next to the centre and
+the three units left over are dummies. Every inner top plate is X, joined by TopMetal1 straps, and X
+comes down to Metal4 at the plate corner above the centre. The bottom plates drop to one Metal4 line
+per net under each row, and the lines meet Metal3 columns at the left of the array. The ring
+dummies have both plates on VSS. The inner dummies have both plates on X, so that they add no
+capacitor between two nets.
+
+Dummies with every terminal on one net are dropped by the LVS match, so none of them is in the
+schematic.
+
+Wiring
+------
+
+Each cell is built from rows. Drains, sources, resistor ends and capacitor plates rise on Metal2
+to Metal3 tracks in a channel below their row, gates to a channel above. A net used in more than
+one channel gets a Metal2 spine at the right of the rows that it joins, and a port's spine runs out
+of the top of the cell, where the level above picks it up in the same way. The core's ports end
+as labelled Metal2 pins at the top edge.
+
+Resistors
+---------
+
+Each rppd takes its segment length from the kit's formula for the schematic's resistance, with an
+odd number of bends so that both ends are at the bottom. Magic reports a bent rppd about 0.4 um
+longer per bend than the kit's formula counts, and LVS compares lengths within 1 %. The 100 kohm
+loads were first drawn with 5 bends and reported 194.27 um against 192 um, so the bends were cut to
+3 (100 kohm), 5 (200 kohm) and 49 (2.25 Mohm), which keeps every resistor within 0.7 %.
+
+DRC findings
+------------
+
+The first DRC run of the assembled core failed on these rules, each fixed in the script:
+
+=================== ============================================================================
+rule                cause and fix
+=================== ============================================================================
+offgrid (all)       placement offsets off the 5 nm grid; every coordinate is snapped, origins to
+                    10 nm, and rppd segment lengths are rounded to 10 nm
+LU.b                n+ more than 20 um from a substrate tie in long rows; a ptap is inserted
+                    within every 14 um of each nmos, hv and resistor row
+NBL.a               the buried layer that the deck derives from a narrow well row left a notch
+                    against the ntap's own; the row's well now extends 1.3 um past its taps
+TM1.a               a square TopMetal1 pad at the array's X corner left notches against the plate
+                    corners; it is now a band flush with the plate edges
+pSD.c               the wider wells reached the p+ guard rings; the rings moved out to 3.4 um
+CntB.a, Cnt.b       contacts of two ring sides overlapped at the corners; the corners now belong
+                    to the horizontal sides only
+M3.d, M4.d          via stack pads below the minimum area; pads are 0.4 um square
+=================== ============================================================================
+
+Parasitics
+----------
+
+Magic extracts capacitance only. The wire estimates of ``cells/core.spice`` and
+``cells/comparator.spice`` are removed, as the extracted netlist replaces them.
