@@ -202,7 +202,8 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 
 
 def core(swaps=()):
-    block = Block("core", PORTS)
+    # a wide pitch between the long tracks of the top level keeps CMP's edges off X and Y
+    block = Block("core", PORTS, pitch=2.0)
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

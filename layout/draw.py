@@ -184,8 +184,8 @@ class Block:
     the channel above. A net that is used in more than one channel, or is a port, gets a spine at the right.
     """
 
-    def __init__(self, name, ports, ring=False):
-        self.name, self.ports, self.ring = name, list(ports), ring
+    def __init__(self, name, ports, ring=False, pitch=PITCH):
+        self.name, self.ports, self.ring, self.pitch = name, list(ports), ring, pitch
         self.rows = []
 
     def row(self, devices, well=None, taps="p", gap=GAP):
@@ -250,7 +250,7 @@ class Block:
             x = snap(max(right[low:high + 1]) + 1.5, 0.01)
             while any(abs(x - other) < 0.01 and low <= other_high and other_low <= high
                       for other, other_low, other_high in taken):
-                x = snap(x + PITCH, 0.01)
+                x = snap(x + self.pitch, 0.01)
             spine_x[net] = x
             taken.append((x, low, high))
 
@@ -284,11 +284,11 @@ class Block:
             low = min(d.y0 for d in row)
             high = max(d.y1 for d in row)
             count_below = 1 + max([slot for slot, _, _ in below.values()], default=-1)
-            base = snap(y + count_below * PITCH + 0.8 - low, 0.01)
+            base = snap(y + count_below * self.pitch + 0.8 - low, 0.01)
             for net, (slot, left, right) in below.items():
-                track_y[(index, "bottom", net)] = base + low - 0.8 - slot * PITCH
+                track_y[(index, "bottom", net)] = base + low - 0.8 - slot * self.pitch
             for net, (slot, left, right) in above.items():
-                track_y[(index, "top", net)] = base + high + 0.8 + slot * PITCH
+                track_y[(index, "top", net)] = base + high + 0.8 + slot * self.pitch
             count_above = 1 + max([slot for slot, _, _ in above.values()], default=-1)
             for device, x in zip(row, x_positions[index]):
                 cell.add(gdstk.Reference(device.cell, (x, base)))
@@ -298,7 +298,7 @@ class Block:
                     placed.append((index, terminal.moved(x, base)))
             row_boxes.append((x_positions[index][0] + row[0].x0, base + low,
                               x_positions[index][-1] + row[-1].x1, base + high))
-            y = base + high + 0.8 + count_above * PITCH + 1.2
+            y = base + high + 0.8 + count_above * self.pitch + 1.2
 
             # one well over a pmos row and its taps
             if self.rows[index][1] == "n":
