@@ -7,15 +7,21 @@ def mos(kind, w, l, ng=1):
 
 def rppd_segment(resistance, w, bends):
     # the kit's formula (CbResCalc, calc l) for the PCell's segment length
+    if w < 0.5 or bends < 0 or int(bends) != bends or not resistance > 0:
+        raise ValueError(f"rppd: no segment for R={resistance}, w={w}, b={bends}")
     sheet, end, width_delta, kappa, space = 260.0, 35.0, 0.006, 1.85, 0.18
     width = w + width_delta
     segment = (width * resistance - bends * (2.0 / kappa * width + space) * sheet
                - 2.0 * width / w * end) / (sheet * (bends + 1))
+    if segment < 0.5:
+        raise ValueError(f"rppd: segment {segment:.3f} um is below the minimum for R={resistance}, b={bends}")
     return round(segment, 2)
 
 
 def rppd_resistance(length, w):
     # the schematic's straight length as the model reads it
+    if w < 0.5 or not length > 0:
+        raise ValueError(f"rppd: no resistance for l={length}, w={w}")
     return 260.0 * length / (w + 0.006) + 2.0 * 35.0 / w
 
 
