@@ -1,0 +1,26 @@
+Comparator output coupling in the drawn core
+============================================
+
+With the layout of commit 3eab584, ``signoff run signoff/core.toml`` passed, but the startup bench
+took 572 s at typical against 37 s for the earlier layout, which is far over the bench's CPU
+budget. The slow_cold and fast_hot runs took about 30 s each.
+
+Cause
+-----
+
+The startup deck holds AZ low, so X floats on its capacitors while the bias starts. From about
+83 us on, the amplifier had settled with X and Y both at 0.846 V, the comparator's input was near
+zero, and CMP toggled 76 times between 83 and 92 us while X moved by 8 mV (a rerun of the
+extracted deck to 92 us with CMP, X and Y saved). Each CMP edge kicks X through the wiring, so the
+comparator kept itself toggling, and every edge forced short time steps. The extraction gave
+18.1 fF from CMP to X, mostly from long parallel Metal3 tracks in the top-level channel, where the
+tracks were on a 0.9 um pitch.
+
+Fix
+---
+
+The top-level tracks and spines are on a 2 um pitch. CMP to X is then 7.8 fF, and the whole run of
+``signoff/core.toml`` took 44 s, 40 s of it in the startup bench at the three corners (commit
+3286d4a). In a conversion a kick of 7.8 fF x 1.2 V moves X by about 2 mV on the 4.6 pF of Cs and
+Cf, after the crossing that is counted. Note that the startup deck still leaves the comparator at
+its threshold, so its run time depends on this coupling.
