@@ -38,7 +38,7 @@ PARTS = {
     "hvn_unit": mos("nmosHV", 4.2, 10),
     "hvn_cascode_bias": mos("nmosHV", 0.3, 10),
     "hvn_branch": mos("nmosHV", 2.5, 5),
-    "rppd_filter": rppd(4327, 0.5, 49),
+    "rppd_filter": rppd(4327, 0.5, 79),
     "rppd_100k": rppd(192, 0.5, 3),
     "rppd_200k": rppd(385, 0.5, 5),
     "ptap": ("ptap1", {"w": "0.5u", "l": "0.5u"}),

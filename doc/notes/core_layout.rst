@@ -60,10 +60,13 @@ Resistors
 ---------
 
 Each rppd takes its segment length from the kit's formula for the schematic's resistance, with an
-odd number of bends so that both ends are at the bottom. Magic reports a bent rppd about 0.4 um
-longer per bend than the kit's formula counts, and LVS compares lengths within 1 %. The 100 kohm
-loads were first drawn with 5 bends and reported 194.27 um against 192 um, so the bends were cut to
-3 (100 kohm), 5 (200 kohm) and 49 (2.25 Mohm), which keeps every resistor within 0.7 %.
+odd number of bends so that both ends are at the bottom. The LVS match turns a bent rppd into a
+straight length that counts each bend about 0.45 um longer than the kit's formula does, and
+compares it with the schematic's length within 1 %. The 100 kohm loads were first drawn with 5
+bends and matched as 194.27 um against 192 um, so the bends were cut to 3 (100 kohm), 5 (200 kohm)
+and 79 (2.25 Mohm), which keeps each resistor within 0.9 %. The extracted netlist carries the
+PCell's segment length and bends, which the model reads, so the simulated resistance follows the
+kit's formula.
 
 DRC findings
 ------------
