@@ -202,11 +202,11 @@ class Block:
         for index, (devices, well, taps, gap) in enumerate(self.rows):
             row = list(devices)
             if taps == "p":
-                # a substrate tie within every 20 um of n+ (LU.b)
+                # a substrate tie within 20 um of all n+ (LU.b)
                 row, run = [tap(f"{self.name}_t{index}_0", ptap, "VSS")], 0.0
                 for device in devices:
                     width = device.x1 - device.x0 + gap
-                    if run + width > 14.0 and run > 0:
+                    if run + width > 25.0 and run > 0:
                         row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
                         run = 0.0
                     row.append(device)
