@@ -41,7 +41,7 @@ def build_block(block):
 
 def comparator():
     b = "cmp"
-    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True)
+    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True, isolated=["OUT"])
 
     # input pair, common centroid between dummies
     dummy = ("VSS", "VSS", "VSS")
@@ -202,8 +202,8 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 
 
 def core(swaps=()):
-    # a wide pitch between the long tracks of the top level keeps CMP's edges off X and Y
-    block = Block("core", PORTS, pitch=2.0)
+    # empty tracks on both sides of CMP keep its edges off X and Y
+    block = Block("core", PORTS, isolated=["CMP"])
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

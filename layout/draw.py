@@ -184,8 +184,9 @@ class Block:
     the channel above. A net that is used in more than one channel, or is a port, gets a spine at the right.
     """
 
-    def __init__(self, name, ports, ring=False, pitch=PITCH):
+    def __init__(self, name, ports, ring=False, pitch=PITCH, isolated=()):
         self.name, self.ports, self.ring, self.pitch = name, list(ports), ring, pitch
+        self.isolated = set(isolated)
         self.rows = []
 
     def row(self, devices, well=None, taps="p", gap=GAP):
@@ -248,11 +249,14 @@ class Block:
             rows_used = [key[0] for key in uses[net]]
             low, high = (0, len(layouts) - 1) if net in self.ports else (min(rows_used), max(rows_used))
             x = snap(max(right[low:high + 1]) + 1.5, 0.01)
-            while any(abs(x - other) < 0.01 and low <= other_high and other_low <= high
+            clear = 2 * self.pitch if net in self.isolated else self.pitch
+            while any(abs(x - other) < clear - 0.01 and low <= other_high and other_low <= high
                       for other, other_low, other_high in taken):
                 x = snap(x + self.pitch, 0.01)
             spine_x[net] = x
             taken.append((x, low, high))
+            if net in self.isolated:
+                taken.append((snap(x + self.pitch, 0.01), low, high))
 
         # tracks by left-edge packing, spined nets running to their spine
         tracks = {}
@@ -266,6 +270,11 @@ class Block:
                     spans[net] = (spans[net][0], spine_x[net])
             assigned, ends = {}, []
             for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+                if net in self.isolated:
+                    # its own slot between two empty ones, never shared
+                    ends += [float("inf")] * 3
+                    assigned[net] = (len(ends) - 2, left, right)
+                    continue
                 for slot, end in enumerate(ends):
                     if end + 0.8 < left:
                         ends[slot] = right
