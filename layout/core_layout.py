@@ -105,7 +105,7 @@ def strings_row(b):
 
 def discharge():
     b = "dis"
-    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True)
+    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True, isolated=["VG"])
     block.row(strings_row(b))
     block.row([
         n(b, "xc1", "n_2_1", "S1", "VC1", "S0"),
@@ -124,7 +124,7 @@ def discharge():
 
 def bias():
     b = "bias"
-    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"])
+    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"], isolated=["VG"])
 
     # cascode bias strings
     cascode = []
@@ -202,8 +202,8 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 
 
 def core(swaps=()):
-    # empty tracks on both sides of CMP keep its edges off X and Y
-    block = Block("core", PORTS, isolated=["CMP"])
+    # empty tracks on both sides keep CMP's edges off X and Y, and every other net off the sink gate
+    block = Block("core", PORTS, isolated=["CMP", "VG"])
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

@@ -242,12 +242,12 @@ class Block:
         assert not missing, f"{self.name}: ports without a device {missing}"
         if spine_order:
             spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-        # ports at the right of the widest row, other nets just right of the rows that they join
+        # each spine just right of the rows that it joins, a port's up to the top row
         right = [p[-1] + d[-1].x1 for p, d in zip(x_positions, layouts)]
         spine_x, taken = {}, []
         for net in spined:
             rows_used = [key[0] for key in uses[net]]
-            low, high = (0, len(layouts) - 1) if net in self.ports else (min(rows_used), max(rows_used))
+            low, high = min(rows_used), len(layouts) - 1 if net in self.ports else max(rows_used)
             x = snap(max(right[low:high + 1]) + 1.5, 0.01)
             clear = 2 * self.pitch if net in self.isolated else self.pitch
             while any(abs(x - other) < clear - 0.01 and low <= other_high and other_low <= high
