@@ -41,7 +41,8 @@ def build_block(block):
 
 def comparator():
     b = "cmp"
-    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True, isolated=["OUT"])
+    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True,
+                  isolated=["OUT", "A1M", "A1P", "A2M", "A2P", "A3M", "A3P"])
 
     # input pair, common centroid between dummies
     dummy = ("VSS", "VSS", "VSS")
