@@ -19,8 +19,9 @@ tracks were on a 0.9 um pitch.
 Fix
 ---
 
-The top-level tracks and spines are on a 2 um pitch. CMP to X is then 7.8 fF, and the whole run of
-``signoff/core.toml`` took 44 s, 40 s of it in the startup bench at the three corners (commit
-3286d4a). In a conversion a kick of 7.8 fF x 1.2 V moves X by about 2 mV on the 4.6 pF of Cs and
-Cf, after the crossing that is counted. Note that the startup deck still leaves the comparator at
-its threshold, so its run time depends on this coupling.
+CMP's track at the top level, and OUT's inside the comparator cell, each run between two empty
+tracks, and their spines keep an empty place on each side. CMP to X is then 6.7 fF, and the whole
+run of ``signoff/core.toml`` at commit 78c0ded took 66 s, 62 s of it in the startup bench at the
+three corners (59 s at typical). In a conversion a kick of 6.7 fF x 1.2 V moves X by about 1.8 mV
+on the 4.5 pF of Cs and Cf, after the crossing that is counted. Note that the startup deck still
+leaves the comparator at its threshold, so its run time depends on this coupling.

@@ -56,6 +56,11 @@ one channel gets a Metal2 spine at the right of the rows that it joins, and a po
 of the top of the cell, where the level above picks it up in the same way. The core's ports end
 as labelled Metal2 pins at the top edge.
 
+Tracks are on a 0.9 um pitch. A few nets run between two empty tracks and keep an empty place
+beside their spines: CMP and the comparator's OUT (their edges kick X), VG (1 mV on the sink gate
+moves I_DIS by about 0.7 %), and the comparator's six differential nets (A1M to A3P), whose
+coupling to each other slowed the comparator.
+
 Resistors
 ---------
 
