@@ -100,3 +100,44 @@ Parasitics
 
 Magic extracts capacitance only. The wire estimates of ``cells/core.spice`` and
 ``cells/comparator.spice`` are removed, as the extracted netlist replaces them.
+
+Results
+-------
+
+``signoff run signoff/core.toml`` at commit 78c0ded passed every check in 66 s (2.9 CPU-minutes).
+The startup figures come from the extracted core.
+
+=================================== ==================================================
+check                               result
+=================================== ==================================================
+drc                                 no violation
+lvs                                 189 devices and 11 ports match
+pex                                 3402 fF of wiring, capacitance only
+startup, typical                    settled = 1, slowest node VG at 147.0 us
+startup, slow_cold                  settled = 1, slowest node VG at 151.4 us
+startup, fast_hot                   settled = 1, slowest node VC2 at 147.5 us
+core_area (stretch, 20000 um2)      130439 um2, missed
+fault array_cf_pair_as_cs           caught by lvs (Cs 1151.7 um2 of MIM against 987.18)
+=================================== ==================================================
+
+The extraction of the same commit puts these loads on the main nets (all capacitance to other
+nets and to the substrate, in fF): X 354, Y 367, VG 220, IREF 333, CSB 182, OFSQ 71 and CMP 41.
+
+With a scratch copy of ``signoff/fatramp.toml`` that lists core as a leaf with its layout
+(``signoff sim build/scratch/fatramp_drawn.toml linearity --corner CORNER``), the linearity bench
+gave these figures. The schematic run used ``--schematic``, with the wire estimates of the core
+already removed.
+
+=============================== ========== ================== ================
+run                             INL (LSB)  comparator delay   V-T gain
+=============================== ========== ================== ================
+schematic, typical              0.062      59.1 ns            4.012 ns/LSB
+extracted 78c0ded, typical      0.0715     80.3 ns            4.055 ns/LSB
+extracted 78c0ded, slow_cold    0.127      91.7 ns            4.055 ns/LSB
+=============================== ========== ================== ================
+
+The gain is 1.1 % higher on the extracted core, about what the 18.6 fF of wiring between X and CSB
+adds to Cs.
+The full-well row of ``convert_full`` at typical coded 950 against an ideal 939.74 (1.002 % of full
+scale, limit 5 %) on the extracted core of 78c0ded, and 942 against 936.23 (0.564 %) on the
+schematic, in the same scratch configuration.
