@@ -81,7 +81,7 @@ xd229 d2_28 VC2 d2_29 VSS sg13_lv_nmos w=0.15u l=10u $ string unit
 xd230 d2_29 VC2 VSS VSS sg13_lv_nmos w=0.15u l=10u $ string unit
 
 * enabled mirrors
-xbr NB IREF VSS VSS sg13_hv_nmos w=2.5u l=5u $ about 20 x IREF: the load inherits this branch's relative noise
+xbr NB IREF VSS VSS sg13_hv_nmos w=1u l=2u $ about 20 x IREF; 2 um2 of gate, because its drain falls to VSS in power-down and the channel charge it gives back at EN moves VG
 xen PB EN NB VSS sg13_lv_nmos w=0.5u l=0.13u $ switch only
 xpu PB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks PB at VDD while EN is low
 xpb0 PB PB VDD VDD sg13_lv_pmos w=2u l=4u $ gm/id near 8 for low noise, gate still small for a fast start

@@ -182,7 +182,8 @@ def amplifier(swaps=()):
     # transistors, kept to two short rows so that a changed device is a local edit
     block.row([
         n(b, "xmn", "n_12_2_x2", "Y", "VBN", "VSS"),
-        n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "VSS"),
+        n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "YC"),
+        n(b, "xclx", "n_2_1", "YC", "X", "VSS"),
         n(b, "xazn", "n_4_0p13", "X", "AZ", "Y"),
         n(b, "xa1n", "n_0p5_0p13", "AZB", "AZ", "VSS"),
         n(b, "xo1n", "n_0p3_0p13", "OFSN", "OFS", "VSS"),
