@@ -44,9 +44,10 @@ cwy Y 0 30f
 ccmp CMP 0 5f
 cwvg VG 0 20f
 
-* The 100 Mohm path holds the conversion operating point at the auto-zero level. Its pole is near
-* 500 Hz, and it keeps junction leakage from offsetting the comparator. Gains are read at 100 kHz.
-rdc Y X 100meg noisy=0
+* A 1 GH bench inductor holds X at Y in the conversion operating point and opens above 1 Hz.
+* A resistor there carried the gate and junction leakage of X, and even 0.2 mV of the offset that
+* it left drove the comparator out of its linear range. Gains are read at 100 kHz.
+ldc Y X 1g
 ix 0 X dc 0 ac 0
 
 * a second sink on a bias of its own, its drain held at a typical X level, current read by a
