@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/core.spice
+.include $ROOT/benches/row_timing.inc
 .option method=gear
 
 * supplies and reference
@@ -12,7 +13,7 @@ iref VDD IREF {73n*iref_scale}
 * row control, 1.2 V logic through 1 kohm with 150 ps edges
 * EN, SAM and AZ span the row, CLR its first 50 cycles, as in the sequencer
 .param tr=150p
-.param row1=1.5u row2=5.0u clear=200n
+.param row1=1.5u row2=5.0u clear={clear_wake_end*cycle}
 venable enable_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0
 + {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0)
 vclr clr_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+clear} {vdd} {row1+clear+tr} 0

@@ -48,7 +48,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     assemblies = folder / "assemblies.spice"
-    assemblies.write_text(cell_text("core.spice") + "\n" + cell_text("column.spice") + "\n")
+    # the core comes from the run's netlist, extracted where it is drawn
+    assemblies.write_text(cell_text("column.spice") + "\n")
     cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     logic = ROOT / "build/synth/fatramp_column_logic.spice"
     if not logic.is_file():

@@ -9,13 +9,15 @@ xmg1 G G H VSS sg13_hv_nmos w=1.5u l=1u $ gm/id near 18 at 0.5 uA
 xmg2 H H VSS VSS sg13_hv_nmos w=1.5u l=1u $ sets V(H), and so ICOL, 0.45 to 0.75 V
 
 * ICOL input and mirror
+* Every device of the mirror adds its noise to the line eight times over, and the line noise is
+* sampled at both auto-zeros and read at both decisions, so the mirror runs in strong inversion.
 xmnc P G ICOL VSS sg13_hv_nmos w=3u l=1u $ xmg1 density at 0.75 uA, so ICOL sits near V(H)
-xmpd P P VDDH VDDH sg13_hv_pmos w=3u l=1u $ gm/id near 12 at 0.75 uA
-xmpm C P VDDH VDDH sg13_hv_pmos w=3u l=1u $ 1:1 copy of xmpd
+xmpd P P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ gm/id near 4 at 0.75 uA, small gate for a fast start
+xmpm C P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ 1:1 copy of xmpd
 
 * sink, 1:8
-xmnd C C VSS VSS sg13_hv_nmos w=0.6u l=2u $ gm/id 8 for low noise, 0.21 V saturation voltage
-xms S C VSS VSS sg13_hv_nmos w=4.8u l=2u $ 8 x xmnd, about 5 uA on the line
+xmnd C C VSS VSS sg13_hv_nmos w=0.3u l=6u $ gm/id near 4, gate near 1.05 V
+xms S C VSS VSS sg13_hv_nmos w=2.4u l=6u $ 8 x xmnd, about 5 uA on the line, saturated with S near 0.55 V
 xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0.6 V under G
 
 * power-down
