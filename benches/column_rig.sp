@@ -47,6 +47,13 @@ ccol col 0 1p
 xpix0 col rstb0 selh0 pd0 vddh 0 pixel
 xpix1 col rstb1 selh1 pd1 vddh 0 pixel
 xpix2 col rstb2 selh2 pd2 vddh 0 pixel
+
+* photodiode junctions, the n+ drain of an off device to the substrate
+* Each bench sets the photodiode capacitance and its exposure. The junction only matters where
+* light during the row drives PD below VSS, and it holds PD there near -0.4 V.
+xjpd0 pd0 0 0 0 sg13_hv_nmos w=1u l=0.45u
+xjpd1 pd1 0 0 0 sg13_hv_nmos w=1u l=0.45u
+xjpd2 pd2 0 0 0 sg13_hv_nmos w=1u l=0.45u
 xsel0 sel0 selh0 selb0 vdd vddh 0 level_shifter
 xsel1 sel1 selh1 selb1 vdd vddh 0 level_shifter
 xsel2 sel2 selh2 selb2 vdd vddh 0 level_shifter

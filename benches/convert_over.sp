@@ -1,18 +1,23 @@
-convert_over: one overexposed row through one column, logic co-simulated
+convert_over: one overexposed row through one column, logic co-simulated, light during the row
 
 .include column_rig.sp
 
 * photodiodes: 10 fF with the exposure already integrated
-* the first row is overexposed, with PD discharged to 0.2 V, and the rows that are not read stay dark
+* the first row is overexposed, with PD discharged to 0.2 V, and lit by iph all through the row
+* the rows that are not read stay dark
+.param iph=0
 cpd0 pd0 0 10f
 cpd1 pd1 0 10f
 cpd2 pd2 0 10f
+iph0 pd0 0 {iph}
 .ic v(pd0)=0.2 v(pd1)={vddh-0.01} v(pd2)={vddh-0.01}
 
 .control
 set num_threads=1
 option method=gear
-tran 1n 7.9u
+save v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+* a 1.5 ns step still lands inside every 2 ns clock phase, and the code needs no finer edge time
+tran 1.5n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_over.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"

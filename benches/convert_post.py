@@ -11,7 +11,7 @@ import measure  # noqa: E402
 CYCLE = 4e-9
 SIGNAL_SAMPLE = 124     # just before AZ is released
 RESET_SAMPLE = 229      # just before the signal window
-CODE_SAMPLE = 1950      # after the latch at 1875, before the next row
+CODE_SAMPLE = 1890      # after the latch at 1875, before the next row
 SIGNALS = ["en", "valid", "csb"] + [f"d{bit}" for bit in range(9, -1, -1)]
 
 
