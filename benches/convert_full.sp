@@ -3,16 +3,20 @@ convert_full: one full-well row through one column, logic co-simulated
 .include column_rig.sp
 
 * photodiodes: 10 fF with the exposure already integrated
-* the first row drops about 0.82 V at PD, the rows that are not read stay dark
+* the first row is 0.82 V below the reset level (about 0.1 V above VDDH), the rows that are not read stay dark
 cpd0 pd0 0 10f
 cpd1 pd1 0 10f
 cpd2 pd2 0 10f
-.ic v(pd0)={vddh-0.82} v(pd1)={vddh-0.01} v(pd2)={vddh-0.01}
+.ic v(pd0)={vddh-0.72} v(pd1)={vddh+0.09} v(pd2)={vddh+0.09}
+* The follower sources float while the rows are not selected. Without a guess near their
+* level the operating point fails at slow_cold, and ngspice's transient one ignores these levels.
+.nodeset v(xpix0.m)={vddh-1.3} v(xpix1.m)={vddh-0.6} v(xpix2.m)={vddh-0.6}
 
 .control
 set num_threads=1
 option method=gear
-tran 1n 7.9u
+save v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 1n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_full.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"

@@ -10,7 +10,10 @@ cpd0 pd0 0 10f
 cpd1 pd1 0 10f
 cpd2 pd2 0 10f
 iph0 pd0 0 {iph}
-.ic v(pd0)=0.2 v(pd1)={vddh-0.01} v(pd2)={vddh-0.01}
+.ic v(pd0)=0.2 v(pd1)={vddh+0.09} v(pd2)={vddh+0.09}
+* The follower sources float while the rows are not selected. Without a guess near their
+* level the operating point fails at slow_cold, and ngspice's transient one ignores these levels.
+.nodeset v(xpix0.m)=0 v(xpix1.m)={vddh-0.6} v(xpix2.m)={vddh-0.6}
 
 .control
 set num_threads=1
