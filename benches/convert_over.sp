@@ -1,6 +1,7 @@
 convert_over: one overexposed row through one column, logic co-simulated, light during the row
 
 .include column_rig.sp
+.option klu
 
 * photodiodes: 10 fF with the exposure already integrated
 * the first row is overexposed, with PD discharged to 0.2 V, and lit by iph all through the row
@@ -19,8 +20,9 @@ iph0 pd0 0 {iph}
 set num_threads=1
 option method=gear
 save v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-* a 1.5 ns step still lands inside every 2 ns clock phase, and the code needs no finer edge time
-tran 1.5n 7.62u
+* A 1.9 ns step still lands inside every 2 ns clock phase, and a row far above full scale needs
+* no finer edge time. At slow_cold the 20 nA row coded the same (161) with 1.5 and 1.9 ns.
+tran 1.9n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_over.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"
