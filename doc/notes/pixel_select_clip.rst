@@ -63,7 +63,8 @@ Results, schematic, ``signoff sim signoff/fatramp.toml BENCH --corner CORNER``:
      - 0.214
 
 The reset device's leakage into PD at fast_hot rose from 0.22 to 0.71 mV/us on the 5 fF
-photodiode of the column line bench (``drift_mv_per_us``), because its channel is shorter.
+photodiode of the column line bench (``drift_mv_per_us`` of column_line at fast_hot, schematic),
+because its channel is shorter.
 
 Bench
 -----
