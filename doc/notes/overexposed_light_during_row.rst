@@ -10,8 +10,9 @@ Failure
 -------
 
 A pixel saturated before the row (PD at 0.2 V) with photocurrent during the row is reset at
-cycle 185 and then discharges again. With 20 nA on its 10 fF photodiode, PD falls at 2 V/us and
-the column at about 1.7 V/us. The column passes its signal level near 1.5 us into the signal
+cycle 185 and then discharges again. With 20 nA on the 10 fF photodiode, which the junction and
+the pixel's own devices bring to about 12 fF, PD falls at 1.65 V/us and the column at 1.35 V/us
+(first pixel, typical). The column passes its signal level near 1.5 us into the signal
 window, the amplifier output crosses its auto-zero level there, and the row codes a mid-range
 value instead of full scale. By the second auto-zero the column is back at its signal level, so
 the reset conversion is normal and the total stays positive.
@@ -66,8 +67,8 @@ after its reset step. The second auto-zero then takes X against the same held bo
 the reset conversion still measures only the offset step. Later light, and the reset device's
 leakage into PD, no longer move the signal conversion. The sampling switch adds its kT/C
 (57 uV rms on 1.5 pF at 85 C) once. The 40 cycles let the column settle after its reset step,
-and a pixel lit with 20 nA falls by about 0.27 V in that time, which still leaves it far above
-full scale.
+and the column of a pixel lit with 20 nA falls by about 0.22 V in that time, which still leaves
+it far above full scale.
 
 Results with the hold, schematic, from the same benches (convert_over with a 1.5 ns step) and the
 sequencer built outside the tree with SAM from cycle 0 to 225:
