@@ -66,6 +66,33 @@ The reset device's leakage into PD at fast_hot rose from 0.22 to 0.71 mV/us on t
 photodiode of the column line bench (``drift_mv_per_us`` of column_line at fast_hot, schematic),
 because its channel is shorter.
 
+Wake
+----
+
+The lower gm of the follower slows the column's last approach after the CLR release lifts it
+through Cs. The wake bench at typical with a 3 nA photocurrent, so that its row stays inside the
+range, gave these errors of the first conversion at the 500 ns delay (schematic, ``signoff sim
+signoff/fatramp.toml wake --corner typical --at iph=3n``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pixel
+     - power-down 1 us
+     - power-down 50 us
+     - CSB at VSS
+   * - first pixel, 2/0.45 um follower
+     - -2.69 LSB
+     - -2.27 LSB
+     - -2.17 LSB
+   * - present pixel, 0.8/0.8 um follower
+     - -9.15 LSB
+     - -7.70 LSB
+     - -6.91 LSB
+
+With its own 4.8 nA, the bench's row now lands near full scale, because the reset level is no
+longer clipped, and its signal crossing falls after the 3.4 us window, so ``tsig`` finds nothing.
+
 Bench
 -----
 
