@@ -90,6 +90,9 @@ signoff/fatramp.toml wake --corner typical --at iph=3n``):
      - -7.70 LSB
      - -6.91 LSB
 
+A 1/0.8 um follower (slope 0.816 at slow_cold) gave -7.57, -6.35 and -5.93 LSB in the same
+run, so a wider follower buys little wake time for the slope margin it costs.
+
 With its own 4.8 nA, the bench's row now lands near full scale, because the reset level is no
 longer clipped, and its signal crossing falls after the 3.4 us window, so ``tsig`` finds nothing.
 
