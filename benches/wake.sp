@@ -22,7 +22,7 @@ iref VDD IREF {73n*iref_scale}
 * the run starts inside the previous row (active=1) or in power-down with SAM closed, so that
 * CSB starts at the held column voltage (active=0); either way no node floats in the operating point
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
+vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
 vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0
 + {at(signal_window_end)} 0 {at(signal_window_end)+tr} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+tr} 0)
 vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {at(clear_pixel_start)} 0 {at(clear_pixel_start)+tr} {vdd}

@@ -69,7 +69,7 @@ module tb_fatramp_logic;
         phase = '0;
         if (active) begin
             phase[11] = during(c, 0, `ROW_ROW_END);                                        // EN
-            phase[10] = during(c, 0, `ROW_ROW_END);                                        // SAM
+            phase[10] = during(c, 0, `ROW_COLUMN_HOLD);                                    // SAM
             phase[9]  = during(c, 0, `ROW_SAMPLE_SIGNAL)
                         || during(c, `ROW_SIGNAL_WINDOW_END, `ROW_SAMPLE_RESET);             // AZ
             phase[8]  = during(c, `ROW_OFFSET_SIGNAL, `ROW_SIGNAL_WINDOW_END)
