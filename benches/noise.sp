@@ -21,12 +21,13 @@ vclr CLR 0 0
 vaz AZ 0 {vdd}
 vdis DIS 0 0
 vsam SAM 0 {vdd}
+vsel SELIN 0 {vdd}
 
 * column line: one selected pixel with its photodiode held, the column sink fed from the bias
 .param vpd={vddh-0.6}
 vpd PD 0 dc {vpd} ac 1
 vrstb RSTB 0 {vddh}
-xlssel SAM SEL SELB VDD VDDH 0 level_shifter
+xlssel SELIN SEL SELB VDD VDDH 0 level_shifter
 xpix COL RSTB SEL PD VDDH 0 pixel
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
@@ -90,6 +91,12 @@ noise v(x,csb) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum
 
+* charge that the sampling switch holds on Cs at its opening, auto-zero open
+alter vaz dc=0
+noise v(csb,x) vpd dec 20 1 100g
+setplot previous
+wrdata noise_column.txt onoise_spectrum
+
 
 * sink current, and the filtered gate that carries the reference noise
 noise v(sink) iref2 dec 20 1 100meg
@@ -105,11 +112,8 @@ ac dec 20 1 100meg
 wrdata gate_transfer.txt v(sink) v(vg2) v(iref2)
 alter iref2 acmag=0
 
-* conversion: column line at the decisions, then the decisions themselves
-alter vaz dc=0
-noise v(csb) vpd dec 20 1 100meg
-setplot previous
-wrdata noise_column.txt onoise_spectrum
+* decisions, with the column held on Cs
+alter vsam dc=0
 noise v(xcmp.a3p,xcmp.a3m) ix dec 20 10 10g
 setplot previous
 wrdata noise_decision.txt onoise_spectrum

@@ -3,7 +3,9 @@
 
 Every figure is an estimate from .noise, since ngspice has no periodic noise analysis. Each path is
 weighted by the difference that digital CDS takes: the two auto-zero samples, the two discharge
-windows, the two comparator decisions, and the column line at the two samples and two decisions.
+windows and the two comparator decisions. The column line is held on Cs when the sampling switch
+opens, so it adds its change from the first auto-zero sample to that hold. The first sample's line
+noise is also in the sampling path, which makes the estimate conservative.
 """
 import math
 import os
@@ -22,6 +24,7 @@ CYCLE_S = TIMING["cycle"]
 # the offset step alone discharges in C_ofs VDD / I_DIS plus the comparator delay
 RESET_WINDOW_S = 145 * CYCLE_S
 SIGNAL_SAMPLE_S = TIMING["sample_signal"] * CYCLE_S
+HOLD_SPACING_S = (TIMING["column_hold"] - TIMING["sample_signal"]) * CYCLE_S
 SIGNAL_WINDOW_S = TIMING["signal_window_start"] * CYCLE_S
 RESET_SAMPLE_S = TIMING["sample_reset"] * CYCLE_S
 RESET_WINDOW_START_S = TIMING["reset_window_start"] * CYCLE_S
@@ -70,18 +73,6 @@ def cds_weight(freq, signal_s):
     return numpy.abs(difference) ** 2
 
 
-def line_weight(freq, signal_s):
-    """|H|^2 of the column line seen at the signal decision minus its sample, less the same for reset."""
-    omega = 2 * math.pi * freq
-
-    def at(time_s):
-        return numpy.exp(-1j * omega * time_s)
-
-    signal = at(SIGNAL_WINDOW_S + signal_s) - at(SIGNAL_SAMPLE_S)
-    reset = at(RESET_WINDOW_START_S + RESET_WINDOW_S) - at(RESET_SAMPLE_S)
-    return numpy.abs(signal - reset) ** 2
-
-
 def temperature_k():
     """Corner temperature in kelvin from SIGNOFF_TEMP, which must be given."""
     text = os.environ.get("SIGNOFF_TEMP")
@@ -109,7 +100,8 @@ def main():
     # the voltage held on Cs carries the column line's noise as well as the switch's and the loop's
     freq, psd = spectrum(folder / "noise_sampling.txt")
     sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
-    line_freq, psd_line = spectrum(folder / "noise_column.txt")
+    freq, psd = spectrum(folder / "noise_column.txt")
+    column = measure.integrate_psd(freq, psd * difference_weight(freq, HOLD_SPACING_S), freq[0], freq[-1])
 
     freq, psd_sink = spectrum(folder / "noise_sink.txt")
     gate_freq, psd_gate = spectrum(folder / "noise_gate.txt")
@@ -136,20 +128,16 @@ def main():
     decisions = measure.integrate_psd(freq, psd_decision * weight, freq[0], freq[-1]) / comparator_gain[middle] * cf / (cs * slope_factor)
 
     results = {}
-    lines = {}
     for name, signal_s in (("dark", RESET_WINDOW_S), ("full_scale", RESET_WINDOW_S + FULL_SCALE_S)):
         weight = cds_weight(freq_sink := gate_freq, signal_s)
         sink = measure.integrate_psd(freq_sink, psd_own * weight, freq_sink[0], freq_sink[-1]) / cs
         reference = measure.integrate_psd(freq_sink, psd_reference * weight, freq_sink[0], freq_sink[-1]) / cs
-        paths = {"sampling": sampling, "sink": sink, "reference": reference, "decision": decisions}
+        paths = {"sampling": sampling, "column": column, "sink": sink, "reference": reference, "decision": decisions}
         results[name] = (measure.rss(list(paths.values())), paths)
-        # the line is inside the sampling and decision paths already, so its share is only shown
-        lines[name] = measure.integrate_psd(line_freq, psd_line * line_weight(line_freq, signal_s), line_freq[0], line_freq[-1])
 
     total, paths = results[worst(results)]
     for path, value in paths.items():
         print(f"{path}_uv = {value * 1e6:.2f}")
-    print(f"column_share_uv = {lines[worst(results)] * 1e6:.2f}")
     print(f"dark_uv = {results['dark'][0] * 1e6:.2f}")
     print(f"full_scale_uv = {results['full_scale'][0] * 1e6:.2f}")
     print(f"comparator_enbw_mhz = {enbw / 1e6:.3f}")

@@ -96,16 +96,16 @@ def test_white_spectra_give_known_paths(white_spectra, capsys):
     band, cs, cf = white_spectra["band"], white_spectra["cs"], white_spectra["cf"]
     full_scale_s = noise_post.RESET_WINDOW_S + noise_post.FULL_SCALE_S
 
-    # a difference of two samples doubles white noise power, the four line instants take it four times
+    # a difference of two samples doubles white noise power
     assert figures["sampling_uv"] == pytest.approx(math.sqrt(2 * 1e-16 * band) * 1e6, rel=0.02)
-    assert figures["column_share_uv"] == pytest.approx(math.sqrt(4 * 4e-16 * band) * 1e6, rel=0.02)
+    assert figures["column_uv"] == pytest.approx(math.sqrt(2 * 4e-16 * band) * 1e6, rel=0.02)
     # the decision is referred through Cf / Cs and the comparator gain
     assert figures["decision_uv"] == pytest.approx(math.sqrt(2 * 9e-14 * band) / 30 * cf / cs * 1e6, rel=0.02)
     # charge over both windows on Cs, full scale being the worst
     assert figures["sink_uv"] == pytest.approx(math.sqrt(3e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
     assert figures["reference_uv"] == pytest.approx(math.sqrt(1e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
     assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-3)
-    paths = [figures[name] for name in ("sampling_uv", "sink_uv", "reference_uv", "decision_uv")]
+    paths = [figures[name] for name in ("sampling_uv", "column_uv", "sink_uv", "reference_uv", "decision_uv")]
     assert figures["total_uv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in paths)), rel=1e-3)
     assert figures["total_uv"] == pytest.approx(figures["full_scale_uv"])
     assert figures["dark_uv"] < figures["full_scale_uv"]
@@ -123,8 +123,7 @@ def test_garbled_spectrum_is_refused(white_spectra, tmp_path):
         noise_post.main()
 
 
-def test_line_weight_cancels_slow_noise_and_quadruples_white():
-    assert noise_post.line_weight(numpy.array([1.0]), noise_post.RESET_WINDOW_S)[0] < 1e-6
-    freq = numpy.linspace(1e3, 50e6, 500_001)
-    weight = noise_post.line_weight(freq, noise_post.RESET_WINDOW_S + noise_post.FULL_SCALE_S)
-    assert numpy.mean(weight) == pytest.approx(4.0, rel=0.02)
+def test_column_hold_spacing_follows_the_phase_table():
+    spacing = noise_post.HOLD_SPACING_S
+    assert spacing == pytest.approx(100 * 4e-9)
+    assert noise_post.difference_weight(numpy.array([1 / (2 * spacing)]), spacing)[0] == pytest.approx(4.0)
