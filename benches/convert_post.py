@@ -7,11 +7,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
+import row_timing  # noqa: E402
 
-CYCLE = 4e-9
-SIGNAL_SAMPLE = 124     # just before AZ is released
-RESET_SAMPLE = 229      # just before the signal window
-CODE_SAMPLE = 1890      # after the latch at 1875, before the next row
+TIMING = row_timing.load()
+CYCLE = TIMING["cycle"]
+SIGNAL_SAMPLE = TIMING["sample_signal"] - 1         # just before AZ is released
+RESET_SAMPLE = TIMING["signal_window_start"] - 1    # held on Cs, just before the signal window
+CODE_SAMPLE = TIMING["row_end"] + 15                # after the latch, before the next row
 SIGNALS = ["en", "valid", "csb"] + [f"d{bit}" for bit in range(9, -1, -1)]
 
 

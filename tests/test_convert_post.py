@@ -11,6 +11,28 @@ VDD = 1.2
 CYCLE = 4e-9
 
 
+DRIFT = 1e-3  # V a cycle, 1.28 LSB, so a sample one cycle off moves the step visibly
+
+
+def column(cycle, signal, reset):
+    """CSB in a row: drifting signal level, a ramp to the reset level through the pixel reset, drift again."""
+    if cycle < 135:
+        return signal + DRIFT * cycle
+    if cycle < 185:
+        start = signal + DRIFT * 135
+        return start + (reset - start) * (cycle - 135) / 50
+    return reset - DRIFT * (cycle - 185)
+
+
+# EN rises between two 2 ns points, so the post finds the row a quarter cycle early
+EDGE = -0.25
+
+
+def expected_step(signal, reset):
+    return (column(convert_post.RESET_SAMPLE + EDGE, signal, reset)
+            - column(convert_post.SIGNAL_SAMPLE + EDGE, signal, reset))
+
+
 def waveforms(rows, count=None):
     """A run on a 2 ns grid: each row (code, signal level, reset level, valid) starts at 20 ns + k * 8 us."""
     count = len(rows) if count is None else count
@@ -23,7 +45,7 @@ def waveforms(rows, count=None):
         code, signal, reset, valid = rows[max(row, 0)]
         active = row >= 0 and offset < 1875 * CYCLE
         columns["en"].append(VDD if active else 0.0)
-        columns["csb"].append(signal if offset < 125 * CYCLE or offset >= 1875 * CYCLE else (reset if offset >= 190 * CYCLE else signal))
+        columns["csb"].append(column(offset / CYCLE, signal, reset))
         latched = row >= 0 and offset >= 1876 * CYCLE
         columns["valid"].append(VDD if latched and valid else 0.0)
         for bit in range(10):
@@ -35,14 +57,26 @@ def waveforms(rows, count=None):
 
 
 def test_rows_known_codes_and_steps():
-    found = convert_post.rows(waveforms([(12, 2.40, 2.41, 1), (510, 2.00, 2.40, 1), (900, 1.70, 2.40, 1)]), VDD)
+    rows = [(12, 2.40, 2.41, 1), (510, 2.00, 2.40, 1), (900, 1.70, 2.40, 1)]
+    found = convert_post.rows(waveforms(rows), VDD)
     assert [code for code, _, _ in found] == [12, 510, 900]
-    assert [ideal for _, _, ideal in found] == pytest.approx([12.8, 512, 896], abs=0.01)
+    ideals = [expected_step(signal, reset) / (0.8 / 1024) for _, signal, reset, _ in rows]
+    assert [ideal for _, _, ideal in found] == pytest.approx(ideals, abs=0.01)
+
+
+def test_sample_cycles_are_the_phase_table():
+    # the signal is read just before the auto-zero release, the reset level just before the window
+    assert convert_post.SIGNAL_SAMPLE == 124
+    assert convert_post.RESET_SAMPLE == 229
+    step = expected_step(2.0, 2.4)
+    off_by_one = column(convert_post.RESET_SAMPLE, 2.0, 2.4) - column(convert_post.SIGNAL_SAMPLE + 1, 2.0, 2.4)
+    assert abs(step - off_by_one) / (0.8 / 1024) > 1
 
 
 def test_rows_step_sign():
     found = convert_post.rows(waveforms([(0, 2.40, 2.30, 1)]), VDD)
-    assert found[0][2] == pytest.approx(-128, abs=0.01)
+    assert found[0][2] == pytest.approx(expected_step(2.40, 2.30) / (0.8 / 1024), abs=0.01)
+    assert found[0][2] < -100
 
 
 def test_rows_invalid_row():
@@ -58,7 +92,9 @@ def test_main_prints_figures(tmp_path, capsys):
     convert_post.main("convert_rows", tmp_path, VDD)
     out = capsys.readouterr().out
     assert "order_ok = 1" in out
-    assert f"worst_error_pct = {8 / 1024 * 100:.3f}" in out
+    ideals = [expected_step(signal, reset) / (0.8 / 1024) for signal, reset in ((2.40, 2.41), (2.00, 2.40), (1.70, 2.40))]
+    worst = max(abs(code - ideal) for code, ideal in zip((12, 520, 890), ideals)) / 1024 * 100
+    assert f"worst_error_pct = {worst:.3f}" in out
 
 
 def test_main_refuses_missing_file(tmp_path):
