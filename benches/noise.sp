@@ -36,7 +36,7 @@ xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
 * amplifier with its comparator load, the sink steered to the dump
-xamp CSB X Y AZ OFS CLR VBN VDD 0 amplifier
+xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
 xdis X DIS VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN VDD 0 comparator

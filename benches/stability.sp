@@ -25,7 +25,7 @@ xlsen EN ENH ENHB VDD VDDH 0 level_shifter
 xsink CSB ICOL ENH ENHB VDDH 0 column_sink
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
-xamp CSB X Y AZ OFS CLR VBN VDD 0 amplifier
+xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
 xdis X DIS VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN VDD 0 comparator

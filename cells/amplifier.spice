@@ -1,8 +1,12 @@
-.subckt amplifier CSB X Y AZ OFS CLR VBN VDD VSS
+.subckt amplifier CSB X Y AZ OFS CLR VBN EN VDD VSS
 
 * common-source stage
 xmp Y X VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 $ gm/id near 25 at 5 uA, vsg 0.44 V at slow_cold
-xmn Y VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2 $ gm/id above 20, vdsat near 0.1 V at the lowest output
+xmn Y VBN NS VSS sg13_lv_nmos w=12u l=2u ng=2 $ gm/id above 20, vdsat near 0.1 V at the lowest output
+
+* In power-down the load's 24 um leaked 120 nA at fast_hot with Y at VDD; the series switch
+* stacks it off.
+xmns NS EN VSS VSS sg13_lv_nmos w=4u l=0.13u $ switch only, 2 mV at 5 uA
 
 * sampling capacitor, 12 units
 xcs1 X CSB cap_cmim w=9.07u l=9.07u $ 125 fF unit

@@ -1,21 +1,24 @@
 .subckt comparator INP INN OUT VBC EN VDD VSS
 
 * first stage, most of the current for low noise
-xt1 T1 VBC VSS VSS sg13_lv_nmos w=4u l=1u $ 4 tail units, 6 uA
+xt1 T1 VBC TS VSS sg13_lv_nmos w=4u l=1u $ 4 tail units, 6 uA
 xp1 A1M INP T1 VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/id near 20, vgs 0.35 V leaves the tail 0.3 V at a 0.64 V input, 10 um2 against flicker noise
 xn1 A1P INN T1 VSS sg13_lv_nmos w=10u l=1u ng=2 $ matches xp1
 xr1m VDD A1M VSS rppd w=0.5u l=192u $ 100 kohm, gain near 5
 xr1p VDD A1P VSS rppd w=0.5u l=192u $ 100 kohm
 
+* every tail returns through one switch, which stacks their leakage off in power-down
+xts TS EN VSS VSS sg13_lv_nmos w=8u l=0.13u $ switch only, 5 mV at 16.5 uA
+
 * second stage
-xt2 T2 VBC VSS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
+xt2 T2 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
 xp2 A2M A1P T2 VSS sg13_lv_nmos w=2u l=0.5u $ gm/id near 20
 xn2 A2P A1M T2 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp2
 xr2m VDD A2M VSS rppd w=0.5u l=385u $ 200 kohm, gain near 5
 xr2p VDD A2P VSS rppd w=0.5u l=385u $ 200 kohm
 
 * third stage
-xt3 T3 VBC VSS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
+xt3 T3 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
 xp3 A3M A2P T3 VSS sg13_lv_nmos w=2u l=0.5u $ gm/id near 20
 xn3 A3P A2M T3 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp3
 xr3m VDD A3M VSS rppd w=0.5u l=385u $ 200 kohm, gain near 5
@@ -24,7 +27,7 @@ xc3m A3M VSS cap_cmim w=15.2u l=15.2u $ 350 fF, the last pole sets the noise ban
 xc3p A3P VSS cap_cmim w=15.2u l=15.2u $ 350 fF
 
 * output stage to CMOS levels
-xt4 T4 VBC VSS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
+xt4 T4 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
 xp4 D4 A3P T4 VSS sg13_lv_nmos w=2u l=0.5u $ gain near 30 with xm4b
 xn4 O4 A3M T4 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp4
 xm4a D4 D4 VDD VDD sg13_lv_pmos w=2u l=0.5u $ mirror, vsg near 0.4 V
@@ -36,7 +39,7 @@ xoff O4 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ switch only
 * O4 swings only down to the pair's tail, near 0.6 V at fast_hot, which is too close to an
 * inverter's threshold. A pmos common-source stage trips near VDD - 0.4 V instead.
 xcsp OC O4 VDD VDD sg13_lv_pmos w=1u l=0.5u $ trips near vsg 0.4 V, well inside the O4 swing
-xcsn OC VBC VSS VSS sg13_lv_nmos w=1u l=1u $ one tail unit, 1.5 uA pull-down
+xcsn OC VBC TS VSS sg13_lv_nmos w=1u l=1u $ one tail unit, 1.5 uA pull-down
 xoffc OC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds OUT low while the tails are off
 xb2n OUT OC VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the synchronizer flop
 xb2p OUT OC VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the synchronizer flop

@@ -47,24 +47,25 @@ def comparator():
     # input pair, common centroid between dummies
     dummy = ("VSS", "VSS", "VSS")
     halves = {"A": ("A1M", "INP", "T1"), "B": ("A1P", "INN", "T1")}
-    pair = [n(b, "xt1", "n_4_1", "T1", "VBC", "VSS"), n(b, "dummy1", "n_5_1", *dummy)]
+    pair = [n(b, "xt1", "n_4_1", "T1", "VBC", "TS"), n(b, "dummy1", "n_5_1", *dummy)]
     for index, side in enumerate("ABBA"):
         pair.append(n(b, f"x{'p' if side == 'A' else 'n'}1_{index}", "n_5_1", *halves[side]))
     pair.append(n(b, "dummy2", "n_5_1", *dummy))
     block.row(pair)
 
     block.row([
-        n(b, "xt2", "n_2_1", "T2", "VBC", "VSS"),
+        n(b, "xt2", "n_2_1", "T2", "VBC", "TS"),
         n(b, "xp2", "n_2_0p5", "A2M", "A1P", "T2"),
         n(b, "xn2", "n_2_0p5", "A2P", "A1M", "T2"),
-        n(b, "xt3", "n_2_1", "T3", "VBC", "VSS"),
+        n(b, "xt3", "n_2_1", "T3", "VBC", "TS"),
         n(b, "xp3", "n_2_0p5", "A3M", "A2P", "T3"),
         n(b, "xn3", "n_2_0p5", "A3P", "A2M", "T3"),
-        n(b, "xt4", "n_2_1", "T4", "VBC", "VSS"),
+        n(b, "xt4", "n_2_1", "T4", "VBC", "TS"),
         n(b, "xp4", "n_2_0p5", "D4", "A3P", "T4"),
         n(b, "xn4", "n_2_0p5", "O4", "A3M", "T4"),
-        n(b, "xcsn", "n_1_1", "OC", "VBC", "VSS"),
+        n(b, "xcsn", "n_1_1", "OC", "VBC", "TS"),
         n(b, "xb2n", "n_0p6_0p13", "OUT", "OC", "VSS"),
+        n(b, "xts", "n_8_0p13", "TS", "EN", "VSS"),
     ])
     block.row([
         n(b, "xm4a", "p_2_0p5", "D4", "D4", "VDD"),
@@ -176,12 +177,13 @@ def bias():
 
 def amplifier(swaps=()):
     b = "amp"
-    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "VDD", "VSS"])
+    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "EN", "VDD", "VSS"])
     array, _ = capacitor_array.build(LIBRARY, part("cap_unit"), swaps=swaps)
 
     # transistors, kept to two short rows so that a changed device is a local edit
     block.row([
-        n(b, "xmn", "n_12_2_x2", "Y", "VBN", "VSS"),
+        n(b, "xmn", "n_12_2_x2", "Y", "VBN", "NS"),
+        n(b, "xmns", "n_4_0p13", "NS", "EN", "VSS"),
         n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "YC"),
         n(b, "xclx", "n_2_1", "YC", "X", "VSS"),
         n(b, "xazn", "n_4_0p13", "X", "AZ", "Y"),
