@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the requirements. Each finding
 below gives the failing case, its severity, the fix taken into the plan and the bench or test of
-this project that covers it. Findings R1 to R3 come from a second reading of the plan. Each was
-taken into the design (the CLR switch and its windows) and is covered by the bench named.
+this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
+from the review of the first landing and H1 to H5 from the review of the revised plan. A part
+that is not built yet is named as such.
 
 .. list-table::
    :header-rows: 1
@@ -101,21 +102,153 @@ taken into the design (the CLR switch and its windows) and is covered by the ben
        the 5.12 us window.
      - serious
      - The linearity bench runs the signal and reset conversions back to back with the row
-       timing and judges their difference. CLR starts every auto-zero from Y and X at VSS, so the
-       residue no longer depends on the signal.
+       timing and judges their difference. CLR pulls Y and X down at the start of every auto-zero, so
+       the residue no longer depends on the signal.
      - linearity, matching
    * - R2
      - After a long power-down CSB has leaked to VSS. When COL rises at wake it drives X and Y
        (joined by AZ) into the well diodes above VDD, and only the 5 uA load pulls them down, so
        the 500 ns signal sample is wrong.
      - serious
-     - CLR holds Y, and X through the AZ switch, at VSS while COL rises, then the PMOS input
+     - CLR pulls Y, and X through the AZ switch, down while COL rises, then the PMOS input
        pulls them up to the auto-zero level.
      - wake (case with CSB at VSS; the row is not met yet)
    * - R3
      - An overexposed pixel lifts COL by more than 2 V at the pixel reset. X rises above VDD,
        charge is lost through the AZ switch and the pixel codes about 900 instead of 1023.
      - serious
-     - CLR pulls Y to VSS while COL rises after PX_RST, so the charge enters Cf at once and X
+     - CLR pulls Y down while COL rises after PX_RST, so the charge enters Cf at once and X
        stays below the diode clamp.
-     - overexposed (convert_over at fast_hot, must code 1023)
+     - overexposed (convert_over at every corner, must code 1023)
+   * - G1
+     - With AZ closed the CLR device fought the diode-connected input PMOS (X = Y = 0.556 V at
+       222 uA, about 15 uW over a row). Its release lifted X by 0.28 V and COL by 60 to 100 mV
+       through Cs, so the signal conversion at the 500 ns sample was 2.4 LSB off at typical and
+       the sink had been raised to 10 uA.
+     - serious
+     - The clear device's source goes through a pull-down driven by X (xclx), so it pulls hard
+       while the column pushes X up and nearly lets go near the auto-zero level. The first CLR
+       window is shorter, the third ends at cycle 1535, and the column sink is back at 5 uA.
+     - wake (all cases), power, overexposed, linearity, column_settling
+   * - G2
+     - The reset level of PD sat 0.17 to 0.29 V above VDDH, where the select NMOS clips COL near
+       2.2 V: dCOL/dPD was 0.06 to 0.15, and a pixel 100 mV below reset coded about 9.
+     - serious
+     - The reset PMOS is 0.3/0.6 um, the follower 0.8/0.8 um and the select 12/0.45 um in
+       four fingers, so the reset level with its feedthrough stays below the select device's
+       clip. A pixel transfer bench sweeps PD over the swing that moves the column by 0.8 V.
+     - pixel_slope (pixel_transfer, every corner)
+   * - G3
+     - SAM stays closed through both conversions, so a saturated pixel with 20 nA of light
+       during the row drove COL below its signal level and coded 0.
+     - serious
+     - SAM opens at cycle 225, after the reset step has settled, so the column is held on Cs
+       through both conversions and light during the row no longer reaches it. A logic rule was
+       ruled out by simulation, because the lit pixel's total stays positive.
+     - overexposed, overexposed_3na, overexposed_20na (convert_over, every corner)
+   * - G4
+     - The start-up bench called the bias settled when each node was within 1 % of its own final
+       value. 1 % of VG is 5 to 6 % of I_DIS.
+     - minor
+     - The bench reads I_DIS, the amplifier load and a comparator tail as currents through small
+       replicas and judges them within 1 % of the operating point. It prints the time for I_DIS
+       to come within 0.1 LSB of full scale. The filter resistor went from 4.5 to 3.6 Mohm, so
+       that I_DIS settles within the 200 us run at slow_cold.
+     - startup (both configurations)
+   * - G5
+     - The noise bench drove the column from an ideal source and hung a second sink on VG, so
+       the follower, the column sink and its ICOL mirror made no noise and the reference read
+       low.
+     - serious
+     - The bench drives the column from a selected pixel with the column sink fed from the bias
+       cell's ICOL, and the sink copy has a bias of its own. The honest estimate showed the
+       column sink's 1:16 current mirror as the largest source. The column sink mirror runs in strong inversion. The row stays pending with four
+       recorded attempts (doc/notes/column_line_noise.rst).
+     - noise (every corner), pytest (known-answer referral)
+   * - G6
+     - The wake reference was the conversion 1.5 us after the same wake, which reads a 1 us
+       residue 37 % low, and only the signal window was compared.
+     - serious
+     - Each wake run converts a whole row. The 1.5 us reference must agree with a 5 us one
+       within 0.2 LSB, signal minus reset is printed, and the wake time is the worst of them.
+       That check found a 0.25 to 0.54 LSB drift of I_DIS after EN from the gate charge of the bias
+       cell's branch device, which is now 1/2 um.
+     - wake
+   * - G7
+     - The column line bench removed a straight line through its own settling, had a typed sink
+       bias and an ideal X.
+     - serious
+     - The bench runs the whole column (ICOL from the bias cell, X from the core, CLR as in the
+       row) and takes the drift from PD itself, through the follower's gain.
+     - column_settling (column_line)
+   * - G8
+     - No test ran the noise referral on a known answer, a missing temperature became 27 C, and
+       the conversion post test held CSB flat.
+     - serious
+     - A test of noise_post on white spectra with Cs not equal to Cf/2, a refused missing
+       SIGNOFF_TEMP, and CSB ramps through the sample cycles in the conversion post's test.
+     - pytest
+   * - G9
+     - The start-up and stability benches failed open, and the stability operating point
+       converged only through the transient fallback.
+     - minor
+     - Every measure starts from a failing value and a missed one stops the run. The start-up
+       operating point has AZ closed and the stability bench a 100 Mohm path, so both converge
+       without the transient fallback.
+     - startup, stability
+   * - G10
+     - Matching and linearity kept stale measures, so a level that did not cross gave a figure.
+     - minor
+     - Each measure is reset before its level and the run stops unless every level crossed.
+     - matching, linearity
+   * - G11
+     - Linearity, matching, stability and start-up held ICOL at an ideal 0.8 V and fed CSB
+       through 2 kohm.
+     - minor
+     - ICOL is loaded by the column sink and CSB is fed through the follower's 13 kohm. Linearity
+       and matching share one rig, whose controls come from the row timing.
+     - linearity, matching, stability, startup
+   * - G12
+     - The whole CI run took 177 CPU-minutes, too much for a 2-core machine once the core is
+       drawn and the model added.
+     - serious
+     - A maximum step from a convergence check for the core conversions, shorter transients
+       with only the printed nodes saved, and a CPU budget for every bench.
+     - README (time of the whole run)
+   * - G13
+     - A configuration of kind analog with the area as its only row stops.
+     - minor
+     - signoff/core.toml holds the start-up row on the extracted core, with the area as a
+       stretch row.
+     - core.toml (startup on the extracted core)
+   * - H1
+     - The column logic's 26 storage bits leak about 0.5 uA at fast_hot, which with the
+       always-on bias puts power-down at 1.2 uA before any gate.
+     - serious
+     - A PMOS header for the counting logic and isolated output latches (not built yet).
+     - powerdown (not built yet)
+   * - H2
+     - Linearity, model and matching alone are 142 core conversions, 123 CPU-minutes at 52 s
+       each.
+     - serious
+     - A maximum step of 4 ns from a convergence check brings a core conversion to about 8 to
+       12 s of CPU.
+     - README (CPU-minutes of the whole run)
+   * - H3
+     - With the core listed in place of its subcells, the power bench wrote a second core and
+       stability and noise lost their subcells.
+     - serious
+     - The power bench takes the core from the signoff netlist and lists it in its cells.
+       Stability and noise include the subcells' schematics and say that their figures are
+       schematic.
+     - power, stability, noise
+   * - H4
+     - The reference noise line of 30 uV lay below the kT/C floor of VG.
+     - serious
+     - The reference line is budgeted at 170 uV, and the filter resistor is not raised.
+     - noise
+   * - H5
+     - A model-moving fault that scales I_DIS at every level is copied by the model.
+     - minor
+     - The fault must bend the transfer (not built yet).
+     - model agreement (not built yet)
