@@ -18,7 +18,9 @@ the comparator trips. The signal conversion takes
 
    T_sig = [Cs(V_rst - V_sig) + C_ofs VDD] / I_DIS + t_d
 
-The amplifier is then auto-zeroed again at the reset level and the same discharge gives
+The sampling switch opens at cycle 300, before the earliest crossing, so the column is held on Cs
+from then on and light reaching the pixel during the row cannot pull the result down. The amplifier
+is then auto-zeroed again with the reset level held on Cs, and the same discharge gives
 T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts the signal window up and the reset window
 down at 250 MHz, so the code D = N_sig - N_rst + PEDESTAL is free of the offset charge, the
 comparator delay and offset and the synchronizer latency. The result is clamped to 0 to 1023.

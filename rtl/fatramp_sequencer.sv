@@ -62,7 +62,7 @@ module fatramp_sequencer (
             {LOAD, UP, DOWN, LATCH} <= '0;
         end else begin
             EN     <= active_next && during(cycle_next, 0, 1875);
-            SAM    <= active_next && during(cycle_next, 0, 225);
+            SAM    <= active_next && during(cycle_next, 0, 300);
             PX_SEL <= active_next && during(cycle_next, 0, 1875);
             AZ     <= active_next && (during(cycle_next, 0, 125) || during(cycle_next, 1510, 1570));
             CLR    <= active_next && (during(cycle_next, 0, 25) || during(cycle_next, 132, 190)

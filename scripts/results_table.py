@@ -17,7 +17,8 @@ def main(run_folder="build/signoff/fatramp"):
     readme = (ROOT / "README.md").read_text()
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)
-    text = f"Run: `signoff run signoff/fatramp.toml` on commit {commit}, schematic netlists.\n\n{table}\n"
+    text = (f"Run: `signoff run signoff/fatramp.toml` on commit {commit}: the extracted core wherever core or column is "
+            f"instantiated, schematics for the other cells.\n\n{table}\n")
     (ROOT / "README.md").write_text(f"{head}{START}\n{text}{END}{tail}")
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parent.parent / "benches" / "row_timing.inc"
 NAMES = (
-    "sample_signal", "offset_signal", "pixel_reset_start", "pixel_reset_end", "column_hold",
-    "signal_window_start", "signal_window_end", "sample_reset", "offset_reset",
+    "sample_signal", "offset_signal", "pixel_reset_start", "pixel_reset_end",
+    "signal_window_start", "column_hold", "signal_window_end", "sample_reset", "offset_reset",
     "reset_window_start", "reset_window_end", "row_end", "row_length",
     "clear_wake_end", "clear_pixel_start", "clear_pixel_end", "clear_reset_start", "clear_reset_end",
 )

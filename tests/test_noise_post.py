@@ -125,5 +125,5 @@ def test_garbled_spectrum_is_refused(white_spectra, tmp_path):
 
 def test_column_hold_spacing_follows_the_phase_table():
     spacing = noise_post.HOLD_SPACING_S
-    assert spacing == pytest.approx(100 * 4e-9)
+    assert spacing == pytest.approx(175 * 4e-9)
     assert noise_post.difference_weight(numpy.array([1 / (2 * spacing)]), spacing)[0] == pytest.approx(4.0)
