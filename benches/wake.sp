@@ -11,7 +11,7 @@
 .func at(c) {t0 + c*cycle}
 * CLR keeps its nominal share of the delay, so it is released before AZ at every delay
 .param tclr={tw+clear_wake_end/sample_signal*delay}
-.param iph={48n}
+.param iph={30n}
 
 * supplies and reference
 vdd VDD 0 {vdd}
