@@ -16,15 +16,13 @@ xmpd P P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ gm/id near 4 at 0.75 uA, small gat
 xmpm C P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ 1:1 copy of xmpd
 
 * sink, 1:8
-* The diode's drain goes through xmnk, whose gate G is held at VSS in power-down, so C keeps its
-* level between rows and the sink is near its current when the line rises at wake.
-xmnd D C VSS VSS sg13_hv_nmos w=0.3u l=6u $ gm/id near 4, gate near 1.05 V
-xmnk C G D VSS sg13_hv_nmos w=0.75u l=1u $ xmsc density, so D sits near S
+xmnd C C VSS VSS sg13_hv_nmos w=0.3u l=6u $ gm/id near 4, gate near 1.05 V
 xms S C VSS VSS sg13_hv_nmos w=2.4u l=6u $ 8 x xmnd, about 5 uA on the line, saturated with S near 0.55 V
 xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0.6 V under G
 
 * power-down
 xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
+xmzc C ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
 xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
 .ends
