@@ -94,17 +94,35 @@ Every figure is settle_mid_mv / settle_full_mv in mV.
      -
      -
      - deck copies
+   * - held C and the sink at 1:16, CLR to cycle 25
+     -
+     - 30.835 / 33.399
+     - 0.970 / 0.454
+     - deck copies
    * - sink at 1:16 alone
      - 1.413 / 6.478
      -
      -
      - deck copy
+   * - 22 fF cap_cmim from ENH onto C, to lift C at the EN edge
+     - 0.964 / 8.815
+     - 60.748 / 53.033
+     -
+     - deck copies
 
 The held gate halved the typical error and moved the wake error at 500 ns from -5.65 to -2.67 LSB
 (below), but at slow_cold it made the line worse. There VBN, and with it ICOL, came up within
 0.11 V of its level only after 300 ns, while the reconnected diode drained the held C to 0.68 V
 against a level near 0.87 V. VBN also settled 60 mV lower than with the discharged gate in the same
 deck copy, which was not explained in the time available. The change was reverted.
+
+With the held gate at slow_cold, VBN was 0.09 V at the CLR release, and the release, through the
+23.7 fF from CLR, took it to about -0.02 V, where it stayed for the rest of the 3 us row. The bias
+cell's start-up at slow_cold is therefore close to a second stable point, and any change that slows
+VBN before cycle 25 can leave the amplifier and the sink without current. The 1:16 sink also adds
+about 16.5 uW at typical to a power row that is already missed.
+
+The capacitor from ENH lifted C by 0.17 V, but xmzc, still on while ENHB falls, took most of it.
 
 A shorter first CLR window moves the lift earlier but releases X while the line still rises, which
 then lifts X and the line in the mid row. No window length met both rows.
@@ -135,16 +153,45 @@ typical``):
      - -2.67
      - -2.05
      - -0.01
+   * - discharged C, first CLR window to cycle 15
+     - 500 ns
+     - -4.17
+     - -2.81
+     - 5.22
+   * - held C and the sink at 1:16
+     - 500 ns
+     - -1.49
+     - -0.90
+     - 0.08
    * - either
      - 5 us
      - 0.41
      - 0.66
      - 0.52
 
-The bench gives no wake time in either run, because the 5 us conversion is longer than the 1.5 us
+The rows with the 15-cycle window and with the held C and 1:16 sink come from deck copies of the
+same run. The held C with the 1:16 sink would settle by about 493 ns at typical, but it fails the
+column line at slow_cold (above).
+
+The bench gives no wake time in any of these runs, because the 5 us conversion is longer than the 1.5 us
 reference by more than 0.2 LSB (the sink change did not move these gaps). The reset conversions
-agree within 0.02 ns, so I_DIS has settled and the gap is in the signal step. Each typical run took
+agree within 0.02 ns, so I_DIS has settled and the gap is in the signal window. A deck copy of case
+0 at 1.5 and 5 us saved PD, COL, CSB and X: PD at the signal sample differed by 0.02 mV and the
+charge step, CSB minus X between cycles 124 and 224, by 0.01 mV, so neither the photodiode leakage
+nor the line causes the gap. It arises in the signal window itself, as the bias drift described in
+``wake_reference.rst``. Each typical run took
 4.8 and 5.3 CPU-minutes, so three corners exceed the bench's 15 CPU-minute budget.
+
+Negative sink nodes at wake
+---------------------------
+
+The sink's cascode gate G falls to -0.78 V about 3 ns after EN at typical, and is back above VSS
+after 20 ns (deck copy, 0.05 ns step). When ENHB falls, xmps lifts Q from 1.63 V to VDDH, and the
+12 um2 channel of xmpg draws about half of its added hole charge from G while xmzg lets go. The
+node S between xms and xmsc sits at -0.23 V in power-down and reaches -0.43 V at the same edge.
+Both forward-bias n+ junctions to the substrate near the pixel array. The cure is a G pull-up
+whose channel charge does not land on G (for example an rppd resistor in place of xmpg), or G held
+until Q has risen. Neither was made here.
 
 Open
 ----
