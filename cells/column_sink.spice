@@ -1,10 +1,11 @@
 .subckt column_sink COL ICOL ENH ENHB VDDH VSS
 
 * cascode gate from a long pull-up into two diodes
-* the pull-up is switched at its source, because switching its own 12 um2 gate injects
-* enough channel charge to kick G, and ICOL with it, above 1.5 V
-xmps Q ENHB VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
-xmpg G VSS Q VDDH sg13_hv_pmos w=0.3u l=40u $ about 0.5 uA, G moves only by n*vt*ln of its spread
+* The pull-up is switched at its drain. Switched at its own 12 um2 gate it kicked G, and ICOL
+* with it, above 1.5 V at power-down, and switched at its source it drew half of its channel
+* charge out of G at wake, which took G to -0.78 V.
+xmpg Q VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u $ about 0.5 uA, G moves only by n*vt*ln of its spread
+xmps G ENHB Q VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
 xmg1 G G H VSS sg13_hv_nmos w=1.5u l=1u $ gm/id near 18 at 0.5 uA
 xmg2 H H VSS VSS sg13_hv_nmos w=1.5u l=1u $ sets V(H), and so ICOL, 0.45 to 0.75 V
 
@@ -24,5 +25,6 @@ xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0
 xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
 xmzc C ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
 xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
+xmzs S ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ holds S, which COL's fall at power-down took to -0.44 V
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
 .ends
