@@ -185,13 +185,38 @@ nor the line causes the gap. It arises in the signal window itself, as the bias 
 Negative sink nodes at wake
 ---------------------------
 
-The sink's cascode gate G falls to -0.78 V about 3 ns after EN at typical, and is back above VSS
-after 20 ns (deck copy, 0.05 ns step). When ENHB falls, xmps lifts Q from 1.63 V to VDDH, and the
-12 um2 channel of xmpg draws about half of its added hole charge from G while xmzg lets go. The
-node S between xms and xmsc sits at -0.23 V in power-down and reaches -0.43 V at the same edge.
-Both forward-bias n+ junctions to the substrate near the pixel array. The cure is a G pull-up
-whose channel charge does not land on G (for example an rppd resistor in place of xmpg), or G held
-until Q has risen. Neither was made here.
+The sink's cascode gate G fell to -0.78 V about 3 ns after EN at typical, and was back above VSS
+after 20 ns (deck copy, 0.05 ns step). When ENHB fell, xmps lifted Q from 1.63 V to VDDH, and the
+12 um2 channel of xmpg drew about half of its added hole charge out of G while xmzg let go. The
+node S between xms and xmsc sat at -0.23 V in power-down and fell to -0.49 V when xmh pulled the
+line down at the end of a row. Both forward-bias n+ junctions to the substrate near the pixel
+array.
+
+The switch xmps now sits at the drain of xmpg, between Q and G. In power-down Q rests at VDDH with
+the channel already formed, and at wake the switch gives charge to G instead of taking it. A new
+switch xmzs holds S at VSS in power-down. In the same deck copy G stays above -7 mV and rises to
+its level within 20 ns instead of 90 ns, and S dips to -0.19 V for about 1 ns at the end of the
+row. ICOL peaks at 0.79 V (typical), 0.84 V (slow_cold) and 0.78 V (fast_hot). The column line
+(``signoff sim signoff/fatramp.toml column_line`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_mid_mv
+     - settle_full_mv
+   * - typical
+     - 0.065
+     - 5.272
+   * - slow_cold
+     - 0.021
+     - 4.993
+   * - fast_hot
+     - 0.060
+     - 5.481
+
+The mid row now settles well inside the limit, but the full-well row is unchanged, because its
+error comes from the CLR lift and the late mirror gate C.
 
 Open
 ----
