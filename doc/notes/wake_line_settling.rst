@@ -143,11 +143,16 @@ typical``):
      - power-down 1 us
      - power-down 50 us
      - CSB at VSS
-   * - discharged C (present)
+   * - discharged C (commit 4b64b2c)
      - 500 ns
      - -5.65
      - -4.21
      - -1.02
+   * - discharged C, G pull-up switched at its drain (present)
+     - 500 ns
+     - -5.62
+     - -4.19
+     - -1.23
    * - held C (reverted)
      - 500 ns
      - -2.67
@@ -179,8 +184,8 @@ agree within 0.02 ns, so I_DIS has settled and the gap is in the signal window. 
 0 at 1.5 and 5 us saved PD, COL, CSB and X: PD at the signal sample differed by 0.02 mV and the
 charge step, CSB minus X between cycles 124 and 224, by 0.01 mV, so neither the photodiode leakage
 nor the line causes the gap. It arises in the signal window itself, as the bias drift described in
-``wake_reference.rst``. Each typical run took
-4.8 and 5.3 CPU-minutes, so three corners exceed the bench's 15 CPU-minute budget.
+``wake_reference.rst``. The typical runs took
+4.8, 5.3 and 5.0 CPU-minutes, so three corners exceed the bench's 15 CPU-minute budget.
 
 Negative sink nodes at wake
 ---------------------------
@@ -220,6 +225,11 @@ error comes from the CLR lift and the late mirror gate C.
 
 Open
 ----
+
+The noise row was checked after the sink change: ``signoff sim signoff/fatramp.toml noise --corner
+fast_hot`` gave 478.57 uV with it and 478.54 uV with the sink of commit 4b64b2c, so the row was
+already missed before this change.
+
 
 Both rows stay missed. The remaining levers are in the core: a clamp whose balance point sits
 closer to the auto-zero level at the first window while still clearing the second auto-zero at
