@@ -14,7 +14,7 @@ rerun in ngspice with only the change named, so that waveforms could be saved.
 Failure
 -------
 
-On the present design (commit 4b64b2c) the full-well row of benches/column_line.sp misses by a
+On commit 4b64b2c the full-well row of benches/column_line.sp misses by a
 factor of 13 (``signoff sim signoff/fatramp.toml column_line --corner typical``):
 
 .. list-table::
