@@ -1,0 +1,237 @@
+Column line at wake with the drawn core
+=======================================
+
+At wake the pixel follower charges the column line from VSS while CLR holds the amplifier output
+near the clamp's balance point (cycles 0 to 25). The signal level is sampled when AZ is released
+at cycle 125, 500 ns after EN, and the line must be within 0.39 mV of its settled level by then
+(row ``column_settling``). The first conversion must be within 2 LSB of a settled one (row
+``wake``).
+
+Figures below come from the extracted core with the pixel, column sink, sampling switch and level
+shifters as schematics. "Deck copy" means the deck that ``signoff sim`` wrote for the named corner,
+rerun in ngspice with only the change named, so that waveforms could be saved.
+
+Failure
+-------
+
+On commit 4b64b2c the full-well row of benches/column_line.sp misses by a
+factor of 13 (``signoff sim signoff/fatramp.toml column_line --corner typical``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_mid_mv
+     - settle_full_mv
+     - run
+   * - typical
+     - 0.243
+     - 5.305
+     - signoff sim, typical
+   * - slow_cold
+     - 0.440
+     - 5.003
+     - deck copy, slow_cold
+   * - fast_hot
+     - 0.266
+     - 5.569
+     - deck copy, fast_hot
+
+The waveforms of the typical run show three causes, in this order of weight:
+
+* The sink starts late. Its mirror gate C is pulled to VSS in power-down and is charged only by
+  the 0.75 uA from ICOL once VBN is up, so C is at 0.25 V after 100 ns and reaches its level near
+  200 ns. Without the sink the follower lifts the line to its zero-current level, 0.13 V above the
+  settled one in the full-well row.
+* The CLR release at cycle 25 lifts X by 0.12 to 0.15 V (typical) and the line with it. In the
+  full-well row the line is already near its level at 100 ns, so this lift is also settled from
+  above. In the mid row the line is still rising at the release, which is why that row meets.
+* The line settles from above with a time constant near 100 ns, measured between 300 and 500 ns.
+  The follower's gate-source capacitance drags the 5 fF photodiode with the line and its body
+  effect lowers its gm further. A lift of 75 mV at 100 ns is still 1.4 mV at 500 ns.
+
+The extracted core also couples CLR into VBN with 23.7 fF (``Cw27``) and EN into ICOL with 35.5 fF
+(``Cw86``). The CLR release dips VBN by 64 mV for about 20 ns at typical. With ``Cw27`` removed
+from the extracted netlist, settle_full_mv was 4.935 mV at typical and 4.681 mV at slow_cold
+(deck copies), so this coupling is not the main cause.
+
+Attempts
+--------
+
+Every figure is settle_mid_mv / settle_full_mv in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - typical
+     - slow_cold
+     - fast_hot
+     - run
+   * - first CLR window to cycle 15
+     - 1.142 / 4.470
+     -
+     -
+     - deck copy
+   * - start-up follower from G onto C (hv NMOS 1/0.5 um, drain VDDH)
+     - 0.700 / 3.223
+     - 3.373 / 8.130
+     -
+     - deck copies
+   * - C held through power-down: diode drain through an hv NMOS cascode (0.75/1 um, gate G),
+       C no longer discharged
+     - 0.761 / 2.568
+     - 4.606 / 17.174
+     - 1.439 / 2.280
+     - signoff sim at each corner
+   * - held C, first CLR window to cycle 10, 15, 35, 45
+     - 2.380 / 1.499, 1.832 / 1.797, 0.215 / 3.627, 1.906 / 5.174
+     -
+     -
+     - deck copies
+   * - held C and the sink at 1:16 (xms 4.8/6 um, xmsc 12/1 um), CLR to cycle 25, 15, 35
+     - 0.697 / 1.002, 1.099 / 0.713, 0.086 / 1.574
+     -
+     -
+     - deck copies
+   * - held C and the sink at 1:16, CLR to cycle 25
+     -
+     - 30.835 / 33.399
+     - 0.970 / 0.454
+     - deck copies
+   * - sink at 1:16 alone
+     - 1.413 / 6.478
+     -
+     -
+     - deck copy
+   * - 22 fF cap_cmim from ENH onto C, to lift C at the EN edge
+     - 0.964 / 8.815
+     - 60.748 / 53.033
+     -
+     - deck copies
+
+The held gate halved the typical error and moved the wake error at 500 ns from -5.65 to -2.67 LSB
+(below), but at slow_cold it made the line worse. There VBN, and with it ICOL, came up within
+0.11 V of its level only after 300 ns, while the reconnected diode drained the held C to 0.68 V
+against a level near 0.87 V. VBN also settled 60 mV lower than with the discharged gate in the same
+deck copy, which was not explained in the time available. The change was reverted.
+
+With the held gate at slow_cold, VBN was 0.09 V at the CLR release, and the release, through the
+23.7 fF from CLR, took it to about -0.02 V, where it stayed for the rest of the 3 us row. The bias
+cell's start-up at slow_cold is therefore close to a second stable point, and any change that slows
+VBN before cycle 25 can leave the amplifier and the sink without current. The 1:16 sink also adds
+about 16.5 uW at typical to a power row that is already missed.
+
+The capacitor from ENH lifted C by 0.17 V, but xmzc, still on while ENHB falls, took most of it.
+
+A shorter first CLR window moves the lift earlier but releases X while the line still rises, which
+then lifts X and the line in the mid row. No window length met both rows.
+
+Wake
+----
+
+The bench's photocurrent is now 30 nA on the 50 fF photodiode, a mid-range row, because 48 nA
+gave a near full-scale step with the unclipped reset level. Errors of the first conversion against
+the 1.5 us reference, signal window, in LSB (``signoff sim signoff/fatramp.toml wake --corner
+typical``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sink
+     - delay
+     - power-down 1 us
+     - power-down 50 us
+     - CSB at VSS
+   * - discharged C (commit 4b64b2c)
+     - 500 ns
+     - -5.65
+     - -4.21
+     - -1.02
+   * - discharged C, G pull-up switched at its drain (present)
+     - 500 ns
+     - -5.62
+     - -4.19
+     - -1.23
+   * - held C (reverted)
+     - 500 ns
+     - -2.67
+     - -2.05
+     - -0.01
+   * - discharged C, first CLR window to cycle 15
+     - 500 ns
+     - -4.17
+     - -2.81
+     - 5.22
+   * - held C and the sink at 1:16
+     - 500 ns
+     - -1.49
+     - -0.90
+     - 0.08
+   * - either
+     - 5 us
+     - 0.41
+     - 0.66
+     - 0.52
+
+The rows with the 15-cycle window and with the held C and 1:16 sink come from deck copies of the
+same run. The held C with the 1:16 sink would settle by about 493 ns at typical, but it fails the
+column line at slow_cold (above).
+
+The bench gives no wake time in any of these runs, because the 5 us conversion is longer than the 1.5 us
+reference by more than 0.2 LSB (the sink change did not move these gaps). The reset conversions
+agree within 0.02 ns, so I_DIS has settled and the gap is in the signal window. A deck copy of case
+0 at 1.5 and 5 us saved PD, COL, CSB and X: PD at the signal sample differed by 0.02 mV and the
+charge step, CSB minus X between cycles 124 and 224, by 0.01 mV, so neither the photodiode leakage
+nor the line causes the gap. It arises in the signal window itself, as the bias drift described in
+``wake_reference.rst``. The typical runs took
+4.8, 5.3 and 5.0 CPU-minutes, so three corners exceed the bench's 15 CPU-minute budget.
+
+Negative sink nodes at wake
+---------------------------
+
+The sink's cascode gate G fell to -0.78 V about 3 ns after EN at typical, and was back above VSS
+after 20 ns (deck copy, 0.05 ns step). When ENHB fell, xmps lifted Q from 1.63 V to VDDH, and the
+12 um2 channel of xmpg drew about half of its added hole charge out of G while xmzg let go. The
+node S between xms and xmsc sat at -0.23 V in power-down and fell to -0.49 V when xmh pulled the
+line down at the end of a row. Both forward-bias n+ junctions to the substrate near the pixel
+array.
+
+The switch xmps now sits at the drain of xmpg, between Q and G. In power-down Q rests at VDDH with
+the channel already formed, and at wake the switch gives charge to G instead of taking it. A new
+switch xmzs holds S at VSS in power-down. In the same deck copy G stays above -7 mV and rises to
+its level within 20 ns instead of 90 ns, and S dips to -0.19 V for about 1 ns at the end of the
+row. ICOL peaks at 0.79 V (typical), 0.84 V (slow_cold) and 0.78 V (fast_hot). The column line
+(``signoff sim signoff/fatramp.toml column_line`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_mid_mv
+     - settle_full_mv
+   * - typical
+     - 0.065
+     - 5.272
+   * - slow_cold
+     - 0.021
+     - 4.993
+   * - fast_hot
+     - 0.060
+     - 5.481
+
+The mid row now settles well inside the limit, but the full-well row is unchanged, because its
+error comes from the CLR lift and the late mirror gate C.
+
+Open
+----
+
+The noise row was checked after the sink change: ``signoff sim signoff/fatramp.toml noise --corner
+fast_hot`` gave 478.57 uV with it and 478.54 uV with the sink of commit 4b64b2c, so the row was
+already missed before this change.
+
+
+Both rows stay missed. The remaining levers are in the core: a clamp whose balance point sits
+closer to the auto-zero level at the first window while still clearing the second auto-zero at
+slow_cold, faster start-up of VBN at slow_cold, and the CLR and EN wires moved away from VBN and
+ICOL in the layout.
