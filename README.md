@@ -26,12 +26,15 @@ one column with no pipeline stages.
 
 ## Results
 
-The table comes from the whole `signoff run` named above it. No block is drawn yet, so every
-analog figure comes from the schematic with estimated wire loads, including the rows that the
-specification holds on the extracted core. The logic rows come from Icarus and from the routed
-flow. The wake row has no figure because its sweep did not settle within 2 LSB by 500 ns at
-typical and fast_hot; rows that are not met stand in `signoff/pending` with their measured values.
-The model rows wait for the real-number model, and the stretch rows gate nothing.
+The table comes from the whole `signoff run` named above it. The core (amplifier with its
+capacitors, discharge sink, bias and comparator) is drawn, and every bench that instantiates the
+core or the column simulates its extracted netlist, with capacitance only. The pixel, the column
+sink, the sampling switch and the level shifters are schematics with estimated wire loads, and the
+stability and noise benches include the core's subcells as schematics because they open its loops.
+The logic rows come from Icarus and from the routed flow. Rows that are not met stand in
+`signoff/pending` with their measured values, the model rows wait for the real-number model, and
+the stretch rows gate nothing. The drawn core's own configuration, `signoff/core.toml`, checks
+DRC, LVS, extraction and the bias start-up on the extracted core, and reports its area.
 
 <!-- results: written by scripts/results_table.py -->
 Run: `signoff run signoff/fatramp.toml` on commit 2277f76, schematic netlists.
@@ -83,10 +86,12 @@ list.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block: pixel, level_shifter, sample_switch, column_sink, amplifier, discharge, bias, comparator, and the assemblies core and column |
+| `layout/` | the drawn core: a KLayout script that makes the kit's PCells, and the gdstk script that places and wires them (`make layout`, GDS under build/) |
+| `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
 | `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic |
 | `benches/` | ngspice decks for every row of the specification, their post-processing, and the logic and flow benches |
 | `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the column configuration (fatramp.toml), the drawn core's configuration (core.toml), the locked limits and the pending list |
 | `doc/` | datasheet, design review, gm/ID and delay tables, and one note per design failure met |
 | `tests/` | pytest tests of every measurement script, the logic testbench, and test inputs in `tests/cases/` |
 | `flow/` | OpenROAD flow settings for the column logic |
