@@ -129,7 +129,7 @@ that is not built yet is named as such.
      - The clear device's source goes through a pull-down driven by X (xclx), so it pulls hard
        while the column pushes X up and nearly lets go near the auto-zero level. The first CLR
        window is shorter, the third ends at cycle 1535, and the column sink is back at 5 uA.
-     - wake (all cases), power, overexposed, linearity, column_settling
+     - wake (all cases, pending), power, overexposed, linearity, column_settling (pending)
    * - G2
      - The reset level of PD sat 0.17 to 0.29 V above VDDH, where the select NMOS clips COL near
        2.2 V: dCOL/dPD was 0.06 to 0.15, and a pixel 100 mV below reset coded about 9.
@@ -172,7 +172,8 @@ that is not built yet is named as such.
      - Each wake run converts a whole row. The 1.5 us reference must agree with a 5 us one
        within 0.2 LSB, signal minus reset is printed, and the wake time is the worst of them.
        That check found a 0.25 to 0.54 LSB drift of I_DIS after EN from the gate charge of the bias
-       cell's branch device, which is now 1/2 um.
+       cell's branch device, which is now 1/2 um. With the slower pixel follower the two references
+       still differ by 0.27 to 0.81 LSB, so the row is pending.
      - wake
    * - G7
      - The column line bench removed a straight line through its own settling, had a typed sink

@@ -34,26 +34,28 @@ stability and noise benches include the core's subcells as schematics because th
 The logic rows come from Icarus and from the routed flow. Rows that are not met stand in
 `signoff/pending` with their measured values, the model rows wait for the real-number model, and
 the stretch rows gate nothing. The drawn core's own configuration, `signoff/core.toml`, checks
-DRC, LVS, extraction and the bias start-up on the extracted core, and reports its area.
+DRC, LVS, extraction and the bias start-up on the extracted core, and reports its area. The status
+column reads "on the schematic" for every analog row of the column configuration because some of
+its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 2277f76, schematic netlists.
+Run: `signoff run signoff/fatramp.toml` on commit 33a21c6: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 0.693 | % FS | typical | 0.693 | 0.693 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 0.666 | % FS | typical | 0.088 | 0.666 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.0958 | LSB | fast_hot | 0.0402 | 0.0958 | met on the schematic |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 1.376 | % FS | typical | 1.376 | 1.376 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 1.091 | % FS | slow_cold | 0.575 | 1.091 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 2.1241 | LSB | slow_cold | 0.2284 | 2.1241 | missed on the schematic |
 | enable to the first conversion within 2 LSB of steady state | at most 500 |  | ns |  |  |  | not measured |
 | stretch goal for the wake time | at most 200 |  | ns |  |  |  | not measured (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.649 | deg | slow_cold | 62.649 | 64.126 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 347.9 | uV rms | fast_hot | 255.49 | 347.9 | met on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 0.27652 | LSB | slow_cold, sigma of 20 samples | 0.27652 | 0.27652 | met on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.0027484 |  | slow_cold, sigma/mean of 20 samples | 0.0027484 | 0.0027484 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 162.62 | uW | typical | 162.62 | 162.62 | missed on the schematic |
-| power-down current per column, logic included | at most 1 | 1.9576 | uA | fast_hot | 1.9576 | 1.9576 | missed on the schematic |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.229 | deg | slow_cold | 63.229 | 65.065 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 499.87 | uV rms | fast_hot | 389.25 | 499.87 | missed on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 2.2428 | LSB | slow_cold, sigma of 20 samples | 2.2428 | 2.2428 | missed on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.003392 |  | slow_cold, sigma/mean of 20 samples | 0.003392 | 0.003392 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 152.87 | uW | typical | 152.87 | 152.87 | missed on the schematic |
+| power-down current per column, logic included | at most 1 | 1.6967 | uA | fast_hot | 1.6967 | 1.6967 | missed on the schematic |
 | real-number model codes against the transistors at 17 levels | at most 2 |  | LSB |  |  |  | not measured |
 | model DNL over 1024 levels | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -63,8 +65,19 @@ Run: `signoff run signoff/fatramp.toml` on commit 2277f76, schematic netlists.
 | routed, fast corner, 5% derate | at least 0 | 2.5309 | ns | typical | 2.5309 | 2.5309 | met |
 | routed, fast corner, 5% derate | at least 0 | 0.1146 | ns | typical | 0.1146 | 0.1146 | met |
 | detailed-route violations | at most 0 | 0 |  | typical | 0 | 0 | met |
-| pixel discharged to 0.2 V, code of the row | at least 1023 | 1023 |  | fast_hot | 1023 | 1023 | met on the schematic |
+| pixel discharged to 0.2 V before the row, no light during it, code of the row | at least 1023 | 1023 |  | typical | 1023 | 1023 | met on the schematic |
+| pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
+| pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
+| least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82086 |  | slow_cold | 0.82086 | 0.83606 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 61.587 | mV | slow_cold | 4.0558 | 61.587 | missed on the schematic |
 <!-- end of results -->
+
+The whole `.ci/run` of that commit, on a fresh clone with an empty HOME, took 19.2 minutes on this
+machine's 8 cores and 97 CPU-minutes (5776 s of user and 48 s of system time by `/usr/bin/time`),
+against the architecture's 45 minutes and 140 CPU-minutes for the whole run with the model. The
+model's bench is not in yet. At the same CPU time a 2-core machine would need about 50 minutes.
+The analog column takes 56.5 uW of the 152.9 uW at typical (target 60 uW) and 0.45 uA of the
+1.70 uA in power-down at fast_hot (target 0.60 uA); the rest is the column logic.
 
 ## Use
 
@@ -75,7 +88,9 @@ Two commands set up the machine and run everything, from the clone's root:
 | `make signoff` | installs what the project uses, builds the logic, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make test` | installs what the project uses, builds the logic, and runs the project's own tests (pytest) |
 
-CI runs `.ci/run`, which calls both. The EDA tools come with the machine image: ngspice 45, Icarus
+CI runs `.ci/run`, which calls both. `make layout` draws the core alone, and `make crossed` runs
+each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst; neither is
+part of CI. The EDA tools come with the machine image: ngspice 45, Icarus
 Verilog, Yosys, OpenROAD with its flow (`$FLOW_HOME`) and the IHP SG13G2 kit (`$PDK_ROOT`).
 `signoff` is a required tool: it is the project's sign-off, and only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
