@@ -24,8 +24,13 @@ power-down of 1 us, with every error at 500 ns within 0.52 LSB.
 Fix
 ---
 
-Not made here, since the bias cell is outside this change. ``xbr`` must keep its drain in saturation
-in power-down, for example by steering its current into VDD while EN is low instead of opening it.
+Keeping ``xbr``'s drain in saturation in power-down would cost its 1.5 uA there, so its gate area
+is cut instead: ``w=1u l=2u`` in place of ``w=2.5u l=5u``, the same W/L and current. On the design
+of that time the 5 us conversion then moved 0.05 LSB from the 1.5 us one at typical, and the wake
+time was 439 ns (a copy of the typical wake deck, schematic core). A ``w=0.5u l=1u`` device gave
+0.02 LSB and was not taken, because of its mismatch. After the slower pixel follower and the held
+column landed, the whole CI run gave a gap of 0.27 to 0.81 LSB at typical again (extracted core), so
+the wake row is pending; that drift was not traced.
 
 The bench no longer counts photodiode leakage as a wake error. Its photodiode model is 50 fF with
 the photocurrent scaled to the same mid-level row, so the leakage over the extra 3.5 us before the
