@@ -42,7 +42,7 @@ def build_block(block):
 def comparator():
     b = "cmp"
     block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True,
-                  isolated=["OUT", "A1M", "A1P", "A2M", "A2P", "A3M", "A3P"])
+                  isolated=["A1M", "A1P", "A2M", "A2P", "A3M", "A3P"], shielded=["OUT"])
 
     # input pair, common centroid between dummies
     dummy = ("VSS", "VSS", "VSS")
@@ -206,8 +206,9 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 
 
 def core(swaps=()):
-    # empty tracks on both sides keep CMP's edges off X and Y, and every other net off the sink gate
-    block = Block("core", PORTS, isolated=["CMP", "VG"])
+    # VSS tracks on both sides keep CMP's edges off X, which ran beside it for 230 um (6.7 fF); empty
+    # tracks keep every other net off the sink gate
+    block = Block("core", PORTS, isolated=["VG"], shielded=["CMP"])
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

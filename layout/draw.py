@@ -184,9 +184,11 @@ class Block:
     the channel above. A net that is used in more than one channel, or is a port, gets a spine at the right.
     """
 
-    def __init__(self, name, ports, ring=False, pitch=PITCH, isolated=()):
+    def __init__(self, name, ports, ring=False, pitch=PITCH, isolated=(), shielded=()):
         self.name, self.ports, self.ring, self.pitch = name, list(ports), ring, pitch
-        self.isolated = set(isolated)
+        # an isolated net's track has an empty slot on each side; a shielded one has a VSS track there
+        self.shielded = set(shielded)
+        self.isolated = set(isolated) | self.shielded
         self.rows = []
 
     def row(self, devices, well=None, taps="p", gap=GAP):
@@ -259,7 +261,7 @@ class Block:
                 taken.append((snap(x + self.pitch, 0.01), low, high))
 
         # tracks by left-edge packing, spined nets running to their spine
-        tracks = {}
+        tracks, shields = {}, []
         for key, entries in channels.items():
             spans = {}
             for _, x, terminal in entries:
@@ -274,6 +276,8 @@ class Block:
                     # its own slot between two empty ones, never shared
                     ends += [float("inf")] * 3
                     assigned[net] = (len(ends) - 2, left, right)
+                    if net in self.shielded:
+                        shields += [(key, len(ends) - 3, left, right), (key, len(ends) - 1, left, right)]
                     continue
                 for slot, end in enumerate(ends):
                     if end + 0.8 < left:
@@ -292,13 +296,20 @@ class Block:
             above = tracks.get((index, "top"), {})
             low = min(d.y0 for d in row)
             high = max(d.y1 for d in row)
-            count_below = 1 + max([slot for slot, _, _ in below.values()], default=-1)
+            below_shields = [slot for key, slot, _, _ in shields if key == (index, "bottom")]
+            above_shields = [slot for key, slot, _, _ in shields if key == (index, "top")]
+            count_below = 1 + max([slot for slot, _, _ in below.values()] + below_shields, default=-1)
             base = snap(y + count_below * self.pitch + 0.8 - low, 0.01)
             for net, (slot, left, right) in below.items():
                 track_y[(index, "bottom", net)] = base + low - 0.8 - slot * self.pitch
             for net, (slot, left, right) in above.items():
                 track_y[(index, "top", net)] = base + high + 0.8 + slot * self.pitch
-            count_above = 1 + max([slot for slot, _, _ in above.values()], default=-1)
+            for key, slot, _, _ in shields:
+                if key[0] == index:
+                    sign = -1 if key[1] == "bottom" else 1
+                    edge = low - 0.8 if key[1] == "bottom" else high + 0.8
+                    track_y[(index, key[1], ("shield", slot))] = base + edge + sign * slot * self.pitch
+            count_above = 1 + max([slot for slot, _, _ in above.values()] + above_shields, default=-1)
             for device, x in zip(row, x_positions[index]):
                 cell.add(gdstk.Reference(device.cell, (x, base)))
                 if device.extra.polygons:
@@ -333,6 +344,13 @@ class Block:
                 if net in spine_x:
                     square(cell, VIA2, spine_x[net], ty, VIA)
 
+        # shields: VSS tracks beside a shielded net's track, run on to the VSS spine
+        for key, slot, left, right in shields:
+            assert "VSS" in spine_x, f"{self.name}: a shield needs the VSS spine"
+            ty = track_y[(key[0], key[1], ("shield", slot))]
+            rect(cell, M3, left - 0.15, ty - WIRE / 2, max(right, spine_x["VSS"]) + 0.15, ty + WIRE / 2)
+            square(cell, VIA2, spine_x["VSS"], ty, VIA)
+
         # guard ring around everything but the port stubs
         top = y
         if self.ring:
@@ -344,7 +362,7 @@ class Block:
         # spines, ports running up out of the block
         self.terminals = []
         for net, x in spine_x.items():
-            ys = [track_y[key] for key in track_y if key[2] == net]
+            ys = [track_y[key] for key in track_y if key[2] == net or (net == "VSS" and key[2][0] == "shield")]
             high = top + 0.5 if net in self.ports else max(ys)
             rect(cell, M2, x - RISER / 2, min(ys) - 0.15, x + RISER / 2, high + 0.15)
             if net in self.ports:
