@@ -25,3 +25,24 @@ run of ``signoff/core.toml`` at commit 78c0ded took 66 s, 62 s of it in the star
 three corners (59 s at typical). In a conversion a kick of 6.7 fF x 1.2 V moves X by about 1.8 mV
 on the 4.5 pF of Cs and Cf, after the crossing that is counted. Note that the startup deck still
 leaves the comparator at its threshold, so its run time depends on this coupling.
+
+Auto-zero kick
+--------------
+
+The 6.7 fF that was left still mattered, and not after the crossing. During each auto-zero X and Y
+are tied, the comparator sits at its threshold, and with CMP coupled onto X it toggles by itself.
+The level of CMP at the moment AZ opens then decides how much charge the next CMP edge takes from X,
+and that varies from one input level to the next. In the deck copy of linearity at slow_cold on
+commit 4fccd6d, CMP was at 0.00, 0.79 and 1.08 V at the end of the first auto-zero for the 0.30,
+0.35 and 0.40 V levels. The analog crossing then stepped by 262.7 and 247.5 ns instead of about
+262 ns each, and the comparator delay stayed at 92.9 ns. A kick of 6.7 fF x 1.08 V is 7.2 fC, which
+is 25 ns of discharge at 0.29 uA. This was the cause of the 2.12 LSB linearity and the 2.24 LSB
+offset sigma at slow_cold on the extracted core.
+
+CMP's track at the top level and OUT's inside the comparator now run between two VSS tracks that
+are tied to the VSS spine (``shielded`` in layout/draw.py) instead of two empty ones. The
+extraction gives 0.10 fF from CMP to X. With commit 80afb36, ``signoff sim signoff/fatramp.toml
+linearity --corner slow_cold`` gave 0.379 LSB with every step between 261.7 and 262.2 ns, and
+``signoff sim signoff/fatramp.toml matching --corner slow_cold --samples 20`` gave an offset sigma of
+0.405 LSB and a gain sigma/mean of 0.0036. DRC, LVS and extraction of signoff/core.toml still pass,
+and the area grew from 135,285 to 136,241 um2.
