@@ -23,9 +23,12 @@ vsel2 sel2_src 0 pwl(0 0 {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0
 vrst1 rst1_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row1+2.04u} 0 {row1+2.04u+tr} {vdd} {row1+2.24u} {vdd} {row1+2.24u+tr} 0)
 vrst2 rst2_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row2+2.04u} 0 {row2+2.04u+tr} {vdd} {row2+2.24u} {vdd} {row2+2.24u+tr} 0)
 vrst3 rst3_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0)
+* SAM and AZ are also high for the first 20 ns, so that the operating point has no floating node
+vsample sample_src 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0
++ {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0)
 renable enable_src enable 1k
-rsam enable_src sam 1k
-raz enable_src az 1k
+rsam sample_src sam 1k
+raz sample_src az 1k
 rclr clr_src clr 1k
 rsel1 sel1_src sel1_in 1k
 rsel2 sel2_src sel2_in 1k
@@ -58,12 +61,21 @@ xpx3 COL RSTB3 0 PD3 VDDH 0 pixel
 cline COL 0 1p
 xcol COL IREF enable sam az ofs dis clr CMP VDD VDDH 0 column
 ccmp CMP 0 5f
-.ic v(xcol.xcore.x)=0.6 v(xcol.csb)=0.7
 
 .control
 set num_threads=1
-save v(COL) v(xcol.csb) v(xcol.icol) v(PD1) v(PD2)
+save v(COL) v(xcol.csb) v(xcol.icol) v(PD1) v(PD2) v(IREF)
 tran 1n 8.1u 0 2n
+
+* a failed operating point falls back to a transient one, which leaves the reference far from its level
+let iref_start = -1
+let iref_end = -1
+meas tran iref_start find v(IREF) at=10n
+meas tran iref_end find v(IREF) at=8u
+if iref_start < 0 or iref_end < 0 or abs(iref_end - iref_start) > 20m
+  echo "column_line: the reference moved from $&iref_start to $&iref_end V, not at its operating point, no figure"
+  quit 1
+end
 
 * each row: signal sample at 500 ns, settled references 1.0 and 1.5 us later
 * the pixel leaks on, so the reference is moved back by the follower's share of the PD drift

@@ -235,3 +235,16 @@ Both rows stay missed. The remaining levers are in the core: a clamp whose balan
 closer to the auto-zero level at the first window while still clearing the second auto-zero at
 slow_cold, faster start-up of VBN at slow_cold, and the CLR and EN wires moved away from VBN and
 ICOL in the layout.
+
+Failed operating point at slow_cold
+-----------------------------------
+
+The 61.6 mV at slow_cold of the last whole run did not come from the line. With SAM and AZ low
+from the start of the deck, X, Y and CSB float in the operating point, which failed at slow_cold
+(gmin and source stepping both failed) and fell back to a transient one. That left IREF near
+0.27 V instead of 0.92 V and VBN near 0.12 V, so the column sink drew well under 1 uA through the
+whole run. SAM and AZ are now high for the first 20 ns, as in the other rows' decks, and the deck
+refuses a figure when IREF moves by more than 20 mV between 10 ns and 8 us. With commit 80afb36 and
+the deck change, ``signoff sim signoff/fatramp.toml column_line --corner slow_cold,typical,fast_hot``
+gave 4.267, 4.333 and 3.965 mV, all on the extracted core, so the row still misses at every corner by
+the mechanisms above.
