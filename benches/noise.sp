@@ -86,8 +86,9 @@ noise v(rt) itest dec 5 1k 1meg
 setplot previous
 wrdata noise_rppd.txt onoise_spectrum
 
-* sampling: voltage across Cs while the auto-zero switch is closed
-noise v(x,csb) vpd dec 20 10 100g
+* sampling: the level of X that the auto-zero leaves; the line's part at that instant is in the
+* column path, and at the second auto-zero the column is already held
+noise v(x) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum
 

@@ -4,8 +4,8 @@
 Every figure is an estimate from .noise, since ngspice has no periodic noise analysis. Each path is
 weighted by the difference that digital CDS takes: the two auto-zero samples, the two discharge
 windows and the two comparator decisions. The column line is held on Cs when the sampling switch
-opens, so it adds its change from the first auto-zero sample to that hold. The first sample's line
-noise is also in the sampling path, which makes the estimate conservative.
+opens, so it adds its change from the first auto-zero sample to that hold, and the sampling path
+holds only the level of X that each auto-zero leaves.
 """
 import math
 import os
@@ -97,7 +97,7 @@ def main():
     freq, psd = spectrum(folder / "noise_rppd.txt")
     rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)
 
-    # the voltage held on Cs carries the column line's noise as well as the switch's and the loop's
+    # X's auto-zero level at each sample, the loop's and the switch's noise
     freq, psd = spectrum(folder / "noise_sampling.txt")
     sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
     freq, psd = spectrum(folder / "noise_column.txt")

@@ -44,12 +44,37 @@ All figures are the total at fast_hot from the noise bench, schematic:
 4. ICOL at 2.7 uA (xcol ``w=8u``) and a 1:2 column sink mirror: 449 uV, for about 12 uW more from
    VDDH. Not taken.
 
-The estimate counts the line at the first auto-zero twice, once in the sampling path and once in
-the difference that the hold takes, so it reads high by up to about 15 % on those two paths.
+The estimate counted the line at the first auto-zero twice, once in the sampling path and once in
+the difference that the hold takes. The charge that a conversion drains holds the line's change
+from the first auto-zero to the hold, and the level of X that each auto-zero leaves, so the sampling
+path now takes the noise of X alone with the auto-zero switch closed, and the line enters through
+the column path only. At the second auto-zero the column is already held on Cs. On commit 80afb36
+with that deck change, ``signoff sim signoff/fatramp.toml noise --corner slow_cold,typical,fast_hot``
+gave the following (schematic, uV rms, full scale):
+
+=========  ========  ======  ====  =========  ========  =====
+corner     sampling  column  sink  reference  decision  total
+=========  ========  ======  ====  =========  ========  =====
+slow_cold  104.5     201.0   149.9 162.3      82.9      327.1
+typical    120.2     230.1   169.5 174.7      107.0     371.6
+fast_hot   141.0     257.3   191.5 184.3      152.8     424.4
+=========  ========  ======  ====  =========  ========  =====
+
+The sampling path read 299.4 uV at fast_hot before the change, and the voltage of CSB alone, with
+the same switches, reads 358.2 uV.
+
+5. ICOL doubled (xcol ``w=4u``) with a 1:4 column sink mirror (xmpd, xmpm and xmnd ``w=0.6u``),
+   about 2 uW more from VDDH: column path 236.5 uV and total 413.0 uV at fast_hot, 364.5 uV at
+   typical (same command with ``--corner fast_hot,typical``). The VBN share does not fall, since
+   xcol's transconductance doubles as the mirror ratio halves. Not taken.
 
 Next step
 ---------
 
 The ICOL chain needs a filter that survives power-down: the sink gate and its filter capacitor
 must hold their charge while EN is low, so that a corner far below 400 kHz does not cost the wake.
-The row stays pending until then.
+Holding the sink gate on a capacitor from the end of one row to the column hold of the next would
+remove the ICOL chain's noise from both samples, but the held charge leaks away in a long
+power-down, and the first row after it would start with no sink current. The wake row's case that
+starts in power-down holds the design to that, so a hold needs a refresh from the always-on
+reference before it can be taken. The row stays pending until then.
