@@ -109,6 +109,12 @@ Every figure is settle_mid_mv / settle_full_mv in mV.
      - 60.748 / 53.033
      -
      - deck copies
+   * - no power-down pull-down on C (xmzc) and no pull-up on P (xmpp), on the shielded core and
+       the deck with no floating node (commit 80afb36)
+     - 1.562 / 2.734
+     -
+     -
+     - deck copy
 
 The held gate halved the typical error and moved the wake error at 500 ns from -5.65 to -2.67 LSB
 (below), but at slow_cold it made the line worse. There VBN, and with it ICOL, came up within
@@ -239,6 +245,10 @@ ICOL in the layout.
 Failed operating point at slow_cold
 -----------------------------------
 
+Every slow_cold figure in the tables above comes from decks whose operating point had failed in
+the way described here, so those figures say nothing about the slow_cold corner.
+
+
 The 61.6 mV at slow_cold of the last whole run did not come from the line. With SAM and AZ low
 from the start of the deck, X, Y and CSB float in the operating point, which failed at slow_cold
 (gmin and source stepping both failed) and fell back to a transient one. That left IREF near
@@ -248,3 +258,12 @@ refuses a figure when IREF moves by more than 20 mV between 10 ns and 8 us. With
 the deck change, ``signoff sim signoff/fatramp.toml column_line --corner slow_cold,typical,fast_hot``
 gave 4.267, 4.333 and 3.965 mV, all on the extracted core, so the row still misses at every corner by
 the mechanisms above.
+
+In the typical deck copy of that run the full-well row shows both mechanisms. At wake CSB still
+holds the previous row's reset level and shares it with the line, which jumps to 1.16 V. VBN needs
+about 75 ns to reach its level, because PB falls from VDD on the 1.5 uA of xbr, so ICOL and the
+mirror gate C follow only after 100 to 150 ns. Until then the follower has no load and lifts the
+line to 1.40 V, 0.13 V above its settled level, and the line is still 5.5 mV high at 500 ns. With
+C floating instead of discharged in power-down, C starts near 0.6 V and the error falls to 2.7 mV,
+which is not enough to take the change.
+
