@@ -126,7 +126,9 @@ def discharge():
 
 def bias():
     b = "bias"
-    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"], isolated=["VG"])
+    # PC ran beside EN and NB, whose edges at wake moved the discharge cascodes for microseconds
+    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"], isolated=["VG"],
+                  shielded=["PC"])
 
     # cascode bias strings
     cascode = []
