@@ -1,0 +1,7 @@
+RUN ?= build/signoff/fatramp
+
+.PHONY: plots
+
+# drawn from the bench results of one run folder; the layout picture comes from layout_png
+plots:
+	$(PYTHON) scripts/plots.py $(RUN)

@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the bench results of one signoff run folder.
+
+The folder is either a whole `signoff run` (it holds report.json) or a `signoff sim --out` folder.
+Every input is read and checked before the first plot is drawn, so a missing or broken file
+leaves doc/plots/ as it was.
+"""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import linearity_post  # noqa: E402
+import measure  # noqa: E402
+import wake_post  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "fatramp.limits.toml"
+NOISE_PATHS = ["sampling", "column", "sink", "reference", "decision"]
+NOISE_NAMES = [f"{path}_uv" for path in NOISE_PATHS] + ["dark_uv", "full_scale_uv", "total_uv"]
+POWER_NAMES = ["counting_cycles", "analog_uw", "logic_uw", "avg_uw"]
+# printed with two decimals
+ROUNDING = 0.02
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PLOTS = ["transfer", "wake", "noise", "power"]
+SIZE_LIMIT = 100_000
+
+
+def read_figures(path, names):
+    """The name = value lines of a log, refusing a name given twice, a value that is no number, or a missing name."""
+    found = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        if name in found:
+            raise ValueError(f"{path}:{number}: {name} is given twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_noise(path):
+    """Noise by path in uV rms, whose root sum of squares must give the printed total."""
+    figures = read_figures(path, NOISE_NAMES)
+    if any(figures[name] < 0 for name in NOISE_NAMES):
+        raise ValueError(f"{path}: a noise figure is negative")
+    total = measure.rss([figures[f"{path_name}_uv"] for path_name in NOISE_PATHS])
+    if abs(total - figures["total_uv"]) > ROUNDING:
+        raise ValueError(f"{path}: the paths add up to {total:.2f} uV, the total says {figures['total_uv']:.2f} uV")
+    if abs(max(figures["dark_uv"], figures["full_scale_uv"]) - figures["total_uv"]) > ROUNDING:
+        raise ValueError(f"{path}: the total is not the worse of dark and full scale")
+    return figures
+
+
+def read_power(path):
+    """Average column power in uW by part, whose sum must give the printed average."""
+    figures = read_figures(path, POWER_NAMES)
+    if figures["analog_uw"] <= 0 or figures["logic_uw"] <= 0:
+        raise ValueError(f"{path}: a part draws no power")
+    if abs(figures["analog_uw"] + figures["logic_uw"] - figures["avg_uw"]) > ROUNDING:
+        raise ValueError(f"{path}: analog and logic do not add up to the average")
+    return figures
+
+
+def inl_lsb(levels_v, times_s, lsb_v=measure.LSB_V):
+    """Signed deviation of each time output from the line through the end points, in LSB."""
+    levels = [float(value) for value in levels_v]
+    times = [float(value) for value in times_s]
+    if len(levels) != len(times) or len(levels) < 3:
+        raise ValueError(f"{len(levels)} levels and {len(times)} times, at least 3 of each needed")
+    if not all(math.isfinite(value) for value in levels + times):
+        raise ValueError("a level or a time is not finite")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ValueError("levels must rise")
+    slope = (times[-1] - times[0]) / (levels[-1] - levels[0])
+    if slope <= 0:
+        raise ValueError("the time output does not rise with the input")
+    return [(t - times[0] - slope * (v - levels[0])) / (slope * lsb_v) for v, t in zip(levels, times)]
+
+
+def read_linearity(path):
+    levels, times = linearity_post.read_table(path)
+    return {"levels": levels, "times": times, "inl": inl_lsb(levels, times)}
+
+
+def wake_errors(path):
+    """Error of each conversion against the 1.5 us reference, in LSB, by case and figure, delays rising."""
+    times = wake_post.read_table(path)
+    figures = {"signal": lambda pair: pair[0], "difference": lambda pair: pair[0] - pair[1]}
+    delays = wake_post.DELAYS_NS + [wake_post.REFERENCE_NS, wake_post.CHECK_NS]
+    errors = {}
+    for case in wake_post.CASES:
+        for name, figure in figures.items():
+            reference = figure(times[case, wake_post.REFERENCE_NS])
+            errors[case, name] = [(delay, (figure(times[case, delay]) - reference) * 1e9 / measure.NS_PER_LSB)
+                                  for delay in delays]
+    return errors
+
+
+def corners_of(row):
+    """Corner names at which a row of the limits file is held, in the file's order."""
+    limits = tomllib.loads(LIMITS.read_text())
+    names = [corner["name"] for corner in limits["corner"]]
+    rows = [entry for entry in limits["spec"] if entry["name"] == row]
+    if not rows:
+        raise ValueError(f"{LIMITS}: no row {row}")
+    return rows[0].get("corners", names), names
+
+
+def view_of(folder):
+    """Extracted core or schematic, from the cells that signoff gave the bench."""
+    path = folder / "cells.spice"
+    text = path.read_text()
+    if not text.startswith("* The cells of bench"):
+        raise ValueError(f"{path}: not a netlist that signoff wrote")
+    return "extracted core" if re.search(r"(?m)^\* core, extracted by ", text) else "schematic"
+
+
+def find_commit(inputs, root=ROOT, depth=300):
+    """Newest commit whose tracked files equal the hashes that report.json gives for them."""
+    def git(*words):
+        return subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True, check=True).stdout
+
+    try:
+        tracked = set(git("ls-files", "--", *inputs).split()) if inputs else set()
+        commits = git("rev-list", f"--max-count={depth}", "HEAD").split()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    if not tracked:
+        return None
+    sums = {}
+    for commit in commits:
+        listing = [line.split(None, 3) for line in git("ls-tree", "-r", commit, "--", *sorted(tracked)).splitlines()]
+        blobs = {path: blob for _, _, blob, path in listing}
+        if set(blobs) != tracked:
+            continue
+        for blob in blobs.values():
+            if blob not in sums:
+                content = subprocess.run(["git", "-C", str(root), "cat-file", "blob", blob], capture_output=True, check=True).stdout
+                sums[blob] = hashlib.sha256(content).hexdigest()
+        if all(sums[blob] == inputs[path] for path, blob in blobs.items()):
+            return commit
+    return None
+
+
+class Run:
+    """A signoff run folder, its name for the figures, and its bench folders."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        if not (self.folder / "spec").is_dir():
+            raise ValueError(f"{self.folder}: no spec/ folder, so not a signoff run or sim folder")
+        report = self.folder / "report.json"
+        self.whole = report.exists()
+        shown = os.path.relpath(self.folder.resolve(), ROOT) if self.folder.resolve().is_relative_to(ROOT) else str(self.folder)
+        if self.whole:
+            try:
+                data = json.loads(report.read_text())
+                verdict, inputs = data["verdict"], data["inputs"]
+            except (json.JSONDecodeError, KeyError, TypeError) as error:
+                raise ValueError(f"{report}: garbled ({error})") from None
+            if not isinstance(inputs, dict) or not isinstance(verdict, str):
+                raise ValueError(f"{report}: garbled (verdict or inputs)")
+            commit = data.get("commit") or find_commit(inputs)
+            self.label = f"run {shown}, " + (f"commit {commit[:10]}" if commit else "no commit matches its inputs") + f", {verdict}"
+        else:
+            self.label = f"signoff sim folder {shown}, no verdict"
+
+    def corners(self, bench, row):
+        """The corner folders of a bench: every corner of its row in a whole run, the ones present otherwise."""
+        place = self.folder / "spec" / bench
+        wanted, known = corners_of(row)
+        if not self.whole:
+            wanted = [name for name in known if (place / name).is_dir()]
+            if not wanted:
+                raise ValueError(f"{place}: no corner folder")
+        missing = [name for name in wanted if not (place / name).is_dir()]
+        if missing:
+            raise ValueError(f"{place}: no folder for {', '.join(missing)}")
+        return {name: place / name for name in wanted}
+
+
+def collect(run, plots):
+    """Every input of the chosen plots, read and checked, with the view of each corner."""
+    sources = {
+        "transfer": ("linearity", "linearity", lambda place: read_linearity(place / "linearity_times.txt")),
+        "wake": ("wake", "wake", lambda place: wake_errors(place / "wake_times.txt")),
+        "noise": ("noise", "noise", lambda place: read_noise(place / "post.log")),
+        "power": ("power", "power", lambda place: read_power(place / "command.log")),
+    }
+    data = {}
+    for plot in plots:
+        bench, row, reader = sources[plot]
+        data[plot] = {corner: (reader(place), view_of(place)) for corner, place in run.corners(bench, row).items()}
+    return data
+
+
+def footnote(figure, run, views):
+    kinds = sorted(set(views.values()))
+    view = kinds[0] if len(kinds) == 1 else ", ".join(f"{corner} {view}" for corner, view in views.items())
+    figure.text(0.01, 0.01, f"{run.label}; {view}", fontsize=7, color="0.3")
+
+
+STYLES = {"typical": "-", "slow_cold": "--", "fast_hot": ":"}
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+
+def draw_transfer(plt, run, data):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    for corner, (values, _) in data.items():
+        upper.plot(values["levels"], [time * 1e6 for time in values["times"]], marker=".", color=COLOURS.get(corner), label=corner)
+        lower.plot(values["levels"], values["inl"], marker=".", color=COLOURS.get(corner), label=corner)
+    for bound in (-1, 1):
+        lower.axhline(bound, color="0.5", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("signal - reset (us)")
+    upper.set_title("Time output and endpoint INL, 17 levels", fontsize=10)
+    upper.legend(fontsize=7)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("V_rst - V_sig (V)")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, run, {corner: view for corner, (_, view) in data.items()})
+    return figure
+
+
+def draw_wake(plt, run, data):
+    from matplotlib.lines import Line2D
+    from matplotlib.ticker import NullFormatter
+
+    figure, panels = plt.subplots(1, 2, sharey=True, figsize=(6, 4), dpi=100)
+    case_colours = dict(zip(wake_post.CASES, ["tab:blue", "tab:orange", "tab:purple"]))
+    ticks = [200, 500, 1500, 5000]
+    for axes, (name, title) in zip(panels, (("signal", "signal conversion"), ("difference", "signal - reset"))):
+        for corner, (errors, _) in data.items():
+            for case in wake_post.CASES:
+                delays, values = zip(*errors[case, name])
+                axes.plot(delays, values, marker=".", color=case_colours[case], linestyle=STYLES.get(corner, "-"))
+        axes.axhspan(-wake_post.LIMIT_LSB, wake_post.LIMIT_LSB, color="0.9")
+        axes.set_xscale("log")
+        axes.set_xticks(ticks, [str(tick) for tick in ticks])
+        axes.xaxis.set_minor_formatter(NullFormatter())
+        axes.set_xlabel("EN to signal sample (ns)")
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("error against 1.5 us (LSB)")
+    names = {"pd1us": "1 us", "pd50us": "50 us", "csb_vss": "long, CSB at VSS"}
+    panels[0].legend([Line2D([], [], color=colour) for colour in case_colours.values()], [names.get(case, case) for case in case_colours],
+                     fontsize=7, title="power-down", title_fontsize=7)
+    panels[1].legend([Line2D([], [], color="0.2", linestyle=STYLES.get(corner, "-")) for corner in data], list(data), fontsize=7)
+    figure.suptitle("First conversion after wake, limit shaded", fontsize=10)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, run, {corner: view for corner, (_, view) in data.items()})
+    return figure
+
+
+def draw_noise(plt, run, data):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    names = NOISE_PATHS + ["total"]
+    width = 0.8 / len(data)
+    for index, (corner, (values, _)) in enumerate(data.items()):
+        places = [position + (index - (len(data) - 1) / 2) * width for position in range(len(names))]
+        axes.bar(places, [values[f"{name}_uv"] for name in names], width, color=COLOURS.get(corner), label=corner)
+    axes.axhline(400, color="0.5", linestyle="--", linewidth=0.8, label="total limit")
+    axes.set_xticks(range(len(names)), names)
+    axes.set_ylabel("input-referred noise (uV rms)")
+    axes.set_title("Noise by path, worse of dark and full scale, .noise estimate", fontsize=10)
+    axes.legend(fontsize=7)
+    axes.grid(True, axis="y", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, run, {corner: view for corner, (_, view) in data.items()})
+    return figure
+
+
+def draw_power(plt, run, data):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    corners = list(data)
+    analog = [data[corner][0]["analog_uw"] for corner in corners]
+    logic = [data[corner][0]["logic_uw"] for corner in corners]
+    axes.bar(corners, analog, 0.5, color="tab:blue", label="analog column")
+    axes.bar(corners, logic, 0.5, bottom=analog, color="tab:orange", label="column logic")
+    for place, corner in enumerate(corners):
+        values = data[corner][0]
+        axes.text(place, values["avg_uw"] + 2, f"{values['avg_uw']:.1f} uW", ha="center", fontsize=8)
+        axes.text(place, values["analog_uw"] / 2, f"{values['analog_uw']:.1f}", ha="center", fontsize=8, color="white")
+        axes.text(place, values["analog_uw"] + values["logic_uw"] / 2, f"{values['logic_uw']:.1f}", ha="center", fontsize=8)
+    axes.axhline(150, color="0.5", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_xlim(-1, len(corners))
+    axes.set_ylabel("average power per column (uW)")
+    axes.set_title("Power by block, 8 us row", fontsize=10)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(True, axis="y", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, run, {corner: view for corner, (_, view) in data.items()})
+    return figure
+
+
+def draw(run, data, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out.mkdir(parents=True, exist_ok=True)
+    drawers = {"transfer": draw_transfer, "wake": draw_wake, "noise": draw_noise, "power": draw_power}
+    written = []
+    for plot, values in data.items():
+        figure = drawers[plot](plt, run, values)
+        path = out / f"{plot}.png"
+        figure.savefig(path, dpi=100, metadata={"Software": None})
+        plt.close(figure)
+        if path.stat().st_size > SIZE_LIMIT:
+            raise ValueError(f"{path}: {path.stat().st_size} bytes, more than {SIZE_LIMIT}")
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", nargs="?", default="build/signoff/fatramp", help="signoff run or sim folder")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--only", help=f"plots to draw, with commas between them, of {','.join(PLOTS)}")
+    args = parser.parse_args(argv)
+    plots = args.only.split(",") if args.only else PLOTS
+    if unknown := [plot for plot in plots if plot not in PLOTS]:
+        parser.error(f"no plot {', '.join(unknown)}")
+    try:
+        run = Run(args.run)
+        data = collect(run, plots)
+        written = draw(run, data, pathlib.Path(args.out))
+    except (OSError, ValueError, KeyError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"plots: {path} from {run.label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
