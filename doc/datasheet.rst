@@ -1,20 +1,24 @@
 Fatramp datasheet
 =================
 
-Fatramp converts the difference between a 3T pixel's reset and signal levels into a 10-bit code in
-one 8 us row, and powers down between rows. One column holds the sampling switch, the column sink,
-an auto-zeroed common-source amplifier with the Cs/Cf network, a double-cascoded discharge sink, an
-enable bias and a continuous-time zero-crossing comparator. The counter and the output latch sit in
-the column logic, and an array-level sequencer drives every column.
+Fatramp is a 10-bit column converter for a CMOS image sensor on IHP SG13G2. It converts the
+difference between a 3T pixel's reset and signal levels into a code in one 8 us row, and powers
+down between rows. One column holds the sampling switch, the column sink, an auto-zeroed
+common-source amplifier with the Cs/Cf network, a double-cascoded discharge sink, an enable bias and
+a continuous-time zero-crossing comparator. The counter and the output latch are placed in the
+column logic, and an array-level sequencer drives every column.
+
+The figures in this manual come from the run named in `Electrical characteristics`_, unless a
+figure names its own run.
 
 Conversion
 ----------
 
 The amplifier is auto-zeroed with Cs on the column line, so the signal level V_sig is stored on Cs.
-C_ofs is then stepped from VSS to VDD, which adds a fixed charge, and the pixel is reset. The
-upward step of the column line moves the charge Cs(V_rst - V_sig) onto Cf. When DIS is asserted,
-I_DIS drains the summing node X until the amplifier output Y returns to its auto-zero level, where
-the comparator trips. The signal conversion takes
+C_ofs is then stepped from VSS to VDD, which adds a fixed charge, and the pixel is reset. The upward
+step of the column line moves the charge Cs(V_rst - V_sig) onto Cf. When DIS is asserted, I_DIS
+drains the summing node X until the amplifier output Y returns to its auto-zero level, where the
+comparator trips. The signal conversion takes
 
    T_sig = [Cs(V_rst - V_sig) + C_ofs VDD] / I_DIS + t_d
 
@@ -23,43 +27,57 @@ from then on and light reaching the pixel during the row cannot pull the result 
 is then auto-zeroed again with the reset level held on Cs, and the same discharge gives
 T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts the signal window up and the reset window
 down at 250 MHz, so the code D = N_sig - N_rst + PEDESTAL is free of the offset charge, the
-comparator delay and offset and the synchronizer latency. The result is clamped to 0 to 1023.
+comparator delay and offset, and the synchronizer latency. The result is clamped to 0 to 1023.
 
-The gain is 4 ns per LSB with LSB = 0.78125 mV, so full scale (0.8 V) takes 4.096 us. The zero
-crossing does not depend on the amplifier gain or on the parasitic capacitance of X, because the
-crossing happens when exactly the transferred charge has been drained.
+The zero crossing does not depend on the amplifier gain or on the parasitic capacitance of X,
+because the crossing happens when exactly the transferred charge has been drained. The reference
+current IREF scales with the MIM capacitance at each corner, as a switched-capacitor reference on
+the same layer would, so the V-T gain holds over process.
 
-Changes from the reference design
----------------------------------
+========================================  ==============================================
+quantity                                  value
+========================================  ==============================================
+input range, V_rst - V_sig at the column  0 to 0.8 V
+LSB                                       0.78125 mV
+V-T gain                                  4 ns per LSB, full scale 4.096 us
+Cs, Cf, C_ofs                             1.5 pF (12 units of 125 fF), 3 pF (24), 125 fF (1)
+I_DIS                                     4 x IREF, 293 nA at typical
+signal window, reset window               1280 cycles, 256 cycles
+comparator delay t_d                      at most 100 ns
+column line                               1 pF plus the junctions of the pixel rows
+========================================  ==============================================
 
-The reference design ("Power Efficient Analog-to-Digital Converters using Both Voltage and Time
-Domain Information", section 4.3.2) is a pipelined converter with a voltage MDAC front end and
-time-domain pipeline stages. In a column converter the MDAC and the time-domain stages are dropped,
-and a counter quantizes the zero-crossing time directly. The pixel's own reset level serves as the
-reference voltage, so no reference buffer is needed. The amplifier and comparator are switched off
-between rows, while the discharge sink, its cascodes and the reference stay on so that the sink gate
-is never disturbed.
+Cf is twice Cs, so the amplifier output swings 0.4 V at full scale and stays within the discharge
+sink's compliance at slow_cold.
 
-CLR pulls Y down, and X with it through the closed auto-zero switch, while the column line moves
-at wake and at the pixel reset, and at the start of the second auto-zero. The pull-down is driven by
-X, so it is strong while a rising column pushes X up and balances the input device a little below
-the auto-zero level. The charge of a rising column then enters Cf at once, X never reaches the well
-diodes above VDD, and every auto-zero starts from nearly the same state.
+Blocks
+------
 
-Deviations from the plan
-------------------------
+Each block is one SPICE subcircuit in ``cells/``. The amplifier, discharge sink, bias and comparator
+form the core, which is drawn as one cell (see `Layout`_).
 
-The discharge sink strings, the reference diode and the two copies on its gate are thick-oxide
-sg13_hv_nmos devices. The thin-oxide devices leak several nA of gate current at fast_hot, which
-took a visible share of the 66 nA reference and raised the V-T gain by 9.7 %. As a result the IREF
-pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must have
-that compliance.
-
-A 5.5 pF MIM load on Y sets the
-crossover of both amplifier loops below the zero that Cf forms, for 60 degrees of phase margin.
+=============  ===========================================================================
+cell           contents
+=============  ===========================================================================
+pixel          3T pixel, hv PMOS hard reset of the photodiode to VDDH, hv NMOS follower and
+               select; the photodiode is a bench model
+column_sink    cascoded hv sink on ICOL, holds COL at VSS in power-down
+sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
+level_shifter  1.2 V to 3.3 V shifter for EN and SAM
+amplifier      PMOS common-source stage with transmission-gate auto-zero switch, Cs, Cf,
+               C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
+discharge      two strings of nine hv NMOS units with two lv cascodes and a steering pair
+bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink gate VG,
+               always-on cascode bias, mirrors switched by EN
+comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X
+core           amplifier, discharge, bias and comparator
+column         core, sample switch, level shifters, column sink and wire estimates
+=============  ===========================================================================
 
 Ports
 -----
+
+The analog column (``cells/column.spice``) has these ports.
 
 ======  ======  =========  ==========================================================
 port    domain  direction  function
@@ -78,16 +96,36 @@ VDDH            supply     3.3 V (3.0 to 3.6 V)
 VSS             supply     ground
 ======  ======  =========  ==========================================================
 
+The IREF pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must
+have that compliance. The column logic (``fatramp_column_logic``) runs on the 250 MHz clock.
+
+=========  ==========  =========  ========================================================
+port       width       direction  function
+=========  ==========  =========  ========================================================
+CLK        1           in         250 MHz clock
+RST_N      1           in         asynchronous reset, active low
+CMP        1           in         comparator output, synchronized by two flops
+PEDESTAL   6           in         static offset added to the code, 0 to 63, 0 in every
+                                  specified row
+LOAD       1           in         loads the counter with PEDESTAL and clears VALID
+UP, DOWN   1, 1        in         signal and reset count windows from the sequencer
+LATCH      1           in         latches the clamped code into D
+D          10          out        output code
+VALID      1           out        D holds the code of the last row
+=========  ==========  =========  ========================================================
+
 Row timing
 ----------
 
 A row is 2000 cycles of 4 ns. Cycle A to B means asserted at the clock edge that starts cycle A and
-released at the edge that starts cycle B.
+released at the edge that starts cycle B. The cycle numbers are those of ``benches/row_timing.inc``,
+which the benches and the logic bench read.
 
 ==================================  ===========================================
 signal                              asserted cycles
 ==================================  ===========================================
-EN, SAM, PX_SEL                     0 to 1875
+EN, PX_SEL                          0 to 1875
+SAM                                 0 to 300
 AZ                                  0 to 125, 1510 to 1570
 CLR                                 0 to 25, 132 to 190, 1510 to 1535
 OFS                                 130 to 1510, 1575 to 1875
@@ -95,21 +133,287 @@ PX_RST                              135 to 185
 DIS and count up (signal window)    230 to 1510
 DIS and count down (reset window)   1615 to 1871
 D and VALID latched                 1875
+power-down, COL held at VSS         1875 to 2000
 ==================================  ===========================================
 
-The synchronizer is clocked only inside the count windows, so it holds the previous window's CMP
-for two edges. Each window ignores its first two edges, which removes the same two counts from both
-windows.
+The signal level is sampled when AZ is released at cycle 125 and the reset level at cycle 1570.
+OFS follows each release by 5 cycles and leads DIS by at least 40 cycles, because the comparator
+must settle after the offset step before the count window opens. The synchronizer is clocked only
+inside the count windows, so it holds the previous window's CMP for two edges. Each window ignores
+its first two edges, which removes the same two counts from both windows.
 
-Performance
------------
+Electrical characteristics
+--------------------------
 
-The figures are in the results table of the README, each with its run and view. Every figure so
-far comes from the schematic, with estimated wire loads.
+Run: ``signoff run signoff/fatramp.toml`` on commit (to be filled in), folder
+``build/signoff/fatramp``, verdict (to be filled in).
+
+Every figure in the table and in the plots below comes from this run. The view column says whether a
+figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
+and level shifters as schematics with estimated wire loads), from the schematic, from the
+real-number model or from the logic flow. The noise and stability benches open the core's loops,
+so they include its subcells as schematics. Noise is an estimate from .noise, because ngspice has
+no periodic noise analysis. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 10 8 10
+
+   * - row
+     - condition
+     - limit
+     - value
+     - unit
+     - view
+   * - conversion_order
+     - dark, mid and full-well rows coded in order, every code valid (1 = yes), typical
+     - at least 1
+     -
+     -
+     - extracted core
+   * - conversion_error
+     - worst code error of those three rows, typical
+     - at most 5
+     -
+     - % FS
+     - extracted core
+   * - conversion_full_well
+     - full-well row, every corner
+     - at most 5
+     -
+     - % FS
+     - extracted core
+   * - overexposed
+     - pixel at 0.2 V before the row, 0, 3 and 20 nA of light during it
+     - at least 1023
+     -
+     - code
+     - extracted core
+   * - pixel_transfer
+     - least dCOL/dPD over the 0.8 V swing below the reset level
+     - at least 0.8
+     -
+     -
+     - schematic
+   * - column_settling
+     - column line error at the 500 ns signal sample
+     - at most 0.39
+     -
+     - mV
+     - extracted core
+   * - linearity
+     - time-output INL at 17 levels, endpoint fit
+     - at most 1
+     -
+     - LSB
+     - extracted core
+   * - wake
+     - enable to the first conversion within 2 LSB of steady state
+     - at most 500
+     -
+     - ns
+     - extracted core
+   * - wake_stretch
+     - as wake (stretch)
+     - at most 200
+     -
+     - ns
+     - extracted core
+   * - startup
+     - bias from all nodes at 0 V settles within 1 % (1 = yes)
+     - at least 1
+     -
+     -
+     - extracted core
+   * - stability
+     - amplifier loop phase margin, worst feedback configuration
+     - at least 60
+     -
+     - deg
+     - schematic
+   * - noise
+     - input-referred, both samples, worse of dark and full scale
+     - at most 400
+     -
+     - uV rms
+     - schematic
+   * - matching_offset
+     - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
+     - at most 1
+     -
+     - LSB
+     - extracted core
+   * - matching_gain
+     - full-scale gain sigma/mean, no trim, slow_cold, 20 seeds
+     - at most 0.005
+     -
+     -
+     - extracted core
+   * - power
+     - average per column over an 8 us row, logic included, typical
+     - at most 150
+     -
+     - uW
+     - extracted core
+   * - powerdown
+     - power-down current per column, logic included, fast_hot
+     - at most 1
+     -
+     - uA
+     - extracted core
+   * - model_agreement
+     - real-number model against the transistors at 17 levels
+     - at most 2
+     -
+     - LSB
+     - model
+   * - model_dnl
+     - model DNL over 1024 levels (stretch)
+     - at most 0.5
+     -
+     - LSB
+     - model
+   * - logic_bench, logic_reset
+     - failures of the self-checking bench, unknown outputs after reset
+     - 0, 0
+     -
+     -
+     - Icarus
+   * - flow
+     - setup and hold slack at slow and fast corners, 5 % derate; route violations
+     - at least 0; 0
+     -
+     - ns
+     - routed
+
+The time output and its INL at every corner are shown below. The transfer is signal minus reset,
+as the code is.
+
+.. image:: plots/transfer.png
+
+The wake bench converts the first row after three kinds of power-down (1 us, 50 us, and a long one
+with CSB leaked to VSS) with the signal sample 200, 350 and 500 ns after EN, against the same row
+1.5 us after EN. A conversion 5 us after EN checks that the 1.5 us reference has settled.
+
+.. image:: plots/wake.png
+
+The noise estimate splits into five paths: the two auto-zero samples, the column line from the
+first sample to the hold on Cs, the discharge sink in both windows, the reference diode and the
+filter on VG, and the comparator at the two decisions.
+
+.. image:: plots/noise.png
+
+The average power is split between the analog column (both supplies) and the column logic with
+its clock input.
+
+.. image:: plots/power.png
+
+``make plots`` draws these four pictures from ``build/signoff/fatramp``, or from another run folder
+given as ``RUN=folder``. Each picture names its run and view at its foot.
 
 Power-on
 --------
 
 The reference, the sink gate filter and the cascode bias start from 0 V when the supplies come up.
-The startup bench shows how long they take to settle within 1 %. Rows converted before then code
-low and must be discarded.
+After IREF comes up, VG settles through the filter with a time constant of about 25 us. The startup
+bench ramps the supplies and IREF in 1 us from 0 V with AZ closed, and reads the bias as currents
+through small replicas against the operating point. The power-on time is the time for I_DIS to come
+within 1e-4 of its final value, which is 0.1 LSB at full scale.
+
+======================================  =========  ========  =====  ==============
+figure                                  corner     value     unit   view
+======================================  =========  ========  =====  ==============
+bias within 1 % (settle_dis_us)         typical              us     extracted core
+bias within 1 % (settle_dis_us)         slow_cold            us     extracted core
+bias within 1 % (settle_dis_us)         fast_hot             us     extracted core
+power-on time (full_scale_settled_us)   typical              us     extracted core
+power-on time (full_scale_settled_us)   slow_cold            us     extracted core
+power-on time (full_scale_settled_us)   fast_hot             us     extracted core
+======================================  =========  ========  =====  ==============
+
+Rows converted before the power-on time code low and must be discarded. Between rows the reference,
+the sink (steered into the dump) and the cascode bias stay on, so the power-on time applies only
+after the supplies or IREF have been off.
+
+Layout
+------
+
+The core is drawn by ``layout/core_layout.py`` with gdstk, from the kit's PCells made one at a time
+in KLayout. The discharge cell runs along the bottom, and the bias, comparator and amplifier cells
+are placed side by side above it. Cs (12 units), Cf (24) and C_ofs (1) share one array of 8 x 5
+units of 125 fF, inside a ring of dummy units tied to VSS, and the inner units are filled in
+point-symmetric pairs so that Cs and Cf both have their centroid at the array's centre. The 18 sink
+units and the 18 reference units are interleaved in one row with a dummy at each end, and the
+comparator's input pair is common-centroid with dummies. Magic extracts capacitance only.
+
+.. image:: core_layout.png
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` at commit 80afb36 (``build/signoff/core``,
+verdict PARTIAL because the other checks were not run) found no DRC violation, matched 192 devices
+and 11 ports in LVS, and gave a core area of 136241 um2 from the layout. The area is a stretch row
+of 20000 um2 and is missed.
+
+Changes from the reference design
+---------------------------------
+
+The reference design ("Power Efficient Analog-to-Digital Converters using Both Voltage and Time
+Domain Information", section 4.3.2) is a pipelined converter with a voltage MDAC front end and
+time-domain pipeline stages. These changes were made for a column converter:
+
+============================================  ===============================================
+change                                        reason
+============================================  ===============================================
+MDAC and time-domain stages dropped, the      one column needs 10 bits in 8 us, which a
+zero-crossing time is counted at 250 MHz      single counted discharge gives
+the pixel's own reset level is the            no reference buffer per column, and the result
+reference voltage (Vin = V_rst, Vr = V_sig)   is the correlated double sample of the pixel
+offset charge C_ofs VDD in both conversions   the discharge always runs in one direction, so
+and a reset conversion counted down           a dark pixel still crosses; the count down
+                                              removes the offset charge, t_d and the
+                                              comparator offset
+amplifier and comparator off between rows     power; the reference, the sink with its
+                                              cascodes and VG stay on, so the sink gate is
+                                              never disturbed at wake
+CLR clamp on Y, driven by X                   the column line moves at wake and at the pixel
+                                              reset; the clamp holds X a little below its
+                                              auto-zero level, so the charge of a rising
+                                              column enters Cf at once and X never reaches
+                                              the well diodes above VDD
+============================================  ===============================================
+
+Two devices differ from the plan. The discharge strings, the reference diode and the two copies on
+its gate are thick-oxide sg13_hv_nmos devices, because the thin-oxide devices leak several nA of
+gate current at fast_hot, which took a visible share of the reference current and raised the V-T
+gain (9.7 % at fast_hot in the schematic run that ``doc/notes/gate_leakage.rst`` records). A 5.5 pF
+MIM load on Y sets the crossover of both amplifier loops below the zero that Cf forms, for 60
+degrees of phase margin.
+
+Rows not met
+------------
+
+These rows stand in ``signoff/pending``. Their figures are those of the run named in
+`Electrical characteristics`_. Where a note in ``doc/notes/`` records the attempts, it is named
+beside the row.
+
+==================  ================================================================  ==============================
+row                 cause                                                             note
+==================  ================================================================  ==============================
+wake                the first conversion after a power-down is off by more than       wake_line_settling,
+                    2 LSB at 500 ns, and the 1.5 us reference moves against the       wake_reference
+                    5 us one by more than the bench accepts, so no figure is given
+column_settling     the column sink's mirror gate reaches its level late after wake   wake_line_settling
+                    and the clamp release lifts X, so the line settles from above
+noise               the ICOL device and the column sink's 1:8 mirror make the         column_line_noise
+                    line's noise, which the first auto-zero and the hold on Cs
+                    both sample
+linearity           at slow_cold the crossing of the signal conversion on the
+                    extracted core jumps between neighbouring levels, while the
+                    schematic core steps evenly; the cause is not found yet
+matching_offset     the same slow_cold jumps as linearity
+power               the column logic is clocked at 250 MHz through both windows;
+                    the low-power column logic is not built yet
+powerdown           the synthesized column logic takes most of the power-down         analog_power_down
+                    current at fast_hot; its supply header and isolated latches
+                    are not built yet
+model_agreement     the real-number model is not written yet
+==================  ================================================================  ==============================

@@ -245,7 +245,7 @@ def draw_transfer(plt, run, data):
 
 def draw_wake(plt, run, data):
     from matplotlib.lines import Line2D
-    from matplotlib.ticker import NullFormatter
+    from matplotlib.ticker import FixedLocator, FuncFormatter, NullFormatter
 
     figure, panels = plt.subplots(1, 2, sharey=True, figsize=(6, 4), dpi=100)
     case_colours = dict(zip(wake_post.CASES, ["tab:blue", "tab:orange", "tab:purple"]))
@@ -257,6 +257,11 @@ def draw_wake(plt, run, data):
                 axes.plot(delays, values, marker=".", color=case_colours[case], linestyle=STYLES.get(corner, "-"))
         axes.axhspan(-wake_post.LIMIT_LSB, wake_post.LIMIT_LSB, color="0.9")
         axes.set_xscale("log")
+        # errors reach tens of LSB early on, so the scale is logarithmic outside the limit
+        axes.set_yscale("symlog", linthresh=wake_post.LIMIT_LSB, linscale=1.5)
+        axes.yaxis.set_major_locator(FixedLocator([-1000, -100, -10, -2, 0, 2, 10, 100, 1000]))
+        axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        axes.yaxis.set_minor_formatter(NullFormatter())
         axes.set_xticks(ticks, [str(tick) for tick in ticks])
         axes.xaxis.set_minor_formatter(NullFormatter())
         axes.set_xlabel("EN to signal sample (ns)")
