@@ -107,7 +107,7 @@ RST_N      1           in         asynchronous reset, active low
 CMP        1           in         comparator output, synchronized by two flops
 PEDESTAL   6           in         static offset added to the code, 0 to 63, 0 in every
                                   specified row
-LOAD       1           in         loads the counter with PEDESTAL and clears VALID
+LOAD       1           in         loads the counter with PEDESTAL before the signal window
 UP, DOWN   1, 1        in         signal and reset count windows from the sequencer
 LATCH      1           in         latches the clamped code into D
 D          10          out        output code
@@ -347,6 +347,9 @@ units and the 18 reference units are interleaved in one row with a dummy at each
 comparator's input pair is common-centroid with dummies. Magic extracts capacitance only.
 
 .. image:: core_layout.png
+
+The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
+``make layout_png``.
 
 ``signoff run signoff/core.toml --only drc,lvs,pex`` at commit 80afb36 (``build/signoff/core``,
 verdict PARTIAL because the other checks were not run) found no DRC violation, matched 192 devices
