@@ -167,6 +167,8 @@ class Run:
 
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
+        if not self.folder.is_dir():
+            raise ValueError(f"{self.folder}: no such folder")
         if not (self.folder / "spec").is_dir():
             raise ValueError(f"{self.folder}: no spec/ folder, so not a signoff run or sim folder")
         report = self.folder / "report.json"
@@ -189,6 +191,8 @@ class Run:
         """The corner folders of a bench: every corner of its row in a whole run, the ones present otherwise."""
         place = self.folder / "spec" / bench
         wanted, known = corners_of(row)
+        if not place.is_dir():
+            raise ValueError(f"{place}: no such folder, so bench {bench} did not run here")
         if not self.whole:
             wanted = [name for name in known if (place / name).is_dir()]
             if not wanted:
