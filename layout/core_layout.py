@@ -208,9 +208,10 @@ PORTS = ["CSB", "IREF", "ICOL", "EN", "AZ", "OFS", "DIS", "CLR", "CMP", "VDD", "
 
 
 def core(swaps=()):
-    # VSS tracks on both sides keep CMP's edges off X, which ran beside it for 230 um (6.7 fF); empty
-    # tracks keep every other net off the sink gate
-    block = Block("core", PORTS, isolated=["VG"], shielded=["CMP"])
+    # VSS tracks on both sides keep CMP's edges off X, which ran beside it for 230 um (6.7 fF).
+    # The reference, the sink gate and ICOL keep their distance from every other wire, because the
+    # edges of CSB, X and EN at wake moved them for microseconds.
+    block = Block("core", PORTS, isolated=["VG", "IREF", "ICOL"], shielded=["CMP"])
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

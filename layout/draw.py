@@ -27,6 +27,7 @@ WIRE = 0.3
 RISER = 0.26
 VIA = 0.19
 GAP = 1.0
+ISOLATION = 4
 
 
 def snap(value, grid=0.005):
@@ -251,14 +252,16 @@ class Block:
             rows_used = [key[0] for key in uses[net]]
             low, high = min(rows_used), len(layouts) - 1 if net in self.ports else max(rows_used)
             x = snap(max(right[low:high + 1]) + 1.5, 0.01)
-            clear = 2 * self.pitch if net in self.isolated else self.pitch
-            while any(abs(x - other) < clear - 0.01 and low <= other_high and other_low <= high
-                      for other, other_low, other_high in taken):
+
+            # an isolated spine keeps four pitches to every other spine that runs beside it
+            def clear(other_isolated):
+                return ISOLATION * self.pitch if net in self.isolated or other_isolated else self.pitch
+
+            while any(abs(x - other) < clear(other_isolated) - 0.01 and low <= other_high and other_low <= high
+                      for other, other_low, other_high, other_isolated in taken):
                 x = snap(x + self.pitch, 0.01)
             spine_x[net] = x
-            taken.append((x, low, high))
-            if net in self.isolated:
-                taken.append((snap(x + self.pitch, 0.01), low, high))
+            taken.append((x, low, high, net in self.isolated))
 
         # tracks by left-edge packing, spined nets running to their spine
         tracks, shields = {}, []
