@@ -44,3 +44,37 @@ was run at 5 ns and at 20 ns. At 5 ns the errors below 5 LSB moved by at most 0.
 of 129 LSB by 0.1 LSB, and no reference gap by more than 0.01 LSB. At 20 ns an error at 350 ns moved by 0.21 LSB, more than a tenth of its margin,
 so 20 ns was not taken. The three corners took 3.4, 3.4 and 4.9 CPU-minutes (typical, fast_hot,
 slow_cold).
+
+Coupling in the drawn core
+--------------------------
+
+The gap of 0.27 to 0.81 LSB on the extracted core came from wires that run beside the bias cell's
+high-impedance nodes, and their edges at wake move those nodes for microseconds. A deck copy of
+the typical wake run on commit 80afb36 (1 us power-down, references at 1.5 and 5 us), rerun with
+single coupling capacitors taken out of the extracted netlist, gave these gaps in the signal
+window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - extracted as drawn
+     - without EN to PC (7.7 fF)
+     - without NB to PC (11.9 fF)
+     - without both, and IREF to VC1
+   * - 1 us power-down
+     - 2.37 ns
+     - 0.53 ns
+     - 0.91 ns
+     - -0.30 ns
+
+PC is the gate of the always-on PMOS that feeds the discharge cascodes' diode strings, so a kick
+on it moves VC1 and VC2 and, through the sink's drain, I_DIS. PC's tracks in the bias cell now run
+between VSS tracks. With that, the case that starts in a long power-down (CSB at VSS) still moved
+by -2.95 ns, and taking out single capacitors showed VG to X (12.8 fF, two neighbouring spines over
+187 um) and CSB to IREF (2.9 fF, neighbouring port spines) as the cause. An isolated spine now
+keeps four pitches on both sides (it kept two, on one side only), and IREF and ICOL are isolated
+as VG is. The extraction then gives 2.5 fF from VG to X and 1.3 fF from CSB to IREF, and the same
+deck copy gave gaps of -0.16 ns (1 us power-down) and -0.56 ns (CSB at VSS), 0.04 and 0.14 LSB.
+The core grew from 136,241 to 149,240 um2.
+
