@@ -11,7 +11,7 @@ vddh VDDH 0 {vddh}
 iref VDD IREF {73n*iref_scale}
 
 * row control, 1.2 V logic through 1 kohm with 150 ps edges
-* EN, SAM and AZ span the row, CLR its first 50 cycles, as in the sequencer
+* EN spans the row, CLR its first cycles as in the sequencer
 .param tr=150p
 .param row1=1.5u row2=5.0u clear={clear_wake_end*cycle}
 venable enable_src 0 pwl(0 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0
@@ -23,9 +23,8 @@ vsel2 sel2_src 0 pwl(0 0 {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0
 vrst1 rst1_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row1+2.04u} 0 {row1+2.04u+tr} {vdd} {row1+2.24u} {vdd} {row1+2.24u+tr} 0)
 vrst2 rst2_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 {row2+2.04u} 0 {row2+2.04u+tr} {vdd} {row2+2.24u} {vdd} {row2+2.24u+tr} 0)
 vrst3 rst3_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0)
-* SAM and AZ are also high for the first 20 ns, so that the operating point has no floating node
-vsample sample_src 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {row1} 0 {row1+tr} {vdd} {row1+3u} {vdd} {row1+3u+tr} 0
-+ {row2} 0 {row2+tr} {vdd} {row2+3u} {vdd} {row2+3u+tr} 0)
+* SAM and AZ stay asserted through power-down, as the sequencer drives them
+vsample sample_src 0 {vdd}
 renable enable_src enable 1k
 rsam sample_src sam 1k
 raz sample_src az 1k

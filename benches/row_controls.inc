@@ -3,11 +3,12 @@
 .param edge=0.15n
 .func at(c) {t0 + c*cycle}
 
-* SAM and AZ are also high for the first 20 ns, so that the operating point has no floating node
+* SAM and AZ stay asserted through power-down, as the sequencer drives them
 ven ENS 0 PWL(0 0 {at(0)} 0 {at(0)+edge} {vdd} {at(row_end)} {vdd} {at(row_end)+edge} 0)
-vsam SAMS 0 PWL(0 {vdd} 20n {vdd} {20n+edge} 0 {at(0)} 0 {at(0)+edge} {vdd} {at(column_hold)} {vdd} {at(column_hold)+edge} 0)
-vaz AZS 0 PWL(0 {vdd} 20n {vdd} {20n+edge} 0 {at(0)} 0 {at(0)+edge} {vdd} {at(sample_signal)} {vdd} {at(sample_signal)+edge} 0
-+ {at(signal_window_end)} 0 {at(signal_window_end)+edge} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+edge} 0)
+vsam SAMS 0 PWL(0 {vdd} {at(column_hold)} {vdd} {at(column_hold)+edge} 0 {at(row_end)} 0 {at(row_end)+edge} {vdd})
+vaz AZS 0 PWL(0 {vdd} {at(sample_signal)} {vdd} {at(sample_signal)+edge} 0
++ {at(signal_window_end)} 0 {at(signal_window_end)+edge} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+edge} 0
++ {at(row_end)} 0 {at(row_end)+edge} {vdd})
 vclr CLRS 0 PWL(0 0 {at(0)} 0 {at(0)+edge} {vdd} {at(clear_wake_end)} {vdd} {at(clear_wake_end)+edge} 0
 + {at(clear_pixel_start)} 0 {at(clear_pixel_start)+edge} {vdd} {at(clear_pixel_end)} {vdd} {at(clear_pixel_end)+edge} 0
 + {at(clear_reset_start)} 0 {at(clear_reset_start)+edge} {vdd} {at(clear_reset_end)} {vdd} {at(clear_reset_end)+edge} 0)

@@ -3,7 +3,7 @@
 .include $ROOT/cells/core.spice
 .option method=gear
 
-* cases: power-down after a row of 1 us and of 50 us, and a long power-down with CSB leaked to VSS
+* cases: power-down after a row of 1 us and of 50 us, and a long power-down
 .include $ROOT/benches/row_timing.inc
 .param tpd=1u active=1 delay=500n
 .param tr=150p
@@ -19,11 +19,11 @@ vddh VDDH 0 {vddh}
 iref VDD IREF {73n*iref_scale}
 
 * row control through 1 kohm, cycles after the signal sample as in the row
-* the run starts inside the previous row (active=1) or in power-down with SAM closed, so that
-* CSB starts at the held column voltage (active=0); either way no node floats in the operating point
+* the run starts inside the previous row (active=1) or in power-down (active=0); SAM and AZ stay
+* asserted through power-down as the sequencer drives them, so no node floats in the operating point
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vsam sams 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
-vaz azs 0 pwl(0 {vdd} 20n {vdd} {20n+tr} 0 {tw} 0 {tw+tr} {vdd} {ts} {vdd} {ts+tr} 0
+vsam sams 0 pwl(0 {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
+vaz azs 0 pwl(0 {vdd} {ts} {vdd} {ts+tr} 0
 + {at(signal_window_end)} 0 {at(signal_window_end)+tr} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+tr} 0)
 vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {at(clear_pixel_start)} 0 {at(clear_pixel_start)+tr} {vdd}
 + {at(clear_pixel_end)} {vdd} {at(clear_pixel_end)+tr} 0 {at(clear_reset_start)} 0 {at(clear_reset_start)+tr} {vdd} {at(clear_reset_end)} {vdd} {at(clear_reset_end)+tr} 0)

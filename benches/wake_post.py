@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 
-CASES = ["pd1us", "pd50us", "csb_vss"]
+CASES = ["pd1us", "pd50us", "pd_long"]
 DELAYS_NS = [200, 350, 500]
 REFERENCE_NS = 1500
 CHECK_NS = 5000

@@ -272,7 +272,7 @@ def draw_wake(plt, run, data):
         axes.set_title(title, fontsize=9)
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("error against 1.5 us (LSB)")
-    names = {"pd1us": "1 us", "pd50us": "50 us", "csb_vss": "long, CSB at VSS"}
+    names = {"pd1us": "1 us", "pd50us": "50 us", "pd_long": "long"}
     panels[0].legend([Line2D([], [], color=colour) for colour in case_colours.values()], [names.get(case, case) for case in case_colours],
                      fontsize=7, title="power-down", title_fontsize=7)
     panels[1].legend([Line2D([], [], color="0.2", linestyle=STYLES.get(corner, "-")) for corner in data], list(data), fontsize=7)

@@ -53,7 +53,7 @@ def test_wake_errors_against_the_reference():
     assert [delay for delay, _ in errors["pd1us", "signal"]] == [200, 350, 500, 1500, 5000]
     assert [round(error, 6) for _, error in errors["pd1us", "signal"]] == [6.0, 1.0, 0.5, 0.0, 0.1]
     assert [round(error, 6) for _, error in errors["pd50us", "signal"]] == [-4.0, -3.0, -1.0, 0.0, 0.1]
-    assert [round(error, 6) for _, error in errors["csb_vss", "difference"]] == [4.0, 2.3, 0.1, 0.0, 0.0]
+    assert [round(error, 6) for _, error in errors["pd_long", "difference"]] == [4.0, 2.3, 0.1, 0.0, 0.0]
 
 
 def test_noise_and_power_figures():

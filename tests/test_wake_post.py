@@ -26,12 +26,12 @@ def test_worst_case_and_figure_set_the_wake_time(monkeypatch, tmp_path, capsys):
     assert found["time_difference_pd1us_ns"] == 320
     assert found["time_signal_pd50us_ns"] == 425
     assert found["time_difference_pd50us_ns"] == 200
-    assert found["time_signal_csb_vss_ns"] == 200
-    assert found["time_difference_csb_vss_ns"] == 370
+    assert found["time_signal_pd_long_ns"] == 200
+    assert found["time_difference_pd_long_ns"] == 370
     assert found["time_ns"] == 425
     assert found["error_signal_pd1us_200ns_lsb"] == 6.0
     assert found["error_signal_pd50us_200ns_lsb"] == -4.0
-    assert found["error_difference_csb_vss_200ns_lsb"] == 4.0
+    assert found["error_difference_pd_long_200ns_lsb"] == 4.0
     assert found["reference_gap_signal_pd1us_lsb"] == 0.1
     assert found["reference_gap_lsb"] == 0.1
 
@@ -39,14 +39,14 @@ def test_worst_case_and_figure_set_the_wake_time(monkeypatch, tmp_path, capsys):
 def test_worst_case_last(monkeypatch, tmp_path, capsys):
     run(monkeypatch, tmp_path, "wake_times_late.txt")
     found = figures(capsys.readouterr().out)
-    assert found["time_difference_csb_vss_ns"] == 453
+    assert found["time_difference_pd_long_ns"] == 453
     assert found["time_ns"] == 453
 
 
 def test_unsettled_sweep_reaches_toward_the_reference(monkeypatch, tmp_path, capsys):
     run(monkeypatch, tmp_path, "wake_times_unsettled.txt")
     found = figures(capsys.readouterr().out)
-    assert found["time_signal_csb_vss_ns"] == 833
+    assert found["time_signal_pd_long_ns"] == 833
     assert found["time_ns"] == 833
 
 

@@ -27,17 +27,17 @@ def sweep(*errors, check=0.1):
 
 
 # pd1us settles at 320 ns on both figures, pd50us at 425 ns on the signal alone (the difference
-# settles at 200 ns), csb_vss at 370 ns on the difference alone (the signal settles at 200 ns)
+# settles at 200 ns), pd_long at 370 ns on the difference alone (the signal settles at 200 ns)
 SIGNAL = [sweep(6.0, 1.0, 0.5), sweep(-4.0, -3.0, -1.0), sweep(0.5, 0.3, 0.1)]
 RESET = [sweep(0.0, 0.0, 0.0, check=0.0), sweep(-2.0, -1.5, -0.5), sweep(-3.5, -2.0, 0.0)]
 table("wake_times_settled.txt", lambda case, delay: SIGNAL[case][delay], lambda case, delay: RESET[case][delay])
 
-# the worst case last: csb_vss settles at 470 ns on the difference
+# the worst case last: pd_long settles at 470 ns on the difference
 LATE = [sweep(6.0, 1.0, 0.5), sweep(-1.0, -0.5, 0.0), sweep(0.5, 0.3, 0.1)]
 LATE_RESET = [sweep(0.0, 0.0, 0.0, check=0.0), sweep(0.0, 0.0, 0.0, check=0.0), sweep(-3.5, -3.0, -1.3)]
 table("wake_times_late.txt", lambda case, delay: LATE[case][delay], lambda case, delay: LATE_RESET[case][delay])
 
-# csb_vss is still 3 LSB off at 500 ns, so its figure lies between 500 ns and the reference
+# pd_long is still 3 LSB off at 500 ns, so its figure lies between 500 ns and the reference
 UNSETTLED = [sweep(0.3, 0.2, 0.1), sweep(0.3, 0.2, 0.1), sweep(5.0, 4.0, 3.0)]
 table("wake_times_unsettled.txt", lambda case, delay: UNSETTLED[case][delay], lambda case, delay: 0.0)
 
