@@ -1,0 +1,112 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the analog column, from COL and the row controls to CMP.
+// Charges are in coulombs, voltages in volts, capacitances in farads and times in seconds.
+module fatramp_column_model #(
+    parameter real CS = 1.5e-12,
+    parameter real CF = 3.0e-12,
+    parameter real C_OFS = 125e-15,
+    parameter real C_X = 4.8e-12,
+    parameter real C_CSB = 1.6e-12,
+    parameter real C_YC = 0.0,
+    parameter real C_OC = 0.0,
+    parameter real VDD = 1.2,
+    parameter real A = 50.0,
+    parameter real I_DIS = 293e-9,
+    parameter real T_D = 50e-9,
+    parameter real V_OS = 0.0,
+    parameter real Q_AZ1 = 0.0,
+    parameter real Q_AZ2 = 0.0,
+    parameter real V_AZ = 0.6
+) (
+    input logic en,
+    input logic sam,
+    input logic az,
+    input logic ofs,
+    input logic dis,
+    input logic clr,
+    input real col,
+    output logic cmp
+);
+
+  // charge on the summing node X since the last auto-zero; positive charge pulls Y down
+  real charge = 0.0;
+  real csb = 0.0;
+  real offset_plate = 0.0;
+  real x = V_AZ;
+  real y = V_AZ;
+  realtime last = 0;
+  logic zeroing = 1'b1;
+  logic discharging = 1'b0;
+  logic after_window = 1'b0;
+  logic decision = 1'b0;
+  logic wake = 1'b0;
+
+  // Y per charge on X, with the amplifier's finite gain
+  localparam real CF_LOOP = CF + (C_X - CF) / A;
+
+  // charge at which Y - X reaches the comparator offset
+  localparam real THRESHOLD = -CF_LOOP * V_OS * A / (A + 1.0);
+
+  // With CSB held, Y and X move it, and it moves X back through Cs: every charge on X is divided
+  // by this factor.
+  localparam real HOLD_FEEDBACK = 1.0 + CS * (C_YC - CS / A) / (C_CSB * CF_LOOP);
+
+  initial cmp = 1'b0;
+
+  always @(en, sam, az, ofs, dis, clr, col, wake) begin
+    real delta;
+    real plate;
+    real rate;
+    real due;
+
+    // discharge since the last event
+    delta = discharging ? -I_DIS * ($realtime - last) * 1e-9 : 0.0;
+    last = $realtime;
+
+    // sampling switch: CSB follows COL, and is held once it opens
+    if (sam) begin
+      delta = delta + CS * (col - csb);
+      csb = col;
+    end
+
+    // offset step, straight onto X and through the held CSB
+    plate = ofs ? VDD : 0.0;
+    delta = delta + C_OFS * (plate - offset_plate);
+    if (!sam) delta = delta + CS * C_OC / C_CSB * (plate - offset_plate);
+    offset_plate = plate;
+
+    if (!sam) delta = delta / HOLD_FEEDBACK;
+
+    // auto-zero: X and Y shorted; each release leaves its residue on X, which also holds what the
+    // discharge switch and the sampling switch inject before the crossing
+    if (az || !en) charge = 0.0;
+    else if (zeroing) charge = (after_window ? Q_AZ2 : Q_AZ1) + delta;
+    else charge = charge + delta;
+    zeroing = az || !en;
+    if (!en) after_window = 1'b0;
+    else if (dis) after_window = 1'b1;
+    discharging = en && dis;
+
+    // amplifier output about its auto-zero level; CLR holds Y low
+    y = clr ? 0.0 : V_AZ - charge / CF_LOOP;
+    if (y < 0.0) y = 0.0;
+    if (y > VDD) y = VDD;
+    x = V_AZ - (y - V_AZ) / A;
+
+    // comparator; the 0.1 ps margin covers the rounding of the wake-up to the time step
+    rate = I_DIS / (sam ? 1.0 : HOLD_FEEDBACK);
+    decision = en && !clr && (zeroing ? V_OS <= 0.0 : charge <= THRESHOLD + rate * 1e-13);
+
+    // wake up again when the discharge brings Y to the threshold
+    if (discharging && !zeroing && !decision) begin
+      due = $ceil((charge - THRESHOLD) / rate * 1e12) * 1e-3;
+      fork
+        #(due) wake = ~wake;
+      join_none
+    end
+  end
+
+  always @(decision) cmp <= #(T_D * 1e9) decision;
+
+endmodule
