@@ -13,8 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import row_timing  # noqa: E402
 
+FULL_SCALE = 0.8
 LEVELS = [round(0.05 * k, 6) for k in range(17)]
-SWEEP = [k * 0.8 / 1024 for k in range(1024)]
+SWEEP = [k * FULL_SCALE / 1024 for k in range(1024)]
 SECONDS_PER_CODE = 4e-9
 RESET_LEVEL = 1.9
 ROW_START = 100e-9
@@ -117,17 +118,50 @@ def read_fields(text, tag, count):
     return values
 
 
-def block_parameters(text, found, size, vdd, t_hold):
-    """Model parameters from the log of benches/model_blocks.sp and the netlist's capacitors.
+def transfer(text):
+    """Rows of (X, Y) from the open-loop sweep that benches/model_dc.sp writes, X rising and Y falling."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            x, y = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"gain sweep: garbled line {line.strip()!r}") from None
+        if len(words) != 2 or not (math.isfinite(x) and math.isfinite(y)):
+            raise BenchError(f"gain sweep: garbled line {line.strip()!r}")
+        rows.append((x, y))
+    if len(rows) < 10:
+        raise BenchError(f"gain sweep: {len(rows)} points")
+    if any(b[0] <= a[0] or b[1] > a[1] for a, b in zip(rows, rows[1:])):
+        raise BenchError("gain sweep: X must rise and Y fall")
+    return rows
 
-    t_hold is the time at which the sampling switch opens in the block run.
+
+def secant_gain(rows, top, swing):
+    """-dY/dX between Y = top and Y = top - swing, by linear interpolation of the sweep."""
+    def x_at(level):
+        for (xa, ya), (xb, yb) in zip(rows, rows[1:]):
+            if yb <= level <= ya:
+                return xa + (xb - xa) * (ya - level) / (ya - yb)
+        raise BenchError(f"gain sweep: Y never reaches {level:.4f} V")
+    if swing <= 0:
+        raise BenchError("gain sweep: no swing")
+    return swing / (x_at(top - swing) - x_at(top))
+
+
+def block_parameters(dc, curve, row, found, size, vdd, t_hold):
+    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, benches/model_row.sp).
+
+    t_hold is the time at which the sampling switch opens in the row run.
     """
-    (v_az,) = read_fields(text, "block_az", 1)
-    (i_dis,) = read_fields(text, "block_idis", 1)
-    trip, v_os = read_fields(text, "block_offset", 2)
-    csb_az1, csb_hold = read_fields(text, "block_levels", 2)
-    t_dis1, t_cross1, t_cmp1, t_dis2, t_cross2, t_cmp2, slope, gain = read_fields(text, "block_crossings", 8)
-    (unit,) = read_fields(text, "block_unit", 1)
+    (v_az,) = read_fields(dc, "dc_az", 1)
+    (i_dis,) = read_fields(dc, "dc_idis", 1)
+    (trip,) = read_fields(dc, "dc_trip", 1)
+    csb_az1, csb_hold = read_fields(row, "block_levels", 2)
+    t_dis1, t_cross1, t_cmp1, t_dis2, t_cross2, t_cmp2, slope = read_fields(row, "block_crossings", 7)
+    (unit,) = read_fields(row, "block_unit", 1)
     if not 0 < v_az < vdd:
         raise BenchError(f"auto-zero level {v_az} V outside the supply")
     if not 50e-9 < i_dis < 2e-6:
@@ -138,8 +172,7 @@ def block_parameters(text, found, size, vdd, t_hold):
         raise BenchError("a block measure failed")
     if not 0 < t_dis1 < t_hold < t_cross1 < t_cmp1 < t_dis2 < t_cross2 < t_cmp2 or slope <= 0:
         raise BenchError("a block conversion did not cross after the sampling switch opened")
-    if not 5 < gain < 1e4:
-        raise BenchError(f"amplifier gain {gain} is not plausible")
+    v_os = trip - v_az
 
     extracted = (size, unit)
     c = {
@@ -151,6 +184,8 @@ def block_parameters(text, found, size, vdd, t_hold):
         "C_YC": capacitance(found, extracted, "csb", "y"),
         "C_OC": capacitance(found, extracted, "csb", "ofsq"),
     }
+    # the amplifier's gain over the swing of a full-scale signal conversion
+    gain = secant_gain(transfer(curve), v_az, (c["CS"] * FULL_SCALE + c["C_OFS"] * vdd) / c["CF"])
     loop = c["CF"] + (c["C_X"] - c["CF"]) / gain
     hold = 1 + c["CS"] * (c["C_YC"] - c["CS"] / gain) / (c["C_CSB"] * loop)
     threshold = -loop * v_os * gain / (gain + 1)
@@ -304,20 +339,23 @@ def main():
         timing = row_timing.load()
         found = capacitors(pathlib.Path(netlist).read_text())
         size = unit_size(found)
-        blocks = (ROOT / "benches/model_blocks.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-        blocks = (f"* model bench, block simulations\n.include {header}\n.include {netlist}\n"
-                  f".param unit_w={size[0]:g} unit_l={size[1]:g}\n{blocks}")
+        decks = {}
+        for name in ("model_dc", "model_row"):
+            body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+            decks[name] = (f"* model bench, {name}\n.include {header}\n.include {netlist}\n"
+                           f".param unit_w={size[0]:g} unit_l={size[1]:g}\n{body}")
 
         # block simulations and transistor conversions side by side
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            block_run = pool.submit(ngspice, folder / "blocks", blocks)
+            blocks = {name: pool.submit(ngspice, folder / name, deck) for name, deck in decks.items()}
             runs = [pool.submit(ngspice, folder / f"level{index:02d}", conversion_deck(header, netlist, level, timing))
                     for index, level in enumerate(LEVELS)]
-            block_log = block_run.result()
+            dc, row = blocks["model_dc"].result(), blocks["model_row"].result()
             transistor = [conversion(job.result()) for job in runs]
 
         t_hold = ROW_START + timing["column_hold"] * timing["cycle"]
-        parameters = block_parameters(block_log, found, size, vdd, t_hold)
+        curve = (folder / "model_dc" / "gain.txt").read_text()
+        parameters = block_parameters(dc, curve, row, found, size, vdd, t_hold)
         levels = [(col_sig, col_rst) for _, _, col_sig, col_rst in transistor]
         levels += [(RESET_LEVEL - level, RESET_LEVEL) for level in SWEEP]
         model = run_model(folder, parameters, timing, levels)

@@ -38,6 +38,7 @@ module fatramp_column_model #(
   realtime last = 0;
   logic zeroing = 1'b1;
   logic discharging = 1'b0;
+  logic holding = 1'b0;
   logic after_window = 1'b0;
   logic decision = 1'b0;
   logic wake = 1'b0;
@@ -56,27 +57,30 @@ module fatramp_column_model #(
 
   always @(en, sam, az, ofs, dis, clr, col, wake) begin
     real delta;
+    real step;
     real plate;
     real rate;
     real due;
 
-    // discharge since the last event
+    // discharge since the last event, in the state that held until now
     delta = discharging ? -I_DIS * ($realtime - last) * 1e-9 : 0.0;
+    if (holding) delta = delta / HOLD_FEEDBACK;
     last = $realtime;
 
     // sampling switch: CSB follows COL, and is held once it opens
+    step = 0.0;
     if (sam) begin
-      delta = delta + CS * (col - csb);
+      step = CS * (col - csb);
       csb = col;
     end
+    holding = !sam;
 
     // offset step, straight onto X and through the held CSB
     plate = ofs ? VDD : 0.0;
-    delta = delta + C_OFS * (plate - offset_plate);
-    if (!sam) delta = delta + CS * C_OC / C_CSB * (plate - offset_plate);
+    step = step + C_OFS * (plate - offset_plate);
+    if (holding) step = (step + CS * C_OC / C_CSB * (plate - offset_plate)) / HOLD_FEEDBACK;
     offset_plate = plate;
-
-    if (!sam) delta = delta / HOLD_FEEDBACK;
+    delta = delta + step;
 
     // auto-zero: X and Y shorted; each release leaves its residue on X, which also holds what the
     // discharge switch and the sampling switch inject before the crossing
@@ -95,7 +99,7 @@ module fatramp_column_model #(
     x = V_AZ - (y - V_AZ) / A;
 
     // comparator; the 0.1 ps margin covers the rounding of the wake-up to the time step
-    rate = I_DIS / (sam ? 1.0 : HOLD_FEEDBACK);
+    rate = I_DIS / (holding ? HOLD_FEEDBACK : 1.0);
     decision = en && !clr && (zeroing ? V_OS <= 0.0 : charge <= THRESHOLD + rate * 1e-13);
 
     // wake up again when the discharge brings Y to the threshold

@@ -1,10 +1,4 @@
-* block simulations for the column model: discharge current, auto-zero level, residues, comparator
-* The core, the sample switch, the level shifters and the column sink come from the run's netlist.
-* The DC runs hold X and Y with sources, so they include the core's subcells as schematics.
-.include $ROOT/cells/amplifier.spice
-.include $ROOT/cells/discharge.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/comparator.spice
+* dark row for the column model: auto-zero residues and comparator delay on the run's core
 .include $ROOT/benches/row_timing.inc
 .param t0=100n edge=0.15n vrst=1.9
 .func at(c) {t0 + c*cycle}
@@ -47,18 +41,6 @@ rclr CLRS CLR 1k
 rofs OFSS OFS 1k
 rdis DISS DIS 1k
 
-* auto-zero level, discharge current into a source at that level, and the comparator's trip point
-iref2 VDD IREF2 {73n*iref_scale}
-xbias2 IREF2 VDD VG2 VC12 VC22 VBN2 VBC2 ICOL2 VDD 0 bias
-xsink2 COL2 ICOL2 VDDH 0 VDDH 0 column_sink
-vcol2 COL2 0 {vrst}
-xamp2 COL2 XA YA VDD 0 0 VBN2 VDD VDD 0 amplifier
-xdis2 XH VDD VG2 VC12 VC22 VDD 0 discharge
-vxh XH 0 0.6
-vyh YH 0 0.6
-xcmp2 YH XH CMPH VBC2 VDD VDD 0 comparator
-ccmp2 CMPH 0 5f
-
 * one capacitor unit of the array on a 1 V/us ramp
 vunit UNIT 0 PWL(0 0 1u 1)
 xunit UNIT 0 cap_cmim w={unit_w} l={unit_l}
@@ -66,27 +48,8 @@ xunit UNIT 0 cap_cmim w={unit_w} l={unit_l}
 .control
 set num_threads=1
 
-op
-let vaz = v(xa)
-echo block_az $&vaz
-set vaz = "$&vaz"
-alter vxh dc = $vaz
-alter vyh dc = $vaz
-op
-let idis = -i(vxh)
-echo block_idis $&idis
-
-* comparator offset, Y swept about X
-let low = $vaz - 0.005
-let high = $vaz + 0.005
-dc vyh $&low $&high 0.25m
-let vhalf = v(vdd)[0] / 2
-let ytrip = -1
-meas dc ytrip when v(cmph)=$&vhalf rise=1
-let vos = ytrip - $vaz
-echo block_offset $&ytrip $&vos
-
 * a dark row with both auto-zeros; COL is read at the signal sample (cycle 125) and at the hold (cycle 299)
+save v(csb) v(dis) v(cmp) v(vdd) v(xdut.x) v(xdut.y) i(vunit)
 tran 4n 3.3u
 let vhalf = v(vdd)[0] / 2
 let csb_az1 = -1
@@ -103,9 +66,6 @@ let tcmp1 = -1
 let tcmp2 = -1
 let y_early = -1
 let x_early = -1
-let x_cross2 = -1
-let x_ramp = -1
-let y_ramp = -1
 meas tran tdis1 when v(dis)=$&vhalf rise=1
 meas tran tdis2 when v(dis)=$&vhalf rise=2
 let after1 = tdis1 + 10n
@@ -114,16 +74,11 @@ meas tran tcross1 when v(xdut.y)=v(xdut.x) rise=1 td=$&after1
 meas tran tcross2 when v(xdut.y)=v(xdut.x) rise=1 td=$&after2
 meas tran tcmp1 when v(cmp)=$&vhalf rise=1 td=$&after1
 meas tran tcmp2 when v(cmp)=$&vhalf rise=1 td=$&after2
-meas tran x_cross2 find v(xdut.x) at=$&tcross2
 let early = tcross2 - 20n
 meas tran y_early find v(xdut.y) at=$&early
 meas tran x_early find v(xdut.x) at=$&early
 let slope = (x_early - y_early) / 20n
-let ramp = tcross2 - 200n
-meas tran x_ramp find v(xdut.x) at=$&ramp
-meas tran y_ramp find v(xdut.y) at=$&ramp
-let gain = (x_cross2 - y_ramp) / (x_ramp - x_cross2)
-echo block_crossings $&tdis1 $&tcross1 $&tcmp1 $&tdis2 $&tcross2 $&tcmp2 $&slope $&gain
+echo block_crossings $&tdis1 $&tcross1 $&tcmp1 $&tdis2 $&tcross2 $&tcmp2 $&slope
 
 let unit_current = 1
 meas tran unit_current avg i(vunit) from=200n to=800n
