@@ -33,7 +33,7 @@ class BenchError(Exception):
 
 def spice_number(text):
     """A SPICE value with an optional scale suffix (1.5p, 9.07u, 3.75e-14)."""
-    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumk]?)[a-z]*", text.strip().lower())
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumk]?)", text.strip().lower())
     if not match:
         raise BenchError(f"{text!r} is not a SPICE number")
     scale = 1e6 if match.group(2) == "meg" else SUFFIX[match.group(2)]
@@ -151,13 +151,13 @@ def secant_gain(rows, top, swing):
     return swing / (x_at(top - swing) - x_at(top))
 
 
-def block_parameters(dc, curve, row, found, size, vdd, t_hold):
-    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, benches/model_row.sp).
+def block_parameters(dc, curve, row, sink, found, size, vdd, t_hold):
+    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, model_row.sp, model_sink.sp).
 
     t_hold is the time at which the sampling switch opens in the row run.
     """
     (v_az,) = read_fields(dc, "dc_az", 1)
-    (i_dis,) = read_fields(dc, "dc_idis", 1)
+    (i_dis,) = read_fields(sink, "sink_idis", 1)
     (trip,) = read_fields(dc, "dc_trip", 1)
     csb_az1, csb_hold = read_fields(row, "block_levels", 2)
     t_dis1, t_cross1, t_cmp1, t_dis2, t_cross2, t_cmp2, slope = read_fields(row, "block_crossings", 7)
@@ -339,23 +339,30 @@ def main():
         timing = row_timing.load()
         found = capacitors(pathlib.Path(netlist).read_text())
         size = unit_size(found)
-        decks = {}
-        for name in ("model_dc", "model_row"):
-            body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-            decks[name] = (f"* model bench, {name}\n.include {header}\n.include {netlist}\n"
-                           f".param unit_w={size[0]:g} unit_l={size[1]:g}\n{body}")
 
-        # block simulations and transistor conversions side by side
+        def deck(name, extra=""):
+            body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+            return (f"* model bench, {name}\n.include {header}\n.include {netlist}\n"
+                    f".param unit_w={size[0]:g} unit_l={size[1]:g}{extra}\n{body}")
+
+        def dc_and_sink():
+            """The sink's run holds X at the auto-zero level that the DC run finds."""
+            dc = ngspice(folder / "model_dc", deck("model_dc"))
+            (v_az,) = read_fields(dc, "dc_az", 1)
+            return dc, ngspice(folder / "model_sink", deck("model_sink", f" vaz={v_az!r}"))
+
+        # block runs and transistor conversions side by side
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            blocks = {name: pool.submit(ngspice, folder / name, deck) for name, deck in decks.items()}
+            first = pool.submit(dc_and_sink)
+            second = pool.submit(ngspice, folder / "model_row", deck("model_row"))
             runs = [pool.submit(ngspice, folder / f"level{index:02d}", conversion_deck(header, netlist, level, timing))
                     for index, level in enumerate(LEVELS)]
-            dc, row = blocks["model_dc"].result(), blocks["model_row"].result()
+            (dc, sink), row = first.result(), second.result()
             transistor = [conversion(job.result()) for job in runs]
 
         t_hold = ROW_START + timing["column_hold"] * timing["cycle"]
         curve = (folder / "model_dc" / "gain.txt").read_text()
-        parameters = block_parameters(dc, curve, row, found, size, vdd, t_hold)
+        parameters = block_parameters(dc, curve, row, sink, found, size, vdd, t_hold)
         levels = [(col_sig, col_rst) for _, _, col_sig, col_rst in transistor]
         levels += [(RESET_LEVEL - level, RESET_LEVEL) for level in SWEEP]
         model = run_model(folder, parameters, timing, levels)
