@@ -151,13 +151,13 @@ def secant_gain(rows, top, swing):
     return swing / (x_at(top - swing) - x_at(top))
 
 
-def block_parameters(dc, curve, row, sink, found, size, vdd, t_hold):
-    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, model_row.sp, model_sink.sp).
+def block_parameters(dc, curve, row, found, size, vdd, t_hold):
+    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, benches/model_row.sp).
 
     t_hold is the time at which the sampling switch opens in the row run.
     """
     (v_az,) = read_fields(dc, "dc_az", 1)
-    (i_dis,) = read_fields(sink, "sink_idis", 1)
+    (i_dis,) = read_fields(dc, "dc_idis", 1)
     (trip,) = read_fields(dc, "dc_trip", 1)
     csb_az1, csb_hold = read_fields(row, "block_levels", 2)
     t_dis1, t_cross1, t_cmp1, t_dis2, t_cross2, t_cmp2, slope = read_fields(row, "block_crossings", 7)
@@ -340,29 +340,22 @@ def main():
         found = capacitors(pathlib.Path(netlist).read_text())
         size = unit_size(found)
 
-        def deck(name, extra=""):
+        def deck(name):
             body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
             return (f"* model bench, {name}\n.include {header}\n.include {netlist}\n"
-                    f".param unit_w={size[0]:g} unit_l={size[1]:g}{extra}\n{body}")
-
-        def dc_and_sink():
-            """The sink's run holds X at the auto-zero level that the DC run finds."""
-            dc = ngspice(folder / "model_dc", deck("model_dc"))
-            (v_az,) = read_fields(dc, "dc_az", 1)
-            return dc, ngspice(folder / "model_sink", deck("model_sink", f" vaz={v_az!r}"))
+                    f".param unit_w={size[0]:g} unit_l={size[1]:g}\n{body}")
 
         # block runs and transistor conversions side by side
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            first = pool.submit(dc_and_sink)
-            second = pool.submit(ngspice, folder / "model_row", deck("model_row"))
+            blocks = {name: pool.submit(ngspice, folder / name, deck(name)) for name in ("model_dc", "model_row")}
             runs = [pool.submit(ngspice, folder / f"level{index:02d}", conversion_deck(header, netlist, level, timing))
                     for index, level in enumerate(LEVELS)]
-            (dc, sink), row = first.result(), second.result()
+            dc, row = blocks["model_dc"].result(), blocks["model_row"].result()
             transistor = [conversion(job.result()) for job in runs]
 
         t_hold = ROW_START + timing["column_hold"] * timing["cycle"]
         curve = (folder / "model_dc" / "gain.txt").read_text()
-        parameters = block_parameters(dc, curve, row, sink, found, size, vdd, t_hold)
+        parameters = block_parameters(dc, curve, row, found, size, vdd, t_hold)
         levels = [(col_sig, col_rst) for _, _, col_sig, col_rst in transistor]
         levels += [(RESET_LEVEL - level, RESET_LEVEL) for level in SWEEP]
         model = run_model(folder, parameters, timing, levels)

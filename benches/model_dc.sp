@@ -1,4 +1,5 @@
-* DC block runs for the column model on the run's core: auto-zero level, amplifier gain, comparator offset
+* DC block runs for the column model on the run's core: auto-zero level, amplifier gain, discharge current,
+* comparator offset
 * Each core has X (and for the comparator also Y) held by a source on its inner net.
 .param vrst=1.9
 
@@ -19,6 +20,12 @@ xsink2 COL ICOL2 VDDH 0 VDDH 0 column_sink
 xgain COL IREF2 ICOL2 ON OFF OFF OFF OFF CMP2 VDD 0 core
 vxg xgain.x 0 0.8
 
+* discharge into a source at the auto-zero level
+iref3 VDD IREF3 {73n*iref_scale}
+xsink3 COL ICOL3 VDDH 0 VDDH 0 column_sink
+xsink COL IREF3 ICOL3 ON OFF OFF ON OFF CMP3 VDD 0 core
+vxs xsink.x 0 0.8
+
 * comparator with X at the auto-zero level and Y swept
 iref4 VDD IREF4 {73n*iref_scale}
 xsink4 COL ICOL4 VDDH 0 VDDH 0 column_sink
@@ -32,8 +39,12 @@ op
 let vaz = v(xaz.x)
 echo dc_az $&vaz
 set vaz = "$&vaz"
+alter vxs dc = $vaz
 alter vxc dc = $vaz
 alter vyc dc = $vaz
+op
+let idis = -i(vxs)
+echo dc_idis $&idis
 
 * Y over X with the loop open, for the gain over the discharge's swing
 let low = $vaz - 0.001

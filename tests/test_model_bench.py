@@ -118,20 +118,18 @@ def test_secant_gain():
 
 def parameters(row="model_row.log"):
     found = model.capacitors(case("model_core.spice"))
-    return model.block_parameters(case("model_dc.log"), case("model_gain.txt"), case(row), case("model_sink.log"),
-                                  found, model.unit_size(found), 1.2, T_HOLD)
+    return model.block_parameters(case("model_dc.log"), case("model_gain.txt"), case(row), found,
+                                  model.unit_size(found), 1.2, T_HOLD)
 
 
 def test_block_run_refused_when_a_conversion_missed():
     with pytest.raises(model.BenchError):
         parameters("model_row_missed.log")
     found = model.capacitors(case("model_core.spice"))
-    for missing in range(2):
-        texts = [case("model_dc.log"), case("model_sink.log")]
-        texts[missing] = ""
+    for text in ("", case("model_dc.log").replace("dc_idis", "dc_current")):
         with pytest.raises(model.BenchError):
-            model.block_parameters(texts[0], case("model_gain.txt"), case("model_row.log"), texts[1],
-                                   found, model.unit_size(found), 1.2, T_HOLD)
+            model.block_parameters(text, case("model_gain.txt"), case("model_row.log"), found,
+                                   model.unit_size(found), 1.2, T_HOLD)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
