@@ -118,22 +118,28 @@ def read_fields(text, tag, count):
     return values
 
 
-def transfer(text):
-    """Rows of (X, Y) from the open-loop sweep that benches/model_dc.sp writes, X rising and Y falling."""
+def transfer_rows(text, name):
+    """Two columns of numbers, as ngspice's wrdata writes one vector; a garbled or short file fails."""
     rows = []
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         try:
-            x, y = float(words[0]), float(words[1])
+            first, second = float(words[0]), float(words[1])
         except (IndexError, ValueError):
-            raise BenchError(f"gain sweep: garbled line {line.strip()!r}") from None
-        if len(words) != 2 or not (math.isfinite(x) and math.isfinite(y)):
-            raise BenchError(f"gain sweep: garbled line {line.strip()!r}")
-        rows.append((x, y))
+            raise BenchError(f"{name}: garbled line {line.strip()!r}") from None
+        if len(words) != 2 or not (math.isfinite(first) and math.isfinite(second)):
+            raise BenchError(f"{name}: garbled line {line.strip()!r}")
+        rows.append((first, second))
     if len(rows) < 10:
-        raise BenchError(f"gain sweep: {len(rows)} points")
+        raise BenchError(f"{name}: {len(rows)} points")
+    return rows
+
+
+def transfer(text):
+    """Rows of (X, Y) from the open-loop sweep that benches/model_dc.sp writes, X rising and Y falling."""
+    rows = transfer_rows(text, "gain sweep")
     if any(b[0] <= a[0] or b[1] > a[1] for a, b in zip(rows, rows[1:])):
         raise BenchError("gain sweep: X must rise and Y fall")
     return rows
@@ -151,27 +157,48 @@ def secant_gain(rows, top, swing):
     return swing / (x_at(top - swing) - x_at(top))
 
 
-def block_parameters(dc, curve, row, found, size, vdd, t_hold):
-    """Model parameters from the block runs (benches/model_dc.sp, its gain sweep, benches/model_row.sp).
+def mean_current(text, start, stop):
+    """Mean of the current that benches/model_sink.sp draws from X between two times, trapezoids on its points."""
+    rows = transfer_rows(text, "sink current")
+    if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):
+        raise BenchError("sink current: time must rise")
+    if not rows[0][0] <= start < stop <= rows[-1][0]:
+        raise BenchError(f"sink current: {start:g} to {stop:g} s is not inside the run")
 
-    t_hold is the time at which the sampling switch opens in the row run.
+    def at(time):
+        for (ta, ia), (tb, ib) in zip(rows, rows[1:]):
+            if ta <= time <= tb and tb > ta:
+                return ia + (ib - ia) * (time - ta) / (tb - ta)
+
+    points = [(start, at(start))] + [row for row in rows if start < row[0] < stop] + [(stop, at(stop))]
+    charge = sum((tb - ta) * (ia + ib) / 2 for (ta, ia), (tb, ib) in zip(points, points[1:]))
+    return -charge / (stop - start)
+
+
+def block_parameters(dc, curve, row, sink, found, size, vdd, t_hold, t_end):
+    """Model parameters from the block runs: benches/model_dc.sp and its gain sweep, model_row.sp, model_sink.sp.
+
+    t_hold is the time at which the sampling switch opens in the row run, t_end the end of the signal window.
     """
     (v_az,) = read_fields(dc, "dc_az", 1)
-    (i_dis,) = read_fields(dc, "dc_idis", 1)
     (trip,) = read_fields(dc, "dc_trip", 1)
     csb_az1, csb_hold = read_fields(row, "block_levels", 2)
     t_dis1, t_cross1, t_cmp1, t_dis2, t_cross2, t_cmp2, slope = read_fields(row, "block_crossings", 7)
     (unit,) = read_fields(row, "block_unit", 1)
     if not 0 < v_az < vdd:
         raise BenchError(f"auto-zero level {v_az} V outside the supply")
-    if not 50e-9 < i_dis < 2e-6:
-        raise BenchError(f"discharge current {i_dis} A is not plausible")
     if not 50e-15 < unit < 500e-15:
         raise BenchError(f"capacitor unit {unit} F is not plausible")
     if trip <= 0 or min(csb_az1, csb_hold) <= 0:
         raise BenchError("a block measure failed")
     if not 0 < t_dis1 < t_hold < t_cross1 < t_cmp1 < t_dis2 < t_cross2 < t_cmp2 or slope <= 0:
         raise BenchError("a block conversion did not cross after the sampling switch opened")
+
+    # the dark row's residue covers the discharge up to its crossing, so the current that sets the gain
+    # is the mean over the rest of the signal window
+    i_dis = mean_current(sink, t_cmp1, t_end)
+    if not 50e-9 < i_dis < 2e-6:
+        raise BenchError(f"discharge current {i_dis} A is not plausible")
     v_os = trip - v_az
 
     extracted = (size, unit)
@@ -340,22 +367,31 @@ def main():
         found = capacitors(pathlib.Path(netlist).read_text())
         size = unit_size(found)
 
-        def deck(name):
+        def deck(name, extra=""):
             body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
             return (f"* model bench, {name}\n.include {header}\n.include {netlist}\n"
-                    f".param unit_w={size[0]:g} unit_l={size[1]:g}\n{body}")
+                    f".param unit_w={size[0]:g} unit_l={size[1]:g}{extra}\n{body}")
+
+        def dc_and_sink():
+            """The sink's run steps X and Y between the levels that the DC run finds."""
+            dc = ngspice(folder / "model_dc", deck("model_dc"))
+            (v_az,), (x_off,) = read_fields(dc, "dc_az", 1), read_fields(dc, "dc_off", 1)
+            ngspice(folder / "model_sink", deck("model_sink", f" vaz={v_az!r} x_off={x_off!r}"))
+            return dc, (folder / "model_sink" / "sink.txt").read_text()
 
         # block runs and transistor conversions side by side
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            blocks = {name: pool.submit(ngspice, folder / name, deck(name)) for name in ("model_dc", "model_row")}
+            first = pool.submit(dc_and_sink)
+            second = pool.submit(ngspice, folder / "model_row", deck("model_row"))
             runs = [pool.submit(ngspice, folder / f"level{index:02d}", conversion_deck(header, netlist, level, timing))
                     for index, level in enumerate(LEVELS)]
-            dc, row = blocks["model_dc"].result(), blocks["model_row"].result()
+            (dc, sink), row = first.result(), second.result()
             transistor = [conversion(job.result()) for job in runs]
 
         t_hold = ROW_START + timing["column_hold"] * timing["cycle"]
+        t_end = ROW_START + (timing["signal_window_end"] - 10) * timing["cycle"]
         curve = (folder / "model_dc" / "gain.txt").read_text()
-        parameters = block_parameters(dc, curve, row, found, size, vdd, t_hold)
+        parameters = block_parameters(dc, curve, row, sink, found, size, vdd, t_hold, t_end)
         levels = [(col_sig, col_rst) for _, _, col_sig, col_rst in transistor]
         levels += [(RESET_LEVEL - level, RESET_LEVEL) for level in SWEEP]
         model = run_model(folder, parameters, timing, levels)

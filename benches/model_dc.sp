@@ -1,4 +1,4 @@
-* DC block runs for the column model on the run's core: auto-zero level, amplifier gain, discharge current,
+* DC block runs for the column model on the run's core: power-down and auto-zero levels, amplifier gain,
 * comparator offset
 * Each core has X (and for the comparator also Y) held by a source on its inner net.
 .param vrst=1.9
@@ -20,11 +20,10 @@ xsink2 COL ICOL2 VDDH 0 VDDH 0 column_sink
 xgain COL IREF2 ICOL2 ON OFF OFF OFF OFF CMP2 VDD 0 core
 vxg xgain.x 0 0.8
 
-* discharge into a source at the auto-zero level
+* powered down with the auto-zero switch closed, as before a row
 iref3 VDD IREF3 {73n*iref_scale}
-xsink3 COL ICOL3 VDDH 0 VDDH 0 column_sink
-xsink COL IREF3 ICOL3 ON OFF OFF ON OFF CMP3 VDD 0 core
-vxs xsink.x 0 0.8
+xsink3 COL ICOL3 0 VDDH VDDH 0 column_sink
+xoff COL IREF3 ICOL3 OFF ON OFF OFF OFF CMP3 VDD 0 core
 
 * comparator with X at the auto-zero level and Y swept
 iref4 VDD IREF4 {73n*iref_scale}
@@ -37,14 +36,12 @@ vyc xcmp.y 0 0.8
 set num_threads=1
 op
 let vaz = v(xaz.x)
+let x_off = v(xoff.x)
 echo dc_az $&vaz
+echo dc_off $&x_off
 set vaz = "$&vaz"
-alter vxs dc = $vaz
 alter vxc dc = $vaz
 alter vyc dc = $vaz
-op
-let idis = -i(vxs)
-echo dc_idis $&idis
 
 * Y over X with the loop open, for the gain over the discharge's swing
 let low = $vaz - 0.001

@@ -11,6 +11,7 @@ spec.loader.exec_module(model)
 
 UNIT = 124.85e-15
 T_HOLD = 1.3e-6
+T_END = 3.9e-6
 
 
 def case(name):
@@ -116,20 +117,37 @@ def test_secant_gain():
         model.transfer("\n".join(reversed(case("model_gain.txt").splitlines())))
 
 
+def test_mean_current_over_a_step():
+    rows = case("model_sink.txt")
+    assert model.mean_current(rows, 1e-6, 3e-6) == pytest.approx(290e-9, rel=1e-3)
+    assert model.mean_current(rows, 1e-6, 2e-6) == pytest.approx(280e-9, rel=1e-3)
+    assert model.mean_current(rows, 1.5e-6, 3.5e-6) == pytest.approx(295e-9, rel=1e-3)
+    assert model.mean_current(rows, 2.5e-6, 3.5e-6) == pytest.approx(300e-9, rel=1e-9)
+    with pytest.raises(model.BenchError):
+        model.mean_current(rows, 3e-6, 5e-6)
+    with pytest.raises(model.BenchError):
+        model.mean_current(case("model_sink_garbled.txt"), 1e-6, 3e-6)
+    with pytest.raises(model.BenchError):
+        model.mean_current("", 1e-6, 3e-6)
+
+
 def parameters(row="model_row.log"):
     found = model.capacitors(case("model_core.spice"))
-    return model.block_parameters(case("model_dc.log"), case("model_gain.txt"), case(row), found,
-                                  model.unit_size(found), 1.2, T_HOLD)
+    return model.block_parameters(case("model_dc.log"), case("model_gain.txt"), case(row), case("model_sink.txt"),
+                                  found, model.unit_size(found), 1.2, T_HOLD, T_END)
 
 
 def test_block_run_refused_when_a_conversion_missed():
     with pytest.raises(model.BenchError):
         parameters("model_row_missed.log")
     found = model.capacitors(case("model_core.spice"))
-    for text in ("", case("model_dc.log").replace("dc_idis", "dc_current")):
+    for text in ("", case("model_dc.log").replace("dc_az", "dc_level")):
         with pytest.raises(model.BenchError):
-            model.block_parameters(text, case("model_gain.txt"), case("model_row.log"), found,
-                                   model.unit_size(found), 1.2, T_HOLD)
+            model.block_parameters(text, case("model_gain.txt"), case("model_row.log"), case("model_sink.txt"),
+                                   found, model.unit_size(found), 1.2, T_HOLD, T_END)
+    with pytest.raises(model.BenchError):
+        model.block_parameters(case("model_dc.log"), case("model_gain.txt"), case("model_row.log"),
+                               case("model_sink_garbled.txt"), found, model.unit_size(found), 1.2, T_HOLD, T_END)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
@@ -145,7 +163,10 @@ def test_model_meets_the_block_crossings(tmp_path):
     assert times[0][0] == pytest.approx(1.67e-6 - 1.02e-6, abs=2e-12)
     assert times[0][1] == pytest.approx(3.112e-6 - 2.44e-6, abs=2e-12)
 
-    # 0.1 V more signal: Cs (2 units and 2 fF) at 291.46 nA and 4 ns per code, raised by the held CSB
+    # the sink's mean from the dark crossing at 1.67 us to 3.9 us: 280 nA up to 1.99 us, 300 nA from 2 us
+    assert values["I_DIS"] == pytest.approx(297.085e-9, rel=1e-5)
+
+    # 0.1 V more signal: Cs (2 units and 2 fF) at that current and 4 ns per code, raised by the held CSB
     gain = model.code(*times[1]) - model.code(*times[0])
-    assert 1.0 < gain / (values["CS"] * 0.1 / 2.9146e-7 / 4e-9) < 1.3
+    assert 1.0 < gain / (values["CS"] * 0.1 / 297.085e-9 / 4e-9) < 1.3
     assert 20 < gain < 30

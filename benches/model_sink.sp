@@ -1,0 +1,29 @@
+* discharge current through a row for the column model, on the run's core with X and Y held by sources
+* X and Y step from their power-down level to the auto-zero level at the wake, and the column rises from
+* VSS, as in a row, because these steps couple into the sink's filtered gate and move the current for
+* the whole row.
+.include $ROOT/benches/row_timing.inc
+.param t0=100n vrst=1.9
+.include $ROOT/benches/row_controls.inc
+.option method=gear
+
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
+iref VDD IREF {73n*iref_scale}
+vcol COLS 0 PWL(0 0 {at(0)} 0 {at(0)+edge} {vrst})
+rcol COLS COL 13k
+ccol COL 0 1p
+xlsen EN ENH ENHB VDD VDDH 0 level_shifter
+xsink COL ICOL ENH ENHB VDDH 0 column_sink
+xdut COL IREF ICOL EN AZ OFS ON CLR CMP VDD 0 core
+von ON 0 {vdd}
+vx xdut.x 0 PWL(0 {x_off} {at(0)} {x_off} {at(clear_wake_end)} {vaz})
+vy xdut.y 0 PWL(0 {x_off} {at(0)} {x_off} {at(clear_wake_end)} {vaz})
+
+.control
+set num_threads=1
+save i(vx)
+tran 4n 6.2u
+wrdata sink.txt i(vx)
+.endc
+.end
