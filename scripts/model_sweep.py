@@ -5,10 +5,12 @@ Usage: python3 scripts/model_sweep.py [--reuse] [--out doc/model_sweep.rst]
 """
 import argparse
 import importlib.util
+import os
 import pathlib
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -25,7 +27,10 @@ def bench(corner):
     """One signoff sim of the model bench; its folder is emptied by the next, so the results are kept."""
     place = KEEP / corner
     command = ["signoff", "sim", "signoff/fatramp.toml", "model", "--corner", corner]
+    start, before = time.time(), os.times()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
     (KEEP / f"{corner}.log").write_text(result.stdout + result.stderr)
     found = SIM / corner
     for name in ("model_parameters.txt", "model_levels.txt"):
@@ -37,6 +42,8 @@ def bench(corner):
         shutil.copy(found / name, place / name)
     (place / "summary.txt").write_text(next((line for line in result.stdout.splitlines()
                                             if line.startswith(f"model {corner}:")), "") + "\n")
+    processes = os.environ.get("MODEL_PROCESSES", str(model.PROCESSES))
+    (place / "time.txt").write_text(f"{time.time() - start:.0f} {cpu:.0f} {processes}\n")
 
 
 def parameters(corner):
@@ -96,6 +103,9 @@ def main():
     for corner, (values, measured, codes) in results.items():
         summary = (KEEP / corner / "summary.txt").read_text().strip()
         lines += [f"{corner}: ``{summary}``", ""]
+        if (KEEP / corner / "time.txt").is_file():
+            wall, cpu, processes = (KEEP / corner / "time.txt").read_text().split()
+            lines += [f"The run took {wall} s and {cpu} CPU-seconds with {processes} ngspice runs side by side.", ""]
         lines += ["=========  ==========  ==========  ==========", "level (V)  transistor  model       difference",
                   "=========  ==========  ==========  =========="]
         for row in measured:
@@ -126,7 +136,7 @@ def main():
     for name in names:
         lines.append(f"{name:<7}  " + "  ".join(f"{values[name]:<12.5g}" for values, _, _ in results.values()))
     lines += ["=======  " + "  ".join("============" for _ in results), ""]
-    pathlib.Path(args.out).write_text("\n".join(lines))
+    pathlib.Path(args.out).write_text("\n".join(line.rstrip() for line in lines))
 
 
 if __name__ == "__main__":
