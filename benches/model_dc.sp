@@ -45,8 +45,8 @@ alter vyc dc = $vaz
 
 * Y over X with the loop open, for the gain over the discharge's swing
 let low = $vaz - 0.001
-let high = $vaz + 0.015
-dc vxg $&low $&high 0.1m
+let high = $vaz + 0.05
+dc vxg $&low $&high 0.2m
 wrdata gain.txt v(xgain.y)
 
 * comparator trip point
