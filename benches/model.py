@@ -19,7 +19,7 @@ SWEEP = [k * FULL_SCALE / 1024 for k in range(1024)]
 SECONDS_PER_CODE = 4e-9
 RESET_LEVEL = 1.9
 ROW_START = 100e-9
-# the last reset crossing comes near cycle 1790 at slow_cold, so the run stops before the window ends
+# the last reset crossing comes near cycle 1800 (fast_hot), and 7.4 us is cycle 1825
 STOP = "7.4u"
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!")

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// One row on LEVELS copies of the column model, each with its own signal and reset level on COL.
-// Prints the signal and reset conversion times, from each DIS edge to the CMP edge after it.
+// one row on LEVELS copies of the model, each with its own COL levels
 module model_top #(
     parameter int LEVELS = 17,
     parameter real CS = 1.5e-12,

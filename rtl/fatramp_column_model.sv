@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the analog column, from COL and the row controls to CMP.
-// Charges are in coulombs, voltages in volts, capacitances in farads and times in seconds.
+// parameters in SI units, delays converted to the 1 ns timescale
 module fatramp_column_model #(
     parameter real CS = 1.5e-12,
     parameter real CF = 3.0e-12,
@@ -29,7 +28,7 @@ module fatramp_column_model #(
     output logic cmp
 );
 
-  // charge on the summing node X since the last auto-zero; positive charge pulls Y down
+  // charge on X since the last auto-zero, which pulls Y down
   real charge = 0.0;
   real csb = 0.0;
   real offset_plate = 0.0;
@@ -49,7 +48,7 @@ module fatramp_column_model #(
   // charge at which Y - X reaches the comparator offset
   localparam real THRESHOLD = -CF_LOOP * V_OS * A / (A + 1.0);
 
-  // With CSB held, Y and X move it, and it moves X back through Cs: every charge on X is divided
+  // With CSB held, Y and X move it, and it moves X back through Cs, so every charge on X is divided
   // by this factor.
   localparam real HOLD_FEEDBACK = 1.0 + CS * (C_YC - CS / A) / (C_CSB * CF_LOOP);
 
@@ -82,8 +81,8 @@ module fatramp_column_model #(
     offset_plate = plate;
     delta = delta + step;
 
-    // auto-zero: X and Y shorted; each release leaves its residue on X, which also holds what the
-    // discharge switch and the sampling switch inject before the crossing
+    // Each auto-zero release leaves its own residue on X. It also holds what the discharge and
+    // sampling switches inject before the crossing.
     if (az || !en) charge = 0.0;
     else if (zeroing) charge = (after_window ? Q_AZ2 : Q_AZ1) + delta;
     else charge = charge + delta;
@@ -98,7 +97,7 @@ module fatramp_column_model #(
     if (y > VDD) y = VDD;
     x = V_AZ - (y - V_AZ) / A;
 
-    // comparator; the 0.1 ps margin covers the rounding of the wake-up to the time step
+    // comparator, with 0.1 ps of margin for the wake-up's rounding to the time step
     rate = I_DIS / (holding ? HOLD_FEEDBACK : 1.0);
     decision = en && !clr && (zeroing ? V_OS <= 0.0 : charge <= THRESHOLD + rate * 1e-13);
 
