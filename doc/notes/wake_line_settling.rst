@@ -115,6 +115,12 @@ Every figure is settle_mid_mv / settle_full_mv in mV.
      -
      -
      - deck copy
+   * - the same, with SAM and AZ held through power-down so that CSB starts every row at VSS, on
+       the core with the isolated reference and sink-gate wires (commit c047995, taken)
+     - 1.265 / 0.115
+     - 1.137 / 0.220
+     - 0.852 / 0.070
+     - signoff sim at each corner
 
 The held gate halved the typical error and moved the wake error at 500 ns from -5.65 to -2.67 LSB
 (below), but at slow_cold it made the line worse. There VBN, and with it ICOL, came up within
@@ -266,4 +272,38 @@ mirror gate C follow only after 100 to 150 ns. Until then the follower has no lo
 line to 1.40 V, 0.13 V above its settled level, and the line is still 5.5 mV high at 500 ns. With
 C floating instead of discharged in power-down, C starts near 0.6 V and the error falls to 2.7 mV,
 which is not enough to take the change.
+
+Mirror left unswitched and CSB at VSS
+-------------------------------------
+
+Two changes were taken together. The column sink's mirror is no longer switched in power-down, so P
+and C drift only to their diodes' thresholds and C is back near its level within a few tens of
+nanoseconds of ICOL. A held C (the diode opened by a cascode on G) settled a little faster in deck
+copies, but C then floats in power-down and the operating point at slow_cold failed. The sequencer
+also holds SAM and AZ through power-down, so CSB follows the line to VSS at the end of every row
+instead of holding the last reset level. At wake the held level was shared with the line, which
+jumped to about 1.16 V and was then lifted past its level by the unloaded follower.
+
+Errors of the first conversion at 500 ns against the 1.5 us reference, signal window, LSB
+(``signoff sim signoff/fatramp.toml wake --corner typical,slow_cold,fast_hot`` on commit c047995,
+extracted core):
+
+=========  ===============  ================  ==============
+corner     power-down 1 us  power-down 50 us  long power-down
+=========  ===============  ================  ==============
+typical    -1.25            -0.60             -0.33
+slow_cold  -0.78            -0.60             0.44
+fast_hot   -1.53            -0.91             -0.95
+=========  ===============  ================  ==============
+
+Every case is within 2 LSB at 500 ns, and slow_cold gives a wake time of 363 ns. At typical and
+fast_hot the bench still refuses a figure, because the 5 us conversion moves 0.13 to 0.29 LSB
+(typical) and 0.52 to 0.72 LSB (fast_hot) from the 1.5 us one. In a fast_hot deck copy with every
+wiring capacitor removed, PD at the signal sample was 0.33 mV higher in the 5 us run, from the
+reset device's leakage over the extra 3.5 us, and the charge step was 0.32 mV smaller, which is the
+whole gap there. At typical, tying the bias cell's EN switch on halved the gap. Releasing the
+photodiode's reset and its light at fixed times before the signal sample, instead of at the start
+of the run, made the gaps larger (up to 2 LSB), because the reset was then released with the pixel
+selected in some runs and not in others. The column line row still misses at every corner, now by
+the mid row.
 
