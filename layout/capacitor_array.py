@@ -7,7 +7,8 @@ from draw import (M2, M3, M4, M5, TOPMETAL1, TOPVIA1, VIA2, VIA3, VIA4, Device, 
 
 PITCH = 11.5
 COLUMNS, ROWS = 8, 5
-LINE_OFFSETS = {"VSS": 1.0, "CSB": 2.6, "Y": 4.2, "OFSQ": 5.8, "X": 8.6}
+# VSS runs between the CSB and Y lines, because CSB floats on Cs through the conversion while Y ramps
+LINE_OFFSETS = {"CSB": 1.0, "VSS": 2.6, "Y": 4.2, "OFSQ": 5.8, "X": 8.6}
 
 
 def assignment():
@@ -74,7 +75,7 @@ def build(library, unit, name="cap_array", swaps=()):
     rect(cell, M4, corner_x - 0.15, x_line_y - 0.15, corner_x + 0.15, corner_y + 0.2)
 
     # bottom plates down to one Metal4 line per net under each row
-    columns_x = {net: -2.0 - index * 1.5 for index, net in enumerate(["VSS", "OFSQ", "CSB", "Y", "X"])}
+    columns_x = {net: -2.0 - index * 1.5 for index, net in enumerate(["CSB", "VSS", "Y", "OFSQ", "X"])}
     for row in range(ROWS + 2):
         nets = {}
         for column in range(COLUMNS + 2):

@@ -182,7 +182,7 @@ def bias():
 
 def amplifier(swaps=()):
     b = "amp"
-    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "EN", "VDD", "VSS"])
+    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "EN", "VDD", "VSS"], shielded=["CSB"])
     array, _ = capacitor_array.build(LIBRARY, part("cap_unit"), swaps=swaps)
 
     # transistors, kept to two short rows so that a changed device is a local edit
