@@ -109,8 +109,8 @@ def discharge():
     b = "dis"
     # the cascode gates run between VSS tracks; beside each other and DIS they were kicked at every
     # window start and moved I_DIS through the conversion
-    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True, isolated=["VG"],
-                  shielded=["VC1", "VC2"])
+    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True,
+                  shielded=["VG", "IREF", "VC1", "VC2"])
     block.row(strings_row(b))
     block.row([
         n(b, "xc1", "n_2_1", "S1", "VC1", "S0"),
@@ -130,8 +130,8 @@ def discharge():
 def bias():
     b = "bias"
     # PC ran beside EN and NB, whose edges at wake moved the discharge cascodes for microseconds
-    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"], isolated=["VG"],
-                  shielded=["PC", "VC1", "VC2"])
+    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"],
+                  shielded=["VG", "IREF", "PC", "VC1", "VC2"])
 
     # cascode bias strings
     cascode = []
@@ -214,7 +214,7 @@ def core(swaps=()):
     # VSS tracks on both sides keep CMP's edges off X, which ran beside it for 230 um (6.7 fF).
     # The reference, the sink gate and ICOL keep their distance from every other wire, because the
     # edges of CSB, X and EN at wake moved them for microseconds.
-    block = Block("core", PORTS, isolated=["VG", "IREF", "ICOL"], shielded=["CMP", "VC1", "VC2"])
+    block = Block("core", PORTS, isolated=["ICOL"], shielded=["VG", "IREF", "CMP", "VC1", "VC2"])
     block.row([discharge()], taps=None)
     block.row([bias(), renamed(comparator(), {"INP": "Y", "INN": "X", "OUT": "CMP"}), amplifier(swaps)],
               taps=None, gap=4.0)

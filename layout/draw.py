@@ -280,7 +280,7 @@ class Block:
                     ends += [float("inf")] * 3
                     assigned[net] = (len(ends) - 2, left, right)
                     if net in self.shielded:
-                        shields += [(key, len(ends) - 3, left, right), (key, len(ends) - 1, left, right)]
+                        shields += [(key, len(ends) - 3, left, right, net), (key, len(ends) - 1, left, right, net)]
                     continue
                 for slot, end in enumerate(ends):
                     if end + 0.8 < left:
@@ -299,15 +299,15 @@ class Block:
             above = tracks.get((index, "top"), {})
             low = min(d.y0 for d in row)
             high = max(d.y1 for d in row)
-            below_shields = [slot for key, slot, _, _ in shields if key == (index, "bottom")]
-            above_shields = [slot for key, slot, _, _ in shields if key == (index, "top")]
+            below_shields = [slot for key, slot, _, _, _ in shields if key == (index, "bottom")]
+            above_shields = [slot for key, slot, _, _, _ in shields if key == (index, "top")]
             count_below = 1 + max([slot for slot, _, _ in below.values()] + below_shields, default=-1)
             base = snap(y + count_below * self.pitch + 0.8 - low, 0.01)
             for net, (slot, left, right) in below.items():
                 track_y[(index, "bottom", net)] = base + low - 0.8 - slot * self.pitch
             for net, (slot, left, right) in above.items():
                 track_y[(index, "top", net)] = base + high + 0.8 + slot * self.pitch
-            for key, slot, _, _ in shields:
+            for key, slot, _, _, _ in shields:
                 if key[0] == index:
                     sign = -1 if key[1] == "bottom" else 1
                     edge = low - 0.8 if key[1] == "bottom" else high + 0.8
@@ -347,11 +347,17 @@ class Block:
                 if net in spine_x:
                     square(cell, VIA2, spine_x[net], ty, VIA)
 
-        # shields: VSS tracks beside a shielded net's track, run on to the VSS spine
-        for key, slot, left, right in shields:
+        # shields: VSS tracks beside a shielded net's track, run on to the VSS spine and across the
+        # VSS spines beside the net's own spine
+        for key, slot, left, right, net in shields:
             assert "VSS" in spine_x, f"{self.name}: a shield needs the VSS spine"
             ty = track_y[(key[0], key[1], ("shield", slot))]
-            rect(cell, M3, left - 0.15, ty - WIRE / 2, max(right, spine_x["VSS"]) + 0.15, ty + WIRE / 2)
+            end = max(right, spine_x["VSS"])
+            if net in spine_x:
+                end = max(end, spine_x[net] + self.pitch)
+                for side in (-1, 1):
+                    square(cell, VIA2, spine_x[net] + side * self.pitch, ty, VIA)
+            rect(cell, M3, left - 0.15, ty - WIRE / 2, end + 0.15, ty + WIRE / 2)
             square(cell, VIA2, spine_x["VSS"], ty, VIA)
 
         # guard ring around everything but the port stubs
@@ -368,6 +374,13 @@ class Block:
             ys = [track_y[key] for key in track_y if key[2] == net or (net == "VSS" and key[2][0] == "shield")]
             high = top + 0.5 if net in self.ports else max(ys)
             rect(cell, M2, x - RISER / 2, min(ys) - 0.15, x + RISER / 2, high + 0.15)
+            if net in self.shielded:
+                shield_ys = ys + [track_y[(key[0], key[1], ("shield", slot))]
+                                  for key, slot, _, _, owner in shields if owner == net]
+                shield_top = max(top, max(shield_ys)) if net in self.ports else max(shield_ys)
+                for side in (-1, 1):
+                    shield_x = x + side * self.pitch
+                    rect(cell, M2, shield_x - RISER / 2, min(shield_ys) - 0.15, shield_x + RISER / 2, shield_top + 0.15)
             if net in self.ports:
                 self.terminals.append(Terminal(net, x, high, "top", "m2"))
         if self.ring and "VSS" in spine_x:
