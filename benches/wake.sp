@@ -61,9 +61,11 @@ ccmp CMP 0 5f
 vmark_window1 mark_window1 0 dc {at(signal_window_start)}
 vmark_window2 mark_window2 0 dc {at(reset_window_start)}
 vmark_stop mark_stop 0 dc {at(reset_window_end)}
+vmark_sample mark_sample 0 dc {ts}
+vmark_hold mark_hold 0 dc {at(column_hold-5)}
 
 .control
-save v(DIS) v(CMP) v(VDD)
+save v(DIS) v(CMP) v(VDD) v(PD) v(COL)
 let tpds = vector(3)
 let tpds[0] = 1u
 let tpds[1] = 50u
@@ -87,6 +89,10 @@ let case_of = vector(runs)
 let delay_of = vector(runs)
 let tsig_of = vector(runs) * 0 - 1
 let trst_of = vector(runs) * 0 - 1
+let pds_of = vector(runs) * 0 - 1
+let pdh_of = vector(runs) * 0 - 1
+let cols_of = vector(runs) * 0 - 1
+let colh_of = vector(runs) * 0 - 1
 let k = 0
 while k < runs
   let c = floor(k / count)
@@ -108,13 +114,30 @@ while k < runs
   let trst = -1
   meas tran tsig trig v(DIS) val=$&vhalf rise=1 td=$&tfrom targ v(CMP) val=$&vhalf rise=1 td=$&tcmp
   meas tran trst trig v(DIS) val=$&vhalf rise=1 td=$&tfrom2 targ v(CMP) val=$&vhalf rise=1 td=$&tcmp2
+
+  * photodiode and line at the signal sample and just before the hold, for the leakage correction
+  let tsample = @vmark_sample[dc]
+  let thold = @vmark_hold[dc]
+  let pds = -1
+  let pdh = -1
+  let cols = -1
+  let colh = -1
+  meas tran pds find v(PD) at=$&tsample
+  meas tran pdh find v(PD) at=$&thold
+  meas tran cols find v(COL) at=$&tsample
+  meas tran colh find v(COL) at=$&thold
   let case_of[k] = c
   let delay_of[k] = d
   let tsig_of[k] = tsig
   let trst_of[k] = trst
+  let pds_of[k] = pds
+  let pdh_of[k] = pdh
+  let cols_of[k] = cols
+  let colh_of[k] = colh
   echo case $&c delay $&d s: signal time $&tsig s, reset time $&trst s
   let k = k + 1
 end
-print case_of delay_of tsig_of trst_of > wake_times.txt
+set width=240
+print case_of delay_of tsig_of trst_of pds_of pdh_of cols_of colh_of > wake_times.txt
 .endc
 .end

@@ -13,27 +13,62 @@ REFERENCE_NS = 1500
 CHECK_NS = 5000
 LIMIT_LSB = 2
 AGREEMENT_LSB = 0.2
+LSB_V = 0.8 / 1024
+# the pixel's slope from PD to the line, taken from the reference row, must be a follower's
+SLOPE_RANGE = (0.5, 1.0)
 
 
 def read_table(path):
-    """Signal and reset times by case and delay in ns, refusing a short, garbled or failed table."""
+    """Times and levels by case and delay in ns, refusing a short, garbled or failed table.
+
+    Each entry holds the signal and reset times, and PD and the line at the signal sample and
+    just before the hold.
+    """
     times = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) != 5 or not words[0].isdigit():
+        if not words or not words[0].isdigit():
             continue
+        if len(words) != 9:
+            raise ValueError(f"{path}: {len(words)} columns in a row, 9 expected")
         case, delay_ns = int(float(words[1])), round(float(words[2]) * 1e9)
-        signal, reset = float(words[3]), float(words[4])
+        signal, reset, pd_sample, pd_hold, line_sample, line_hold = (float(word) for word in words[3:])
         if not 0 <= case < len(CASES):
             raise ValueError(f"{path}: case {case} out of range")
         for name, time in (("signal", signal), ("reset", reset)):
             if time <= 0:
                 raise ValueError(f"{path}: the {name} conversion of case {CASES[case]} at {delay_ns} ns did not cross")
-        times[CASES[case], delay_ns] = (signal, reset)
+        if min(pd_sample, pd_hold, line_sample, line_hold) <= 0:
+            raise ValueError(f"{path}: a level of case {CASES[case]} at {delay_ns} ns was not measured")
+        times[CASES[case], delay_ns] = (signal, reset, pd_sample, pd_hold, line_sample, line_hold)
     expected = {(case, delay) for case in CASES for delay in DELAYS_NS + [REFERENCE_NS, CHECK_NS]}
     if set(times) != expected:
         raise ValueError(f"{path}: {len(times)} conversions, missing {sorted(expected - set(times))}")
     return times
+
+
+def leakage_corrected(times):
+    """Signal times moved to the photodiode level of each case's reference row.
+
+    The photodiode leaks for a different time before each signal sample, which moves the signal
+    level and reads as a wake error. The line follows PD with the slope that the reference row
+    shows between its signal sample and its reset level, and the signal window takes
+    NS_PER_LSB per LSB_V of that level.
+    """
+    corrected = {}
+    for case in CASES:
+        reference = times[case, REFERENCE_NS]
+        _, _, pd_sample, pd_hold, line_sample, line_hold = reference
+        if pd_hold == pd_sample:
+            raise ValueError(f"{case}: the reference row shows no pixel reset step")
+        slope = (line_hold - line_sample) / (pd_hold - pd_sample)
+        if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+            raise ValueError(f"{case}: pixel slope {slope:.3f} out of {SLOPE_RANGE}")
+        for delay in DELAYS_NS + [REFERENCE_NS, CHECK_NS]:
+            signal, reset, pd_level = times[case, delay][:3]
+            shift_s = (pd_level - pd_sample) * slope / LSB_V * measure.NS_PER_LSB * 1e-9
+            corrected[case, delay] = (signal + shift_s, reset)
+    return corrected
 
 
 def settle_time_ns(delays_ns, errors_lsb, limit_lsb):
@@ -55,7 +90,7 @@ def settle_time_ns(delays_ns, errors_lsb, limit_lsb):
 
 
 def main():
-    times = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_times.txt")
+    times = leakage_corrected(read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_times.txt"))
 
     # signal window alone and signal minus reset, each against the 1.5 us reference
     figures = {"signal": lambda pair: pair[0], "difference": lambda pair: pair[0] - pair[1]}

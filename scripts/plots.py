@@ -104,7 +104,7 @@ def read_linearity(path):
 
 def wake_errors(path):
     """Error of each conversion against the 1.5 us reference, in LSB, by case and figure, delays rising."""
-    times = wake_post.read_table(path)
+    times = wake_post.leakage_corrected(wake_post.read_table(path))
     figures = {"signal": lambda pair: pair[0], "difference": lambda pair: pair[0] - pair[1]}
     delays = wake_post.DELAYS_NS + [wake_post.REFERENCE_NS, wake_post.CHECK_NS]
     errors = {}

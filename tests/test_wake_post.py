@@ -82,3 +82,25 @@ def test_failed_crossing_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         wake_post.main()
+
+
+def test_photodiode_leakage_is_taken_out(monkeypatch, tmp_path, capsys):
+    run(monkeypatch, tmp_path, "wake_times_leaking.txt")
+    found = figures(capsys.readouterr().out)
+    assert found["reference_gap_signal_pd50us_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert found["reference_gap_difference_pd_long_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert found["error_signal_pd1us_500ns_lsb"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_window_longer_with_higher_photodiode_is_not_leakage(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run(monkeypatch, tmp_path, "wake_times_leaking_wrong_way.txt")
+    out = capsys.readouterr().out
+    assert "reference_gap_signal_pd50us_lsb = 0.800" in out
+    assert "time_ns" not in out
+
+
+@pytest.mark.parametrize("source", ["wake_times_no_levels.txt", "wake_times_no_step.txt"])
+def test_missing_levels_refused(monkeypatch, tmp_path, source):
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, source)
