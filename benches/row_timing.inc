@@ -2,7 +2,7 @@
 * the sequencer's phase table; benches/logic.py checks the sequencer against these lines
 .param cycle=4n
 .param sample_signal=125 offset_signal=130 pixel_reset_start=135 pixel_reset_end=185
-.param column_hold=300
+.param load=200 column_hold=300
 .param signal_window_start=230 signal_window_end=1510
 .param sample_reset=1570 offset_reset=1575
 .param reset_window_start=1615 reset_window_end=1871

@@ -19,7 +19,26 @@ module fatramp_clock_gate (
 
 endmodule
 
-module fatramp_column_logic (
+module fatramp_hold_latch (
+    input  logic GATE,
+    input  logic DATA,
+    input  logic RESET_N,
+    output logic Q
+);
+
+`ifdef SYNTHESIS
+    sg13g2_dlhrq_1 latch (.GATE(GATE), .D(DATA), .RESET_B(RESET_N), .Q(Q));
+`else
+    always_latch
+        if (!RESET_N) Q = 1'b0;
+        else if (GATE) Q = DATA;
+`endif
+
+endmodule
+
+// counting part, on the switched supply VDDC; its state is lost in power-down and
+// LOAD must come after VDDC has settled
+module fatramp_column_count (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CMP,
@@ -27,31 +46,44 @@ module fatramp_column_logic (
     input  logic       LOAD,
     input  logic       UP,
     input  logic       DOWN,
-    input  logic       LATCH,
-    output logic [9:0] D,
-    output logic       VALID
+    output logic [9:0] CODE_N
 );
 
-    logic       window_clock, upper_clock, latch_clock, valid_clock;
-    logic       cmp_meta, cmp_sync;
-    logic       window_was_up, window_was_up_late;
-    logic       armed, stopped;
-    logic [1:0] lower;
-    logic [9:0] upper;
-    logic       flushing, counting, carry;
+    logic        window, flushing, counting;
+    logic        window_clock, control_clock, signal_clock, reset_clock;
+    logic        cmp_meta, cmp_sync;
+    logic        window_was_up, window_was_up_late, armed, stopped;
+    logic        was_up_next, late_next, armed_next, stopped_next, control_changes;
+    logic [10:0] signal_count;
+    logic [7:0]  reset_count;
+    logic        clear_n;
     logic [11:0] total;
+    logic [9:0]  code;
 
     // the synchronizer holds the previous window's CMP for two edges, so both
     // windows ignore their first two edges and lose the same count
+    assign window   = UP || DOWN;
     assign flushing = UP != window_was_up_late;
-    assign counting = (UP || DOWN) && !flushing && !cmp_sync && !stopped;
-    assign carry    = counting && (UP ? lower == 2'b11 : lower == 2'b00);
+    assign counting = window && !flushing && !cmp_sync && !stopped;
 
-    // clock gates
-    fatramp_clock_gate window_gate (.CLK(CLK), .GATE(LOAD || UP || DOWN), .GCLK(window_clock));
-    fatramp_clock_gate upper_gate  (.CLK(CLK), .GATE(LOAD || carry),      .GCLK(upper_clock));
-    fatramp_clock_gate latch_gate  (.CLK(CLK), .GATE(LATCH),              .GCLK(latch_clock));
-    fatramp_clock_gate valid_gate  (.CLK(CLK), .GATE(LATCH || LOAD),      .GCLK(valid_clock));
+    // window state, clocked only on the edges where it changes
+    always_comb begin
+        was_up_next  = UP;
+        late_next    = window_was_up;
+        armed_next   = flushing ? 1'b0 : armed || !cmp_sync;
+        stopped_next = flushing ? 1'b0 : stopped || (armed && cmp_sync);
+    end
+
+    assign control_changes = {was_up_next, late_next, armed_next, stopped_next}
+                             != {window_was_up, window_was_up_late, armed, stopped};
+
+    // clock gates; the window clock stops at the crossing and starts again with the next window
+    fatramp_clock_gate window_gate  (.CLK(CLK), .GATE(LOAD || (window && !(stopped && !flushing))),
+                                     .GCLK(window_clock));
+    fatramp_clock_gate control_gate (.CLK(window_clock), .GATE(LOAD || (window && control_changes)),
+                                     .GCLK(control_clock));
+    fatramp_clock_gate signal_gate  (.CLK(window_clock), .GATE(counting && UP), .GCLK(signal_clock));
+    fatramp_clock_gate reset_gate   (.CLK(window_clock), .GATE(counting && DOWN), .GCLK(reset_clock));
 
     // synchronizer
     always_ff @(posedge window_clock or negedge RST_N) begin
@@ -64,64 +96,109 @@ module fatramp_column_logic (
         end
     end
 
-    // window state and lower count bits
-    always_ff @(posedge window_clock or negedge RST_N) begin
+    always_ff @(posedge control_clock or negedge RST_N) begin
         if (!RST_N) begin
             window_was_up      <= 1'b0;
             window_was_up_late <= 1'b0;
             armed              <= 1'b0;
             stopped            <= 1'b0;
-            lower              <= '0;
         end else if (LOAD) begin
             window_was_up      <= 1'b0;
             window_was_up_late <= 1'b0;
             armed              <= 1'b0;
             stopped            <= 1'b0;
-            lower              <= PEDESTAL[1:0];
         end else begin
-            window_was_up      <= UP;
-            window_was_up_late <= window_was_up;
-            if (flushing) begin
-                armed   <= 1'b0;
-                stopped <= 1'b0;
-            end else begin
-                armed   <= armed || !cmp_sync;
-                stopped <= stopped || (armed && cmp_sync);
-            end
-            if (counting)
-                lower <= UP ? lower + 2'd1 : lower - 2'd1;
+            window_was_up      <= was_up_next;
+            window_was_up_late <= late_next;
+            armed              <= armed_next;
+            stopped            <= stopped_next;
         end
     end
 
-    // upper count bits, clocked once every four counts
-    always_ff @(posedge upper_clock or negedge RST_N) begin
-        if (!RST_N)
-            upper <= '0;
-        else if (LOAD)
-            upper <= {6'd0, PEDESTAL[5:2]};
-        else
-            upper <= UP ? upper + 10'd1 : upper - 10'd1;
+    // ripple counters, one for each window, cleared while LOAD is high
+    assign clear_n = RST_N && !LOAD;
+
+    always_ff @(posedge signal_clock or negedge clear_n)
+        if (!clear_n) signal_count[0] <= 1'b0;
+        else          signal_count[0] <= !signal_count[0];
+
+    always_ff @(posedge reset_clock or negedge clear_n)
+        if (!clear_n) reset_count[0] <= 1'b0;
+        else          reset_count[0] <= !reset_count[0];
+
+    for (genvar i = 1; i < 11; i++) begin : signal_stage
+        always_ff @(negedge signal_count[i - 1] or negedge clear_n)
+            if (!clear_n) signal_count[i] <= 1'b0;
+            else          signal_count[i] <= !signal_count[i];
     end
 
-    // clamped output latch
-    assign total = {upper, lower};
-
-    always_ff @(posedge latch_clock or negedge RST_N) begin
-        if (!RST_N)
-            D <= '0;
-        else if (total[11])
-            D <= '0;
-        else if (total[10])
-            D <= 10'd1023;
-        else
-            D <= total[9:0];
+    for (genvar i = 1; i < 8; i++) begin : reset_stage
+        always_ff @(negedge reset_count[i - 1] or negedge clear_n)
+            if (!clear_n) reset_count[i] <= 1'b0;
+            else          reset_count[i] <= !reset_count[i];
     end
 
-    always_ff @(posedge valid_clock or negedge RST_N) begin
-        if (!RST_N)
-            VALID <= 1'b0;
-        else
-            VALID <= LATCH;
+    // clamped code, inverted so that the isolation NAND gates pass it upright
+    assign total = 12'(PEDESTAL) + 12'(signal_count) - 12'(reset_count);
+    assign code  = total[11] ? 10'd0 : total[10] ? 10'd1023 : total[9:0];
+    assign CODE_N = ~code;
+
+endmodule
+
+// output latch and VALID, on VDD; EN isolates the inputs from VDDC
+module fatramp_column_hold (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       LOAD,
+    input  logic       LATCH,
+    input  logic [9:0] CODE_N,
+    output logic [9:0] D,
+    output logic       VALID
+);
+
+    logic       clock_n, latch_clock, valid_reset_n;
+    logic [9:0] code;
+
+    // the latches are open in the low half of the LATCH cycle and close at the edge on which
+    // EN falls, so the isolation gates still pass the code
+    assign clock_n = !CLK;
+    fatramp_clock_gate latch_gate (.CLK(clock_n), .GATE(LATCH), .GCLK(latch_clock));
+
+    assign code = ~(CODE_N & {10{EN}});
+    assign valid_reset_n = RST_N && !LOAD;
+
+    for (genvar i = 0; i < 10; i++) begin : bit_latch
+        fatramp_hold_latch latch (.GATE(latch_clock), .DATA(code[i]), .RESET_N(RST_N), .Q(D[i]));
     end
+
+    fatramp_hold_latch valid_latch (.GATE(latch_clock), .DATA(EN), .RESET_N(valid_reset_n),
+                                    .Q(VALID));
+
+endmodule
+
+module fatramp_column_logic (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       CMP,
+    input  logic [5:0] PEDESTAL,
+    input  logic       LOAD,
+    input  logic       UP,
+    input  logic       DOWN,
+    input  logic       LATCH,
+    output logic [9:0] D,
+    output logic       VALID
+);
+
+    logic [9:0] code_n;
+
+    fatramp_column_count count (
+        .CLK, .RST_N, .CMP, .PEDESTAL, .LOAD, .UP, .DOWN, .CODE_N(code_n)
+    );
+
+    fatramp_column_hold hold (
+        .CLK, .RST_N, .EN, .LOAD, .LATCH, .CODE_N(code_n), .D, .VALID
+    );
 
 endmodule

@@ -19,6 +19,8 @@ module fatramp_sequencer (
 );
 
     localparam int ROW_CYCLES = 2000;
+    // the column's counting part is powered up by EN and loaded once its supply has settled
+    localparam int LOAD_CYCLE = 200;
 
     logic [10:0] cycle;
     logic [10:0] cycle_next;
@@ -71,7 +73,7 @@ module fatramp_sequencer (
             PX_RST <= active_next && during(cycle_next, 135, 185);
             DIS    <= active_next && (during(cycle_next, 230, 1510) || during(cycle_next, 1615, 1871));
 
-            LOAD   <= active_next && during(cycle_next, 0, 1);
+            LOAD   <= active_next && during(cycle_next, LOAD_CYCLE, LOAD_CYCLE + 1);
             UP     <= active_next && during(cycle_next, 230, 1510);
             DOWN   <= active_next && during(cycle_next, 1615, 1871);
             // the column registers this strobe, so it leads by one cycle and D changes at 1875

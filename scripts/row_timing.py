@@ -5,7 +5,7 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parent.parent / "benches" / "row_timing.inc"
 NAMES = (
-    "sample_signal", "offset_signal", "pixel_reset_start", "pixel_reset_end",
+    "sample_signal", "offset_signal", "pixel_reset_start", "pixel_reset_end", "load",
     "signal_window_start", "column_hold", "signal_window_end", "sample_reset", "offset_reset",
     "reset_window_start", "reset_window_end", "row_end", "row_length",
     "clear_wake_end", "clear_pixel_start", "clear_pixel_end", "clear_reset_start", "clear_reset_end",
@@ -46,7 +46,7 @@ def load(path=SOURCE):
         if values[name] != int(values[name]):
             raise ValueError(f"{path}: {name} is not a whole cycle")
         values[name] = int(values[name])
-    order = [values[name] for name in NAMES[:12]]
+    order = [values[name] for name in NAMES[:13]]
     if order != sorted(order) or len(set(order)) != len(order):
         raise ValueError(f"{path}: the phases are out of order")
     return values

@@ -9,7 +9,7 @@ import row_timing  # noqa: E402
 GOOD = """* phase table
 .param cycle=4n
 .param sample_signal=125 offset_signal=130 pixel_reset_start=135 pixel_reset_end=185
-.param column_hold=300
+.param load=200 column_hold=300
 .param signal_window_start=230 signal_window_end=1510
 .param sample_reset=1570 offset_reset=1575
 .param reset_window_start=1615 reset_window_end=1871
@@ -45,6 +45,7 @@ def test_project_table_loads():
     ("sample_reset=1570 ", ""),
     ("row_end=1875", "row_end=1875 row_end=1876"),
     ("offset_signal=130", "offset_signal=120"),
+    ("load=200", "load=240"),
     (".param cycle=4n", "cycle=4n"),
     ("clear_reset_end=1535", "clear_reset_end=1525 clear_spare=3"),
 ])

@@ -11,6 +11,10 @@ module tb_fatramp_logic;
     localparam int FLUSH = 2;
     localparam int NEVER = -1;
     localparam int RESET_WATCH = 100;
+    // VDDC settles within this time after EN, at the slow corner (cells/logic_supply.spice)
+    localparam real SUPPLY_SETTLE = 200.0;
+    // window clock edges after a crossing: two through the synchronizer, one to stop
+    localparam int EDGES_AFTER_CROSSING = 3;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -38,7 +42,7 @@ module tb_fatramp_logic;
     );
 
     fatramp_column_logic column (
-        .CLK, .RST_N, .CMP, .PEDESTAL,
+        .CLK, .RST_N, .EN, .CMP, .PEDESTAL,
         .LOAD, .UP, .DOWN, .LATCH,
         .D, .VALID
     );
@@ -81,7 +85,7 @@ module tb_fatramp_logic;
                         || during(c, `ROW_CLEAR_RESET_START, `ROW_CLEAR_RESET_END);         // CLR
             phase[5]  = during(c, 0, `ROW_ROW_END);                                        // PX_SEL
             phase[4]  = during(c, `ROW_PIXEL_RESET_START, `ROW_PIXEL_RESET_END);            // PX_RST
-            phase[3]  = during(c, 0, 1);                                                   // LOAD
+            phase[3]  = during(c, `ROW_LOAD, `ROW_LOAD + 1);                                // LOAD
             phase[2]  = during(c, `ROW_SIGNAL_WINDOW_START, `ROW_SIGNAL_WINDOW_END);        // UP
             phase[1]  = during(c, `ROW_RESET_WINDOW_START, `ROW_RESET_WINDOW_END);          // DOWN
             phase[0]  = during(c, `ROW_ROW_END - 1, `ROW_ROW_END);                          // LATCH
@@ -100,7 +104,7 @@ module tb_fatramp_logic;
             row_cycle = 0;
             row_latched = 1'b0;
         end else if (START && (!row_active || row_cycle == ROW_CYCLES - 1)) begin
-            if (row_active && window_edges != 1 + SIGNAL_WIDTH + RESET_WIDTH)
+            if (row_active && window_edges > 1 + SIGNAL_WIDTH + RESET_WIDTH)
                 fail($sformatf("window clock ran %0d edges in the row", window_edges));
             row_active = 1'b1;
             row_cycle = 0;
@@ -109,7 +113,7 @@ module tb_fatramp_logic;
         end else if (row_active) begin
             if (row_cycle == ROW_CYCLES - 1) begin
                 row_active = 1'b0;
-                if (window_edges != 1 + SIGNAL_WIDTH + RESET_WIDTH)
+                if (window_edges > 1 + SIGNAL_WIDTH + RESET_WIDTH)
                     fail($sformatf("window clock ran %0d edges in the row", window_edges));
             end else begin
                 row_cycle++;
@@ -132,19 +136,104 @@ module tb_fatramp_logic;
                                    expected[11 - i]));
                 end
             end
-            if (row_active && row_cycle >= 1 && row_cycle < `ROW_ROW_END && VALID !== 1'b0)
+            if (row_active && row_cycle >= `ROW_LOAD && row_cycle < `ROW_ROW_END && VALID !== 1'b0)
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
             if (row_active && row_cycle >= `ROW_ROW_END && VALID !== 1'b1)
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
         end
     end
 
-    always @(posedge column.window_clock) window_edges++;
+    // the count clock runs only for LOAD and the windows, and stops soon after the crossing
 
-    // output latch changes only at the row's end
+    bit clock_allowed = 1'b0;
+    bit crossing_seen = 1'b0;
+    int edges_after_crossing = 0;
+
+    always @(negedge CLK) clock_allowed = LOAD || UP || DOWN;
+
+    always @(posedge CMP) begin
+        if (DIS && column.count.armed === 1'b1 && column.count.flushing === 1'b0) begin
+            crossing_seen = 1'b1;
+            edges_after_crossing = 0;
+        end
+    end
+
+    always @(negedge DIS) crossing_seen = 1'b0;
+
+    // edges from a clock gate whose supply is off are not counted
+    always @(posedge column.count.window_clock) begin
+        if (column.count.window_clock === 1'b1 && EN) begin
+            window_edges++;
+            if (RST_N && !clock_allowed)
+                fail($sformatf("count clock ran outside LOAD and the windows in cycle %0d", row_cycle));
+            if (crossing_seen && ++edges_after_crossing == EDGES_AFTER_CROSSING + 1)
+                fail($sformatf("count clock still runs %0d edges after the crossing in cycle %0d",
+                               EDGES_AFTER_CROSSING + 1, row_cycle));
+        end
+    end
+
+    // output latch opens in the low half of the cycle before the row's end, and holds through
+    // the power-down
     always @(D) begin
-        if (RST_N && $time > 0 && !(row_active && row_cycle == `ROW_ROW_END))
+        if (RST_N && $time > 0
+            && !(row_active && row_cycle == `ROW_ROW_END - 1 && !CLK)
+            && !(row_active && row_cycle == `ROW_ROW_END))
             fail($sformatf("D changed to %0d in cycle %0d", D, row_cycle));
+    end
+
+    always @(VALID) begin
+        if (RST_N && $time > 0
+            && !(row_active && row_cycle == `ROW_LOAD && LOAD && !VALID)
+            && !(row_active && row_cycle == `ROW_ROW_END - 1 && !CLK && VALID))
+            fail($sformatf("VALID changed to %0d in cycle %0d", VALID, row_cycle));
+    end
+
+    // VDDC: the counting part loses its state while EN is low, and LOAD must come after its
+    // supply has settled and before the signal window
+    realtime enabled_at = 0;
+
+    always @(posedge EN) enabled_at = $realtime;
+
+    always @(negedge EN) begin
+        force column.count.cmp_meta = 1'bx;
+        force column.count.cmp_sync = 1'bx;
+        force column.count.window_was_up = 1'bx;
+        force column.count.window_was_up_late = 1'bx;
+        force column.count.armed = 1'bx;
+        force column.count.stopped = 1'bx;
+        force column.count.signal_count = 'x;
+        force column.count.reset_count = 'x;
+        force column.count.window_gate.gate_latched = 1'bx;
+        force column.count.control_gate.gate_latched = 1'bx;
+        force column.count.signal_gate.gate_latched = 1'bx;
+        force column.count.reset_gate.gate_latched = 1'bx;
+        force column.count.CODE_N = 'x;
+        #0.5;
+        release column.count.cmp_meta;
+        release column.count.cmp_sync;
+        release column.count.window_was_up;
+        release column.count.window_was_up_late;
+        release column.count.armed;
+        release column.count.stopped;
+        release column.count.signal_count;
+        release column.count.reset_count;
+        release column.count.window_gate.gate_latched;
+        release column.count.control_gate.gate_latched;
+        release column.count.signal_gate.gate_latched;
+        release column.count.reset_gate.gate_latched;
+        checks++;
+        if (column.hold.code !== '1)
+            fail($sformatf("isolation passes %b with EN low", column.hold.code));
+        wait (EN);
+        release column.count.CODE_N;
+    end
+
+    always @(posedge LOAD) begin
+        checks++;
+        if (!EN || $realtime - enabled_at < SUPPLY_SETTLE)
+            fail($sformatf("LOAD %0.1f ns after EN, before VDDC has settled", $realtime - enabled_at));
+        if (row_cycle >= `ROW_SIGNAL_WINDOW_START)
+            fail($sformatf("LOAD in cycle %0d, after the signal window opened", row_cycle));
     end
 
     // unknown outputs after reset
