@@ -10,14 +10,16 @@ LOGIC_OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 LOGIC_SCRATCH ?= /tmp/fatramp/logic
 
 LOGIC_RTL := rtl/fatramp_sequencer.sv rtl/fatramp_column.sv
-LOGIC_MODULES := fatramp_column_logic fatramp_sequencer
+LOGIC_MODULES := fatramp_column_count fatramp_column_hold fatramp_sequencer
 LOGIC_SYNTH := $(foreach module,$(LOGIC_MODULES),build/synth/$(module).v build/synth/$(module).spice)
 
-source_of_fatramp_column_logic := rtl/fatramp_column.sv
+source_of_fatramp_column_count := rtl/fatramp_column.sv
+source_of_fatramp_column_hold := rtl/fatramp_column.sv
 source_of_fatramp_sequencer := rtl/fatramp_sequencer.sv
 
 # subcircuit port order, buses highest bit first, then VDD VSS
-ports_of_fatramp_column_logic := CLK RST_N CMP PEDESTAL LOAD UP DOWN LATCH D VALID
+ports_of_fatramp_column_count := CLK RST_N CMP PEDESTAL LOAD UP DOWN CODE_N
+ports_of_fatramp_column_hold := CLK RST_N EN LOAD LATCH CODE_N D VALID
 ports_of_fatramp_sequencer := CLK RST_N START EN SAM AZ OFS DIS CLR PX_SEL PX_RST LOAD UP DOWN LATCH
 
 .SECONDARY: $(foreach module,$(LOGIC_MODULES),build/synth/$(module).json)
@@ -31,7 +33,8 @@ build/rtl/cosim_top.vvp: $(LOGIC_RTL) benches/cosim_top.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
-# the column instantiates its clock gates (sg13g2_lgcp_1) under SYNTHESIS, so abc must not use them
+# the column instantiates its clock gates (sg13g2_lgcp_1) and output latches (sg13g2_dlhrq_1) under
+# SYNTHESIS, so abc must not use them
 build/synth/%.json: $(LOGIC_RTL) mk/logic.mk
 	mkdir -p $(@D)
 	yosys -q -l build/synth/$*.log -p " \

@@ -201,8 +201,6 @@ module tb_fatramp_logic;
         force column.count.window_was_up_late = 1'bx;
         force column.count.armed = 1'bx;
         force column.count.stopped = 1'bx;
-        force column.count.signal_count = 'x;
-        force column.count.reset_count = 'x;
         force column.count.window_gate.gate_latched = 1'bx;
         force column.count.control_gate.gate_latched = 1'bx;
         force column.count.signal_gate.gate_latched = 1'bx;
@@ -215,8 +213,6 @@ module tb_fatramp_logic;
         release column.count.window_was_up_late;
         release column.count.armed;
         release column.count.stopped;
-        release column.count.signal_count;
-        release column.count.reset_count;
         release column.count.window_gate.gate_latched;
         release column.count.control_gate.gate_latched;
         release column.count.signal_gate.gate_latched;
@@ -226,6 +222,20 @@ module tb_fatramp_logic;
             fail($sformatf("isolation passes %b with EN low", column.hold.code));
         wait (EN);
         release column.count.CODE_N;
+    end
+
+    for (genvar i = 0; i < 11; i++) begin : lose_signal_count
+        always @(negedge EN) begin
+            force column.count.signal_stage[i].stage.Q = 1'bx;
+            #0.5 release column.count.signal_stage[i].stage.Q;
+        end
+    end
+
+    for (genvar i = 0; i < 8; i++) begin : lose_reset_count
+        always @(negedge EN) begin
+            force column.count.reset_stage[i].stage.Q = 1'bx;
+            #0.5 release column.count.reset_stage[i].stage.Q;
+        end
     end
 
     always @(posedge LOAD) begin
