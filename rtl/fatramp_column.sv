@@ -36,6 +36,25 @@ module fatramp_hold_latch (
 
 endmodule
 
+module fatramp_ripple_stage (
+    input  logic CLK,
+    input  logic CLEAR_N,
+    output logic Q,
+    output logic Q_N
+);
+
+`ifdef SYNTHESIS
+    sg13g2_dfrbp_1 flop (.CLK(CLK), .D(Q_N), .RESET_B(CLEAR_N), .Q(Q), .Q_N(Q_N));
+`else
+    always_ff @(posedge CLK or negedge CLEAR_N)
+        if (!CLEAR_N) Q <= 1'b0;
+        else          Q <= !Q;
+
+    assign Q_N = !Q;
+`endif
+
+endmodule
+
 // counting part, on the switched supply VDDC; its state is lost in power-down and
 // LOAD must come after VDDC has settled
 module fatramp_column_count (
@@ -54,8 +73,8 @@ module fatramp_column_count (
     logic        cmp_meta, cmp_sync;
     logic        window_was_up, window_was_up_late, armed, stopped;
     logic        was_up_next, late_next, armed_next, stopped_next, control_changes;
-    logic [10:0] signal_count;
-    logic [7:0]  reset_count;
+    wire  [10:0] signal_count, signal_count_n, signal_stage_clock;
+    wire  [7:0]  reset_count, reset_count_n, reset_stage_clock;
     logic        clear_n;
     logic [11:0] total;
     logic [9:0]  code;
@@ -118,24 +137,18 @@ module fatramp_column_count (
     // ripple counters, one for each window, cleared while LOAD is high
     assign clear_n = RST_N && !LOAD;
 
-    always_ff @(posedge signal_clock or negedge clear_n)
-        if (!clear_n) signal_count[0] <= 1'b0;
-        else          signal_count[0] <= !signal_count[0];
+    // each stage toggles on the falling edge of the one below
+    assign signal_stage_clock = {signal_count_n[9:0], signal_clock};
+    assign reset_stage_clock  = {reset_count_n[6:0], reset_clock};
 
-    always_ff @(posedge reset_clock or negedge clear_n)
-        if (!clear_n) reset_count[0] <= 1'b0;
-        else          reset_count[0] <= !reset_count[0];
-
-    for (genvar i = 1; i < 11; i++) begin : signal_stage
-        always_ff @(negedge signal_count[i - 1] or negedge clear_n)
-            if (!clear_n) signal_count[i] <= 1'b0;
-            else          signal_count[i] <= !signal_count[i];
+    for (genvar i = 0; i < 11; i++) begin : signal_stage
+        fatramp_ripple_stage stage (.CLK(signal_stage_clock[i]), .CLEAR_N(clear_n),
+                                    .Q(signal_count[i]), .Q_N(signal_count_n[i]));
     end
 
-    for (genvar i = 1; i < 8; i++) begin : reset_stage
-        always_ff @(negedge reset_count[i - 1] or negedge clear_n)
-            if (!clear_n) reset_count[i] <= 1'b0;
-            else          reset_count[i] <= !reset_count[i];
+    for (genvar i = 0; i < 8; i++) begin : reset_stage
+        fatramp_ripple_stage stage (.CLK(reset_stage_clock[i]), .CLEAR_N(clear_n),
+                                    .Q(reset_count[i]), .Q_N(reset_count_n[i]));
     end
 
     // clamped code, inverted so that the isolation NAND gates pass it upright
