@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock OpenROAD flow on the column logic, timed after routing at the slow and fast corners."""
+"""Stock OpenROAD flow on both column modules and the sequencer, timed after routing at the slow and fast corners."""
 
 import json
 import math
@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGN = "fatramp_column_logic"
+MODULES = ("fatramp_column_count", "fatramp_column_hold", "fatramp_sequencer")
 PLATFORM = "ihp-sg13g2"
 FLOW_SECONDS = 3600
 STA_SECONDS = 300
@@ -67,6 +67,17 @@ def parse_route_violations(metrics):
     return value
 
 
+def worst(figures):
+    """The least slack and the most violations over the modules' figures."""
+    if not figures:
+        raise ValueError("no module was timed")
+    names = set(next(iter(figures.values())))
+    if any(set(values) != names for values in figures.values()):
+        raise ValueError("the modules do not give the same figures")
+    pick = {name: max if name == "route_violations" else min for name in names}
+    return {name: pick[name](values[name] for values in figures.values()) for name in sorted(names)}
+
+
 def run(command, cwd, seconds, log=None, env=None):
     try:
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
@@ -99,40 +110,52 @@ def main():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-         f"WORK_HOME={work}"], ROOT, FLOW_SECONDS, log=work / "flow.log")
+    figures = {module: flow_module(module, work / module, flow_home, pdk_root) for module in MODULES}
+    for module, values in figures.items():
+        print(f"{module}: " + ", ".join(f"{name} = {value:g}" for name, value in values.items()),
+              file=sys.stderr)
+    try:
+        figures = worst(figures)
+    except ValueError as error:
+        raise FlowError(str(error)) from None
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
 
-    results = work / "results" / PLATFORM / DESIGN / "base"
+
+def flow_module(module, work, flow_home, pdk_root):
+    work.mkdir(parents=True)
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+         f"FATRAMP_MODULE={module}", f"WORK_HOME={work}"], ROOT, FLOW_SECONDS, log=work / "flow.log")
+
+    results = work / "results" / PLATFORM / module / "base"
     odb, spef = results / "6_final.odb", results / "6_final.spef"
     for path in (odb, spef):
         if not path.exists():
-            raise FlowError(f"the flow left no {path.name}")
+            raise FlowError(f"{module}: the flow left no {path.name}")
 
     figures = {}
     libraries = pathlib.Path(pdk_root, PLATFORM, "libs.ref", "sg13g2_stdcell", "lib")
     for corner, liberty in CORNERS.items():
         script = work / f"sta_{corner}.tcl"
         script.write_text(STA_SCRIPT.format(liberty=libraries / liberty, odb=odb, spef=spef,
-                                            sdc=ROOT / "flow" / "constraint.sdc"))
+                                            sdc=ROOT / "flow" / f"{module}.sdc"))
         text = run(["openroad", "-no_init", "-exit", str(script)], work, STA_SECONDS,
                    log=work / f"sta_{corner}.log")
         try:
             slacks = parse_slacks(text)
         except ValueError as error:
-            raise FlowError(f"{corner} corner: {error}") from None
+            raise FlowError(f"{module}, {corner} corner: {error}") from None
         figures[f"setup_slack_{corner}_ns"] = slacks["setup_slack_ns"]
         figures[f"hold_slack_{corner}_ns"] = slacks["hold_slack_ns"]
 
-    metrics = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
+    metrics = work / "logs" / PLATFORM / module / "base" / "5_2_route.json"
     if not metrics.exists():
-        raise FlowError("the flow left no route metrics")
+        raise FlowError(f"{module}: the flow left no route metrics")
     try:
         figures["route_violations"] = parse_route_violations(metrics.read_text())
     except ValueError as error:
-        raise FlowError(str(error)) from None
-
-    for name, value in figures.items():
-        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+        raise FlowError(f"{module}: {error}") from None
+    return figures
 
 
 if __name__ == "__main__":

@@ -44,6 +44,11 @@ def finish(runs):
     return {name: place for name, (place, _, _) in runs.items()}
 
 
+def phase_params(phase):
+    up_from, cmp_from = PHASES[phase]
+    return f".param up_from={up_from} cmp_from={cmp_from}"
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -51,23 +56,30 @@ def main():
     # the core comes from the run's netlist, extracted where it is drawn
     assemblies.write_text(cell_text("column.spice") + "\n")
     cells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    logic = ROOT / "build/synth/fatramp_column_logic.spice"
-    if not logic.is_file():
-        sys.exit(f"power: {logic} is missing; run make synth")
+    logic = [ROOT / "build/synth" / f"fatramp_column_{part}.spice" for part in ("count", "hold")]
+    if missing := [str(path) for path in logic if not path.is_file()]:
+        sys.exit(f"power: {', '.join(missing)} missing; run make synth")
 
-    # the logic phases are slow at transistor level, so they run side by side
+    # the logic phases are slow at transistor level, so they run side by side, two at a time;
+    # logic_supply comes from the run's netlist
     runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp")}
-    for phase, (up_from, cmp_from) in PHASES.items():
-        runs[phase] = start(folder, phase, [header, cells, logic], "power_logic.sp", f".param up_from={up_from} cmp_from={cmp_from}")
+    runs["logic_count"] = start(folder, "logic_count", [header, netlist, cells] + logic, "power_logic.sp", phase_params("logic_count"))
     places = finish(runs)
+    runs = {phase: start(folder, phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
+            for phase in PHASES if phase != "logic_count"}
+    places.update(finish(runs))
 
     values = power_post.read_phases(places["row"] / "power_row.txt", power_post.ROW_NAMES)
+    names = ["logic_phase", "logic_stopped", "logic_wake", "vddc_settle_ns"]
     for phase in PHASES:
-        logic = power_post.read_phases(places[phase] / "power_logic.txt", ["logic_phase", "logic_stopped"])
+        logic = power_post.read_phases(places[phase] / "power_logic.txt", names)
         values[phase] = logic["logic_phase"]
         if phase == "logic_clock":
             values["logic_stopped"] = logic["logic_stopped"]
+            values["logic_wake"] = logic["logic_wake"]
+            settle = logic["vddc_settle_ns"]
     power_post.report(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]))
+    print(f"vddc_settle_ns = {settle:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,31 @@
-power_logic: synthesized column logic on the kit's cells, one phase of the row
+power_logic: synthesized column logic on the kit's cells, counting part behind its header, one phase of the row
 
 * the script sets up_from and cmp_from for each phase: the clock alone, counting, and the window
-* after the crossing; the clock stops after cycle 112 for the power-down current
-.param cyc=4n tr=150p t0=20n up_from=1000 cmp_from=1000
+* after the crossing; EN falls and the clock stops after cycle 112 for the power-down current
+
+.option method=gear
+.param cyc=4n tr=150p lag=0.3n t0=60n up_from=1000 cmp_from=1000
 .func at(cycle) {t0 + cycle*cyc}
 vddl vddl 0 {vdd}
 
-vclk clk 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 112)
-vrstn rst_n 0 pwl(0 0 10n 0 {10n+tr} {vdd})
-vup up 0 pwl(0 0 {at(up_from)-1n} 0 {at(up_from)-1n+tr} {vdd})
-vcmpl cmpl 0 pwl(0 0 {at(cmp_from)+1.3n} 0 {at(cmp_from)+1.3n+tr} {vdd})
-xlogic clk rst_n cmpl 0 0 0 0 0 0 0 up 0 0 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid vddl 0 fatramp_column_logic
+* controls through 1 kohm, the clock through the column's input buffer
+ven ens 0 pwl(0 0 5n 0 {5n+tr} {vdd} {at(112)+lag} {vdd} {at(112)+lag+tr} 0)
+vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 112)
+vrstn rstns 0 pwl(0 0 3n 0 {3n+tr} {vdd})
+vload loads 0 pwl(0 0 {at(0)+lag} 0 {at(0)+lag+tr} {vdd} {at(1)+lag} {vdd} {at(1)+lag+tr} 0)
+vup ups 0 pwl(0 0 {at(up_from)-1n} 0 {at(up_from)-1n+tr} {vdd})
+vcmp cmps 0 pwl(0 0 {at(cmp_from)+1.3n} 0 {at(cmp_from)+1.3n+tr} {vdd})
+ren ens en 1k
+rclk clks clkin 1k
+rrstn rstns rst_n 1k
+rload loads load 1k
+rup ups up 1k
+rcmp cmps cmpl 1k
+xclock clk clkin vddl 0 sg13g2_buf_1
+
+xsupply en vddl vddc 0 logic_supply
+xcount clk rst_n cmpl 0 0 0 0 0 0 load up 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddc 0 fatramp_column_count
+xhold clk rst_n en load 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid vddl 0 fatramp_column_hold
 cq9 q9 0 2f
 cq8 q8 0 2f
 cq7 q7 0 2f
@@ -26,9 +41,23 @@ cvalid valid 0 2f
 .control
 set num_threads=1
 option klu
-tran 1n 580n
-meas tran logic_phase avg i(vddl) from=60n to=460n
-meas tran logic_stopped avg i(vddl) from=500n to=580n
-print logic_phase logic_stopped > power_logic.txt
+let logic_wake = 1
+let logic_phase = 1
+let logic_stopped = 1
+let vddc_settle_ns = -1
+tran 1n 640n
+let vddc_target = 0.99 * v(vddl)[0]
+* charge drawn while VDDC comes up, before the clock starts
+meas tran wake_charge integ i(vddl) from=0 to=55n
+meas tran settled when v(vddc)=$&vddc_target rise=1
+meas tran phase_current avg i(vddl) from=100n to=500n
+meas tran stopped_current avg i(vddl) from=560n to=640n
+if ( wake_charge < 0 & settled > 5n & phase_current < 0 & stopped_current < 0 )
+  let logic_wake = wake_charge
+  let logic_phase = phase_current
+  let logic_stopped = stopped_current
+  let vddc_settle_ns = (settled - 5n) * 1e9
+  print logic_wake logic_phase logic_stopped vddc_settle_ns > power_logic.txt
+end
 .endc
 .end

@@ -14,9 +14,9 @@ ROW_CYCLES = TIMING["row_length"]
 WINDOW_CYCLES = (TIMING["signal_window_end"] - TIMING["signal_window_start"]
                  + TIMING["reset_window_end"] - TIMING["reset_window_start"])
 ACTIVE_CYCLES = TIMING["row_end"]
-DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd"]
+DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd", "header_vdd"]
 ROW_NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s"]
-LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped"]
+LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped", "logic_wake"]
 NAMES = ROW_NAMES + LOGIC_NAMES
 
 
@@ -32,7 +32,8 @@ def read_phases(path, names=NAMES):
 
 
 def row_power(values, vdd, vddh):
-    """Analog and logic power in W; supply currents come in as ngspice gives them, negative when drawn."""
+    """Analog and logic power in W; supply currents and the wake charge come in as ngspice gives
+    them, negative when drawn."""
     analog = -(values["analog_vdd"] * vdd + values["analog_vddh"] * vddh)
     counting = (values["signal_s"] + values["reset_s"]) / (measure.NS_PER_LSB * 1e-9)
     if not 0 < counting <= WINDOW_CYCLES:
@@ -40,6 +41,8 @@ def row_power(values, vdd, vddh):
     cycles = {"logic_count": counting, "logic_window": WINDOW_CYCLES - counting,
               "logic_clock": ACTIVE_CYCLES - WINDOW_CYCLES, "logic_stopped": ROW_CYCLES - ACTIVE_CYCLES}
     logic = sum(-values[name] * vdd * count for name, count in cycles.items()) / ROW_CYCLES
+    # VDDC is charged again at every wake
+    logic += -values["logic_wake"] * vdd / (ROW_CYCLES * TIMING["cycle"])
     if analog <= 0 or logic <= 0:
         raise ValueError("a supply delivers no power")
     return analog, logic, counting

@@ -1,16 +1,28 @@
-export DESIGN_NAME = fatramp_column_logic
-export DESIGN_NICKNAME = fatramp_column_logic
+# one module at a time: FATRAMP_MODULE is fatramp_column_count, fatramp_column_hold or fatramp_sequencer
+FATRAMP_MODULE ?= fatramp_column_count
+
+export DESIGN_NAME = $(FATRAMP_MODULE)
+export DESIGN_NICKNAME = $(FATRAMP_MODULE)
 export PLATFORM = ihp-sg13g2
 
 export FATRAMP_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export FATRAMP_SDC := $(FATRAMP_FLOW)constraint.sdc
+export FATRAMP_SDC := $(FATRAMP_FLOW)$(FATRAMP_MODULE).sdc
 
+ifeq ($(FATRAMP_MODULE),fatramp_sequencer)
+export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_sequencer.sv
+else
 export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_column.sv
+endif
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FATRAMP_SDC)
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+
+# the output latch has few cells and 28 pins, so its core is set by the pins
+ifeq ($(FATRAMP_MODULE),fatramp_column_hold)
+export CORE_UTILIZATION = 15
+endif
 
 # both corners repaired, with some hold margin for the fast one
 export CORNERS = slow fast

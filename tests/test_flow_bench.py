@@ -33,3 +33,20 @@ def test_route_violations():
         flow_bench.parse_route_violations(json.dumps({"detailedroute__route__wirelength": 3}))
     with pytest.raises(ValueError):
         flow_bench.parse_route_violations(json.dumps({"detailedroute__route__drc_errors": "N/A"}))
+
+
+COUNT = {"setup_slack_slow_ns": 0.8, "hold_slack_slow_ns": 0.3, "route_violations": 0}
+HOLD = {"setup_slack_slow_ns": 1.9, "hold_slack_slow_ns": -0.02, "route_violations": 2}
+
+
+def test_worst_of_the_modules_in_either_order():
+    expected = {"setup_slack_slow_ns": 0.8, "hold_slack_slow_ns": -0.02, "route_violations": 2}
+    assert flow_bench.worst({"count": COUNT, "hold": HOLD}) == expected
+    assert flow_bench.worst({"hold": HOLD, "count": COUNT}) == expected
+
+
+def test_worst_refuses_missing_figures():
+    with pytest.raises(ValueError):
+        flow_bench.worst({})
+    with pytest.raises(ValueError):
+        flow_bench.worst({"count": COUNT, "hold": {"setup_slack_slow_ns": 1.9}})

@@ -1,0 +1,9 @@
+.subckt logic_supply EN VDD VDDC VSS
+
+* header gate drive
+xmn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ long, so it leaks well below 1 nA with EN low; pulls the 40 um gate down within 10 ns
+xmp ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the header gate at VDD in power-down
+
+* header
+xmh VDDC ENB VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8 $ L of 0.3 um gives the least off current for its on resistance: 16 nA at fast_hot, 135 ohm at slow_cold
+.ends
