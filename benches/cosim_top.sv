@@ -51,7 +51,7 @@ module cosim_top (
     );
 
     fatramp_column_logic column (
-        .CLK, .RST_N, .CMP, .PEDESTAL(6'd0),
+        .CLK, .RST_N, .EN, .CMP, .PEDESTAL(6'd0),
         .LOAD, .UP, .DOWN, .LATCH,
         .D, .VALID
     );

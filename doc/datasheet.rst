@@ -21,8 +21,8 @@ the comparator trips. The signal conversion takes
 The sampling switch opens at cycle 300, before the earliest crossing, so the column is held on Cs
 from then on and light reaching the pixel during the row cannot pull the result down. The amplifier
 is then auto-zeroed again with the reset level held on Cs, and the same discharge gives
-T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts the signal window up and the reset window
-down at 250 MHz, so the code D = N_sig - N_rst + PEDESTAL is free of the offset charge, the
+T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts both windows at 250 MHz, each in its own
+ripple counter, and forms D = N_sig - N_rst + PEDESTAL, which is free of the offset charge, the
 comparator delay and offset and the synchronizer latency. The result is clamped to 0 to 1023.
 
 The gain is 4 ns per LSB with LSB = 0.78125 mV, so full scale (0.8 V) takes 4.096 us. The zero
@@ -92,10 +92,14 @@ AZ                                  0 to 125, 1510 to 1570
 CLR                                 0 to 25, 132 to 190, 1510 to 1535
 OFS                                 130 to 1510, 1575 to 1875
 PX_RST                              135 to 185
-DIS and count up (signal window)    230 to 1510
-DIS and count down (reset window)   1615 to 1871
-D and VALID latched                 1875
+LOAD (VALID released)               200 to 201
+DIS and signal count (window)       230 to 1510
+DIS and reset count (window)        1615 to 1871
+LATCH                               1874 to 1875
 ==================================  ===========================================
+
+D and VALID are taken in the low half of cycle 1874 and hold through the power-down until the next
+row's LOAD releases VALID.
 
 The synchronizer is clocked only inside the count windows, so it holds the previous window's CMP
 for two edges. Each window ignores its first two edges, which removes the same two counts from both

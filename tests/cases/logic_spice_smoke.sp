@@ -2,7 +2,8 @@
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/synth/fatramp_column_logic.spice
+.include $ROOT/build/synth/fatramp_column_count.spice
+.include $ROOT/build/synth/fatramp_column_hold.spice
 .include $ROOT/build/synth/fatramp_sequencer.spice
 
 .param vdd=1.2 t0=2n tclk=4n lag=0.3n edge=100p
@@ -19,8 +20,9 @@ vup up 0 pwl(0 0 {at(4)} 0 {at(4) + edge} {vdd} {at(14)} {vdd} {at(14) + edge} 0
 vlatch latch 0 pwl(0 0 {at(16)} 0 {at(16) + edge} {vdd} {at(17)} {vdd} {at(17) + edge} 0)
 vcmp cmp 0 pwl(0 0 {t0 + 10.5*tclk} 0 {t0 + 10.5*tclk + edge} {vdd})
 
-xcolumn clk rst_n cmp 0 0 0 high 0 high load up 0 latch
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 fatramp_column_logic
+xcount clk rst_n cmp 0 0 0 high 0 high load up 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 fatramp_column_count
+xhold clk rst_n high load latch c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 fatramp_column_hold
 
 * sequencer: start in cycle 2
 vstart start 0 pwl(0 0 {at(2)} 0 {at(2) + edge} {vdd} {at(3)} {vdd} {at(3) + edge} 0)
@@ -38,15 +40,14 @@ let bits = bits + (v(d5) gt 0.6)*32 + (v(d4) gt 0.6)*16 + (v(d3) gt 0.6)*8 + (v(
 let bits = bits + (v(d1) gt 0.6)*2 + (v(d0) gt 0.6)
 meas tran code find bits at=79n
 meas tran valid_end find v(valid) at=79n
-meas tran code_before find bits at=69n
+meas tran code_before find bits at=67n
 meas tran en_rise when v(en)=0.6 rise=1
-meas tran load_fall when v(seq_load)=0.6 fall=1
+meas tran load_max max v(seq_load)
 meas tran az_end find v(az) at=79n
 meas tran idd avg i(vdd) from=0 to=80n
 let en_cycle = (en_rise - 2n) / 4n
-let load_cycles = (load_fall - en_rise) / 4n
-print code code_before valid_end en_cycle load_cycles az_end idd
-let ok = (code eq 11) * (code_before eq 0) * (valid_end gt 1.1) * (floor(en_cycle) eq 3) * (load_cycles gt 0.9) * (load_cycles lt 1.1) * (az_end gt 1.1)
+print code code_before valid_end en_cycle load_max az_end idd
+let ok = (code eq 11) * (code_before eq 0) * (valid_end gt 1.1) * (floor(en_cycle) eq 3) * (load_max lt 0.6) * (az_end gt 1.1)
 if ok > 0.5
   echo "smoke_ok = 1"
 else
