@@ -1,5 +1,7 @@
 powerdown: supply current of one column between rows, clock stopped, logic at transistor level
 
+.option method=gear
+
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/logic_supply.spice
@@ -48,7 +50,9 @@ rlen lens len 1k
 rclk clks clkin 1k
 rload loads load 1k
 rlatch latchs latch 1k
-xclock clk clkin vddl 0 sg13g2_buf_1
+* the clock driver belongs to the array, so its leakage is not the column's
+vclkdrv clkdrv 0 {vdd}
+xclock clk clkin clkdrv 0 sg13g2_buf_1
 vhigh rst_n 0 {vdd}
 
 xsupply len vhdr vddc 0 logic_supply

@@ -76,6 +76,8 @@ module fatramp_column_count (
     wire  [10:0] signal_count, signal_count_n, signal_stage_clock;
     wire  [7:0]  reset_count, reset_count_n, reset_stage_clock;
     logic        clear_n;
+    logic [10:0] signal_total;
+    logic [7:0]  reset_total;
     logic [11:0] total;
     logic [9:0]  code;
 
@@ -151,8 +153,14 @@ module fatramp_column_count (
                                     .Q(reset_count[i]), .Q_N(reset_count_n[i]));
     end
 
+    // the sum is held at zero inputs while a window is open, because every ripple step would
+    // otherwise run through the adder and the clamp; it settles after the reset window, three
+    // cycles before the latch opens
+    assign signal_total = signal_count & {11{!window}};
+    assign reset_total  = reset_count & {8{!window}};
+
     // clamped code, inverted so that the isolation NAND gates pass it upright
-    assign total = 12'(PEDESTAL) + 12'(signal_count) - 12'(reset_count);
+    assign total = 12'(PEDESTAL) + 12'(signal_total) - 12'(reset_total);
     assign code  = total[11] ? 10'd0 : total[10] ? 10'd1023 : total[9:0];
     assign CODE_N = ~code;
 
@@ -170,13 +178,13 @@ module fatramp_column_hold (
     output logic       VALID
 );
 
-    logic       clock_n, latch_clock, valid_reset_n;
+    logic       latch_clock, valid_reset_n;
     logic [9:0] code;
 
     // the latches are open in the low half of the LATCH cycle and close at the edge on which
-    // EN falls, so the isolation gates still pass the code
-    assign clock_n = !CLK;
-    fatramp_clock_gate latch_gate (.CLK(clock_n), .GATE(LATCH), .GCLK(latch_clock));
+    // EN falls, so the isolation gates still pass the code; LATCH changes only in the high half,
+    // so a plain gate does here at a tenth of a clock gate's leakage
+    assign latch_clock = LATCH && !CLK;
 
     assign code = ~(CODE_N & {10{EN}});
     assign valid_reset_n = RST_N && !LOAD;
