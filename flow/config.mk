@@ -19,9 +19,11 @@ export SDC_FILE = $(FATRAMP_SDC)
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# the output latch has few cells and 28 pins, so its core is set by the pins
+# the output latch has few cells and 28 pins, so its core is set by the pins; it stays powered
+# between rows, so the flow adds no port buffers, whose leakage would count in power-down
 ifeq ($(FATRAMP_MODULE),fatramp_column_hold)
 export CORE_UTILIZATION = 15
+export DONT_BUFFER_PORTS = 1
 endif
 
 # both corners repaired, with some hold margin for the fast one
