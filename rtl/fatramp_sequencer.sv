@@ -76,7 +76,7 @@ module fatramp_sequencer (
             LOAD   <= active_next && during(cycle_next, LOAD_CYCLE, LOAD_CYCLE + 1);
             UP     <= active_next && during(cycle_next, 230, 1510);
             DOWN   <= active_next && during(cycle_next, 1615, 1871);
-            // the column registers this strobe, so it leads by one cycle and D changes at 1875
+            // the column's latches are open in the low half of this cycle and close as EN falls
             LATCH  <= active_next && during(cycle_next, 1874, 1875);
         end
     end
