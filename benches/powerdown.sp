@@ -95,6 +95,9 @@ if code = 63 & v(valid)[length(v(valid)) - 1] > high
   let held = 1
 end
 print held
-print analog_vdd analog_vddh logic_vdd header_vdd > powerdown_currents.txt
+* the currents count only for a column that still holds its code
+if held > 0.5
+  print analog_vdd analog_vddh logic_vdd header_vdd > powerdown_currents.txt
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt logic_supply EN VDD VDDC VSS
 
 * header gate drive
-xmn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ long, so it leaks well below 1 nA with EN low; pulls the 40 um gate down within 10 ns
+xmn ENB EN VSS VSS sg13_lv_nmos w=0.3u l=2u $ long and narrow: 4 nA of drain leakage at fast_hot with EN low (7 nA at 0.5/0.5 um); VDDC settles 11 ns after EN at slow_cold
 xmp ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the header gate at VDD in power-down
 
 * header

@@ -101,9 +101,14 @@ LATCH                               1874 to 1875
 D and VALID are taken in the low half of cycle 1874 and hold through the power-down until the next
 row's LOAD releases VALID.
 
-The synchronizer is clocked only inside the count windows, so it holds the previous window's CMP
-for two edges. Each window ignores its first two edges, which removes the same two counts from both
-windows.
+The synchronizer is clocked only from the start of each count window until the crossing, so it
+holds the previous window's CMP for two edges. Each window ignores its first two edges, which
+removes the same two counts from both windows.
+
+The counting part of the column logic (synchronizer, window state and counters) runs from VDDC,
+which a PMOS header (logic_supply) switches off while EN is low, so it loses its state between
+rows and is loaded by LOAD. The output latches and VALID stay on VDD behind isolation gates held by
+EN, so D and VALID hold through the power-down.
 
 Performance
 -----------
