@@ -226,8 +226,10 @@ that is not built yet is named as such.
      - The column logic's 26 storage bits leak about 0.5 uA at fast_hot, which with the
        always-on bias puts power-down at 1.2 uA before any gate.
      - serious
-     - A PMOS header for the counting logic and isolated output latches (not built yet).
-     - powerdown (not built yet)
+     - The counting part runs from VDDC behind the PMOS header in logic_supply, which EN turns
+       off. The output latches and VALID stay on VDD behind NAND isolation gates held by EN, and
+       LOAD comes in cycle 200, after VDDC has settled.
+     - powerdown, logic bench (LOAD order, isolation, state lost in power-down)
    * - H2
      - Linearity, model and matching alone are 142 core conversions, 123 CPU-minutes at 52 s
        each.

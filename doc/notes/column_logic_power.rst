@@ -25,8 +25,8 @@ starts cycle 1875, on which EN falls. Their inputs are NAND gates with EN (the c
 the code inverted), so the latches see a fixed level while VDDC is off. LOAD releases VALID
 through the latch's reset. The kit has no isolation or retention cell, so these are ordinary cells.
 
-The sequencer asserts LOAD in cycle 200 (row_timing.inc). VDDC is within 1 % of VDD 3.8 ns after
-EN at typical (power bench) and 6.9 ns after EN at slow_cold (the power bench's logic deck run by
+The sequencer asserts LOAD in cycle 200 (row_timing.inc). VDDC is within 1 % of VDD 7.1 ns after
+EN at typical (power bench) and 10.9 ns after EN at slow_cold (the power bench's logic deck run by
 hand with the slow_cold models). The logic bench loses the counting part's state while EN is low
 and checks that LOAD comes at least 200 ns after EN and before the signal window.
 
@@ -61,25 +61,24 @@ level.
 =========================================  ==========  ===========================================================
 figure                                     value       run
 =========================================  ==========  ===========================================================
-average power, whole column                109.4 uW    ``signoff sim signoff/fatramp.toml power --corner typical``
-column logic share                         52.9 uW     same run
+average power, whole column                109.39 uW   ``signoff sim signoff/fatramp.toml power --corner typical``
+column logic share                         52.89 uW    same run
 analog column share                        56.5 uW     same run
 logic current while counting               60.3 uA     same run, counting phase
-logic current, clock only or after the     7.1 uA      same run, clock and window phases
-crossing
+logic current while not counting           7.1 uA      same run, clock and window phases
 VDDC charge at each wake                   2.7 pC      same run
-power-down current, whole column           0.7273 uA   ``signoff sim signoff/fatramp.toml powerdown --corner fast_hot``
-always-on logic on VDD                     0.2484 uA   same run
-through the header                         0.0271 uA   same run
+power-down current, whole column           0.7241 uA   ``signoff sim signoff/fatramp.toml powerdown --corner fast_hot``
+always-on logic on VDD                     0.2483 uA   same run
+through the header                         0.0239 uA   same run
 VDDC droop while counting, slow_cold       32 mV       logic deck at slow_cold, run by hand
 =========================================  ==========  ===========================================================
 
 The power row (150 uW) and the power-down row (1 uA) are met. The logic's own power target of
 40 uW is not. Counting takes 289 fJ a cycle at typical, and the full-well row of the power bench
-counts 1394 of its 2000 cycles, which gives 50.4 uW of the 52.9 uW. A run with the window open and
-CMP held high (no counting) drew 32.0 uA, so the window clock, the synchronizer and the three
-clock gates on the window clock take about 119 fJ a cycle above the 34 fJ of the idle clock, and
-the counter itself about 136 fJ. The levers left are the clock gates on the window clock (each
+counts 1394 of its 2000 cycles, which gives 50.4 uW of the 52.89 uW. The logic deck, run by hand
+at typical with the window open and CMP held high (no counting), drew 32.0 uA. The window clock,
+the synchronizer and the three clock gates on the window clock therefore take about 119 fJ a cycle
+above the 34 fJ of the idle clock, and the counter itself about 136 fJ. The levers left are the clock gates on the window clock (each
 costs about 14 fJ a cycle while its gate is closed) and the first ripple stages.
 
 The power-down figure holds the code 63 with VALID high. A latch holding a one leaks about 5 nA
