@@ -345,7 +345,7 @@ def run_model(folder, parameters, timing, levels):
     """Compile the model bench with the corner's parameters and run it on (signal, reset) COL levels."""
     values = dict(parameters, LEVELS=len(levels), CYCLE=timing["cycle"] * 1e9, START=ROW_START * 1e9)
     values.update({name.upper(): timing[name] for name in row_timing.NAMES
-                   if name not in ("pixel_reset_end", "row_length")})
+                   if name not in ("pixel_reset_end", "row_length", "load")})
     (folder / "levels.txt").write_text("".join(f"{signal:.9e} {reset:.9e}\n" for signal, reset in levels))
     command = ["iverilog", "-g2012", "-Wall", "-o", "model.vvp", "-s", "model_top"]
     command += [f"-Pmodel_top.{name}={value!r}" for name, value in values.items()]
