@@ -19,11 +19,12 @@ vddl vddl 0 {vdd}
 vhdr vhdr 0 {vdd}
 iref vdd iref {73n*iref_scale}
 
-* every analog control low through its driver
+* every analog control low through its driver, but SAM and AZ, which the sequencer holds high
 ren ens 0 0
+vhold holds 0 {vdd}
 rens ens en 1k
-rsam ens sam 1k
-raz ens az 1k
+rsam holds sam 1k
+raz holds az 1k
 rclr ens clr 1k
 rofs ens ofs 1k
 rdis ens dis 1k

@@ -1,5 +1,6 @@
 * row timing in 250 MHz cycles from the start of a row
 * the sequencer's phase table; benches/logic.py checks the sequencer against these lines
+* SAM and AZ are also asserted from row_end through power-down
 .param cycle=4n
 .param sample_signal=125 offset_signal=130 pixel_reset_start=135 pixel_reset_end=185
 .param load=200 column_hold=300

@@ -64,9 +64,11 @@ module fatramp_sequencer (
             {LOAD, UP, DOWN, LATCH} <= '0;
         end else begin
             EN     <= active_next && during(cycle_next, 0, 1875);
-            SAM    <= active_next && during(cycle_next, 0, 300);
+            // SAM and AZ stay asserted through power-down, so that CSB follows the held line to VSS
+            // and X stays tied to Y, and every row starts from the same state
+            SAM    <= !(active_next && during(cycle_next, 300, 1875));
             PX_SEL <= active_next && during(cycle_next, 0, 1875);
-            AZ     <= active_next && (during(cycle_next, 0, 125) || during(cycle_next, 1510, 1570));
+            AZ     <= !(active_next && (during(cycle_next, 125, 1510) || during(cycle_next, 1570, 1875)));
             CLR    <= active_next && (during(cycle_next, 0, 25) || during(cycle_next, 132, 190)
                                       || during(cycle_next, 1510, 1535));
             OFS    <= active_next && (during(cycle_next, 130, 1510) || during(cycle_next, 1575, 1875));

@@ -71,11 +71,14 @@ module tb_fatramp_logic;
     function automatic logic [11:0] expected_phase(input int c, input bit active);
         logic [11:0] phase;
         phase = '0;
+        // SAM and AZ are asserted in power-down, between rows and in the row's last cycles
+        phase[10] = 1'b1;
+        phase[9] = 1'b1;
         if (active) begin
             phase[11] = during(c, 0, `ROW_ROW_END);                                        // EN
-            phase[10] = during(c, 0, `ROW_COLUMN_HOLD);                                    // SAM
-            phase[9]  = during(c, 0, `ROW_SAMPLE_SIGNAL)
-                        || during(c, `ROW_SIGNAL_WINDOW_END, `ROW_SAMPLE_RESET);             // AZ
+            phase[10] = !during(c, `ROW_COLUMN_HOLD, `ROW_ROW_END);                        // SAM
+            phase[9]  = !(during(c, `ROW_SAMPLE_SIGNAL, `ROW_SIGNAL_WINDOW_END)
+                          || during(c, `ROW_SAMPLE_RESET, `ROW_ROW_END));                  // AZ
             phase[8]  = during(c, `ROW_OFFSET_SIGNAL, `ROW_SIGNAL_WINDOW_END)
                         || during(c, `ROW_OFFSET_RESET, `ROW_ROW_END);                      // OFS
             phase[7]  = during(c, `ROW_SIGNAL_WINDOW_START, `ROW_SIGNAL_WINDOW_END)
