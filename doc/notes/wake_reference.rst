@@ -78,3 +78,28 @@ as VG is. The extraction then gives 2.5 fF from VG to X and 1.3 fF from CSB to I
 deck copy gave gaps of -0.16 ns (1 us power-down) and -0.56 ns (CSB at VSS), 0.04 and 0.14 LSB.
 The core grew from 136,241 to 149,240 um2.
 
+Shields and the photodiode's leakage
+------------------------------------
+
+Even with four pitches of clearance, VG to X (2.5 fF), CSB to IREF (1.3 fF) and IREF to NB
+(2.7 fF) each still moved the 5 us conversion by 0.3 to 0.6 ns at typical (single capacitors taken
+out of a deck copy). VG, IREF, VC1 and VC2 now run between VSS tracks in every cell, with a VSS
+spine on each side of their own spines at the top level, which leaves 0.11, 0.04 and 0.08 fF. The
+same typical deck copy then gave gaps of -0.11 and -0.09 ns (1 us and 50 us power-down).
+
+At fast_hot the gap was still -1.6 ns (0.4 LSB), and a copy with every wiring capacitor removed
+kept most of it. PD at the signal sample was 0.33 mV higher in the 5 us run, because the reset
+device leaks into the photodiode for 3.5 us longer before that sample, and the charge step was
+0.32 mV smaller. That is a dark signal of the pixel, not a wake error, so the bench now records PD
+and the line at the signal sample and just before the hold in every run, and the post moves each
+signal window to the PD level of its case's reference row, with the pixel's slope taken from that
+row's reset step (0.81 to 0.84). The correction has known-answer tests in both signs. Releasing
+the photodiode's reset at a fixed time before the sample instead was tried first and made the gaps
+larger (up to 2 LSB), because the reset was then released with the pixel selected in some runs
+and not in others.
+
+With those changes and the column line changes of ``wake_line_settling.rst``,
+``signoff sim signoff/fatramp.toml wake --corner typical,slow_cold,fast_hot`` on commit 463dbe0
+(extracted core) gave wake times of 409, 477 and 348 ns with reference gaps of 0.025, 0.025 and
+0.050 LSB. The worst error at 500 ns was -1.89 LSB (fast_hot, 1 us power-down).
+
