@@ -15,6 +15,7 @@ import row_timing  # noqa: E402
 SOURCES = [
     "rtl/fatramp_sequencer.sv",
     "rtl/fatramp_column.sv",
+    "rtl/fatramp_column_model.sv",
     "tests/logic/tb_fatramp_logic.sv",
 ]
 TOP = "tb_fatramp_logic"

@@ -41,8 +41,22 @@ module tb_fatramp_logic;
         .LOAD, .UP, .DOWN, .LATCH
     );
 
+    // the real-number column model converts its column level for the rows that use it; the other
+    // rows place the comparator's edges by hand
+    logic use_model = 1'b0;
+    logic model_cmp;
+    logic column_cmp;
+    real  column_level = 0.0;
+
+    fatramp_column_model analog (
+        .en(EN), .sam(SAM), .az(AZ), .ofs(OFS), .dis(DIS), .clr(CLR),
+        .col(column_level), .cmp(model_cmp)
+    );
+
+    assign column_cmp = use_model ? model_cmp : CMP;
+
     fatramp_column_logic column (
-        .CLK, .RST_N, .EN, .CMP, .PEDESTAL,
+        .CLK, .RST_N, .EN, .CMP(column_cmp), .PEDESTAL,
         .LOAD, .UP, .DOWN, .LATCH,
         .D, .VALID
     );
@@ -328,6 +342,32 @@ module tb_fatramp_logic;
         convert(name, pedestal, 1'b0, NEVER, sig_rise, 1'b0, NEVER, rst_rise);
     endtask
 
+    // one conversion on the model: the column steps from its signal level to its reset level during
+    // PX_RST, and the code must be the difference of the model's two crossing times in clock periods,
+    // within one count for the phase of each crossing
+    task automatic convert_model(input string name, input int pedestal, input real signal_level,
+                                 input real reset_level);
+        realtime window_start, signal_time, reset_time;
+        int expected;
+        PEDESTAL = 6'(pedestal);
+        use_model = 1'b1;
+        column_level = signal_level;
+        start_row();
+        @(posedge PX_RST) #(10 * PERIOD) column_level = reset_level;
+        @(posedge DIS) window_start = $realtime;
+        @(posedge model_cmp) signal_time = $realtime - window_start;
+        @(posedge DIS) window_start = $realtime;
+        @(posedge model_cmp) reset_time = $realtime - window_start;
+        @(posedge VALID);
+        #1;
+        expected = $rtoi((signal_time - reset_time) / PERIOD + 0.5) + pedestal;
+        expected = expected < 0 ? 0 : expected > 1023 ? 1023 : expected;
+        checks++;
+        if (D > expected + 1 || D + 1 < expected)
+            fail($sformatf("%s: model row coded %0d, expected %0d from its crossings", name, D, expected));
+        use_model = 1'b0;
+    endtask
+
     task automatic idle(input int cycles);
         repeat (cycles) @(negedge CLK);
     endtask
@@ -350,6 +390,13 @@ module tb_fatramp_logic;
             sig = 128 + 25 + ($unsigned($random(seed)) % 1000);
             convert_normal($sformatf("level %0d", level), 0, sig, 128 + 25);
         end
+
+        // rows converted by the model
+        convert_model("model dark", 16, 2.0, 2.0);
+        convert_model("model quarter", 16, 1.8, 2.0);
+        convert_model("model mid", 0, 1.6, 2.0);
+        convert_model("model near full scale", 0, 1.22, 2.0);
+        convert_model("model top, pedestal 16", 16, 1.22, 2.0);
 
         // comparator high at the window start (F2)
         convert("early signal", 0, 1'b1, 5, 405, 1'b0, NEVER, 130);
