@@ -25,9 +25,9 @@ comparator trips. The signal conversion takes
 The sampling switch opens at cycle 300, before the earliest crossing, so the column is held on Cs
 from then on and light reaching the pixel during the row cannot pull the result down. The amplifier
 is then auto-zeroed again with the reset level held on Cs, and the same discharge gives
-T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts the signal window up and the reset window
-down at 250 MHz, so the code D = N_sig - N_rst + PEDESTAL is free of the offset charge, the
-comparator delay and offset, and the synchronizer latency. The result is clamped to 0 to 1023.
+T_rst = C_ofs VDD / I_DIS + t_d. The column logic counts both windows at 250 MHz, each in its own
+ripple counter, and forms D = N_sig - N_rst + PEDESTAL, which is free of the offset charge, the
+comparator delay and offset and the synchronizer latency. The result is clamped to 0 to 1023.
 
 The zero crossing does not depend on the amplifier gain or on the parasitic capacitance of X,
 because the crossing happens when exactly the transferred charge has been drained. The reference
@@ -61,7 +61,7 @@ cell           contents
 =============  ===========================================================================
 pixel          3T pixel, hv PMOS hard reset of the photodiode to VDDH, hv NMOS follower and
                select; the photodiode is a bench model
-column_sink    cascoded hv sink on ICOL, holds COL at VSS in power-down
+column_sink    cascoded hv sink on ICOL with a 1:8 mirror, holds COL at VSS in power-down
 sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
 level_shifter  1.2 V to 3.3 V shifter for EN and SAM
 amplifier      PMOS common-source stage with transmission-gate auto-zero switch, Cs, Cf,
@@ -72,6 +72,8 @@ bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink 
 comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X
 core           amplifier, discharge, bias and comparator
 column         core, sample switch, level shifters, column sink and wire estimates
+logic_supply   PMOS header from VDD to VDDC, the supply of the counting logic, off while
+               EN is low
 =============  ===========================================================================
 
 Ports
@@ -97,21 +99,24 @@ VSS             supply     ground
 ======  ======  =========  ==========================================================
 
 The IREF pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must
-have that compliance. The column logic (``fatramp_column_logic``) runs on the 250 MHz clock.
+have that compliance. The column logic (``fatramp_column_logic``) runs on the 250 MHz clock. Its
+counting part (``fatramp_column_count``) runs from VDDC behind the header, and its output latches
+and VALID (``fatramp_column_hold``) from VDD behind isolation gates held by EN.
 
 =========  ==========  =========  ========================================================
 port       width       direction  function
 =========  ==========  =========  ========================================================
 CLK        1           in         250 MHz clock
 RST_N      1           in         asynchronous reset, active low
+EN         1           in         row enable; low turns VDDC off and isolates D and VALID
 CMP        1           in         comparator output, synchronized by two flops
 PEDESTAL   6           in         static offset added to the code, 0 to 63, 0 in every
                                   specified row
 LOAD       1           in         loads the counter with PEDESTAL before the signal window
 UP, DOWN   1, 1        in         signal and reset count windows from the sequencer
 LATCH      1           in         latches the clamped code into D
-D          10          out        output code
-VALID      1           out        D holds the code of the last row
+D          10          out        output code, held through the power-down
+VALID      1           out        D holds the code of the last row; released by LOAD
 =========  ==========  =========  ========================================================
 
 Row timing
@@ -125,22 +130,29 @@ which the benches and the logic bench read.
 signal                              asserted cycles
 ==================================  ===========================================
 EN, PX_SEL                          0 to 1875
-SAM                                 0 to 300
-AZ                                  0 to 125, 1510 to 1570
+SAM                                 0 to 300, 1875 to 2000
+AZ                                  0 to 125, 1510 to 1570, 1875 to 2000
 CLR                                 0 to 25, 132 to 190, 1510 to 1535
 OFS                                 130 to 1510, 1575 to 1875
 PX_RST                              135 to 185
-DIS and count up (signal window)    230 to 1510
-DIS and count down (reset window)   1615 to 1871
-D and VALID latched                 1875
+LOAD (VALID released)               200 to 201
+DIS and signal count (window)       230 to 1510
+DIS and reset count (window)        1615 to 1871
+LATCH                               1874 to 1875
 power-down, COL held at VSS         1875 to 2000
 ==================================  ===========================================
 
 The signal level is sampled when AZ is released at cycle 125 and the reset level at cycle 1570.
 OFS follows each release by 5 cycles and leads DIS by at least 40 cycles, because the comparator
-must settle after the offset step before the count window opens. The synchronizer is clocked only
-inside the count windows, so it holds the previous window's CMP for two edges. Each window ignores
-its first two edges, which removes the same two counts from both windows.
+must settle after the offset step before the count window opens. SAM and AZ stay asserted through
+power-down and while the array is idle, so CSB follows the held column line to VSS and X stays tied
+to Y, and every row starts from the same state. D and VALID are taken in the low half of cycle 1874
+and hold through the power-down until the next row's LOAD releases VALID.
+
+The synchronizer is clocked only from the start of each count window until the crossing, so it
+holds the previous window's CMP for two edges. Each window ignores its first two edges, which
+removes the same two counts from both windows. The counting part loses its state while EN is low
+and is loaded by LOAD, after VDDC has settled.
 
 Electrical characteristics
 --------------------------
@@ -292,8 +304,10 @@ as the code is.
 .. image:: plots/transfer.png
 
 The wake bench converts the first row after three kinds of power-down (1 us, 50 us, and a long one
-with CSB leaked to VSS) with the signal sample 200, 350 and 500 ns after EN, against the same row
-1.5 us after EN. A conversion 5 us after EN checks that the 1.5 us reference has settled.
+that starts the run) with the signal sample 200, 350 and 500 ns after EN, against the same row
+1.5 us after EN. A conversion 5 us after EN checks that the 1.5 us reference has settled. The
+photodiode leaks for a different time before each signal sample, so every signal window is moved
+to the photodiode level of the reference row, through the pixel's slope from that row's reset step.
 
 .. image:: plots/wake.png
 

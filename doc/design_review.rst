@@ -162,8 +162,10 @@ that is not built yet is named as such.
      - serious
      - The bench drives the column from a selected pixel with the column sink fed from the bias
        cell's ICOL, and the sink copy has a bias of its own. The honest estimate showed the
-       column sink's 1:16 current mirror as the largest source. The column sink mirror runs in strong inversion. The row stays pending with four
-       recorded attempts (doc/notes/column_line_noise.rst).
+       column sink's 1:16 current mirror as the largest source. The column sink mirror runs in
+       strong inversion, and the sampling path takes only X's auto-zero level, since the line
+       enters through the column path. The row stays pending at fast_hot with five recorded
+       attempts (doc/notes/column_line_noise.rst).
      - noise (every corner), pytest (known-answer referral)
    * - G6
      - The wake reference was the conversion 1.5 us after the same wake, which reads a 1 us
@@ -172,8 +174,10 @@ that is not built yet is named as such.
      - Each wake run converts a whole row. The 1.5 us reference must agree with a 5 us one
        within 0.2 LSB, signal minus reset is printed, and the wake time is the worst of them.
        That check found a 0.25 to 0.54 LSB drift of I_DIS after EN from the gate charge of the bias
-       cell's branch device, which is now 1/2 um. With the slower pixel follower the two references
-       still differ by 0.27 to 0.81 LSB, so the row is pending.
+       cell's branch device, which is now 1/2 um, and on the drawn core couplings onto PC, VG and
+       IREF, which now run between VSS wires. The photodiode's leakage before the sample is taken
+       out through PD's own level and the pixel's slope. The line starts every row from VSS with
+       SAM held through power-down, and the sink's mirror is no longer switched.
      - wake
    * - G7
      - The column line bench removed a straight line through its own settling, had a typed sink
@@ -253,5 +257,6 @@ that is not built yet is named as such.
    * - H5
      - A model-moving fault that scales I_DIS at every level is copied by the model.
      - minor
-     - The fault must bend the transfer (not built yet).
-     - model agreement (not built yet)
+     - The planted fault draws the output clear 0.6/2 um, which leaves the second auto-zero a
+       residue that bends the transfer and that the model's equation lacks.
+     - model_agreement, its [[fault]] (tests/faults/output_clear_long.patch)
