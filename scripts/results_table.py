@@ -9,11 +9,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 START, END = "<!-- results: written by scripts/results_table.py -->", "<!-- end of results -->"
 
 
-def main(run_folder="build/signoff/fatramp"):
+def main(run_folder="build/signoff/fatramp", commit=None):
+    """The run's folder, and its commit where the run was made on another checkout."""
     table = (ROOT / run_folder / "spec" / "table.md").read_text().strip()
     if not table.startswith("| Row |"):
         sys.exit(f"{run_folder}/spec/table.md is not a results table")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    if commit is None:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
     readme = (ROOT / "README.md").read_text()
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)

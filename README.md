@@ -31,9 +31,9 @@ capacitors, discharge sink, bias and comparator) is drawn, and every bench that 
 core or the column simulates its extracted netlist, with capacitance only. The pixel, the column
 sink, the sampling switch and the level shifters are schematics with estimated wire loads, and the
 stability and noise benches include the core's subcells as schematics because they open its loops.
-The logic rows come from Icarus and from the routed flow. Rows that are not met stand in
-`signoff/pending` with their measured values, the model rows wait for the real-number model, and
-the stretch rows gate nothing. The drawn core's own configuration, `signoff/core.toml`, checks
+The logic rows come from Icarus and from the routed flow, and the model rows compare the
+real-number SystemVerilog model with the transistors at each corner. Rows that are not met stand in
+`signoff/pending` with their measured values, and the stretch rows gate nothing. The drawn core's own configuration, `signoff/core.toml`, checks
 DRC, LVS, extraction and the bias start-up on the extracted core, and reports its area. The status
 column reads "on the schematic" for every analog row of the column configuration because some of
 its cells are schematics; the core inside those runs is the extracted one.
@@ -88,9 +88,16 @@ Two commands set up the machine and run everything, from the clone's root:
 | `make signoff` | installs what the project uses, builds the logic, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make test` | installs what the project uses, builds the logic, and runs the project's own tests (pytest) |
 
-CI runs `.ci/run`, which calls both. `make layout` draws the core alone, and `make crossed` runs
-each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst; neither is
-part of CI. The EDA tools come with the machine image: ngspice 45, Icarus
+CI runs `.ci/run`, which calls both. These targets are not part of CI:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the core alone (GDS under build/) |
+| `make layout_png` | redraws doc/core_layout.png from that GDS |
+| `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst |
+| `make model_sweep` | runs the model bench at every corner with its 1024-level sweep and writes doc/model_sweep.rst |
+| `make plots` | draws the datasheet's plots into doc/plots/ from a whole signoff run (`RUN=folder`) |
+ The EDA tools come with the machine image: ngspice 45, Icarus
 Verilog, Yosys, OpenROAD with its flow (`$FLOW_HOME`) and the IHP SG13G2 kit (`$PDK_ROOT`).
 `signoff` is a required tool: it is the project's sign-off, and only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -100,13 +107,13 @@ list.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: pixel, level_shifter, sample_switch, column_sink, amplifier, discharge, bias, comparator, and the assemblies core and column |
+| `cells/` | one SPICE subcircuit per block: pixel, level_shifter, sample_switch, column_sink, amplifier, discharge, bias, comparator, logic_supply, and the assemblies core and column |
 | `layout/` | the drawn core: a KLayout script that makes the kit's PCells, and the gdstk script that places and wires them (`make layout`, GDS under build/) |
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
-| `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic |
+| `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic (a counting part behind its supply header and an always-on output part), and the real-number column model |
 | `benches/` | ngspice decks for every row of the specification, their post-processing, and the logic and flow benches |
 | `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic |
 | `signoff/` | the column configuration (fatramp.toml), the drawn core's configuration (core.toml), the locked limits and the pending list |
 | `doc/` | datasheet, design review, gm/ID and delay tables, and one note per design failure met |
 | `tests/` | pytest tests of every measurement script, the logic testbench, and test inputs in `tests/cases/` |
-| `flow/` | OpenROAD flow settings for the column logic |
+| `flow/` | OpenROAD flow settings and constraints for the two column logic modules and the sequencer |
