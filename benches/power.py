@@ -60,14 +60,12 @@ def main():
     if missing := [str(path) for path in logic if not path.is_file()]:
         sys.exit(f"power: {', '.join(missing)} missing; run make synth")
 
-    # the logic phases are slow at transistor level, so they run side by side, two at a time;
+    # the logic phases are slow at transistor level, so all four runs go side by side;
     # logic_supply comes from the run's netlist
     runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp")}
-    runs["logic_count"] = start(folder, "logic_count", [header, netlist, cells] + logic, "power_logic.sp", phase_params("logic_count"))
+    for phase in PHASES:
+        runs[phase] = start(folder, phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
     places = finish(runs)
-    runs = {phase: start(folder, phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
-            for phase in PHASES if phase != "logic_count"}
-    places.update(finish(runs))
 
     values = power_post.read_phases(places["row"] / "power_row.txt", power_post.ROW_NAMES)
     names = ["logic_phase", "logic_stopped", "logic_wake", "vddc_settle_ns"]

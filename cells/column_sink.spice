@@ -22,9 +22,11 @@ xms S C VSS VSS sg13_hv_nmos w=2.4u l=6u $ 8 x xmnd, about 5 uA on the line, sat
 xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0.6 V under G
 
 * power-down
-* The mirror itself is never switched. With ICOL gone, P and C drift to their diodes' thresholds
-* and start the next row from there. Held at VDDH and VSS, they took 150 ns to come back on ICOL
-* alone while the unloaded follower lifted the line above its level.
+* C is not pulled down, so it rests near its diode's threshold and starts the next row from
+* there. Held at VSS, it took 150 ns to come back on ICOL alone while the unloaded follower lifted
+* the line above its level. P is still pulled up, because with no current in its diode the
+* operating point at slow_cold did not converge.
+xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
 xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
 xmzs S ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ holds S, which COL's fall at power-down took to -0.44 V
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
