@@ -6,10 +6,16 @@ process hot at high supply, fast process cold at low supply, sf and fs at both s
 the passives at the corner opposite to the transistors. The record is doc/crossed_corners.rst,
 written by ``make crossed``.
 
-Every row that is met at the three locked corners is also met at the crossings. Linearity comes
-closest to its limit at fast_cold_low (0.97 LSB against 1 LSB, extracted core), and the full-well
-conversion error is largest with slow transistors and fast passives (1.40 % FS). The noise row
-(413 to 483 uV) and the column settling row (2.1 to 7.9 mV) are missed at every crossing as at the
-locked corners, for the causes in column_line_noise.rst and wake_line_settling.rst, and both stand
-in the pending list. No block stopped working at a crossing, so no crossing became a row of its
-own.
+The record now in doc/crossed_corners.rst comes from ``make crossed`` on commit c1f8809, with the
+shielded core, SAM and AZ held through power-down and the sink mirror left unswitched. The next
+commit pulls the mirror's P node up in power-down again (wake_line_settling.rst), which the
+crossing run does not include.
+
+Every row that is met at the three locked corners is also met at the crossings. Linearity is at
+most 0.35 LSB (fs_low), after the shields on the discharge cascode gates removed a bow that had
+reached 0.97 LSB at fast_cold_low in the first crossing run (cascode_gate_coupling.rst). The
+full-well conversion error is largest at slow_hot_high (2.90 % FS). The noise row misses at one
+crossing, slow_hot_high (400.6 uV against 400 uV), and the column settling row misses at six of the
+eight (0.33 to 2.73 mV, worst at slow_hot_high), for the causes in column_line_noise.rst and
+wake_line_settling.rst, and both rows stand in the pending list. No block stopped working at a
+crossing, so no crossing became a row of its own.

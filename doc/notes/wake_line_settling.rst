@@ -307,3 +307,11 @@ of the run, made the gaps larger (up to 2 LSB), because the reset was then relea
 selected in some runs and not in others. The column line row still misses at every corner, now by
 the mid row.
 
+The whole CI run of commit c1f8809 then stopped one of the 20 matching samples at slow_cold: its
+operating point failed (gmin and source stepping) with the unswitched mirror, fell back to a
+transient one with IREF at 0.28 V, and its reset conversion did not cross. In a copy of that deck,
+restoring either the pull-up on P or the pull-down on C let the operating point converge; with
+no current in the PMOS diode, P had no well-conditioned level. P is pulled up again, and C stays
+unswitched. In a typical wake deck copy this moved the 500 ns error of the 1 us power-down from
+-1.31 to -1.61 LSB, and at fast_hot from -1.82 to -2.03 LSB before the photodiode correction.
+
