@@ -27,6 +27,7 @@ xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0
 * the line above its level. P is still pulled up, because with no current in its diode the
 * operating point at slow_cold did not converge.
 xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
+xpk P ENHB cap_cmim w=3u l=3u $ ENHB's fall at wake pulls P most of the way to its level, which ICOL alone took 100 ns to reach
 xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
 xmzs S ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ holds S, which COL's fall at power-down took to -0.44 V
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
