@@ -315,3 +315,11 @@ no current in the PMOS diode, P had no well-conditioned level. P is pulled up ag
 unswitched. In a typical wake deck copy this moved the 500 ns error of the 1 us power-down from
 -1.31 to -1.61 LSB, and at fast_hot from -1.82 to -2.03 LSB before the photodiode correction.
 
+With P pulled up, ``signoff sim signoff/fatramp.toml wake --corner fast_hot`` gave 543 ns, over the
+500 ns row, because P again starts from VDDH and falls only on ICOL. A 13 fF cap_cmim (3/3 um) from
+ENHB onto P now pulls P down as ENHB falls at wake. In the fast_hot deck copy the 500 ns error of
+the 1 us power-down went from -2.03 LSB (pulled up) through -1.74 (2/2 um) to -1.48 LSB (3/3 um),
+and with that device the same command at every corner on commit cb5c09c gave 396, 478 and 432 ns
+(typical, slow_cold, fast_hot), reference gaps of at most 0.051 LSB and errors at 500 ns of at
+most -1.55 LSB. The matching row ran all 20 samples at slow_cold with it (offset sigma 0.363 LSB).
+
