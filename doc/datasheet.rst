@@ -48,7 +48,9 @@ column line                               1 pF plus the junctions of the pixel r
 ========================================  ==============================================
 
 Cf is twice Cs, so the amplifier output swings 0.4 V at full scale and stays within the discharge
-sink's compliance at slow_cold.
+sink's compliance at slow_cold. On the extracted core the linearity bench of the run named below
+measures 4.056 to 4.075 ns per LSB, 1.4 to 1.9 % above the design value, mostly because Y still
+couples about 40 fF onto the held CSB plate in the capacitor array.
 
 Blocks
 ------
@@ -157,8 +159,9 @@ and is loaded by LOAD, after VDDC has settled.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` on commit (to be filled in), folder
-``build/signoff/fatramp``, verdict (to be filled in).
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit cb5c09c,
+folder ``build/signoff/fatramp``, verdict SIGNOFF OPEN (noise and column_settling are pending).
+Each value is the worst over the row's corners, with the corner where it occurs.
 
 Every figure in the table and in the plots below comes from this run. The view column says whether a
 figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
@@ -180,121 +183,121 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - conversion_order
      - dark, mid and full-well rows coded in order, every code valid (1 = yes), typical
      - at least 1
-     -
+     - 1 (typical)
      -
      - extracted core
    * - conversion_error
      - worst code error of those three rows, typical
      - at most 5
-     -
+     - 2.422 (typical)
      - % FS
      - extracted core
    * - conversion_full_well
      - full-well row, every corner
      - at most 5
-     -
+     - 2.423 (typical)
      - % FS
      - extracted core
    * - overexposed
      - pixel at 0.2 V before the row, 0, 3 and 20 nA of light during it
      - at least 1023
-     -
+     - 1023 (every corner and case)
      - code
      - extracted core
    * - pixel_transfer
      - least dCOL/dPD over the 0.8 V swing below the reset level
      - at least 0.8
-     -
+     - 0.8211 (slow_cold)
      -
      - schematic
    * - column_settling
      - column line error at the 500 ns signal sample
      - at most 0.39
-     -
+     - 0.9146 (fast_hot)
      - mV
      - extracted core
    * - linearity
      - time-output INL at 17 levels, endpoint fit
      - at most 1
-     -
+     - 0.2919 (slow_cold)
      - LSB
      - extracted core
    * - wake
      - enable to the first conversion within 2 LSB of steady state
      - at most 500
-     -
+     - 478 (slow_cold)
      - ns
      - extracted core
    * - wake_stretch
      - as wake (stretch)
      - at most 200
-     -
+     - 478 (slow_cold)
      - ns
      - extracted core
    * - startup
      - bias from all nodes at 0 V settles within 1 % (1 = yes)
      - at least 1
-     -
+     - 1 (typical)
      -
      - extracted core
    * - stability
      - amplifier loop phase margin, worst feedback configuration
      - at least 60
-     -
+     - 63.23 (slow_cold)
      - deg
      - schematic
    * - noise
      - input-referred, both samples, worse of dark and full scale
      - at most 400
-     -
+     - 421.8 (fast_hot)
      - uV rms
      - schematic
    * - matching_offset
      - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
      - at most 1
-     -
+     - 0.3635 (slow_cold, sigma of 20 samples)
      - LSB
      - extracted core
    * - matching_gain
      - full-scale gain sigma/mean, no trim, slow_cold, 20 seeds
      - at most 0.005
-     -
+     - 0.00332 (slow_cold, sigma/mean of 20 samples)
      -
      - extracted core
    * - power
      - average per column over an 8 us row, logic included, typical
      - at most 150
-     -
+     - 110.4 (typical)
      - uW
      - extracted core
    * - powerdown
      - power-down current per column, logic included, fast_hot
      - at most 1
-     -
+     - 0.7324 (fast_hot)
      - uA
      - extracted core
    * - model_agreement
      - real-number model against the transistors at 17 levels
      - at most 2
-     -
+     - 0.821 (slow_cold)
      - LSB
      - model
    * - model_dnl
      - model DNL over 1024 levels (stretch)
      - at most 0.5
-     -
+     - 0.0002 (typical)
      - LSB
      - model
    * - logic_bench, logic_reset
      - failures of the self-checking bench, unknown outputs after reset
      - 0, 0
-     -
+     - 0, 0
      -
      - Icarus
    * - flow
      - setup and hold slack at slow and fast corners, 5 % derate; route violations
      - at least 0; 0
-     -
+     - 0.117; 0
      - ns
      - routed
 
@@ -337,12 +340,12 @@ within 1e-4 of its final value, which is 0.1 LSB at full scale.
 ======================================  =========  ========  =====  ==============
 figure                                  corner     value     unit   view
 ======================================  =========  ========  =====  ==============
-bias within 1 % (settle_dis_us)         typical              us     extracted core
-bias within 1 % (settle_dis_us)         slow_cold            us     extracted core
-bias within 1 % (settle_dis_us)         fast_hot             us     extracted core
-power-on time (full_scale_settled_us)   typical              us     extracted core
-power-on time (full_scale_settled_us)   slow_cold            us     extracted core
-power-on time (full_scale_settled_us)   fast_hot             us     extracted core
+bias within 1 % (settle_dis_us)         typical    187.1     us     extracted core
+bias within 1 % (settle_dis_us)         slow_cold  194.6     us     extracted core
+bias within 1 % (settle_dis_us)         fast_hot   182.5     us     extracted core
+power-on time (full_scale_settled_us)   typical    308.0     us     extracted core
+power-on time (full_scale_settled_us)   slow_cold  318.9     us     extracted core
+power-on time (full_scale_settled_us)   fast_hot   303.5     us     extracted core
 ======================================  =========  ========  =====  ==============
 
 Rows converted before the power-on time code low and must be discarded. Between rows the reference,
@@ -365,10 +368,13 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml --only drc,lvs,pex`` at commit 80afb36 (``build/signoff/core``,
-verdict PARTIAL because the other checks were not run) found no DRC violation, matched 192 devices
-and 11 ports in LVS, and gave a core area of 136241 um2 from the layout. The area is a stretch row
-of 20000 um2 and is missed.
+``signoff run signoff/core.toml`` in the same CI run (commit cb5c09c, ``build/signoff/core``,
+SIGNOFF PASS) found no DRC violation, matched the core in LVS, extracted it, met the start-up row
+on the extracted core at every corner and caught the layout fault. The core area is 163,699 um2,
+against a stretch row of 20000 um2. Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
+between VSS wires and keep four pitches from other spines, because their coupling onto the
+auto-zero and the reference moved the conversions (``doc/notes/comparator_output_coupling.rst``,
+``cascode_gate_coupling.rst``, ``wake_reference.rst``).
 
 Changes from the reference design
 ---------------------------------
@@ -391,6 +397,8 @@ and a reset conversion counted down           a dark pixel still crosses; the co
 amplifier and comparator off between rows     power; the reference, the sink with its
                                               cascodes and VG stay on, so the sink gate is
                                               never disturbed at wake
+SAM and AZ held through power-down           every row starts with CSB at VSS and X tied to
+                                              Y, so the line settles from below at wake
 CLR clamp on Y, driven by X                   the column line moves at wake and at the pixel
                                               reset; the clamp holds X a little below its
                                               auto-zero level, so the charge of a rising
@@ -415,22 +423,11 @@ beside the row.
 ==================  ================================================================  ==============================
 row                 cause                                                             note
 ==================  ================================================================  ==============================
-wake                the first conversion after a power-down is off by more than       wake_line_settling,
-                    2 LSB at 500 ns, and the 1.5 us reference moves against the       wake_reference
-                    5 us one by more than the bench accepts, so no figure is given
-column_settling     the column sink's mirror gate reaches its level late after wake   wake_line_settling
-                    and the clamp release lifts X, so the line settles from above
-noise               the ICOL device and the column sink's 1:8 mirror make the         column_line_noise
-                    line's noise, which the first auto-zero and the hold on Cs
-                    both sample
-linearity           at slow_cold the crossing of the signal conversion on the
-                    extracted core jumps between neighbouring levels, while the
-                    schematic core steps evenly; the cause is not found yet
-matching_offset     the same slow_cold jumps as linearity
-power               the column logic is clocked at 250 MHz through both windows;
-                    the low-power column logic is not built yet
-powerdown           the synthesized column logic takes most of the power-down         analog_power_down
-                    current at fast_hot; its supply header and isolated latches
-                    are not built yet
-model_agreement     the real-number model is not written yet
+noise               421.8 uV at fast_hot (368.8 at typical, 324.2 at slow_cold); the  column_line_noise
+                    line's change from the first auto-zero to the hold (253.7 uV)
+                    comes mostly from the ICOL device and the column sink's 1:8
+                    mirror
+column_settling     0.915 mV at fast_hot (0.682 at typical, 0.656 at slow_cold), all  wake_line_settling
+                    from the mid row; the sink comes up with ICOL after wake and the
+                    clamp release lifts X and the line, which then settles from above
 ==================  ================================================================  ==============================

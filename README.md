@@ -39,45 +39,48 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 33a21c6: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit cb5c09c: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 1.376 | % FS | typical | 1.376 | 1.376 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 1.091 | % FS | slow_cold | 0.575 | 1.091 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 2.1241 | LSB | slow_cold | 0.2284 | 2.1241 | missed on the schematic |
-| enable to the first conversion within 2 LSB of steady state | at most 500 |  | ns |  |  |  | not measured |
-| stretch goal for the wake time | at most 200 |  | ns |  |  |  | not measured (stretch) |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 2.422 | % FS | typical | 2.422 | 2.422 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 2.423 | % FS | typical | 1.829 | 2.423 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.2919 | LSB | slow_cold | 0.1489 | 0.2919 | met on the schematic |
+| enable to the first conversion within 2 LSB of steady state | at most 500 | 478 | ns | slow_cold | 396 | 478 | met on the schematic |
+| stretch goal for the wake time | at most 200 | 478 | ns | slow_cold | 396 | 478 | missed on the schematic (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.229 | deg | slow_cold | 63.229 | 65.065 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 499.87 | uV rms | fast_hot | 389.25 | 499.87 | missed on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 2.2428 | LSB | slow_cold, sigma of 20 samples | 2.2428 | 2.2428 | missed on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.003392 |  | slow_cold, sigma/mean of 20 samples | 0.003392 | 0.003392 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 152.87 | uW | typical | 152.87 | 152.87 | missed on the schematic |
-| power-down current per column, logic included | at most 1 | 1.6967 | uA | fast_hot | 1.6967 | 1.6967 | missed on the schematic |
-| real-number model codes against the transistors at 17 levels | at most 2 |  | LSB |  |  |  | not measured |
-| model DNL over 1024 levels | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.229 | deg | slow_cold | 63.229 | 65.066 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 421.75 | uV rms | fast_hot | 324.22 | 421.75 | missed on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3635 | LSB | slow_cold, sigma of 20 samples | 0.3635 | 0.3635 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0033201 |  | slow_cold, sigma/mean of 20 samples | 0.0033201 | 0.0033201 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 110.43 | uW | typical | 110.43 | 110.43 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.7324 | uA | fast_hot | 0.7324 | 0.7324 | met on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 | 0.821 | LSB | slow_cold | 0.577 | 0.821 | met on the schematic |
+| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0001 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| routed, slow corner, 5% derate | at least 0 | 1.8966 | ns | typical | 1.8966 | 1.8966 | met |
-| routed, slow corner, 5% derate | at least 0 | 0.2721 | ns | typical | 0.2721 | 0.2721 | met |
-| routed, fast corner, 5% derate | at least 0 | 2.5309 | ns | typical | 2.5309 | 2.5309 | met |
-| routed, fast corner, 5% derate | at least 0 | 0.1146 | ns | typical | 0.1146 | 0.1146 | met |
+| routed, slow corner, 5% derate | at least 0 | 0.2984 | ns | typical | 0.2984 | 0.2984 | met |
+| routed, slow corner, 5% derate | at least 0 | 0.276 | ns | typical | 0.276 | 0.276 | met |
+| routed, fast corner, 5% derate | at least 0 | 0.704 | ns | typical | 0.704 | 0.704 | met |
+| routed, fast corner, 5% derate | at least 0 | 0.1165 | ns | typical | 0.1165 | 0.1165 | met |
 | detailed-route violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | pixel discharged to 0.2 V before the row, no light during it, code of the row | at least 1023 | 1023 |  | typical | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
-| least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82086 |  | slow_cold | 0.82086 | 0.83606 | met on the schematic |
-| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 61.587 | mV | slow_cold | 4.0558 | 61.587 | missed on the schematic |
+| least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82113 |  | slow_cold | 0.82113 | 0.83606 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.91457 | mV | fast_hot | 0.656 | 0.91457 | missed on the schematic |
 <!-- end of results -->
 
-The whole `.ci/run` of that commit, on a fresh clone with an empty HOME, took 19.2 minutes on this
-machine's 8 cores and 97 CPU-minutes (5776 s of user and 48 s of system time by `/usr/bin/time`),
-against the architecture's 45 minutes and 140 CPU-minutes for the whole run with the model. The
-model's bench is not in yet. At the same CPU time a 2-core machine would need about 50 minutes.
-The analog column takes 56.5 uW of the 152.9 uW at typical (target 60 uW) and 0.45 uA of the
-1.70 uA in power-down at fast_hot (target 0.60 uA); the rest is the column logic.
+The whole `.ci/run` of that commit, on a fresh clone with an empty HOME, took 41.2 minutes on this
+machine's 8 cores and 171.5 CPU-minutes (10188 s of user and 104 s of system time by
+`/usr/bin/time`). That is within the architecture's 45 minutes but over its 140 CPU-minutes. The
+largest costs are the power bench (its counting phase alone runs about 25 minutes on one core,
+the synthesized logic at transistor level), the model bench with its circuit fault, which reruns
+the model row at every corner, and linearity, matching and wake. A 2-core machine would need about
+90 minutes at the same CPU time. The analog column takes 56.8 uW of the 110.4 uW at typical (target
+60 uW) and 0.46 uA of the 0.73 uA in power-down at fast_hot (target 0.60 uA); the rest is the
+column logic.
 
 ## Use
 
