@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reading it against the requirements. Each finding
 below gives the failing case, its severity, the fix taken into the plan and the bench or test of
 this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
-from the review of the first landing and H1 to H5 from the review of the revised plan. A part
-that is not built yet is named as such.
+from the review of the first landing and H1 to H5 from the review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +43,7 @@ that is not built yet is named as such.
        from it has the wrong sign.
      - minor
      - Vin is the reset level and Vr the signal level.
-     - model agreement (not built yet)
+     - model_agreement (model bench, signal minus reset at every corner)
    * - F5
      - The difference before the clamp spans -256 to +1280, so a 10-bit counter wraps and a
        dark code of -1 reads 1023.

@@ -38,3 +38,8 @@ The column alone has half of the devices. At an estimated 7 s a cycle, a power b
 cycles of each of five row phases would run for about an hour, against the 21 minutes for 1,820
 cycles assumed by F12. The power bench needs fewer cycles of each phase, or the logic's share from
 a separate recorded run.
+
+The figures above are of the column logic before it was split. The counting part and the output
+part that replaced it are described in column_logic_power.rst. In the CI run of commit cb5c09c the
+power bench's counting phase on them ran about 25 minutes on one core (README).
+
