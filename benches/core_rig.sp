@@ -20,7 +20,7 @@ ccol COL 0 1p
 
 * column sink on ICOL, enabled with the row
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
+xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
 
 * sampling switch from its level shifter
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter

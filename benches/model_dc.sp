@@ -11,23 +11,23 @@ voff OFF 0 0
 
 * auto-zeroed: X = Y
 iref1 VDD IREF1 {73n*iref_scale}
-xsink1 COL ICOL1 VDDH 0 VDDH 0 column_sink
+xsink1 COL ICOL1 VDDH 0 VDDH VDDH 0 column_sink
 xaz COL IREF1 ICOL1 ON ON OFF OFF OFF CMP1 VDD 0 core
 
 * open loop, X swept
 iref2 VDD IREF2 {73n*iref_scale}
-xsink2 COL ICOL2 VDDH 0 VDDH 0 column_sink
+xsink2 COL ICOL2 VDDH 0 VDDH VDDH 0 column_sink
 xgain COL IREF2 ICOL2 ON OFF OFF OFF OFF CMP2 VDD 0 core
 vxg xgain.x 0 0.8
 
 * powered down with the auto-zero switch closed, as before a row
 iref3 VDD IREF3 {73n*iref_scale}
-xsink3 COL ICOL3 0 VDDH VDDH 0 column_sink
+xsink3 COL ICOL3 0 VDDH VDDH VDDH 0 column_sink
 xoff COL IREF3 ICOL3 OFF ON OFF OFF OFF CMP3 VDD 0 core
 
 * comparator with X at the auto-zero level and Y swept
 iref4 VDD IREF4 {73n*iref_scale}
-xsink4 COL ICOL4 VDDH 0 VDDH 0 column_sink
+xsink4 COL ICOL4 VDDH 0 VDDH VDDH 0 column_sink
 xcmp COL IREF4 ICOL4 ON OFF OFF OFF OFF CMP4 VDD 0 core
 vxc xcmp.x 0 0.8
 vyc xcmp.y 0 0.8

@@ -17,7 +17,7 @@ vcol COLS 0 {vrst}
 rcol COLS COL 13k
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
+xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 xdut CSB IREF ICOL EN AZ OFS DIS CLR CMP VDD 0 core

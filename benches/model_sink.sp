@@ -14,7 +14,8 @@ vcol COLS 0 PWL(0 0 {at(0)} 0 {at(0)+edge} {vrst})
 rcol COLS COL 13k
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
+xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
+xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
 xdut COL IREF ICOL EN AZ OFS ON CLR CMP VDD 0 core
 von ON 0 {vdd}
 vx xdut.x 0 PWL(0 {x_off} {at(0)} {x_off} {at(clear_wake_end)} {vaz})

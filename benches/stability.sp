@@ -22,7 +22,7 @@ vcol COL_SOURCE 0 1.5
 rcol COL_SOURCE CSB 13k
 ccol CSB 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink CSB ICOL ENH ENHB VDDH 0 column_sink
+xsink CSB ICOL ENH ENHB VDDH VDDH 0 column_sink
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
 xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier

@@ -26,7 +26,7 @@ vcol COLS 0 PWL(0 {1.5*(1-ramp)} 1u 1.5)
 rcol COLS COL 13k
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
+xsink COL ICOL ENH ENHB VDDH VDDH 0 column_sink
 vcsb CSB COL 0
 
 xdut CSB IREF ICOL EN AZ OFS DIS CLR CMP VDD 0 core

@@ -80,6 +80,17 @@ xd228 d2_27 VC2 d2_28 VSS sg13_lv_nmos w=0.15u l=10u $ string unit
 xd229 d2_28 VC2 d2_29 VSS sg13_lv_nmos w=0.15u l=10u $ string unit
 xd230 d2_29 VC2 VSS VSS sg13_lv_nmos w=0.15u l=10u $ string unit
 
+* column sink reference, always on
+* The sink's replica takes its current from here and not from VBN, whose CLR and AZ kicks moved the line.
+xcol1 ICOL IREF col_1 VSS sg13_hv_nmos w=0.3u l=10u $ 8 units of 0.3/10: about 12 nA
+xcol2 col_1 IREF col_2 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol3 col_2 IREF col_3 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol4 col_3 IREF col_4 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol5 col_4 IREF col_5 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol6 col_5 IREF col_6 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol7 col_6 IREF col_7 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xcol8 col_7 IREF VSS VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+
 * enabled mirrors
 xbr NB IREF VSS VSS sg13_hv_nmos w=1u l=2u $ about 20 x IREF; 2 um2 of gate, because its drain falls to VSS in power-down and the channel charge it gives back at EN moves VG
 xen PB EN NB VSS sg13_lv_nmos w=0.5u l=0.13u $ switch only
@@ -89,7 +100,6 @@ xpbn VBN PB VDD VDD sg13_lv_pmos w=2.7u l=4u $ 1.35 x xpb0, 2 uA into xdn for 5 
 xpbc VBC PB VDD VDD sg13_lv_pmos w=1.6u l=4u $ 0.8 x xpb0, about 15 uA in the comparator
 xdn VBN VBN VSS VSS sg13_lv_nmos w=6u l=2u $ half of the amplifier load, so the bias noise is doubled only once
 xdc VBC VBC VSS VSS sg13_lv_nmos w=1u l=1u $ comparator tail unit
-xcol ICOL VBN VSS VSS sg13_lv_nmos w=2u l=2u $ a third of xdn, 0.5 to 0.8 uA out of the column sink over the corners
 xoffn VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the load off
 xoffc VBC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off
 

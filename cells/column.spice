@@ -5,7 +5,7 @@ xlsen EN ENH ENHB VDD VDDH VSS level_shifter
 xlssam SAM SAMH SAMHB VDD VDDH VSS level_shifter
 
 * column side
-xsink COL ICOL ENH ENHB VDDH VSS column_sink
+xsink COL ICOL ENH ENHB SAMHB VDDH VSS column_sink
 xsw COL CSB SAMH SAMHB VDDH VSS sample_switch
 
 * converter

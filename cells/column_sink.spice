@@ -1,34 +1,46 @@
-.subckt column_sink COL ICOL ENH ENHB VDDH VSS
+.subckt column_sink COL ICOL ENH ENHB SAMHB VDDH VSS
 
-* cascode gate from a long pull-up into two diodes
-* The pull-up is switched at its drain. Switched at its own 12 um2 gate it kicked G, and ICOL
-* with it, above 1.5 V at power-down, and switched at its source it drew half of its channel
-* charge out of G at wake, which took G to -0.78 V.
-xmpg Q VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u $ about 0.5 uA, G moves only by n*vt*ln of its spread
-xmps G ENHB Q VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
-xmg1 G G H VSS sg13_hv_nmos w=1.5u l=1u $ gm/id near 18 at 0.5 uA
-xmg2 H H VSS VSS sg13_hv_nmos w=1.5u l=1u $ sets V(H), and so ICOL, 0.45 to 0.75 V
+* replica bias, always on, from the core's IREF mirror on ICOL
+xmpr ICOL ICOL VDDH VDDH sg13_hv_pmos w=0.3u l=10u $ about 12 nA, weak inversion
+xmpc R ICOL VDDH VDDH sg13_hv_pmos w=0.6u l=10u $ twice xmpr into the gate replica
+xmpq Q ICOL VDDH VDDH sg13_hv_pmos w=0.3u l=10u $ 1:1 into the cascode replica
 
-* ICOL input and mirror
-* Every device of the mirror adds its noise to the line eight times over, and the line noise is
-* sampled at both auto-zeros and read at both decisions, so the mirror runs in strong inversion.
-xmnc P G ICOL VSS sg13_hv_nmos w=3u l=1u $ xmg1 density at 0.75 uA, so ICOL sits near V(H)
-xmpd P P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ gm/id near 4 at 0.75 uA, small gate for a fast start
-xmpm C P VDDH VDDH sg13_hv_pmos w=0.3u l=6u $ 1:1 copy of xmpd
+* gate replica, the sink's current density at 24 nA: 16 units of 0.3/10 are one 0.3/160 device
+xmr1 R R r1 VSS sg13_hv_nmos w=0.3u l=10u
+xmr2 r1 R r2 VSS sg13_hv_nmos w=0.3u l=10u
+xmr3 r2 R r3 VSS sg13_hv_nmos w=0.3u l=10u
+xmr4 r3 R r4 VSS sg13_hv_nmos w=0.3u l=10u
+xmr5 r4 R r5 VSS sg13_hv_nmos w=0.3u l=10u
+xmr6 r5 R r6 VSS sg13_hv_nmos w=0.3u l=10u
+xmr7 r6 R r7 VSS sg13_hv_nmos w=0.3u l=10u
+xmr8 r7 R r8 VSS sg13_hv_nmos w=0.3u l=10u
+xmr9 r8 R r9 VSS sg13_hv_nmos w=0.3u l=10u
+xmr10 r9 R r10 VSS sg13_hv_nmos w=0.3u l=10u
+xmr11 r10 R r11 VSS sg13_hv_nmos w=0.3u l=10u
+xmr12 r11 R r12 VSS sg13_hv_nmos w=0.3u l=10u
+xmr13 r12 R r13 VSS sg13_hv_nmos w=0.3u l=10u
+xmr14 r13 R r14 VSS sg13_hv_nmos w=0.3u l=10u
+xmr15 r14 R r15 VSS sg13_hv_nmos w=0.3u l=10u
+xmr16 r15 R VSS VSS sg13_hv_nmos w=0.3u l=10u
 
-* sink, 1:8
-xmnd C C VSS VSS sg13_hv_nmos w=0.3u l=6u $ gm/id near 4, gate near 1.05 V
-xms S C VSS VSS sg13_hv_nmos w=2.4u l=6u $ 8 x xmnd, about 5 uA on the line, saturated with S near 0.55 V
-xmsc COL G S VSS sg13_hv_nmos w=6u l=1u $ same density as before, S stays near 0.6 V under G
+* cascode replica, two diodes at the density of the old 0.5 uA pair
+xmq1 Q Q H VSS sg13_hv_nmos w=0.3u l=8u
+xmq2 H H VSS VSS sg13_hv_nmos w=0.3u l=8u
 
-* power-down
-* C is not pulled down, so it rests near its diode's threshold and starts the next row from
-* there. Held at VSS, it took 150 ns to come back on ICOL alone while the unloaded follower lifted
-* the line above its level. P is still pulled up, because with no current in its diode the
-* operating point at slow_cold did not converge.
-xmpp P ENH VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u $ switch only
-xpk P ENHB cap_cmim w=3u l=3u $ ENHB's fall at wake pulls P most of the way to its level, which ICOL alone took 100 ns to reach
-xmzg G ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ switch only
-xmzs S ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ holds S, which COL's fall at power-down took to -0.44 V
+* hold switches: both gates track the replica in power-down and after the column hold, and are
+* held from wake to the column hold, so the replica's noise is frozen between the two samples
+xsc1 C ENHB R VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
+xsc2 C SAMHB R VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
+xsg1 G ENHB Q VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
+xsg2 G SAMHB Q VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
+xch C VSS cap_cmim w=25.8u l=25.8u $ 1 pF: kT/C and the switch's charge small against the sink's 0.2 V overdrive
+xcg G VSS cap_cmim w=13u l=13u $ 0.25 pF: the cascode gate moves the current only through xms's output resistance
+
+* sink, 8 uA, cut at its cascode while EN is low
+* Below 7 uA the follower's tail into Cs and the auto-zeroed X left the line more than 0.39 mV short
+* at the signal sample.
+xms S C VSS VSS sg13_hv_nmos w=5.2u l=6u $ gm/id near 4 for low noise, about 450 x the replica
+xmsc D G S VSS sg13_hv_nmos w=6u l=1u $ S near 0.6 V under G
+xmcut COL ENH D VSS sg13_hv_nmos w=2u l=0.45u $ a second cascode when COL nears VDDH
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
 .ends

@@ -141,6 +141,10 @@ def bias():
     cascode.append(hv(b, "xbr", "hvn_branch", "NB", "IREF", "VSS"))
     block.row(cascode)
 
+    # column sink reference string
+    block.row([hv(b, f"xcol{k}", "hvn_cascode_bias", "ICOL" if k == 1 else f"col_{k - 1}", "IREF",
+                  "VSS" if k == 8 else f"col_{k}") for k in range(1, 9)])
+
     def diode_string(name, gate, count):
         units = []
         for k in range(1, count + 1):
@@ -157,7 +161,6 @@ def bias():
         n(b, "xen", "n_0p5_0p13", "PB", "EN", "NB"),
         n(b, "xdn", "n_6_2", "VBN", "VBN", "VSS"),
         n(b, "xdc", "n_1_1", "VBC", "VBC", "VSS"),
-        n(b, "xcol", "n_2_2", "ICOL", "VBN", "VSS"),
         n(b, "xoffn", "n_0p3_0p13", "VBN", "ENB", "VSS"),
         n(b, "xoffc", "n_0p3_0p13", "VBC", "ENB", "VSS"),
         n(b, "xin", "n_0p3_0p13", "ENB", "EN", "VSS"),
