@@ -24,15 +24,28 @@ vsam SAM 0 {vdd}
 vsel SELIN 0 {vdd}
 
 * column line: one selected pixel with its photodiode held, the column sink fed from the bias
-.param vpd={vddh-0.6}
+* Reset and full-scale PD levels, from the pixel's reset feedthrough and the 0.82 V/V slope, set
+* the held gates' share of the difference of the two samples.
+.param vpd={vddh-0.6} vpd_reset={vddh+0.09} vpd_full={vddh-0.9}
 vpd PD 0 dc {vpd} ac 1
 vrstb RSTB 0 {vddh}
+vmark_reset mark_reset 0 dc {vpd_reset}
+vmark_full mark_full 0 dc {vpd_full}
 xlssel SELIN SEL SELB VDD VDDH 0 level_shifter
 xpix COL RSTB SEL PD VDDH 0 pixel
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB VDDH 0 column_sink
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
+xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
+
+* From wake to the column hold both sink gates are held on their capacitors, the hold switches
+* open. A bench inductor keeps each at its replica's level in the operating point and opens above
+* 0.2 Hz, so the replica's noise does not reach the line, as in the row. vhc and vhg move the held
+* levels to those of the power-down operating point for the first row after a long power-down.
+vhc HC xsink.r dc 0
+lhc HC xsink.c 1t
+vhg HG xsink.q dc 0
+lhg HG xsink.g 1t
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
 * amplifier with its comparator load, the sink steered to the dump
@@ -79,7 +92,72 @@ let cf = cf + @c.xamp.xcf7.c1[capacitance] + @c.xamp.xcf8.c1[capacitance] + @c.x
 let cf = cf + @c.xamp.xcf13.c1[capacitance] + @c.xamp.xcf14.c1[capacitance] + @c.xamp.xcf15.c1[capacitance] + @c.xamp.xcf16.c1[capacitance] + @c.xamp.xcf17.c1[capacitance] + @c.xamp.xcf18.c1[capacitance]
 let cf = cf + @c.xamp.xcf19.c1[capacitance] + @c.xamp.xcf20.c1[capacitance] + @c.xamp.xcf21.c1[capacitance] + @c.xamp.xcf22.c1[capacitance] + @c.xamp.xcf23.c1[capacitance] + @c.xamp.xcf24.c1[capacitance]
 let isink = i(vsense)
+
 print cs cf rtest isink > noise_values.txt
+
+* held levels: the replica in the row and in power-down
+* values that later analyses need are kept in variables, because each analysis starts a new plot
+let hold_gate_c = @c.xsink.xch.c1[capacitance]
+let hold_cascode_c = @c.xsink.xcg.c1[capacitance]
+let value = v(xsink.r)
+set r_row = "$&value"
+let value = v(xsink.q)
+set q_row = "$&value"
+let value = @vpd[dc]
+set vpd_rest = "$&value"
+let value = @vmark_reset[dc]
+set vpd_reset = "$&value"
+let value = @vmark_full[dc]
+set vpd_full = "$&value"
+set hold_c = "$&hold_gate_c"
+set hold_g = "$&hold_cascode_c"
+alter ven dc=0
+op
+let shift_gate = v(xsink.r) - $r_row
+let shift_cascode = v(xsink.q) - $q_row
+set shift_gate = "$&shift_gate"
+set shift_cascode = "$&shift_cascode"
+alter ven dc=$supply
+
+* line moved by 1 mV on each held gate, at the reset and full-scale levels of PD
+alter vpd dc=$vpd_reset
+op
+let value = v(col)
+set col_rest = "$&value"
+alter vhc dc=1m
+op
+let gain = (v(col) - $col_rest) / 1m
+set gain_gate_reset = "$&gain"
+alter vhc dc=0
+alter vhg dc=1m
+op
+let gain = (v(col) - $col_rest) / 1m
+set gain_cascode_reset = "$&gain"
+alter vhg dc=0
+alter vpd dc=$vpd_full
+op
+let value = v(col)
+set col_rest = "$&value"
+alter vhc dc=1m
+op
+let gain = (v(col) - $col_rest) / 1m
+set gain_gate_full = "$&gain"
+alter vhc dc=0
+alter vhg dc=1m
+op
+let gain = (v(col) - $col_rest) / 1m
+set gain_cascode_full = "$&gain"
+alter vhg dc=0
+alter vpd dc=$vpd_rest
+let hold_gate_c = $hold_c
+let hold_cascode_c = $hold_g
+let gain_gate_reset = $gain_gate_reset
+let gain_gate_full = $gain_gate_full
+let gain_cascode_reset = $gain_cascode_reset
+let gain_cascode_full = $gain_cascode_full
+let shift_gate = $shift_gate
+let shift_cascode = $shift_cascode
+print hold_gate_c hold_cascode_c gain_gate_reset gain_gate_full gain_cascode_reset gain_cascode_full shift_gate shift_cascode > hold_values.txt
 
 * rppd check: its voltage noise against 4kTR
 noise v(rt) itest dec 5 1k 1meg
@@ -88,15 +166,28 @@ wrdata noise_rppd.txt onoise_spectrum
 
 * sampling: the level of X that the auto-zero leaves; the line's part at that instant is in the
 * column path, and at the second auto-zero the column is already held
+* column: charge that the sampling switch holds on Cs at its opening, auto-zero open
+* each for a row in steady operation, then with the gates held at their power-down levels
+alter vaz dc=$supply
 noise v(x) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum
-
-* charge that the sampling switch holds on Cs at its opening, auto-zero open
 alter vaz dc=0
 noise v(csb,x) vpd dec 20 1 100g
 setplot previous
 wrdata noise_column.txt onoise_spectrum
+alter vhc dc=$shift_gate
+alter vhg dc=$shift_cascode
+alter vaz dc=$supply
+noise v(x) vpd dec 20 10 100g
+setplot previous
+wrdata noise_sampling_first.txt onoise_spectrum
+alter vaz dc=0
+noise v(csb,x) vpd dec 20 1 100g
+setplot previous
+wrdata noise_column_first.txt onoise_spectrum
+alter vhc dc=0
+alter vhg dc=0
 
 
 * sink current, and the filtered gate that carries the reference noise

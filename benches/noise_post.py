@@ -6,6 +6,10 @@ weighted by the difference that digital CDS takes: the two auto-zero samples, th
 windows and the two comparator decisions. The column line is held on Cs when the sampling switch
 opens, so it adds its change from the first auto-zero sample to that hold, and the sampling path
 holds only the level of X that each auto-zero leaves.
+
+The column sink's gates are held on capacitors from wake to the column hold. Their kT/C is frozen
+before the first sample, so it reaches the difference of the two samples only through the change of
+the line's response to it between the reset and full-scale levels.
 """
 import math
 import os
@@ -32,6 +36,8 @@ WINDOW_SPACING_S = RESET_WINDOW_START_S - SIGNAL_WINDOW_S
 SAMPLE_SPACING_S = RESET_SAMPLE_S - SIGNAL_SAMPLE_S
 FULL_SCALE_S = 1024 * CYCLE_S
 GAIN_FREQUENCY_HZ = 1e5
+# a row in steady operation, and the first row after a long power-down
+CASES = {"steady": "", "first_row": "_first"}
 
 
 def values(path):
@@ -73,6 +79,24 @@ def cds_weight(freq, signal_s):
     return numpy.abs(difference) ** 2
 
 
+def held_gates(hold, temperature):
+    """Input-referred kT/C of the two held sink gates: the part that differs between the samples, and the offset.
+
+    hold holds each capacitance and the line's change per volt on that gate at PD's reset and
+    full-scale levels.
+    """
+    difference, offset = [], []
+    for gate in ("gate", "cascode"):
+        capacitance = hold[f"hold_{gate}_c"]
+        if not capacitance > 0:
+            raise ValueError(f"hold capacitance of the {gate} is {capacitance}")
+        ktc = math.sqrt(BOLTZMANN * temperature / capacitance)
+        reset, full = hold[f"gain_{gate}_reset"], hold[f"gain_{gate}_full"]
+        difference.append(ktc * abs(reset - full))
+        offset.append(ktc * max(abs(reset), abs(full)))
+    return measure.rss(difference), measure.rss(offset)
+
+
 def temperature_k():
     """Corner temperature in kelvin from SIGNOFF_TEMP, which must be given."""
     text = os.environ.get("SIGNOFF_TEMP")
@@ -82,7 +106,7 @@ def temperature_k():
 
 
 def worst(results):
-    """Name of the case with the largest total, from {name: (total, paths)}."""
+    """Key of the case with the largest total, from {key: (total, paths)}."""
     if not results:
         raise ValueError("no cases")
     return max(results, key=lambda name: results[name][0])
@@ -97,11 +121,16 @@ def main():
     freq, psd = spectrum(folder / "noise_rppd.txt")
     rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)
 
-    # X's auto-zero level at each sample, the loop's and the switch's noise
-    freq, psd = spectrum(folder / "noise_sampling.txt")
-    sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
-    freq, psd = spectrum(folder / "noise_column.txt")
-    column = measure.integrate_psd(freq, psd * difference_weight(freq, HOLD_SPACING_S), freq[0], freq[-1])
+    # X's auto-zero level at each sample and the line from the first sample to the hold, in a steady
+    # row and in the first row after a long power-down
+    line_paths = {}
+    for case, suffix in CASES.items():
+        freq, psd = spectrum(folder / f"noise_sampling{suffix}.txt")
+        sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
+        freq, psd = spectrum(folder / f"noise_column{suffix}.txt")
+        column = measure.integrate_psd(freq, psd * difference_weight(freq, HOLD_SPACING_S), freq[0], freq[-1])
+        line_paths[case] = (sampling, column)
+    hold, hold_offset = held_gates(values(folder / "hold_values.txt"), temperature)
 
     freq, psd_sink = spectrum(folder / "noise_sink.txt")
     gate_freq, psd_gate = spectrum(folder / "noise_gate.txt")
@@ -132,14 +161,20 @@ def main():
         weight = cds_weight(freq_sink := gate_freq, signal_s)
         sink = measure.integrate_psd(freq_sink, psd_own * weight, freq_sink[0], freq_sink[-1]) / cs
         reference = measure.integrate_psd(freq_sink, psd_reference * weight, freq_sink[0], freq_sink[-1]) / cs
-        paths = {"sampling": sampling, "column": column, "sink": sink, "reference": reference, "decision": decisions}
-        results[name] = (measure.rss(list(paths.values())), paths)
+        for case, (sampling, column) in line_paths.items():
+            paths = {"sampling": sampling, "column": column, "hold": hold, "sink": sink, "reference": reference,
+                     "decision": decisions}
+            results[case, name] = (measure.rss(list(paths.values())), paths)
 
+    worst_case, _ = worst(results)
     total, paths = results[worst(results)]
     for path, value in paths.items():
         print(f"{path}_uv = {value * 1e6:.2f}")
-    print(f"dark_uv = {results['dark'][0] * 1e6:.2f}")
-    print(f"full_scale_uv = {results['full_scale'][0] * 1e6:.2f}")
+    print(f"hold_offset_uv = {hold_offset * 1e6:.2f}")
+    for case in CASES:
+        print(f"{case}_uv = {max(results[case, name][0] for name in ('dark', 'full_scale')) * 1e6:.2f}")
+    print(f"dark_uv = {results[worst_case, 'dark'][0] * 1e6:.2f}")
+    print(f"full_scale_uv = {results[worst_case, 'full_scale'][0] * 1e6:.2f}")
     print(f"comparator_enbw_mhz = {enbw / 1e6:.3f}")
     print(f"filter_corner_hz = {corner:.0f}")
     print(f"rppd_noise_ratio = {rppd_ratio:.3f}")

@@ -74,6 +74,13 @@ def white_spectra(tmp_path, monkeypatch):
     write_white(tmp_path / "noise_rppd.txt", freq, 4 * noise_post.BOLTZMANN * temperature * 1e5)
     write_white(tmp_path / "noise_sampling.txt", freq, 1e-16)
     write_white(tmp_path / "noise_column.txt", freq, 4e-16)
+    # the first row after a long power-down: same sampling, a larger line
+    write_white(tmp_path / "noise_sampling_first.txt", freq, 1e-16)
+    write_white(tmp_path / "noise_column_first.txt", freq, 9e-16)
+    # gate: 1 pF, the line's response 0.7 at reset and 0.6 at full scale; cascode: no difference
+    (tmp_path / "hold_values.txt").write_text(
+        "hold_gate_c = 1e-12\nhold_cascode_c = 2.5e-13\ngain_gate_reset = -0.7\ngain_gate_full = -0.6\n"
+        "gain_cascode_reset = -0.03\ngain_cascode_full = -0.03\nshift_gate = 1e-6\nshift_cascode = 2e-6\n")
     write_white(tmp_path / "noise_sink.txt", freq, 4e-26)
     write_white(tmp_path / "noise_gate.txt", freq, 1e-16)
     write_white(tmp_path / "noise_decision.txt", freq, 9e-14)
@@ -98,14 +105,22 @@ def test_white_spectra_give_known_paths(white_spectra, capsys):
 
     # a difference of two samples doubles white noise power
     assert figures["sampling_uv"] == pytest.approx(math.sqrt(2 * 1e-16 * band) * 1e6, rel=0.02)
-    assert figures["column_uv"] == pytest.approx(math.sqrt(2 * 4e-16 * band) * 1e6, rel=0.02)
+    # the worst case is the first row, whose line is the larger
+    assert figures["column_uv"] == pytest.approx(math.sqrt(2 * 9e-16 * band) * 1e6, rel=0.02)
+    assert figures["first_row_uv"] > figures["steady_uv"]
+    assert figures["total_uv"] == pytest.approx(figures["first_row_uv"])
+    # frozen kT/C of 1 pF at 85 C, through the 0.1 V/V that the line's response changes by
+    ktc = math.sqrt(noise_post.BOLTZMANN * 358.15 / 1e-12)
+    assert figures["hold_uv"] == pytest.approx(ktc * 0.1 * 1e6, rel=1e-3)
+    cascode = math.sqrt(noise_post.BOLTZMANN * 358.15 / 2.5e-13) * 0.03
+    assert figures["hold_offset_uv"] == pytest.approx(math.hypot(ktc * 0.7, cascode) * 1e6, rel=1e-3)
     # the decision is referred through Cf / Cs and the comparator gain
     assert figures["decision_uv"] == pytest.approx(math.sqrt(2 * 9e-14 * band) / 30 * cf / cs * 1e6, rel=0.02)
     # charge over both windows on Cs, full scale being the worst
     assert figures["sink_uv"] == pytest.approx(math.sqrt(3e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
     assert figures["reference_uv"] == pytest.approx(math.sqrt(1e-26 * (full_scale_s + noise_post.RESET_WINDOW_S) / 2) / cs * 1e6, rel=0.02)
     assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-3)
-    paths = [figures[name] for name in ("sampling_uv", "column_uv", "sink_uv", "reference_uv", "decision_uv")]
+    paths = [figures[name] for name in ("sampling_uv", "column_uv", "hold_uv", "sink_uv", "reference_uv", "decision_uv")]
     assert figures["total_uv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in paths)), rel=1e-3)
     assert figures["total_uv"] == pytest.approx(figures["full_scale_uv"])
     assert figures["dark_uv"] < figures["full_scale_uv"]
@@ -127,3 +142,26 @@ def test_column_hold_spacing_follows_the_phase_table():
     spacing = noise_post.HOLD_SPACING_S
     assert spacing == pytest.approx(175 * 4e-9)
     assert noise_post.difference_weight(numpy.array([1 / (2 * spacing)]), spacing)[0] == pytest.approx(4.0)
+
+
+def test_steady_row_taken_when_it_is_the_worse(white_spectra, tmp_path, capsys):
+    freq = numpy.linspace(10.0, 5e6, 50_001)
+    write_white(tmp_path / "noise_column_first.txt", freq, 1e-16)
+    noise_post.main()
+    figures = printed(capsys)
+    assert figures["steady_uv"] > figures["first_row_uv"]
+    assert figures["total_uv"] == pytest.approx(figures["steady_uv"])
+    assert figures["column_uv"] == pytest.approx(math.sqrt(2 * 4e-16 * white_spectra["band"]) * 1e6, rel=0.02)
+
+
+def test_held_gate_values_missing_or_garbled(white_spectra, tmp_path):
+    text = (tmp_path / "hold_values.txt").read_text()
+    (tmp_path / "hold_values.txt").write_text(text.replace("hold_gate_c = 1e-12", "hold_gate_c = 0"))
+    with pytest.raises(ValueError):
+        noise_post.main()
+    (tmp_path / "hold_values.txt").write_text(text.replace("gain_gate_full = -0.6\n", ""))
+    with pytest.raises(KeyError):
+        noise_post.main()
+    (tmp_path / "hold_values.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        noise_post.main()
