@@ -67,7 +67,7 @@ ccmp CMP 0 5f
 
 .control
 set num_threads=1
-save v(COL) v(xcol.csb) v(xcol.icol) v(PD1) v(PD2) v(IREF) v(xcol.xsink.c) v(xcol.xsink.g)
+save v(COL) v(xcol.csb) v(xcol.icol) v(PD1) v(PD2) v(IREF) v(xcol.xsink.c) v(xcol.xsink.g) v(xcol.xsink.r) v(xcol.xsink.q)
 * figures live in vectors made before the first run, because each run starts a new plot
 let settle_of = vector(4) * 0 - 1
 let levels = vector(4) * 0 - 1
@@ -178,6 +178,9 @@ while run < 2
     meas tran icol_max_v max v(xcol.icol) from=1.0u to=8.1u
     let held[7] = hold_v
     let held[8] = icol_max_v
+
+    * waveforms across the first wake, for the datasheet's plot
+    wrdata column_wake.txt v(COL) v(xcol.xsink.c) v(xcol.xsink.r) v(xcol.xsink.g) v(xcol.xsink.q)
   end
   let run = run + 1
 end

@@ -25,13 +25,17 @@ import measure  # noqa: E402
 import wake_post  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "fatramp.limits.toml"
-NOISE_PATHS = ["sampling", "column", "sink", "reference", "decision"]
+CONFIGURATION = ROOT / "signoff" / "fatramp.toml"
+NOISE_PATHS = ["sampling", "column", "hold", "sink", "reference", "decision"]
 NOISE_NAMES = [f"{path}_uv" for path in NOISE_PATHS] + ["dark_uv", "full_scale_uv", "total_uv"]
 POWER_NAMES = ["counting_cycles", "analog_uw", "logic_uw", "avg_uw"]
 # printed with two decimals
 ROUNDING = 0.02
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-PLOTS = ["transfer", "wake", "noise", "power"]
+PLOTS = ["transfer", "wake", "column", "noise", "power"]
+# the first row of benches/column_line.sp, which starts from the power-down operating point
+COLUMN_WAKE_S = 1.5e-6
+COLUMN_WINDOW_S = (-50e-9, 1.3e-6)
 SIZE_LIMIT = 100_000
 
 
@@ -116,13 +120,44 @@ def wake_errors(path):
     return errors
 
 
+def column_wake(path):
+    """The line and each held sink gate's move from its tracked level, in ns after EN, across the first wake.
+
+    The file holds COL, the sink gate C, its replica R, the cascode gate G and its replica Q on one
+    time axis. The line must rest at VSS before the wake and rise after it.
+    """
+    columns = measure.read_columns(path, 10)
+    times = columns[0]
+    if any(columns[index] != times for index in (2, 4, 6, 8)):
+        raise ValueError(f"{path}: the vectors are on different time points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path}: time does not rise")
+    start, stop = (COLUMN_WAKE_S + offset for offset in COLUMN_WINDOW_S)
+    if times[0] > start or times[-1] < stop:
+        raise ValueError(f"{path}: {times[0]:g} to {times[-1]:g} s does not cover the wake")
+    picked = [index for index, time in enumerate(times) if start <= time <= stop]
+    line = [columns[1][index] for index in picked]
+    time_ns = [(times[index] - COLUMN_WAKE_S) * 1e9 for index in picked]
+    before = [value for value, time in zip(line, time_ns) if time < 0]
+    if not before or max(abs(value) for value in before) > 0.05 or max(line) < 0.5:
+        raise ValueError(f"{path}: the line does not rise from VSS at {COLUMN_WAKE_S:g} s")
+    return {
+        "time_ns": time_ns,
+        "line": line,
+        "gate_mv": [(columns[3][index] - columns[3][picked[0]]) * 1e3 for index in picked],
+        "cascode_mv": [(columns[7][index] - columns[7][picked[0]]) * 1e3 for index in picked],
+    }
+
+
 def corners_of(row):
     """Corner names at which a row of the limits file is held, in the file's order."""
     limits = tomllib.loads(LIMITS.read_text())
     names = [corner["name"] for corner in limits["corner"]]
-    rows = [entry for entry in limits["spec"] if entry["name"] == row]
+    # the project's own rows stand in the configuration, beside the locked ones
+    specs = limits["spec"] + tomllib.loads(CONFIGURATION.read_text()).get("spec", [])
+    rows = [entry for entry in specs if entry["name"] == row]
     if not rows:
-        raise ValueError(f"{LIMITS}: no row {row}")
+        raise ValueError(f"{LIMITS} and {CONFIGURATION}: no row {row}")
     return rows[0].get("corners", names), names
 
 
@@ -208,6 +243,7 @@ def collect(run, plots):
     sources = {
         "transfer": ("linearity", "linearity", lambda place: read_linearity(place / "linearity_times.txt")),
         "wake": ("wake", "wake", lambda place: wake_errors(place / "wake_times.txt")),
+        "column": ("column_line", "column_settling", lambda place: column_wake(place / "column_wake.txt")),
         "noise": ("noise", "noise", lambda place: read_noise(place / "post.log")),
         "power": ("power", "power", lambda place: read_power(place / "command.log")),
     }
@@ -282,6 +318,26 @@ def draw_wake(plt, run, data):
     return figure
 
 
+def draw_column(plt, run, data):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    for corner, (values, _) in data.items():
+        colour = COLOURS.get(corner)
+        upper.plot(values["time_ns"], values["line"], color=colour, label=corner)
+        lower.plot(values["time_ns"], values["gate_mv"], color=colour, label=f"C, {corner}")
+        lower.plot(values["time_ns"], values["cascode_mv"], color=colour, linestyle="--", label=f"G, {corner}")
+    upper.set_ylabel("COL (V)")
+    upper.set_title("Column line and held sink gates across wake, first row after a long power-down", fontsize=9)
+    upper.legend(fontsize=7, loc="lower right")
+    lower.set_ylabel("held gate step (mV)")
+    lower.set_xlabel("time after EN (ns)")
+    lower.legend(fontsize=6, ncol=2)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, run, {corner: view for corner, (_, view) in data.items()})
+    return figure
+
+
 def draw_noise(plt, run, data):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     names = NOISE_PATHS + ["total"]
@@ -329,7 +385,7 @@ def draw(run, data, out):
     import matplotlib.pyplot as plt
 
     out.mkdir(parents=True, exist_ok=True)
-    drawers = {"transfer": draw_transfer, "wake": draw_wake, "noise": draw_noise, "power": draw_power}
+    drawers = {"transfer": draw_transfer, "wake": draw_wake, "column": draw_column, "noise": draw_noise, "power": draw_power}
     written = []
     for plot, values in data.items():
         figure = drawers[plot](plt, run, values)

@@ -16,7 +16,24 @@ INPUTS = {"linearity": ("linearity_times.txt", "plots_linearity_bowed.txt"), "wa
           "noise": ("post.log", "plots_noise_post.log"), "power": ("command.log", "plots_power_command.log")}
 
 
+def column_wake_rows(step_mv=4.0, rise_s=1.5e-6):
+    """COL rising from VSS at rise_s, and a held gate that steps by step_mv at that instant."""
+    rows = []
+    for k in range(400):
+        time = k * 10e-9
+        line = 0.0 if time < rise_s else 1.5 * (1 - 2.718281828 ** (-(time - rise_s) / 100e-9))
+        gate = 1.0 + (step_mv * 1e-3 if time >= rise_s else 0.0)
+        values = [line, gate, 1.0 - gate, 1.4 + (0.05 if time >= rise_s else 0.0), 1.3]
+        rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in values))
+    return "\n".join(rows) + "\n"
+
+
 def make_run(folder, corners=("typical",), whole=False):
+    for corner in corners:
+        place = folder / "spec" / "column_line" / corner
+        place.mkdir(parents=True)
+        (place / "column_wake.txt").write_text(column_wake_rows())
+        (place / "cells.spice").write_text(EXTRACTED.format(bench="column_line"))
     for bench, (name, source) in INPUTS.items():
         for corner in corners if bench != "power" else ("typical",):
             place = folder / "spec" / bench / corner
@@ -54,6 +71,31 @@ def test_wake_errors_against_the_reference():
     assert [round(error, 6) for _, error in errors["pd1us", "signal"]] == [6.0, 1.0, 0.5, 0.0, 0.1]
     assert [round(error, 6) for _, error in errors["pd50us", "signal"]] == [-4.0, -3.0, -1.0, 0.0, 0.1]
     assert [round(error, 6) for _, error in errors["pd_long", "difference"]] == [4.0, 2.3, 0.1, 0.0, 0.0]
+
+
+def test_column_wake_steps_and_window(tmp_path):
+    path = tmp_path / "column_wake.txt"
+    path.write_text(column_wake_rows(step_mv=4.0))
+    wake = plots.column_wake(path)
+    assert wake["time_ns"][0] == pytest.approx(-50, abs=10)
+    assert wake["time_ns"][-1] == pytest.approx(1300, abs=10)
+    assert wake["gate_mv"][0] == pytest.approx(0, abs=1e-6)
+    assert wake["gate_mv"][-1] == pytest.approx(4.0, abs=1e-6)
+    assert wake["cascode_mv"][-1] == pytest.approx(50.0, abs=1e-6)
+    path.write_text(column_wake_rows(step_mv=-4.0))
+    assert plots.column_wake(path)["gate_mv"][-1] == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_column_wake_refused_when_the_line_does_not_rise_there(tmp_path):
+    path = tmp_path / "column_wake.txt"
+    path.write_text(column_wake_rows(rise_s=0.5e-6))
+    with pytest.raises(ValueError):
+        plots.column_wake(path)
+    path.write_text(column_wake_rows().replace("e-07 ", "e-O7 ", 1))
+    with pytest.raises(ValueError):
+        plots.column_wake(path)
+    with pytest.raises(FileNotFoundError):
+        plots.column_wake(tmp_path / "absent.txt")
 
 
 def test_noise_and_power_figures():
