@@ -8,6 +8,7 @@ vddh VDDH 0 {vddh}
 vcol COL 0 {vrst}
 von ON 0 {vdd}
 voff OFF 0 0
+* each column sink has SAMHB high, so its gates track the replica and none floats
 
 * auto-zeroed: X = Y
 iref1 VDD IREF1 {73n*iref_scale}

@@ -17,7 +17,9 @@ vdis DIS 0 0
 vclr CLR 0 0
 vaz AZ 0 0
 
-* column at a mid level through the follower's 13 kohm, loaded by the column sink on ICOL
+* column at a mid level through the follower's 13 kohm, with the column sink on ICOL
+* SAMHB high keeps the sink's gates on their replica, so none floats in the operating point, and
+* cuts the sink as after the column hold; either way its output resistance is far above 13 kohm.
 vcol COL_SOURCE 0 1.5
 rcol COL_SOURCE CSB 13k
 ccol CSB 0 1p

@@ -21,7 +21,8 @@ rdis DISS DIS 1k
 vclr CLRS 0 0
 rclr CLRS CLR 1k
 
-* column line at a mid level through the follower's 13 kohm, loaded by the column sink
+* column line at a mid level through the follower's 13 kohm, with the column sink
+* SAMHB high: the sink's gates track their replica from the start, as in power-down, and the sink is cut.
 vcol COLS 0 PWL(0 {1.5*(1-ramp)} 1u 1.5)
 rcol COLS COL 13k
 ccol COL 0 1p

@@ -36,11 +36,19 @@ xsg2 G SAMHB Q VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
 xch C VSS cap_cmim w=25.8u l=25.8u $ 1 pF: kT/C and the switch's charge small against the sink's 0.2 V overdrive
 xcg G VSS cap_cmim w=13u l=13u $ 0.25 pF: the cascode gate moves the current only through xms's output resistance
 
-* sink, 8 uA, cut at its cascode while EN is low
+* sink, 8 uA, cut at its cascode while EN is low and after the column hold
 * Below 7 uA the follower's tail into Cs and the auto-zeroed X left the line more than 0.39 mV short
 * at the signal sample.
 xms S C VSS VSS sg13_hv_nmos w=5.2u l=6u $ gm/id near 4 for low noise, about 450 x the replica
 xmsc D G S VSS sg13_hv_nmos w=6u l=1u $ S near 0.6 V under G
-xmcut COL ENH D VSS sg13_hv_nmos w=2u l=0.45u $ a second cascode when COL nears VDDH
+xmcut COL ENH E VSS sg13_hv_nmos w=2u l=0.45u $ a second cascode when COL nears VDDH
+xmoff E K D VSS sg13_hv_nmos w=2u l=0.45u $ as xmcut
 xmh COL ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the line at VSS, 8 ns on 2.5 pF (F1)
+
+* K falls about 70 ns after SAM, so the line stays put until the sampling switch has opened
+* The line then rises to the follower's zero-current level, the same after every reset, and the
+* 3.3 V sink current falls to the share of the row before the hold, about 20 uW less at typical.
+xkp K SAMHB VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u $ switch only
+xkn K SAMHB VSS VSS sg13_hv_nmos w=0.3u l=20u $ about 2 uA, slow on purpose
+xck K VSS cap_cmim w=5u l=5u $ 37 fF sets the delay with xkn
 .ends
