@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the requirements. Each finding
 below gives the failing case, its severity, the fix taken into the plan and the bench or test of
 this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
-from the review of the first landing and H1 to H5 from the review of the revised plan.
+from the review of the first landing, H1 to H5 from the review of the revised plan, J1 to J8 from
+the review of the second landing and K1 to K8 from the review of the plan that followed it. The
+column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +261,109 @@ from the review of the first landing and H1 to H5 from the review of the revised
      - The planted fault draws the output clear 0.6/2 um, which leaves the second auto-zero a
        residue that bends the transfer and that the model's equation lacks.
      - model_agreement, its [[fault]] (tests/faults/output_clear_long.patch)
+   * - J1
+     - Mid row at fast_hot: at the signal sample the line was 0.91 mV short of its level once the
+       photodiode's drift was taken out, because the sink's gate came up through the ICOL mirror
+       50 to 100 ns after EN. The error depends on the signal and bends the transfer.
+     - serious
+     - The sink's gate and cascode gate track an always-on replica in power-down and are held on
+       capacitors from wake to the column hold, so the sink draws its current from the first
+       nanosecond. The sink runs at 8 uA, because below 7 uA the follower's tail left the line
+       short at the sample.
+     - column_settling (column_line: mid and full-well rows, each after the power-down of the
+       operating point and after 0.5 us), wake (three cases), crossed corners
+   * - J2
+     - Noise at fast_hot was 421.8 uV. 82 % of the column path's power came from the ICOL device,
+       the 1:8 mirror and the amplifier load bias that ICOL copied.
+     - serious
+     - The held gates freeze the replica's noise before the first sample. Their kT/C reaches the
+       difference of the two samples only through the change of the line's response between the
+       reset and full-scale levels, which the bench computes.
+     - noise (with the hold and its kT/C, steady row and first row after a long power-down),
+       crossed corners
+   * - J3
+     - The drawn core covers 163,699 um2, with nets that couple shielded after extraction, and Y
+       still couples about 40 fF onto the held CSB plate.
+     - serious
+     - Not built yet: the core redrawn as a strip at most 60 um wide, in signal order.
+     - core.area_um2 (stretch), linearity, DRC and LVS of core.toml
+   * - J4
+     - The whole CI run took 41.2 minutes on 8 cores and 171.5 CPU-minutes.
+     - serious
+     - Long single-core runs split to run side by side, time steps from convergence studies, only
+       the nodes that a script reads saved. No corner, level, sample or phase dropped.
+     - README (time of the whole run, with each bench's time)
+   * - J5
+     - The column logic takes 53.7 uW at typical against its 40 uW line.
+     - minor
+     - None here. The power row holds, and the fast-row work revisits the counting path.
+     - power
+   * - J6
+     - ICOL was mirrored from VBN, and the CLR release dipped VBN by 64 mV through 23.7 fF, which
+       moved the line at wake.
+     - minor
+     - ICOL is now a string of eight hv units on IREF in the bias cell, and feeds only the sink's
+       replica, whose level reaches the sink only while the gates track it.
+     - column_line, wake
+   * - J7
+     - The power plot split the row only into analog column and column logic.
+     - minor
+     - The power bench prints each block's share, and the plot shows it.
+     - power, make plots
+   * - J8
+     - The conversion rows take their ideal code from the CSB step of the same run, so a line that
+       has not settled is never seen there.
+     - minor
+     - None in the conversion rows, which judge the converter.
+     - column_settling, wake
+   * - K1
+     - Fast rows would sample the four clock phases at the synchronized comparator edge, so three
+       fine codes in four never occur.
+     - serious
+     - Not built yet: phases captured at the raw comparator edge and synchronized afterwards.
+     - fast-row logic bench sweeping the raw edge in 50 ps steps (not built yet)
+   * - K2
+     - At four times I_DIS the amplifier's ramp lag does not settle before low crossings, and the
+       reset conversion overruns a 64-cycle window.
+     - serious
+     - Not built yet: four times the amplifier bias with FAST set, a reset window of at least 80
+       cycles.
+     - fast linearity, fast conversion, stability with FAST set (not built yet)
+   * - K3
+     - With DIS at cycle 230 in fast rows, dark crossings come before the column hold and the
+       transfer kinks.
+     - serious
+     - Not built yet: the fast signal window starts at cycle 275.
+     - fast linearity with extra levels at codes 32 to 160 (not built yet)
+   * - K4
+     - A share of the discharge sink kept on in power-down adds 0.8 uA, and one switched at EN
+       kicks VG.
+     - serious
+     - Not built yet: IREF unchanged, the share on its own held gate and cut at its cascode.
+     - powerdown and wake with FAST set (not built yet)
+   * - K5
+     - A gate sampled only while the line is idle loses its charge in a long power-down, and a
+       bypassed filter that recharges in time holds only 0.14 pF. A refresh row would ease the
+       wake row.
+     - serious
+     - The always-on replica of J1, about 40 nA from VDDH, with the gates held from wake to the
+       column hold. No refresh row.
+     - wake (long case from the power-down operating point), column_settling, noise
+   * - K6
+     - Only five capacitor units fit across a 60 um strip, so the array takes about 9,900 um2, and
+       the 60.5 um square Y load is wider than the strip.
+     - minor
+     - Not built yet: array budget 9,900 um2, the Y load split or replaced.
+     - per-block area from the layout script (not built yet)
+   * - K7
+     - After a change of mode the held gates settle for 100 to 200 us, and nothing discards the
+       rows inside that time.
+     - minor
+     - Not built yet: the datasheet states the settling time and the sequencer discards those rows.
+     - a bench that converts after the stated time (not built yet)
+   * - K8
+     - The fast rows would add 30 to 50 CPU-minutes.
+     - minor
+     - The fine DNL comes from the logic bench and the model. The README gives every bench's CPU
+       time.
+     - README (time of the whole run)
