@@ -63,14 +63,17 @@ cell           contents
 =============  ===========================================================================
 pixel          3T pixel, hv PMOS hard reset of the photodiode to VDDH, hv NMOS follower and
                select; the photodiode is a bench model
-column_sink    cascoded hv sink on ICOL with a 1:8 mirror, holds COL at VSS in power-down
+column_sink    cascoded 8 uA hv sink whose gates are held from wake to the column hold and
+               track an always-on replica on ICOL otherwise; cut in power-down and after the
+               column hold, holds COL at VSS in power-down
 sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
 level_shifter  1.2 V to 3.3 V shifter for EN and SAM
 amplifier      PMOS common-source stage with transmission-gate auto-zero switch, Cs, Cf,
                C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
 discharge      two strings of nine hv NMOS units with two lv cascodes and a steering pair
 bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink gate VG,
-               always-on cascode bias, mirrors switched by EN
+               always-on cascode bias, mirrors switched by EN, and ICOL, an always-on copy
+               of IREF for the column sink's replica
 comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X
 core           amplifier, discharge, bias and comparator
 column         core, sample switch, level shifters, column sink and wire estimates
@@ -155,6 +158,38 @@ The synchronizer is clocked only from the start of each count window until the c
 holds the previous window's CMP for two edges. Each window ignores its first two edges, which
 removes the same two counts from both windows. The counting part loses its state while EN is low
 and is loaded by LOAD, after VDDC has settled.
+
+Column line
+-----------
+
+Every row starts with the line at VSS, held there by the column sink in power-down. At wake the
+selected pixel's follower lifts the line, and the sink must draw its current at once, because the
+signal level is sampled when AZ is released at cycle 125 and the reset level is held on Cs when SAM
+is released at cycle 300. The sink's gate C and cascode gate G therefore never lose their level.
+An always-on replica fed from IREF through ICOL drives them while EN is low and after the column
+hold, and from wake to the column hold both are held on their own capacitors. The sink draws its
+current from the first nanosecond of wake, after a power-down of any length, and the replica's
+noise is frozen before the first sample, so it cancels in the difference of the two samples.
+
+=========================  ===============  ==========================================
+interval (cycles)          sink             gates C and G
+=========================  ===============  ==========================================
+power-down                 cut, COL at VSS  track the replica
+0 to 300                   on, 8 uA         held on 1 pF and 0.25 pF
+300 to the end of the row  cut after 70 ns  track the replica
+=========================  ===============  ==========================================
+
+The sink is cut about 70 ns after the column hold, when the sampling switch is open and the line
+no longer matters. The line then rises to the follower's zero-current level, which is the same
+after every pixel reset, and couples about 0.2 mV onto the held CSB as a fixed offset. The replica
+draws about 40 nA from VDDH at all times.
+
+The picture shows the line and the steps of the two held gates across wake in the first row after
+a long power-down, from the column line bench. The step at the switch's opening and the sink's own
+channel charge set each gate a few mV above its tracked level, the same in every row, and the
+gates then keep their level through the hold.
+
+.. image:: plots/column.png
 
 Electrical characteristics
 --------------------------
@@ -314,9 +349,13 @@ to the photodiode level of the reference row, through the pixel's slope from tha
 
 .. image:: plots/wake.png
 
-The noise estimate splits into five paths: the two auto-zero samples, the column line from the
-first sample to the hold on Cs, the discharge sink in both windows, the reference diode and the
-filter on VG, and the comparator at the two decisions.
+The noise estimate splits into six paths: the two auto-zero samples, the column line from the
+first sample to the hold on Cs, the kT/C of the sink's held gates, the discharge sink in both
+windows, the reference diode and the filter on VG, and the comparator at the two decisions. The
+held gates' kT/C is frozen before the first sample, so only the change of the line's response to
+it between the reset and full-scale levels enters. The bench gives the total for a row in steady
+operation and for the first row after a long power-down, with the gates held at the level of the
+power-down operating point, and the worse counts.
 
 .. image:: plots/noise.png
 
@@ -325,7 +364,7 @@ its clock input.
 
 .. image:: plots/power.png
 
-``make plots`` draws these four pictures from ``build/signoff/fatramp``, or from another run folder
+``make plots`` draws these five pictures from ``build/signoff/fatramp``, or from another run folder
 given as ``RUN=folder``. Each picture names its run and view at its foot.
 
 Power-on
