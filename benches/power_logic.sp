@@ -1,16 +1,18 @@
 power_logic: synthesized column logic on the kit's cells, counting part behind its header, one phase of the row
 
-* the script sets up_from and cmp_from for each phase: the clock alone, counting, and the window
-* after the crossing; EN falls and the clock stops after cycle 112 for the power-down current
+* The script sets up_from and cmp_from for each phase (the clock alone, counting, and the window
+* after the crossing). The phase current is averaged over cycles 10 to 42, which take the ripple
+* counter through 32 counts, a whole period of its five low stages. EN falls and the clock stops
+* after cycle 44, and the power-down current is averaged from 52 ns later.
 
 .option method=gear
-.param cyc=4n tr=150p lag=0.3n t0=60n up_from=1000 cmp_from=1000
+.param cyc=4n tr=150p lag=0.3n t0=60n up_from=1000 cmp_from=1000 cycles=44
 .func at(cycle) {t0 + cycle*cyc}
 vddl vddl 0 {vdd}
 
 * controls through 1 kohm, the clock through the column's input buffer
-ven ens 0 pwl(0 0 5n 0 {5n+tr} {vdd} {at(112)+lag} {vdd} {at(112)+lag+tr} 0)
-vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 112)
+ven ens 0 pwl(0 0 5n 0 {5n+tr} {vdd} {at(cycles)+lag} {vdd} {at(cycles)+lag+tr} 0)
+vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} {cycles})
 vrstn rstns 0 pwl(0 0 3n 0 {3n+tr} {vdd})
 vload loads 0 pwl(0 0 {at(0)+lag} 0 {at(0)+lag+tr} {vdd} {at(1)+lag} {vdd} {at(1)+lag+tr} 0)
 vup ups 0 pwl(0 0 {at(up_from)-1n} 0 {at(up_from)-1n+tr} {vdd})
@@ -45,13 +47,14 @@ let logic_wake = 1
 let logic_phase = 1
 let logic_stopped = 1
 let vddc_settle_ns = -1
-tran 1n 640n
+save i(vddl) v(vddl) v(vddc)
+tran 1n 368n
 let vddc_target = 0.99 * v(vddl)[0]
 * charge drawn while VDDC comes up, before the clock starts
 meas tran wake_charge integ i(vddl) from=0 to=55n
 meas tran settled when v(vddc)=$&vddc_target rise=1
-meas tran phase_current avg i(vddl) from=100n to=500n
-meas tran stopped_current avg i(vddl) from=560n to=640n
+meas tran phase_current avg i(vddl) from=100n to=228n
+meas tran stopped_current avg i(vddl) from=288n to=368n
 if ( wake_charge < 0 & settled > 5n & phase_current < 0 & stopped_current < 0 )
   let logic_wake = wake_charge
   let logic_phase = phase_current

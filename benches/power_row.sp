@@ -33,7 +33,7 @@ ccmp cmp 0 5f
 
 .control
 set num_threads=1
-
+save v(dis) v(cmp) v(vdd) i(vdd) i(vddh)
 tran 2n 8.02u
 let vhalf = v(vdd)[0]/2
 meas tran analog_vdd avg i(vdd) from=20n to=8.02u

@@ -1,10 +1,10 @@
-* wake from power-down, EN to signal sample delay swept, signal and reset conversions of the row
+* wake from power-down, one case and one EN to signal sample delay, signal and reset conversions of the row
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/core.spice
 .option method=gear
 
-* cases: power-down after a row of 1 us and of 50 us, and a long power-down
 .include $ROOT/benches/row_timing.inc
+* benches/wake_post.py sets the case (tpd, active) and the delay on the next line for each run
 .param tpd=1u active=1 delay=500n
 .param tr=150p
 .param tw={20n+tpd} ts={tw+delay} t0={ts-sample_signal*cycle}
@@ -65,79 +65,31 @@ vmark_sample mark_sample 0 dc {ts}
 vmark_hold mark_hold 0 dc {at(column_hold-5)}
 
 .control
+set num_threads=1
 save v(DIS) v(CMP) v(VDD) v(PD) v(COL)
-let tpds = vector(3)
-let tpds[0] = 1u
-let tpds[1] = 50u
-let tpds[2] = 1u
-let actives = vector(3)
-let actives[0] = 1
-let actives[1] = 1
-let actives[2] = 0
+let tstop = @vmark_stop[dc]
+let tfrom = @vmark_window1[dc] - 5n
+let tfrom2 = @vmark_window2[dc] - 5n
+tran 10n $&tstop
+let vhalf = v(VDD)[0]/2
+let tcmp = tfrom + 25n
+let tcmp2 = tfrom2 + 25n
+let tsig = -1
+let trst = -1
+meas tran tsig trig v(DIS) val=$&vhalf rise=1 td=$&tfrom targ v(CMP) val=$&vhalf rise=1 td=$&tcmp
+meas tran trst trig v(DIS) val=$&vhalf rise=1 td=$&tfrom2 targ v(CMP) val=$&vhalf rise=1 td=$&tcmp2
 
-* three delays for the interpolated figure, then the 1.5 us reference and the 5 us check on it
-let delays = vector(5)
-let delays[0] = 200n
-let delays[1] = 350n
-let delays[2] = 500n
-let delays[3] = 1500n
-let delays[4] = 5000n
-let count = length(delays)
-let runs = 3 * count
-
-let case_of = vector(runs)
-let delay_of = vector(runs)
-let tsig_of = vector(runs) * 0 - 1
-let trst_of = vector(runs) * 0 - 1
-let pds_of = vector(runs) * 0 - 1
-let pdh_of = vector(runs) * 0 - 1
-let cols_of = vector(runs) * 0 - 1
-let colh_of = vector(runs) * 0 - 1
-let k = 0
-while k < runs
-  let c = floor(k / count)
-  let d = delays[k - count*c]
-  let p = tpds[c]
-  let a = actives[c]
-  alterparam tpd = $&p
-  alterparam active = $&a
-  alterparam delay = $&d
-  reset
-  let tstop = @vmark_stop[dc]
-  let tfrom = @vmark_window1[dc] - 5n
-  let tfrom2 = @vmark_window2[dc] - 5n
-  tran 10n $&tstop
-  let vhalf = v(VDD)[0]/2
-  let tcmp = tfrom + 25n
-  let tcmp2 = tfrom2 + 25n
-  let tsig = -1
-  let trst = -1
-  meas tran tsig trig v(DIS) val=$&vhalf rise=1 td=$&tfrom targ v(CMP) val=$&vhalf rise=1 td=$&tcmp
-  meas tran trst trig v(DIS) val=$&vhalf rise=1 td=$&tfrom2 targ v(CMP) val=$&vhalf rise=1 td=$&tcmp2
-
-  * photodiode and line at the signal sample and just before the hold, for the leakage correction
-  let tsample = @vmark_sample[dc]
-  let thold = @vmark_hold[dc]
-  let pds = -1
-  let pdh = -1
-  let cols = -1
-  let colh = -1
-  meas tran pds find v(PD) at=$&tsample
-  meas tran pdh find v(PD) at=$&thold
-  meas tran cols find v(COL) at=$&tsample
-  meas tran colh find v(COL) at=$&thold
-  let case_of[k] = c
-  let delay_of[k] = d
-  let tsig_of[k] = tsig
-  let trst_of[k] = trst
-  let pds_of[k] = pds
-  let pdh_of[k] = pdh
-  let cols_of[k] = cols
-  let colh_of[k] = colh
-  echo case $&c delay $&d s: signal time $&tsig s, reset time $&trst s
-  let k = k + 1
-end
-set width=240
-print case_of delay_of tsig_of trst_of pds_of pdh_of cols_of colh_of > wake_times.txt
+* photodiode and line at the signal sample and just before the hold, for the leakage correction
+let tsample = @vmark_sample[dc]
+let thold = @vmark_hold[dc]
+let pds = -1
+let pdh = -1
+let cols = -1
+let colh = -1
+meas tran pds find v(PD) at=$&tsample
+meas tran pdh find v(PD) at=$&thold
+meas tran cols find v(COL) at=$&tsample
+meas tran colh find v(COL) at=$&thold
+print tsig trst pds pdh cols colh > wake_run.txt
 .endc
 .end

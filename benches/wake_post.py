@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Wake time from the row conversions that benches/wake.sp wrote into $SIGNOFF_DIR."""
+"""Wake time from row conversions of benches/wake.sp, one ngspice run for each case and delay."""
 import os
+import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -16,6 +19,77 @@ AGREEMENT_LSB = 0.2
 LSB_V = 0.8 / 1024
 # the pixel's slope from PD to the line, taken from the reference row, must be a follower's
 SLOPE_RANGE = (0.5, 1.0)
+
+ROOT = Path(__file__).resolve().parent.parent
+# power-down time and whether a row ran before it, by case
+POWER_DOWN = [("1u", 1), ("50u", 1), ("1u", 0)]
+CASE_LINE = ".param tpd=1u active=1 delay=500n"
+RUN_NAMES = ["tsig", "trst", "pds", "pdh", "cols", "colh"]
+PROCESSES = int(os.environ.get("WAKE_PROCESSES", "5"))
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
+
+
+def runs():
+    """(case, delay in ns) of every run, the 50 us power-downs first because they take longest."""
+    every = [(case, delay) for case in range(len(CASES)) for delay in DELAYS_NS + [REFERENCE_NS, CHECK_NS]]
+    return sorted(every, key=lambda run: -float(POWER_DOWN[run[0]][0].rstrip("u")) * 1000 - run[1])
+
+
+def deck(template, includes, case, delay_ns):
+    """The wake deck for one case and delay, with the run's own includes in place of the cells."""
+    if template.count(CASE_LINE) != 1:
+        raise ValueError(f"the wake deck must hold the line '{CASE_LINE}' once")
+    tpd, active = POWER_DOWN[case]
+    lines = [line for line in template.splitlines()[1:] if not line.lower().startswith(".include $root/cells/")]
+    body = "\n".join(lines).replace(CASE_LINE, f".param tpd={tpd} active={active} delay={delay_ns}n")
+    head = f"* wake, {CASES[case]}, {delay_ns} ns from EN to the signal sample\n"
+    return head + "".join(f".include {path}\n" for path in includes) + body.replace("$ROOT", str(ROOT)) + "\n"
+
+
+def run_values(path):
+    """The six measures of one run; a missing, short or garbled file fails."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if missing := [name for name in RUN_NAMES if name not in values]:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return [values[name] for name in RUN_NAMES]
+
+
+def write_table(path, results):
+    """The runs as one table in the layout of ngspice's print, in case and delay order."""
+    lines = [f"No. of Data Rows : {len(results)}", "Index case_of delay_of " + " ".join(f"{name}_of" for name in RUN_NAMES)]
+    for index, ((case, delay_ns), values) in enumerate(sorted(results.items())):
+        words = [str(index), f"{case:.6e}", f"{delay_ns * 1e-9:.6e}"] + [f"{value:.9e}" for value in values]
+        lines.append("\t".join(words))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, header, netlist):
+    """Every case and delay as its own ngspice run, side by side, into wake_times.txt."""
+    assemblies = folder / "assemblies.spice"
+    # the core comes from the run's netlist, extracted where it is drawn
+    column = (ROOT / "cells" / "column.spice").read_text().splitlines()
+    assemblies.write_text("\n".join(line for line in column if not line.lower().startswith(".include")) + "\n")
+    template = (ROOT / "benches" / "wake.sp").read_text()
+
+    def one(run):
+        place = folder / f"{CASES[run[0]]}_{run[1]}ns"
+        place.mkdir(exist_ok=True)
+        (place / "run.sp").write_text(deck(template, [header, netlist, assemblies], *run))
+        with open(place / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
+        if status or ERROR.search((place / "run.log").read_text()):
+            raise RuntimeError(f"ngspice failed; see {place / 'run.log'}")
+        return run_values(place / "wake_run.txt")
+
+    order = runs()
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        results = dict(zip(order, pool.map(one, order)))
+    write_table(folder / "wake_times.txt", results)
 
 
 def read_table(path):
@@ -123,4 +197,11 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["simulate"]:
+        if missing := [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]:
+            sys.exit(f"wake: {', '.join(missing)} not set")
+        try:
+            simulate(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        except (OSError, RuntimeError, ValueError) as error:
+            sys.exit(f"wake: {error}")
     main()

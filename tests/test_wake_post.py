@@ -1,5 +1,8 @@
 import importlib.util
+import os
 import pathlib
+import subprocess
+import sys
 
 import pytest
 
@@ -104,3 +107,54 @@ def test_window_longer_with_higher_photodiode_is_not_leakage(monkeypatch, tmp_pa
 def test_missing_levels_refused(monkeypatch, tmp_path, source):
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, source)
+
+
+def test_one_run_is_read_in_its_order():
+    values = wake_post.run_values(CASES / "wake_run_good.txt")
+    assert values == [3.0241712346e-06, 6.0012345678e-07, 2.5, 3.3, 1.5, 2.15]
+
+
+@pytest.mark.parametrize("source", ["wake_run_garbled.txt", "no_such_run.txt"])
+def test_garbled_or_missing_run_fails(source):
+    with pytest.raises((ValueError, OSError)):
+        wake_post.run_values(CASES / source)
+
+
+def test_runs_cover_every_case_and_delay_longest_first():
+    order = wake_post.runs()
+    assert sorted(order) == sorted((case, delay) for case in range(3) for delay in [200, 350, 500, 1500, 5000])
+    assert order[:5] == [(1, 5000), (1, 1500), (1, 500), (1, 350), (1, 200)]
+
+
+def test_deck_sets_the_case_and_keeps_the_cells_out():
+    template = (wake_post.ROOT / "benches" / "wake.sp").read_text()
+    text = wake_post.deck(template, ["header.spice", "cells.spice"], 1, 350)
+    assert ".param tpd=50u active=1 delay=350n" in text
+    assert wake_post.CASE_LINE not in text
+    assert ".include $ROOT/cells" not in text and "$ROOT" not in text
+    assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".param tpd=1u active=0 delay=5000n" in wake_post.deck(template, [], 2, 5000)
+    with pytest.raises(ValueError):
+        wake_post.deck(template.replace(wake_post.CASE_LINE, ".param tpd=1u"), [], 0, 200)
+
+
+def test_table_of_runs_reads_back_in_both_orders(tmp_path, monkeypatch, capsys):
+    source = wake_post.read_table(CASES / "wake_times_settled.txt")
+    results = {}
+    for (case, delay), values in source.items():
+        results[wake_post.CASES.index(case), delay] = list(values)
+    for ordered in (sorted(results.items()), sorted(results.items(), reverse=True)):
+        wake_post.write_table(tmp_path / "wake_times.txt", dict(ordered))
+        assert wake_post.read_table(tmp_path / "wake_times.txt") == source
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wake_post.main()
+    assert figures(capsys.readouterr().out)["time_ns"] == 425
+
+
+def test_simulate_without_the_run_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, str(wake_post.ROOT / "benches" / "wake_post.py"), "simulate"],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "time_ns" not in done.stdout
