@@ -1,6 +1,7 @@
 convert_full: one full-well row through one column, logic co-simulated
 
 .include column_rig.sp
+.option klu
 
 * photodiodes: 10 fF with the exposure already integrated
 * the first row is 0.82 V below the reset level (about 0.1 V above VDDH), the rows that are not read stay dark
@@ -16,7 +17,8 @@ cpd2 pd2 0 10f
 set num_threads=1
 option method=gear
 save v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 1n 7.62u
+* a step longer than the 2 ns clock phase skips edges of the co-simulated logic
+tran 1.5n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_full.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"

@@ -31,3 +31,47 @@ Two mismatch samples at slow_cold (`signoff sim signoff/fatramp.toml matching --
 --samples 2`, schematic): at 1 ns the offset sigma was 0.137 LSB and the gain sigma/mean 0.002645;
 at 4 ns they were 0.148 LSB and 0.002639. The offset moved by 0.011 LSB against a tenth of its margin
 of 0.072 LSB, and the gain by 6e-6 against 0.00023. One sample takes 23 s of CPU at 4 ns.
+
+Conversion decks
+----------------
+
+The convert_rows and convert_full decks simulate the whole column with the logic co-simulated. The
+full-well row of convert_full was run at typical (extracted core) with each maximum step:
+
+============  ======  =====  ====  ======  =========
+maximum step  solver  CPU    code  ideal   error_pct
+============  ======  =====  ====  ======  =========
+1 ns          sparse  214 s  958   933.19  2.423
+1 ns          KLU     203 s  958   933.19  2.423
+1.5 ns        KLU     184 s  958   933.21  2.421
+1.9 ns        KLU     176 s  958   933.10  2.432
+3 ns          KLU     88 s   none  none    none
+============  ======  =====  ====  ======  =========
+
+At 3 ns the step is longer than the 2 ns phase of the clock, the co-simulated logic misses edges,
+and the row's code is never latched. Both decks run at 1.5 ns with KLU. The coarser 1.9 ns step
+moves error_pct by 0.011 against a tenth of its margin of 2.58 % FS (0.26), and the code not at
+all. The convert_over deck already ran at 1.9 ns with KLU, where every row codes the clamped 1023.
+
+Logic decks of the power bench
+------------------------------
+
+The logic decks keep the 1 ns maximum step. Between clock edges the step is already set by the
+edges of the 1,600 transistors, not by the maximum step. A 2 ns maximum step on a 28-cycle copy of
+the counting deck took 2.85 s of CPU per simulated ns against 2.33 s for the 44-cycle deck at 1 ns,
+so a coarser step saves nothing. With reltol raised from 1e-4 to 1e-3 the counting deck stopped at
+7.6 ns with "timestep too small" on node EN.
+
+Wake
+----
+
+The wake runs keep the 10 ns maximum step of the wake reference note (section Time step), where
+20 ns moved an error at 350 ns by 0.21 LSB, more than a tenth of its margin.
+
+Solver
+------
+
+KLU shortens the core decks little, because the time goes into the PSP device evaluations. One
+level (0.4 V) of the linearity deck at typical on the extracted core took 27.8 s with the default
+solver and 25.6 s with KLU, with the same signal and reset times to 1 ps. The linearity, matching
+and model decks keep the default solver.
