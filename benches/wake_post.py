@@ -32,7 +32,7 @@ ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
 def runs():
     """(case, delay in ns) of every run, the 50 us power-downs first because they take longest."""
     every = [(case, delay) for case in range(len(CASES)) for delay in DELAYS_NS + [REFERENCE_NS, CHECK_NS]]
-    return sorted(every, key=lambda run: -float(POWER_DOWN[run[0]][0].rstrip("u")) * 1000 - run[1])
+    return sorted(every, key=lambda run: (POWER_DOWN[run[0]][0] != "50u", -run[1]))
 
 
 def deck(template, includes, case, delay_ns):

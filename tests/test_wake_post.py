@@ -158,3 +158,21 @@ def test_simulate_without_the_run_fails(tmp_path):
                           env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "time_ns" not in done.stdout
+
+
+@pytest.mark.parametrize("script, error", [
+    ("exit 1", RuntimeError),
+    ("echo 'Error: no such vector'", RuntimeError),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'", RuntimeError),
+    ("true", OSError),
+])
+def test_failed_run_fails_the_bench(tmp_path, monkeypatch, script, error):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(wake_post, "PROCESSES", 2)
+    with pytest.raises(error):
+        wake_post.simulate(tmp_path, "header.spice", "cells.spice")
+    assert not (tmp_path / "wake_times.txt").exists()

@@ -31,9 +31,9 @@ convert_over  3 corners at 3 photocurrents      1
 Changes
 -------
 
-The logic decks of the power bench average each phase over 32 cycles in place of 100. This is
-described, with its comparison against the 100-cycle decks, in the note on the power bench's run
-time (section Measured cycles).
+The logic decks of the power bench average each phase over 32 cycles in place of 100. "Run time of
+the power bench" (section Measured cycles) gives the reason and the comparison with the 100-cycle
+decks.
 
 The wake bench is a command. Each of its 15 transients (three power-down cases, five delays) is
 one ngspice run of the same deck, and five run side by side, the 50 us power-downs first. The
@@ -41,26 +41,64 @@ runs converge exactly as the transients of the former single deck did, which res
 before each. At typical the split runs and the former deck gave the same table to every printed
 digit, and the same figures.
 
-The convert_rows and convert_full decks run at a 1.5 ns maximum step with KLU, as found in the
-time step note (section Conversion decks). The power decks and the wake deck save only the nodes
+The convert_rows and convert_full decks run at a 1.5 ns maximum step with KLU, as found in
+"Time step of the core conversions" (section Conversion decks). The power decks and the wake deck save only the nodes
 that their measures read.
 
 Measured run times
 ------------------
 
-Each bench was run alone at typical with ``signoff sim signoff/fatramp.toml BENCH --corner
-typical`` under ``/usr/bin/time``, on this machine while other work shared it. CPU is the user time
-of signoff and every process it started.
+Each bench was run alone with ``signoff sim signoff/fatramp.toml BENCH --corner CORNER`` under
+``/usr/bin/time``, on this machine while other work shared its cores, so a wall time is only a
+guide. CPU is the user time of signoff and of every process that it started. The wake runs were
+made with ``WAKE_PROCESSES=2``.
 
-==============  ==========  ==========  ==========  ==========
-bench           CPU before  wall        CPU after   wall after
-                            before
-==============  ==========  ==========  ==========  ==========
-power           4049 s      2201 s
-wake            576 s       659 s       559 s       301 s
-convert_full    214 s       226 s
-convert_rows                            
-==============  ==========  ==========  ==========  ==========
+============  =========  ==========  ===========  ==========  ===========
+bench         corner     CPU before  wall before  CPU after   wall after
+============  =========  ==========  ===========  ==========  ===========
+power         typical    4049 s      2201 s       POWER_CPU   POWER_WALL
+wake          typical    576 s       659 s        559 s       301 s
+wake          slow_cold                           730 s       402 s
+convert_full  typical    214 s       226 s        186 s       234 s
+convert_rows  typical                             562 s       657 s
+============  =========  ==========  ===========  ==========  ===========
+
+The wake bench before the change is the former single deck, rerun on the same netlists. Its runs
+took 25 s to 34 s each after a 1 us power-down and 55 s to 66 s after a 50 us power-down at
+typical, so five side by side finish in about 130 s.
 
 Whole run
 ---------
+
+The CI run of the tree before these changes took 47.0 minutes on 8 cores and 215 CPU-minutes.
+Summed over each bench's runs, the benches took these minutes, and the changes give the
+estimates beside them (bench-minutes, scaled by the runs above):
+
+============  ======  ========
+bench         before  estimate
+============  ======  ========
+power         63.8    POWER_EST
+model         35.3    35.3
+convert_over  26.2    26.2
+wake          26.2    26.2
+linearity     21.5    21.5
+matching      17.9    17.9
+convert_full  9.9     8.6
+convert_rows  8.7     8.7
+the rest      13.3    13.3
+total         222.8   TOTAL_EST
+============  ======  ========
+
+That gives about CPU_EST CPU-minutes for the whole run. The counting deck of the power bench no
+longer sets the end of the run, and the wake bench takes about 2 minutes of wall time per corner
+in place of about 9. On 8 cores the run should take about 30 minutes, set by its CPU time and by
+the faults, which run after the rows. On 2 cores it would take about TWO_CORE minutes.
+
+Left as they were
+-----------------
+
+The linearity, matching and model decks spend their time in the PSP devices of the extracted
+core at a 4 ns step, which a coarser step shortens little ("Time step of the core conversions",
+section Linearity). The
+model bench runs a second time at every corner under its fault, and convert_over runs nine rows.
+These benches still take most of the CPU time.

@@ -10,9 +10,8 @@ Fix
 ---
 
 The power bench is a command (``benches/power.py``) that runs the analog row (about 20 s) and the
-three clocked logic phases as separate decks side by side. Each logic deck runs 112 cycles and
-measures the last 100, then stops the clock and measures the power-down current. The row then
-takes about as long as one logic phase, near 15 minutes.
+three clocked logic phases as separate decks side by side. Each logic deck first ran 112 cycles
+and measured the last 100, then stopped the clock and measured the power-down current.
 
 Measured cycles
 ---------------
@@ -28,7 +27,7 @@ low stages, so every carry length of those stages occurs as often as in a longer
 clock and window phases repeat every cycle once the window state has settled. The clock stops
 after cycle 44, and the power-down current is averaged over the same 80 ns, 52 ns after EN falls.
 
-A phase cannot be cut into pieces that run side by side without changing what it measures. The
+A phase can't be cut into pieces that run side by side without changing what it measures. The
 ripple counters have no preset, so a piece that starts at a later count has to count there from
 reset, and the last piece would run as long as the whole phase. The four decks (row, clock,
 counting, window) still run side by side.
@@ -44,9 +43,9 @@ window phase current     7.1010 uA         7.1258 uA         +0.35 %
 stopped current          6.178 nA          6.309 nA          +2.1 %
 VDDC charge at wake      2.698 pC          2.698 pC          0
 avg_uw                   110.43 uW         110.37 uW         -0.06 uW
-clock phase CPU          879 s             382 s
-counting phase CPU       2196 s            856 s
-window phase CPU         959 s             493 s
+clock deck, one core     879 s             382 s
+counting deck, one core  2196 s            856 s
+window deck, one core    959 s             493 s
 =======================  ================  ================  ==========
 
 The average power moves by 0.06 uW against a tenth of its margin to the 150 uW limit (3.96 uW).

@@ -51,22 +51,27 @@ maximum step  solver  CPU    code  ideal   error_pct
 At 3 ns the step is longer than the 2 ns phase of the clock, the co-simulated logic misses edges,
 and the row's code is never latched. Both decks run at 1.5 ns with KLU. The coarser 1.9 ns step
 moves error_pct by 0.011 against a tenth of its margin of 2.58 % FS (0.26), and the code not at
-all. The convert_over deck already ran at 1.9 ns with KLU, where every row codes the clamped 1023.
+all. The three-row deck of convert_rows gave a worst_error_pct of 2.422 at 1 ns (the CI run of
+commit cb5c09c), 2.439 at 1.5 ns (562 s of CPU) and 2.452 at 1.9 ns (529 s), with the codes 67,
+574 and 958 in order and valid at both new steps. The convert_over deck already ran at 1.9 ns with
+KLU, where every row codes the clamped 1023, and was not studied again.
 
 Logic decks of the power bench
 ------------------------------
 
 The logic decks keep the 1 ns maximum step. Between clock edges the step is already set by the
 edges of the 1,600 transistors, not by the maximum step. A 2 ns maximum step on a 28-cycle copy of
-the counting deck took 2.85 s of CPU per simulated ns against 2.33 s for the 44-cycle deck at 1 ns,
-so a coarser step saves nothing. With reltol raised from 1e-4 to 1e-3 the counting deck stopped at
-7.6 ns with "timestep too small" on node EN.
+the counting deck (569 s, a counting current of 59.99 uA over cycles 10 to 26) took 2.85 s of CPU
+per simulated ns against 2.33 s for the 44-cycle deck at 1 ns, so a coarser step saves nothing. With reltol raised from 1e-4 to 1e-3, and separately with
+method=trap in place of gear, the counting deck stopped before 8 ns with "timestep too small" on
+node EN.
 
 Wake
 ----
 
-The wake runs keep the 10 ns maximum step of the wake reference note (section Time step), where
-20 ns moved an error at 350 ns by 0.21 LSB, more than a tenth of its margin.
+The wake runs keep their 10 ns maximum step. In "Wake bench: the reference drifts after enable"
+(section Time step) a 20 ns step moved an error at 350 ns by 0.21 LSB, more than a tenth of its
+margin.
 
 Solver
 ------
