@@ -11,7 +11,7 @@ Runs of each bench
 ------------------
 
 A bench runs only at the corners of the rows that use it, so the power bench runs once at typical
-and the powerdown bench once at fast_hot. A row that names a fault (``fails = "spec:ROW"``) runs
+and the powerdown bench once at fast_hot. A row that a fault names (``fails = "spec:ROW"``) runs
 again at every corner in a copy of the project.
 
 ============  ================================  =============================================
@@ -37,13 +37,13 @@ decks.
 
 The wake bench is a command. Each of its 15 transients (three power-down cases, five delays) is
 one ngspice run of the same deck, and five run side by side, the 50 us power-downs first. The
-runs converge exactly as the transients of the former single deck did, which reset the circuit
-before each. At typical the split runs and the former deck gave the same table to every printed
-digit, and the same figures.
+former single deck reset the circuit before each transient, so the runs are the same simulations.
+At typical the split runs and the former deck gave the same table to every printed digit, and the
+same figures.
 
 The convert_rows and convert_full decks run at a 1.5 ns maximum step with KLU, as found in
-"Time step of the core conversions" (section Conversion decks). The power decks and the wake deck save only the nodes
-that their measures read.
+"Time step of the core conversions" (section Conversion decks). The power decks and the wake deck
+save only the nodes that their measures read.
 
 Measured run times
 ------------------
@@ -56,9 +56,10 @@ made with ``WAKE_PROCESSES=2``.
 ============  =========  ==========  ===========  ==========  ===========
 bench         corner     CPU before  wall before  CPU after   wall after
 ============  =========  ==========  ===========  ==========  ===========
-power         typical    4049 s      2201 s       POWER_CPU   POWER_WALL
+power         typical    4049 s      2201 s       1867 s      945 s
 wake          typical    576 s       659 s        559 s       301 s
 wake          slow_cold                           730 s       402 s
+wake          fast_hot                            514 s       266 s
 convert_full  typical    214 s       226 s        186 s       234 s
 convert_rows  typical                             562 s       657 s
 ============  =========  ==========  ===========  ==========  ===========
@@ -72,12 +73,12 @@ Whole run
 
 The CI run of the tree before these changes took 47.0 minutes on 8 cores and 215 CPU-minutes.
 Summed over each bench's runs, the benches took these minutes, and the changes give the
-estimates beside them (bench-minutes, scaled by the runs above):
+estimates of CPU-minutes beside them, scaled by the runs above:
 
 ============  ======  ========
 bench         before  estimate
 ============  ======  ========
-power         63.8    POWER_EST
+power         63.8    29.4
 model         35.3    35.3
 convert_over  26.2    26.2
 wake          26.2    26.2
@@ -86,19 +87,19 @@ matching      17.9    17.9
 convert_full  9.9     8.6
 convert_rows  8.7     8.7
 the rest      13.3    13.3
-total         222.8   TOTAL_EST
+total         222.8   187.1
 ============  ======  ========
 
-That gives about CPU_EST CPU-minutes for the whole run. The counting deck of the power bench no
-longer sets the end of the run, and the wake bench takes about 2 minutes of wall time per corner
-in place of about 9. On 8 cores the run should take about 30 minutes, set by its CPU time and by
-the faults, which run after the rows. On 2 cores it would take about TWO_CORE minutes.
+Scaled to the 215 CPU-minutes of the whole run, that gives about 181 CPU-minutes, still above
+the 140 that the architecture allows. The counting deck of the power bench no longer sets the end
+of the run, and the wake bench takes about 2 minutes of wall time per corner in place of about 9.
+On 8 cores the run should take about 30 minutes, set by its CPU time and by the faults, which run
+after the rows. On 2 cores it would take about 95 minutes.
 
 Left as they were
 -----------------
 
 The linearity, matching and model decks spend their time in the PSP devices of the extracted
 core at a 4 ns step, which a coarser step shortens little ("Time step of the core conversions",
-section Linearity). The
-model bench runs a second time at every corner under its fault, and convert_over runs nine rows.
-These benches still take most of the CPU time.
+section Linearity). The model bench runs a second time at every corner under its fault, and
+convert_over runs nine rows. These benches still take most of the CPU time.

@@ -49,5 +49,8 @@ window deck, one core    959 s             493 s
 =======================  ================  ================  ==========
 
 The average power moves by 0.06 uW against a tenth of its margin to the 150 uW limit (3.96 uW).
+The 32 cycles replace the 100 cycles of each phase that the design review names for item F12, and
+the phases are still weighted by their length in the row.
 The stopped current enters the row for 125 of its 2000 cycles and moves the average by less than
-0.001 uW. The bench now takes the 856 s of its counting deck in wall time.
+0.001 uW. The whole bench at typical now takes 1867 s of CPU and 945 s of wall time, set by the
+counting deck, and gives the same 110.37 uW.
