@@ -1,13 +1,81 @@
 #!/usr/bin/env python3
-"""Endpoint INL of the time output that benches/linearity.sp wrote into $SIGNOFF_DIR."""
+"""Endpoint INL of the time output, one ngspice run of benches/linearity.sp for each level."""
 import os
+import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 
 LEVELS = 17
+STEP_V = 0.05
+ROOT = Path(__file__).resolve().parent.parent
+LEVEL_LINE = ".param vin=0.4 vrst=1.9 t0=100n"
+RUN_NAMES = ["tdis1", "tdis2", "tsig", "trst", "tcross", "tdecide"]
+PROCESSES = int(os.environ.get("LINEARITY_PROCESSES", "4"))
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
+
+
+def deck(template, rig, includes, level):
+    """The linearity deck at one level, with the rig inlined and the run's own includes in place of the cells."""
+    if template.count(LEVEL_LINE) != 1:
+        raise ValueError(f"the linearity deck must hold the line '{LEVEL_LINE}' once")
+    rig = "\n".join(line for line in rig.splitlines() if not line.lower().startswith(".include $root/cells/"))
+    body = template.split("\n", 1)[1].replace(LEVEL_LINE, f".param vin={level:g} vrst=1.9 t0=100n")
+    body = body.replace(".include $ROOT/benches/core_rig.sp", rig).replace("$ROOT", str(ROOT))
+    head = f"* linearity at {level:g} V\n"
+    return head + "".join(f".include {path}\n" for path in includes) + body + "\n"
+
+
+def level_times(path):
+    """Time output and comparator delay of one run, or None for each where a crossing is missing."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if missing := [name for name in RUN_NAMES if name not in values]:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    if min(values[name] for name in RUN_NAMES) <= 0 or values["tdecide"] <= values["tcross"]:
+        return None, None
+    return values["tsig"] - values["trst"], values["tdecide"] - values["tcross"]
+
+
+def write_table(path, results):
+    """Levels, time outputs and crossing flags in the layout of ngspice's print."""
+    lines = ["Index levels tout crossed"]
+    for index in range(LEVELS):
+        tout = results[index][0]
+        words = [str(index), f"{index * STEP_V:.6e}", f"{tout or 0:.9e}", f"{float(tout is not None):.6e}"]
+        lines.append("\t".join(words))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, header, netlist):
+    """Every level as its own ngspice run, side by side; returns the worst comparator delay in s."""
+    template = (ROOT / "benches" / "linearity.sp").read_text()
+    rig = (ROOT / "benches" / "core_rig.sp").read_text()
+
+    def one(index):
+        place = folder / f"level{index:02d}"
+        place.mkdir(exist_ok=True)
+        (place / "run.sp").write_text(deck(template, rig, [header, netlist], index * STEP_V))
+        with open(place / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
+        if status or ERROR.search((place / "run.log").read_text()):
+            raise RuntimeError(f"ngspice failed; see {place / 'run.log'}")
+        return level_times(place / "linearity_level.txt")
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        results = list(pool.map(one, range(LEVELS)))
+    write_table(folder / "linearity_times.txt", results)
+    if missed := [f"{index * STEP_V:g} V" for index, (tout, _) in enumerate(results) if tout is None]:
+        raise ValueError(f"no crossing at {', '.join(missed)}, no figure")
+    return max(delay for _, delay in results)
 
 
 def read_table(path):
@@ -32,4 +100,12 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["simulate"]:
+        if missing := [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]:
+            sys.exit(f"linearity: {', '.join(missing)} not set")
+        try:
+            delay = simulate(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        except (OSError, RuntimeError, ValueError) as error:
+            sys.exit(f"linearity: {error}")
+        print(f"comparator_delay_ns = {delay * 1e9:.4f}")
     main()
