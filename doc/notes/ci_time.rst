@@ -21,7 +21,7 @@ power         1 (typical)                       4: the analog row and three logi
 powerdown     1 (fast_hot)                      1
 wake          3 corners                         15, five at a time (``WAKE_PROCESSES``)
 model         3 corners, and 3 under its fault  3 (``MODEL_PROCESSES``)
-linearity     3 corners                         1, 17 levels one after another
+linearity     3 corners                         17, four at a time (``LINEARITY_PROCESSES``)
 matching      20 samples at slow_cold           1
 convert_rows  1 (typical)                       1
 convert_full  3 corners                         1
@@ -41,6 +41,10 @@ former single deck reset the circuit before each transient, so the runs are the 
 At typical the split runs and the former deck gave the same table to every printed digit, and the
 same figures.
 
+The linearity bench is a command in the same way. Each of its 17 levels is one ngspice run of
+the linearity deck, four side by side, and the command prints the worst comparator delay that the
+former deck printed.
+
 The convert_rows and convert_full decks run at a 1.5 ns maximum step with KLU, as found in
 "Time step of the core conversions" (section Conversion decks). The power decks and the wake deck
 save only the nodes that their measures read.
@@ -50,8 +54,9 @@ Measured run times
 
 Each bench was run alone with ``signoff sim signoff/fatramp.toml BENCH --corner CORNER`` under
 ``/usr/bin/time``, on this machine while other work shared its cores, so a wall time is only a
-guide. CPU is the user time of signoff and of every process that it started. The wake runs were
-made with ``WAKE_PROCESSES=2``.
+guide. CPU is the user time of signoff and of every process that it started. The wake and
+linearity runs after the change were made with two ngspice runs side by side
+(``WAKE_PROCESSES=2``, ``LINEARITY_PROCESSES=2``).
 
 ============  =========  ==========  ===========  ==========  ===========
 bench         corner     CPU before  wall before  CPU after   wall after
@@ -60,13 +65,18 @@ power         typical    4049 s      2201 s       1867 s      945 s
 wake          typical    576 s       659 s        559 s       301 s
 wake          slow_cold                           730 s       402 s
 wake          fast_hot                            514 s       266 s
+linearity     typical    436 s       451 s        419 s       231 s
 convert_full  typical    214 s       226 s        186 s       234 s
-convert_rows  typical                             562 s       657 s
+convert_rows  typical    614 s       650 s        562 s       657 s
 ============  =========  ==========  ===========  ==========  ===========
 
-The wake bench before the change is the former single deck, rerun on the same netlists. Its runs
-took 25 s to 34 s each after a 1 us power-down and 55 s to 66 s after a 50 us power-down at
-typical, so five side by side finish in about 130 s.
+The wake bench before the change is the former single deck, rerun outside signoff on the same
+netlists, and its times are those of ngspice alone, as are those of convert_rows before the change.
+The split wake runs took 25 s to 34 s each after a 1 us power-down and 55 s to 66 s after a 50 us
+power-down at typical, so five side by side finish in about 130 s. The split linearity runs took
+about 25 s each, so four side by side finish in about 2 minutes. The former linearity deck and the
+split runs gave the same table of time outputs, and the same INL (0.2153 LSB), gain and comparator
+delay.
 
 Whole run
 ---------
@@ -85,16 +95,16 @@ wake          26.2    26.2
 linearity     21.5    21.5
 matching      17.9    17.9
 convert_full  9.9     8.6
-convert_rows  8.7     8.7
+convert_rows  8.7     8.0
 the rest      13.3    13.3
-total         222.8   187.1
+total         222.8   186.4
 ============  ======  ========
 
-Scaled to the 215 CPU-minutes of the whole run, that gives about 181 CPU-minutes, still above
-the 140 that the architecture allows. The counting deck of the power bench no longer sets the end
-of the run, and the wake bench takes about 2 minutes of wall time per corner in place of about 9.
-On 8 cores the run should take about 30 minutes, set by its CPU time and by the faults, which run
-after the rows. On 2 cores it would take about 95 minutes.
+Scaled to the 215 CPU-minutes of the whole run, that gives about 180 CPU-minutes, still above the
+140 that the architecture allows. The counting deck of the power bench no longer sets the end of
+the run, and the wake and linearity benches take about 2 minutes of wall time per corner in place
+of about 9 and 7. On 8 cores the run should take about 30 minutes, set by its CPU time and by the
+faults, which run after the rows. On 2 cores it would take about 95 minutes.
 
 Left as they were
 -----------------

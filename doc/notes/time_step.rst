@@ -52,9 +52,10 @@ At 3 ns the step is longer than the 2 ns phase of the clock, the co-simulated lo
 and the row's code is never latched. Both decks run at 1.5 ns with KLU. The coarser 1.9 ns step
 moves error_pct by 0.011 against a tenth of its margin of 2.58 % FS (0.26), and the code not at
 all. The three-row deck of convert_rows gave a worst_error_pct of 2.422 at 1 ns (the CI run of
-commit cb5c09c), 2.439 at 1.5 ns (562 s of CPU) and 2.452 at 1.9 ns (529 s), with the codes 67,
-574 and 958 in order and valid at both new steps. The convert_over deck already ran at 1.9 ns with
-KLU, where every row codes the clamped 1023, and was not studied again.
+commit cb5c09c, and again here in 614 s of CPU without KLU), 2.439 at 1.5 ns (562 s of CPU) and
+2.452 at 1.9 ns (529 s), with the codes 67, 574 and 958 in order and valid at both new steps. The
+convert_over deck already ran at 1.9 ns with KLU, where every row codes the clamped 1023, and was
+not studied again.
 
 Logic decks of the power bench
 ------------------------------
