@@ -63,9 +63,9 @@ Logic decks of the power bench
 The logic decks keep the 1 ns maximum step. Between clock edges the step is already set by the
 edges of the 1,600 transistors, not by the maximum step. A 2 ns maximum step on a 28-cycle copy of
 the counting deck (569 s, a counting current of 59.99 uA over cycles 10 to 26) took 2.85 s of CPU
-per simulated ns against 2.33 s for the 44-cycle deck at 1 ns, so a coarser step saves nothing. With reltol raised from 1e-4 to 1e-3, and separately with
-method=trap in place of gear, the counting deck stopped before 8 ns with "timestep too small" on
-node EN.
+per simulated ns against 2.33 s for the 44-cycle deck at 1 ns, so a coarser step saves nothing.
+With reltol raised from 1e-4 to 1e-3, and separately with method=trap in place of gear, the
+counting deck stopped before 8 ns with "timestep too small" on node EN.
 
 Wake
 ----
