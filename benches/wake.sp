@@ -21,8 +21,10 @@ iref VDD IREF {73n*iref_scale}
 * row control through 1 kohm, cycles after the signal sample as in the row
 * the run starts inside the previous row (active=1) or in power-down (active=0); SAM and AZ stay
 * asserted through power-down as the sequencer drives them, so no node floats in the operating point
+* A previous row is past its column hold, so SAM starts low there and rises with its end; with EN
+* and SAM both high the column sink's held gates would float in the operating point.
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vsam sams 0 pwl(0 {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
+vsam sams 0 pwl(0 {vdd*(1-active)} 20n {vdd*(1-active)} {20n+tr} {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
 vaz azs 0 pwl(0 {vdd} {ts} {vdd} {ts+tr} 0
 + {at(signal_window_end)} 0 {at(signal_window_end)+tr} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+tr} 0)
 vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {at(clear_pixel_start)} 0 {at(clear_pixel_start)+tr} {vdd}
