@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Average column power: one analog row of the column and three phases of the column logic, side by side."""
+"""Average column power: one analog row of the column, the same row block by block, and three phases of the column logic, side by side."""
 
 import os
 import pathlib
@@ -60,9 +60,10 @@ def main():
     if missing := [str(path) for path in logic if not path.is_file()]:
         sys.exit(f"power: {', '.join(missing)} missing; run make synth")
 
-    # the logic phases are slow at transistor level, so all four runs go side by side;
+    # the logic phases are slow at transistor level, so all five runs go side by side;
     # logic_supply comes from the run's netlist
-    runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp")}
+    runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp"),
+            "blocks": start(folder, "blocks", [header, netlist], "power_blocks.sp")}
     for phase in PHASES:
         runs[phase] = start(folder, phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
     places = finish(runs)
@@ -76,7 +77,8 @@ def main():
             values["logic_stopped"] = logic["logic_stopped"]
             values["logic_wake"] = logic["logic_wake"]
             settle = logic["vddc_settle_ns"]
-    power_post.report(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]))
+    blocks = power_post.read_phases(places["blocks"] / "power_blocks.txt", power_post.BLOCK_NAMES)
+    power_post.report(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]), blocks)
     print(f"vddc_settle_ns = {settle:.1f}")
 
 

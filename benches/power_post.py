@@ -18,6 +18,18 @@ DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd", "header_vdd"]
 ROW_NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s"]
 LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped", "logic_wake"]
 NAMES = ROW_NAMES + LOGIC_NAMES
+# supply currents of each block in benches/power_blocks.sp; the line is the pixel's supply, which
+# carries the column sink's current, and the sink's own, which carries its replica
+BLOCKS = {
+    "line": [("line_vddh", "vddh"), ("sink_vddh", "vddh")],
+    "shifters": [("shifters_vddh", "vddh"), ("shifters_vdd", "vdd")],
+    "amplifier": [("amplifier_vdd", "vdd")],
+    "discharge": [("discharge_vdd", "vdd")],
+    "bias": [("bias_vdd", "vdd")],
+    "comparator": [("comparator_vdd", "vdd")],
+    "row_drivers": [("row_vddh", "vddh"), ("row_vdd", "vdd")],
+}
+BLOCK_NAMES = [name for parts in BLOCKS.values() for name, _ in parts]
 
 
 def read_phases(path, names=NAMES):
@@ -48,6 +60,15 @@ def row_power(values, vdd, vddh):
     return analog, logic, counting
 
 
+def block_power(values, vdd, vddh):
+    """Power of each block in W, from its supply currents as ngspice gives them, negative when drawn."""
+    supply = {"vdd": vdd, "vddh": vddh}
+    power = {block: -sum(values[name] * supply[rail] for name, rail in parts) for block, parts in BLOCKS.items()}
+    if returned := [block for block, value in power.items() if value < 0]:
+        raise ValueError(f"{', '.join(returned)} delivers power over the row")
+    return power
+
+
 def powerdown_current(values):
     """Current drawn from every supply together, in A."""
     currents = [-values[name] for name in DOWN_NAMES]
@@ -56,12 +77,17 @@ def powerdown_current(values):
     return sum(currents)
 
 
-def report(values, vdd, vddh):
+def report(values, vdd, vddh, blocks=None):
     analog, logic, counting = row_power(values, vdd, vddh)
     print(f"counting_cycles = {counting:.1f}")
     print(f"analog_uw = {analog * 1e6:.2f}")
     print(f"logic_uw = {logic * 1e6:.2f}")
     print(f"avg_uw = {(analog + logic) * 1e6:.2f}")
+    if blocks is not None:
+        power = block_power(blocks, vdd, vddh)
+        for block, value in power.items():
+            print(f"block_{block}_uw = {value * 1e6:.2f}")
+        print(f"blocks_uw = {sum(power.values()) * 1e6:.2f}")
 
 
 def main():

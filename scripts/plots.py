@@ -28,7 +28,8 @@ LIMITS = ROOT / "signoff" / "fatramp.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "fatramp.toml"
 NOISE_PATHS = ["sampling", "column", "hold", "sink", "reference", "decision"]
 NOISE_NAMES = [f"{path}_uv" for path in NOISE_PATHS] + ["dark_uv", "full_scale_uv", "total_uv"]
-POWER_NAMES = ["counting_cycles", "analog_uw", "logic_uw", "avg_uw"]
+POWER_BLOCKS = ["line", "shifters", "amplifier", "discharge", "bias", "comparator", "row_drivers"]
+POWER_NAMES = ["counting_cycles", "analog_uw", "logic_uw", "avg_uw"] + [f"block_{block}_uw" for block in POWER_BLOCKS] + ["blocks_uw"]
 # printed with two decimals
 ROUNDING = 0.02
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -82,6 +83,11 @@ def read_power(path):
         raise ValueError(f"{path}: a part draws no power")
     if abs(figures["analog_uw"] + figures["logic_uw"] - figures["avg_uw"]) > ROUNDING:
         raise ValueError(f"{path}: analog and logic do not add up to the average")
+    blocks = [figures[f"block_{block}_uw"] for block in POWER_BLOCKS]
+    if any(value < 0 for value in blocks):
+        raise ValueError(f"{path}: a block draws negative power")
+    if abs(sum(blocks) - figures["blocks_uw"]) > ROUNDING * len(blocks):
+        raise ValueError(f"{path}: the blocks do not add up to their sum")
     return figures
 
 
@@ -358,21 +364,20 @@ def draw_noise(plt, run, data):
 
 def draw_power(plt, run, data):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    corners = list(data)
-    analog = [data[corner][0]["analog_uw"] for corner in corners]
-    logic = [data[corner][0]["logic_uw"] for corner in corners]
-    axes.bar(corners, analog, 0.5, color="tab:blue", label="analog column")
-    axes.bar(corners, logic, 0.5, bottom=analog, color="tab:orange", label="column logic")
-    for place, corner in enumerate(corners):
-        values = data[corner][0]
-        axes.text(place, values["avg_uw"] + 2, f"{values['avg_uw']:.1f} uW", ha="center", fontsize=8)
-        axes.text(place, values["analog_uw"] / 2, f"{values['analog_uw']:.1f}", ha="center", fontsize=8, color="white")
-        axes.text(place, values["analog_uw"] + values["logic_uw"] / 2, f"{values['logic_uw']:.1f}", ha="center", fontsize=8)
-    axes.axhline(150, color="0.5", linestyle="--", linewidth=0.8, label="limit")
-    axes.set_xlim(-1, len(corners))
+    corner = "typical" if "typical" in data else next(iter(data))
+    values = data[corner][0]
+    names = POWER_BLOCKS + ["logic"]
+    powers = [values[f"block_{block}_uw"] for block in POWER_BLOCKS] + [values["logic_uw"]]
+    colours = ["tab:blue"] * len(POWER_BLOCKS) + ["tab:orange"]
+    axes.bar(range(len(names)), powers, 0.6, color=colours)
+    for place, power in enumerate(powers):
+        axes.text(place, power + 1, f"{power:.1f}", ha="center", fontsize=8)
+    axes.set_xticks(range(len(names)), [name.replace("_", " ") for name in names], rotation=30, fontsize=8)
     axes.set_ylabel("average power per column (uW)")
-    axes.set_title("Power by block, 8 us row", fontsize=10)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.set_title(f"Power by block, 8 us row, {corner}: {values['avg_uw']:.1f} uW in all (limit 150)", fontsize=9)
+    axes.text(0.01, 0.97, f"analog blocks {values['blocks_uw']:.1f} uW on the schematic,\n"
+              f"{values['analog_uw']:.1f} uW on the extracted core; logic {values['logic_uw']:.1f} uW",
+              transform=axes.transAxes, ha="left", va="top", fontsize=7)
     axes.grid(True, axis="y", linewidth=0.3)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footnote(figure, run, {corner: view for corner, (_, view) in data.items()})

@@ -60,3 +60,31 @@ def test_powerdown_sum_and_sign():
         power_post.powerdown_current(dict(values, header_vdd=0.02e-6))
     with pytest.raises(KeyError):
         power_post.powerdown_current({k: v for k, v in values.items() if k != "header_vdd"})
+
+
+BLOCKS = {"line_vddh": -2e-6, "sink_vddh": -0.04e-6, "shifters_vddh": -0.1e-6, "shifters_vdd": -0.01e-6,
+          "amplifier_vdd": -8e-6, "discharge_vdd": -0.07e-6, "bias_vdd": -4.5e-6, "comparator_vdd": -15e-6,
+          "row_vddh": -0.08e-6, "row_vdd": -0.004e-6}
+
+
+def test_block_power_by_supply():
+    power = power_post.block_power(BLOCKS, 1.2, 3.3)
+    assert power["line"] == pytest.approx(2.04e-6 * 3.3)
+    assert power["amplifier"] == pytest.approx(8e-6 * 1.2)
+    assert power["shifters"] == pytest.approx(0.1e-6 * 3.3 + 0.01e-6 * 1.2)
+    # the two rails are not swapped: the line at 3.3 V is worth 2.75 times as much as at 1.2 V
+    assert power["line"] / (2.04e-6 * 1.2) == pytest.approx(3.3 / 1.2)
+
+
+def test_block_power_refuses_a_block_that_returns_power_or_is_missing():
+    with pytest.raises(ValueError):
+        power_post.block_power(dict(BLOCKS, comparator_vdd=15e-6), 1.2, 3.3)
+    with pytest.raises(KeyError):
+        power_post.block_power({k: v for k, v in BLOCKS.items() if k != "bias_vdd"}, 1.2, 3.3)
+
+
+def test_report_prints_blocks(capsys):
+    power_post.report(VALUES, 1.2, 3.3, BLOCKS)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["block_comparator_uw"]) == pytest.approx(18.0)
+    assert float(printed["blocks_uw"]) == pytest.approx(sum(power_post.block_power(BLOCKS, 1.2, 3.3).values()) * 1e6, abs=0.01)
