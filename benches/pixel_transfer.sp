@@ -18,6 +18,10 @@ ren en_src en 1k
 rsam sam_src sam 1k
 raz az_src az 1k
 xcol col iref en sam az 0 0 0 cmp vdd vddh 0 column
+* With EN and SAM high the column sink's gates are held. A bench inductor keeps each at its
+* replica's level in the operating point and the DC sweep, and leaves it held in the transient.
+lhc xcol.xsink.r xcol.xsink.c 1t
+lhg xcol.xsink.q xcol.xsink.g 1t
 ccmp cmp 0 5f
 ccol col 0 1p
 
