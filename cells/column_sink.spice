@@ -39,7 +39,7 @@ xcg G VSS cap_cmim w=13u l=13u $ 0.25 pF: the cascode gate moves the current onl
 * sink, 8 uA, cut at its cascode while EN is low and after the column hold
 * Below 7 uA the follower's tail into Cs and the auto-zeroed X left the line more than 0.39 mV short
 * at the signal sample.
-xms S C VSS VSS sg13_hv_nmos w=5.2u l=6u $ gm/id near 4 for low noise, about 450 x the replica
+xms S C VSS VSS sg13_hv_nmos w=7.2u l=6u $ gm/id near 4 for low noise, about 620 x the replica
 xmsc D G S VSS sg13_hv_nmos w=6u l=1u $ S near 0.6 V under G
 xmcut COL ENH E VSS sg13_hv_nmos w=2u l=0.45u $ a second cascode when COL nears VDDH
 xmoff E K D VSS sg13_hv_nmos w=2u l=0.45u $ as xmcut
