@@ -36,7 +36,10 @@ xpix COL RSTB SEL PD VDDH 0 pixel
 ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
-xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
+* The sink's SAMHB is tied low, as while SAM is high, also when the decisions open the sampling
+* switch. Cut as after the column hold, the sink would leave the line to the follower's leakage,
+* and the operating point failed at the crossed corners.
+xsink COL ICOL ENH ENHB 0 VDDH 0 column_sink
 
 * From wake to the column hold both sink gates are held on their capacitors, the hold switches
 * open. A bench inductor keeps each at its replica's level in the operating point and opens above

@@ -36,6 +36,7 @@ WINDOW_SPACING_S = RESET_WINDOW_START_S - SIGNAL_WINDOW_S
 SAMPLE_SPACING_S = RESET_SAMPLE_S - SIGNAL_SAMPLE_S
 FULL_SCALE_S = 1024 * CYCLE_S
 GAIN_FREQUENCY_HZ = 1e5
+GAIN_LIMIT = 2.0
 # a row in steady operation, and the first row after a long power-down
 CASES = {"steady": "", "first_row": "_first"}
 
@@ -92,6 +93,10 @@ def held_gates(hold, temperature):
             raise ValueError(f"hold capacitance of the {gate} is {capacitance}")
         ktc = math.sqrt(BOLTZMANN * temperature / capacitance)
         reset, full = hold[f"gain_{gate}_reset"], hold[f"gain_{gate}_full"]
+        # the sink's transconductance over the follower's: a larger figure means a failed operating point
+        if max(abs(reset), abs(full)) > GAIN_LIMIT:
+            raise ValueError(f"the line moves {max(abs(reset), abs(full)):g} V per V of the held {gate}, "
+                             "not a row's operating point")
         difference.append(ktc * abs(reset - full))
         offset.append(ktc * max(abs(reset), abs(full)))
     return measure.rss(difference), measure.rss(offset)

@@ -159,6 +159,9 @@ def test_held_gate_values_missing_or_garbled(white_spectra, tmp_path):
     (tmp_path / "hold_values.txt").write_text(text.replace("hold_gate_c = 1e-12", "hold_gate_c = 0"))
     with pytest.raises(ValueError):
         noise_post.main()
+    (tmp_path / "hold_values.txt").write_text(text.replace("gain_gate_full = -0.6", "gain_gate_full = 381.3"))
+    with pytest.raises(ValueError):
+        noise_post.main()
     (tmp_path / "hold_values.txt").write_text(text.replace("gain_gate_full = -0.6\n", ""))
     with pytest.raises(KeyError):
         noise_post.main()
