@@ -95,7 +95,9 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
    * - F12
      - The synthesized logic at transistor level over a whole row takes about 21 minutes.
      - minor
-     - The power bench runs at least 100 cycles of each phase and weights them by phase length.
+     - The power bench runs each clocked phase of the logic for 44 cycles, averages over the last
+       32 and weights them by phase length (``power_bench_runtime.rst`` compares this with 100
+       cycles).
      - power
    * - R1
      - Linearity and model benches that run only the signal conversion miss the second

@@ -78,3 +78,37 @@ remove the ICOL chain's noise from both samples, but the held charge leaks away 
 power-down, and the first row after it would start with no sink current. The wake row's case that
 starts in power-down holds the design to that, so a hold needs a refresh from the always-on
 reference before it can be taken. The row stays pending until then.
+
+Fix
+---
+
+The column sink's gates are now held on capacitors from wake to the column hold and track an
+always-on replica otherwise (``column_sink_hold.rst``). The ICOL device, the mirror and VBN no
+longer reach the line between the two samples. The noise bench holds the gates as the row does: a
+bench inductor keeps each at its replica's level in the operating point and cuts it off above
+0.2 Hz. The kT/C of the held gates is frozen before the first sample, so only the change of the
+line's response between the reset and full-scale levels enters the estimate (the ``hold`` path).
+The bench also gives the first row after a long power-down, with the gates at the level of the
+power-down operating point.
+
+``signoff sim signoff/fatramp.toml noise --corner typical,slow_cold,fast_hot`` on commit 039232b
+(schematic, uV rms, full scale):
+
+=========  ========  ======  ====  ====  =========  ========  =====
+corner     sampling  column  hold  sink  reference  decision  total
+=========  ========  ======  ====  ====  =========  ========  =====
+slow_cold  91.3      96.9    0.9   149.9 162.3      82.9      270.9
+typical    108.2     109.5   1.5   169.5 174.7      107.0     307.2
+fast_hot   127.4     124.2   2.5   191.5 184.3      152.8     354.5
+=========  ========  ======  ====  ====  =========  ========  =====
+
+The first row after a long power-down gives the same totals, because the replica's level does not
+depend on EN. The column path is 124 uV at fast_hot against its 110 uV line, as the sink now runs
+at 11 uA (``column_sink_hold.rst``), and the total stays within the 360 uV target.
+
+At the crossed corners the decisions' operating point failed (slow_hot_high) or fell back to a
+transient one (fs_high) once the sink was cut after the column hold, because the sampling switch
+is open there and the line then rests on the follower's leakage. The bench ties the sink's SAMHB
+low, as while SAM is high, so the line keeps its current in every configuration. A held gate's
+gain far above the sink's transconductance over the follower's (2 V/V) is now refused, since
+only a failed operating point gives one.

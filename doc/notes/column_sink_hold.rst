@@ -1,7 +1,7 @@
 Column sink with held gates
 ===========================
 
-The column sink draws its current through a cascode (xmsc, gate G) from xms (gate C). Both gates
+The column sink draws its current, 11 uA, through a cascode (xmsc, gate G) from xms (gate C). Both gates
 are driven by an always-on replica while the line does not matter, and held on capacitors while
 it does, from wake to the column hold at cycle 300. The replica's noise is then frozen before the
 first auto-zero sample and cancels between it and the hold, and the sink draws its current from
@@ -14,6 +14,7 @@ Circuit
 part                           what it does
 =============================  ===========================================================
 xcol1 to xcol8 (bias cell)     eight hv units of 0.3/10 um on IREF, about 9 nA into ICOL
+xms, xmsc                      the sink, 7.2/6 um under a 6/1 um cascode
 xmpr, xmpc, xmpq               hv PMOS mirror on VDDH: ICOL once into the cascode replica,
                                twice into the gate replica
 xmr1 to xmr16                  gate replica, one 0.3/160 um device at the sink's density
@@ -67,14 +68,34 @@ xms width     sink current  error at 500 ns
 5.6 um        8.67 uA       0.095 mV
 ============  ============  ================
 
-A first CLR window of 15 cycles made it worse (1.884 mV at 5.2 uA). xms is 5.2 um wide, near
-8 uA. ``signoff sim`` of column_line on d876d81 then gave 0.128 mV at typical, 0.093 mV at
-fast_hot and 0.106 mV at slow_cold.
+A first CLR window of 15 cycles made it worse (1.884 mV at 5.2 uA). With xms 5.2 um wide, near
+8 uA, ``signoff sim`` of column_line on d876d81 gave 0.128 mV at typical, 0.093 mV at fast_hot
+and 0.106 mV at slow_cold.
+
+Wake
+----
+
+The wake row at slow_cold then gave 462 ns (``signoff sim signoff/fatramp.toml wake --corner
+slow_cold`` on commit f1dc7ce), against the 450 ns target. Its long power-down case sets it: at
+the 350 ns delay the signal conversion was 7.9 LSB off, of which the line's 2.7 mV shortfall is
+3.5 LSB. The rest comes from X, which was still falling by about 8 mV every 50 ns at 300 ns after
+EN, because the amplifier's bias comes up more slowly after a long power-down. The recorded
+attempts on this row:
+
+1. Sink at 8 uA (xms 5.2 um), commit f1dc7ce: 462 ns at slow_cold, 348 and 397 ns for the 1 us
+   and 50 us power-downs.
+2. Sink at 11 uA (xms 7.2 um), deck copies of the same run's long power-down case at 350, 500 and
+   1500 ns: the line's shortfall fell to 1.5 mV and the conversion error to 5.1 LSB. Taken
+   (commit dec03ff): 443 ns at slow_cold and 345 ns at typical. Its column settling is 0.219 mV
+   at fast_hot, where the line now overshoots (``wake_line_settling.rst``).
+
+The remaining error is the amplifier's bias wake, which belongs to the core. The cut after the
+column hold keeps the 11 uA sink's cost to the first 300 cycles of the row.
 
 Power
 -----
 
-At 8 uA for the whole row the sink costs more than the ICOL chain saved. A deck copy of the power
+At 8 uA for the whole row the sink cost more than the ICOL chain saved. A deck copy of the power
 bench's analog row at typical on d876d81 drew 28.57 uA from VDD and 8.32 uA from VDDH on average,
 61.8 uW against the 56.8 uW of the run of cb5c09c, or about 115 uW with the column logic against
 the 110 uW target. The line does not matter after the column hold, so the sink is cut there
@@ -90,22 +111,22 @@ Held nodes at fast_hot
 
 The column line bench prints the steps of both held gates in its first row, which starts from
 the power-down operating point (``signoff sim signoff/fatramp.toml column_line --corner fast_hot``
-on commit 71cad2e):
+on commit dec03ff):
 
 ========================================  ===========  ============
 figure                                    gate C       cascode G
 ========================================  ===========  ============
-step 2 ns after wake (switch injection)   4.27 mV      6.67 mV
-step by the signal sample                 14.69 mV     55.97 mV
-droop from the sample to the hold         0.1 uV       6 uV
+step 2 ns after wake (switch injection)   5.26 mV      5.70 mV
+step by the signal sample                 19.64 mV     52.97 mV
+droop from the sample to the hold         0.1 uV       3 uV
 ========================================  ===========  ============
 
 The gate's further step after the opening comes from the sink's own channel as its source rises
-with the line. Both steps are the same in every row and only set the sink's current, 0.5 uA above
-the replica's ratio. The droop over the 700 ns between the samples is far below what moves the
+with the line. Both steps are the same in every row and only set the sink's current, about 0.9 uA
+above the replica's ratio. The droop over the 700 ns between the samples is far below what moves the
 line by 1 uV. In power-down the gates are driven by the replica, so a power-down of any length
-leaves them at the same level. The noise bench's kT/C of the held gates is 51 uV at the line as an
-offset of each row, and 1.3 uV in the difference of the samples (noise bench on 71cad2e,
+leaves them at the same level. The noise bench's kT/C of the held gates is 59 uV at the line as an
+offset of each row, and 2.5 uV in the difference of the samples (noise bench on 039232b,
 fast_hot).
 
 Start of a wake run inside a row
@@ -116,3 +137,13 @@ wake bench's two cases that start inside the previous row did exactly that, the 
 failed at slow_cold and the transient one left the bias unsettled, so those cases gave no
 crossing. The previous row is past its column hold at its end, so those cases now start with SAM
 low and raise it with the end of the row, as the sequencer does.
+
+Operating points with the gates held
+------------------------------------
+
+Every deck that starts with EN and SAM high holds the gates from its first instant, so nothing
+sets their level in the operating point. The pixel transfer bench did so, and each point of its
+DC sweep fell back to a transient operating point, which took it from half a minute to more than
+half an hour at slow_cold. It now keeps the gates at their replica's level through bench
+inductors, as the noise bench does. The stability, start-up and model DC decks tie SAMHB high,
+so the gates track their replica and the sink is cut, as after the column hold.

@@ -41,5 +41,7 @@ a separate recorded run.
 
 The figures above are of the column logic before it was split. The counting part and the output
 part that replaced it are described in column_logic_power.rst. In the CI run of commit cb5c09c the
-power bench's counting phase on them ran about 25 minutes on one core (README).
+power bench's counting phase on them ran about 25 minutes on one core. The logic decks now run
+44 cycles a phase and average the last 32, which ``power_bench_runtime.rst`` compares with the
+former 112-cycle decks.
 

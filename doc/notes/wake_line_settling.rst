@@ -323,3 +323,28 @@ and with that device the same command at every corner on commit cb5c09c gave 396
 (typical, slow_cold, fast_hot), reference gaps of at most 0.051 LSB and errors at 500 ns of at
 most -1.55 LSB. The matching row ran all 20 samples at slow_cold with it (offset sigma 0.363 LSB).
 
+
+Fix
+---
+
+The column sink's gates keep their level through power-down and are held from wake to the column
+hold (``column_sink_hold.rst``), so the sink draws its current from the first nanosecond of wake
+and the line settles from below on the follower alone. The clamp release still lifts X, but the
+line is far below its level then. The column line bench now runs each row once right after the
+long power-down of its operating point and once after 0.5 us of power-down.
+
+``signoff sim signoff/fatramp.toml column_line`` on commit dec03ff (sink at 11 uA), worst of the
+four cases, extracted core:
+
+=========  ==========
+corner     settle_mv
+=========  ==========
+typical    0.106
+slow_cold  0.096
+fast_hot   0.219
+=========  ==========
+
+At fast_hot the line now comes from above: it overshoots by about 0.5 mV at 300 ns and comes back
+with a tail near 100 ns, 0.13 mV above its level at the sample. With the sink at 8 uA the same
+bench gave 0.128, 0.106 and 0.093 mV, but the wake row at slow_cold was 462 ns against the 450 ns
+target.
