@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Endpoint INL of the time output, one ngspice run of benches/linearity.sp for each level."""
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVEL_LINE = ".param vin=0.4 vrst=1.9 t0=100n"
 RUN_NAMES = ["tdis1", "tdis2", "tsig", "trst", "tcross", "tdecide"]
 PROCESSES = int(os.environ.get("LINEARITY_PROCESSES", "4"))
-ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
 
 
 def deck(template, rig, includes, level):
@@ -32,13 +29,7 @@ def deck(template, rig, includes, level):
 
 def level_times(path):
     """Time output and comparator delay of one run, or None for each where a crossing is missing."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            values[words[0]] = float(words[2])
-    if missing := [name for name in RUN_NAMES if name not in values]:
-        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    values = measure.printed_values(path, RUN_NAMES)
     if min(values[name] for name in RUN_NAMES) <= 0 or values["tdecide"] <= values["tcross"]:
         return None, None
     return values["tsig"] - values["trst"], values["tdecide"] - values["tcross"]
@@ -60,14 +51,7 @@ def simulate(folder, header, netlist):
     rig = (ROOT / "benches" / "core_rig.sp").read_text()
 
     def one(index):
-        place = folder / f"level{index:02d}"
-        place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(deck(template, rig, [header, netlist], index * STEP_V))
-        with open(place / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL).returncode
-        if status or ERROR.search((place / "run.log").read_text()):
-            raise RuntimeError(f"ngspice failed; see {place / 'run.log'}")
+        place = measure.run_deck(folder / f"level{index:02d}", deck(template, rig, [header, netlist], index * STEP_V))
         return level_times(place / "linearity_level.txt")
 
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:

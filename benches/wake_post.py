@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Wake time from row conversions of benches/wake.sp, one ngspice run for each case and delay."""
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,7 +24,6 @@ POWER_DOWN = [("1u", 1), ("50u", 1), ("1u", 0)]
 CASE_LINE = ".param tpd=1u active=1 delay=500n"
 RUN_NAMES = ["tsig", "trst", "pds", "pdh", "cols", "colh"]
 PROCESSES = int(os.environ.get("WAKE_PROCESSES", "5"))
-ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
 
 
 def runs():
@@ -48,13 +45,7 @@ def deck(template, includes, case, delay_ns):
 
 def run_values(path):
     """The six measures of one run; a missing, short or garbled file fails."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            values[words[0]] = float(words[2])
-    if missing := [name for name in RUN_NAMES if name not in values]:
-        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    values = measure.printed_values(path, RUN_NAMES)
     return [values[name] for name in RUN_NAMES]
 
 
@@ -76,14 +67,7 @@ def simulate(folder, header, netlist):
     template = (ROOT / "benches" / "wake.sp").read_text()
 
     def one(run):
-        place = folder / f"{CASES[run[0]]}_{run[1]}ns"
-        place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(deck(template, [header, netlist, assemblies], *run))
-        with open(place / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL).returncode
-        if status or ERROR.search((place / "run.log").read_text()):
-            raise RuntimeError(f"ngspice failed; see {place / 'run.log'}")
+        place = measure.run_deck(folder / f"{CASES[run[0]]}_{run[1]}ns", deck(template, [header, netlist, assemblies], *run))
         return run_values(place / "wake_run.txt")
 
     order = runs()

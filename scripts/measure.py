@@ -5,6 +5,9 @@ with a ValueError, so a broken run never turns into a figure.
 """
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 LSB_V = 0.8 / 1024
 FULL_SCALE_CODES = 1024
@@ -157,3 +160,31 @@ def decode(bits_msb_first, vdd):
         else:
             raise ValueError(f"bit at {volts:g} V is neither 0 nor 1 at {vdd:g} V")
     return code
+
+
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
+
+
+def printed_values(path, names):
+    """The name = value lines that an ngspice print wrote, refusing a file without one of the names."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if missing := [name for name in names if name not in values]:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def run_deck(place, text):
+    """Writes run.sp into its own folder and runs ngspice there; a failed run raises."""
+    place = Path(place)
+    place.mkdir(exist_ok=True)
+    (place / "run.sp").write_text(text)
+    with open(place / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    if status or NGSPICE_ERROR.search((place / "run.log").read_text()):
+        raise RuntimeError(f"ngspice failed; see {place / 'run.log'}")
+    return place

@@ -134,3 +134,24 @@ def test_decode():
     assert measure.decode([1.2, 0, 0, 0, 0, 0, 0, 0, 0, 0], 1.2) == 512
     with pytest.raises(ValueError):
         measure.decode([1.2, 0.6, 0], 1.2)
+
+
+def test_printed_values_known_missing_and_garbled(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("tsig = 2.5e-06\ntrst = 6.0e-07\nnote line\n")
+    assert measure.printed_values(path, ["tsig", "trst"]) == {"tsig": 2.5e-06, "trst": 6.0e-07}
+    with pytest.raises(ValueError):
+        measure.printed_values(path, ["tsig", "cols"])
+    path.write_text("tsig = 2.5e-O6\n")
+    with pytest.raises(ValueError):
+        measure.printed_values(path, ["tsig"])
+    with pytest.raises(FileNotFoundError):
+        measure.printed_values(tmp_path / "absent.txt", ["tsig"])
+
+
+def test_run_deck_refuses_an_ngspice_error(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b) > out.txt\n.endc\n.end\n"
+    place = measure.run_deck(tmp_path / "good", deck)
+    assert measure.printed_values(place / "out.txt", ["v(b)"])["v(b)"] == pytest.approx(0.5)
+    with pytest.raises(RuntimeError):
+        measure.run_deck(tmp_path / "bad", "* broken\nr1 a 0 nothing\n.control\nop\n.endc\n.end\n")
