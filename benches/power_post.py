@@ -33,14 +33,7 @@ BLOCK_NAMES = [name for parts in BLOCKS.values() for name, _ in parts]
 
 
 def read_phases(path, names=NAMES):
-    values = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            values[words[0]] = float(words[2])
-    if missing := [name for name in names if name not in values]:
-        raise ValueError(f"{path}: no value for {', '.join(missing)}")
-    return values
+    return measure.printed_values(path, names)
 
 
 def row_power(values, vdd, vddh):
