@@ -8,7 +8,9 @@ vddh VDDH 0 {vddh}
 vcol COL 0 {vrst}
 von ON 0 {vdd}
 voff OFF 0 0
-* each column sink has SAMHB high, so its gates track the replica and none floats
+* each column sink's gates track the replica: SAMHB high in the enabled cores, as after the
+* column hold, and ENHB high in the powered-down one, whose SAMHB is low as in power-down, because
+* with both cuts open the node between them floats
 
 * auto-zeroed: X = Y
 iref1 VDD IREF1 {73n*iref_scale}
@@ -23,7 +25,7 @@ vxg xgain.x 0 0.8
 
 * powered down with the auto-zero switch closed, as before a row
 iref3 VDD IREF3 {73n*iref_scale}
-xsink3 COL ICOL3 0 VDDH VDDH VDDH 0 column_sink
+xsink3 COL ICOL3 0 VDDH 0 VDDH 0 column_sink
 xoff COL IREF3 ICOL3 OFF ON OFF OFF OFF CMP3 VDD 0 core
 
 * comparator with X at the auto-zero level and Y swept
