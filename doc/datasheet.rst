@@ -455,18 +455,8 @@ degrees of phase margin.
 Rows not met
 ------------
 
-These rows stand in ``signoff/pending``. Their figures are those of the run named in
-`Electrical characteristics`_. Where a note in ``doc/notes/`` records the attempts, it is named
-beside the row.
-
-==================  ================================================================  ==============================
-row                 cause                                                             note
-==================  ================================================================  ==============================
-noise               421.8 uV at fast_hot (368.8 at typical, 324.2 at slow_cold); the  column_line_noise
-                    line's change from the first auto-zero to the hold (253.7 uV)
-                    comes mostly from the ICOL device and the column sink's 1:8
-                    mirror
-column_settling     0.915 mV at fast_hot (0.682 at typical, 0.656 at slow_cold), all  wake_line_settling
-                    from the mid row; the sink comes up with ICOL after wake and the
-                    clamp release lifts X and the line, which then settles from above
-==================  ================================================================  ==============================
+No row of the column configuration stands in ``signoff/pending``. Noise and column settling, the
+two rows left open by the second landing, are met at every corner and at the crossed corners with
+the held column sink gates (``column_line_noise.rst``, ``wake_line_settling.rst``,
+``column_sink_hold.rst``). The stretch rows (wake within 200 ns, core area within 20,000 um2) gate
+nothing and are missed, as the table above shows.

@@ -17,8 +17,8 @@ one column with no pipeline stages.
   ──────┬──── COL ─────────────┘               ├──┤├── Cf ───────┤          │
         │                                      ├── AZ switch ────┤ CLR      │
    column_sink ◄── ICOL ── bias ◄── IREF       │                 │          │
-   (holds COL at VSS       │ VG VC1 VC2        │             [comparator] ◄─┘
-    in power-down)         └──────────► [discharge] ── I_DIS     │ CMP
+   (held gates, COL at     │ VG VC1 VC2        │             [comparator] ◄─┘
+    VSS in power-down)     └──────────► [discharge] ── I_DIS     │ CMP
                                                                  ▼
                   sequencer (array): EN SAM AZ OFS DIS CLR ──► column logic: sync,
                                                                counter, D[9:0], VALID
