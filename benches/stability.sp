@@ -18,13 +18,17 @@ vclr CLR 0 0
 vaz AZ 0 0
 
 * column at a mid level through the follower's 13 kohm, with the column sink on ICOL
-* SAMHB high keeps the sink's gates on their replica, so none floats in the operating point, and
-* cuts the sink as after the column hold; either way its output resistance is far above 13 kohm.
+* The sink draws its current with its gates held, as while SAM is high. A bench inductor keeps
+* each gate at its replica's level in the operating point and opens above 0.2 Hz. Cut as after the
+* column hold, the sink left its inner nodes without current, and the operating point at fast_hot
+* fell back to a transient one.
 vcol COL_SOURCE 0 1.5
 rcol COL_SOURCE CSB 13k
 ccol CSB 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
-xsink CSB ICOL ENH ENHB VDDH VDDH 0 column_sink
+xsink CSB ICOL ENH ENHB 0 VDDH 0 column_sink
+lhc xsink.r xsink.c 1t
+lhg xsink.q xsink.g 1t
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
 xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
