@@ -21,8 +21,10 @@ iref VDD IREF {73n*iref_scale}
 * row control through 1 kohm, cycles after the signal sample as in the row
 * the run starts inside the previous row (active=1) or in power-down (active=0); SAM and AZ stay
 * asserted through power-down as the sequencer drives them, so no node floats in the operating point
+* A previous row is past its column hold, so SAM starts low there and rises with its end; with EN
+* and SAM both high the column sink's held gates would float in the operating point.
 ven ens 0 pwl(0 {vdd*active} 20n {vdd*active} {20n+tr} 0 {tw} 0 {tw+tr} {vdd})
-vsam sams 0 pwl(0 {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
+vsam sams 0 pwl(0 {vdd*(1-active)} 20n {vdd*(1-active)} {20n+tr} {vdd} {at(column_hold)} {vdd} {at(column_hold)+tr} 0)
 vaz azs 0 pwl(0 {vdd} {ts} {vdd} {ts+tr} 0
 + {at(signal_window_end)} 0 {at(signal_window_end)+tr} {vdd} {at(sample_reset)} {vdd} {at(sample_reset)+tr} 0)
 vclr clrs 0 pwl(0 0 {tw} 0 {tw+tr} {vdd} {tclr} {vdd} {tclr+tr} 0 {at(clear_pixel_start)} 0 {at(clear_pixel_start)+tr} {vdd}
@@ -55,12 +57,10 @@ xpx COL RSTB SEL PD VDDH 0 pixel
 cline COL 0 1p
 
 xcol COL IREF EN SAM AZ OFS DIS CLR CMP VDD VDDH 0 column
-* A run that starts inside a row has EN and SAM high, so the column sink's gates are held and
-* nothing sets them in the operating point. A bench inductor keeps each at its replica's level
-* there and leaves it to the hold switches in the transient. With SAM low instead, CSB floated
-* and the operating point failed at fast_hot.
-lhc xcol.xsink.r xcol.xsink.c 1t
-lhg xcol.xsink.q xcol.xsink.g 1t
+* After the previous row's hold the line and CSB rest on leakage alone, and the operating point
+* failed at fast_hot. 1 Tohm from every node to ground gives them a level; its 1 pA per volt moves a
+* held node by less than 10 uV in a run.
+.option rshunt=1e12
 ccmp CMP 0 5f
 
 * phase times for the control section, which cannot read parameters, as the values of idle sources
