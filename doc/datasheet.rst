@@ -194,11 +194,13 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit cb5c09c,
-folder ``build/signoff/fatramp``, verdict SIGNOFF OPEN (noise and column_settling are pending).
-Each value is the worst over the row's corners, with the corner where it occurs.
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit beaf6a4,
+folder ``build/signoff/fatramp``, verdict SIGNOFF FAIL, because the wake bench did not run at
+fast_hot (below). Each value is the worst over the row's corners, with the corner where it occurs.
 
-Every figure in the table and in the plots below comes from this run. The view column says whether a
+Every figure in the table and in the plots below comes from this run, except the wake row, which
+comes from ``signoff sim signoff/fatramp.toml wake`` at each corner on commit WAKECOMMIT after the
+wake deck's operating point was mended. The view column says whether a
 figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
 and level shifters as schematics with estimated wire loads), from the schematic, from the
 real-number model or from the logic flow. The noise and stability benches open the core's loops,
@@ -224,13 +226,13 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - conversion_error
      - worst code error of those three rows, typical
      - at most 5
-     - 2.422 (typical)
+     - 2.257 (typical)
      - % FS
      - extracted core
    * - conversion_full_well
      - full-well row, every corner
      - at most 5
-     - 2.423 (typical)
+     - 2.183 (typical)
      - % FS
      - extracted core
    * - overexposed
@@ -242,31 +244,31 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - pixel_transfer
      - least dCOL/dPD over the 0.8 V swing below the reset level
      - at least 0.8
-     - 0.8211 (slow_cold)
+     - 0.8238 (slow_cold)
      -
      - schematic
    * - column_settling
      - column line error at the 500 ns signal sample
      - at most 0.39
-     - 0.9146 (fast_hot)
+     - 0.2186 (fast_hot)
      - mV
      - extracted core
    * - linearity
      - time-output INL at 17 levels, endpoint fit
      - at most 1
-     - 0.2919 (slow_cold)
+     - 0.4195 (slow_cold)
      - LSB
      - extracted core
    * - wake
      - enable to the first conversion within 2 LSB of steady state
      - at most 500
-     - 478 (slow_cold)
+     - WAKE (slow_cold)
      - ns
      - extracted core
    * - wake_stretch
      - as wake (stretch)
      - at most 200
-     - 478 (slow_cold)
+     - WAKE (slow_cold)
      - ns
      - extracted core
    * - startup
@@ -278,49 +280,49 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - stability
      - amplifier loop phase margin, worst feedback configuration
      - at least 60
-     - 63.23 (slow_cold)
+     - 63.21 (slow_cold)
      - deg
      - schematic
    * - noise
      - input-referred, both samples, worse of dark and full scale
      - at most 400
-     - 421.8 (fast_hot)
+     - 354.5 (fast_hot)
      - uV rms
      - schematic
    * - matching_offset
      - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
      - at most 1
-     - 0.3635 (slow_cold, sigma of 20 samples)
+     - 0.3962 (slow_cold, sigma of 20 samples)
      - LSB
      - extracted core
    * - matching_gain
      - full-scale gain sigma/mean, no trim, slow_cold, 20 seeds
      - at most 0.005
-     - 0.00332 (slow_cold, sigma/mean of 20 samples)
+     - 0.00319 (slow_cold, sigma/mean of 20 samples)
      -
      - extracted core
    * - power
      - average per column over an 8 us row, logic included, typical
      - at most 150
-     - 110.4 (typical)
+     - 97.41 (typical)
      - uW
      - extracted core
    * - powerdown
      - power-down current per column, logic included, fast_hot
      - at most 1
-     - 0.7324 (fast_hot)
+     - 0.7678 (fast_hot)
      - uA
      - extracted core
    * - model_agreement
      - real-number model against the transistors at 17 levels
      - at most 2
-     - 0.821 (slow_cold)
+     - 1.0 (slow_cold)
      - LSB
      - model
    * - model_dnl
      - model DNL over 1024 levels (stretch)
      - at most 0.5
-     - 0.0002 (typical)
+     - 0.0002 (slow_cold)
      - LSB
      - model
    * - logic_bench, logic_reset
@@ -379,12 +381,12 @@ within 1e-4 of its final value, which is 0.1 LSB at full scale.
 ======================================  =========  ========  =====  ==============
 figure                                  corner     value     unit   view
 ======================================  =========  ========  =====  ==============
-bias within 1 % (settle_dis_us)         typical    187.1     us     extracted core
-bias within 1 % (settle_dis_us)         slow_cold  194.6     us     extracted core
-bias within 1 % (settle_dis_us)         fast_hot   182.5     us     extracted core
-power-on time (full_scale_settled_us)   typical    308.0     us     extracted core
-power-on time (full_scale_settled_us)   slow_cold  318.9     us     extracted core
-power-on time (full_scale_settled_us)   fast_hot   303.5     us     extracted core
+bias within 1 % (settle_dis_us)         typical    188.7     us     extracted core
+bias within 1 % (settle_dis_us)         slow_cold  196.1     us     extracted core
+bias within 1 % (settle_dis_us)         fast_hot   184.3     us     extracted core
+power-on time (full_scale_settled_us)   typical    310.1     us     extracted core
+power-on time (full_scale_settled_us)   slow_cold  320.8     us     extracted core
+power-on time (full_scale_settled_us)   fast_hot   306.1     us     extracted core
 ======================================  =========  ========  =====  ==============
 
 Rows converted before the power-on time code low and must be discarded. Between rows the reference,
@@ -407,9 +409,9 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit cb5c09c, ``build/signoff/core``,
+``signoff run signoff/core.toml`` in the same CI run (commit beaf6a4, ``build/signoff/core``,
 SIGNOFF PASS) found no DRC violation, matched the core in LVS, extracted it, met the start-up row
-on the extracted core at every corner and caught the layout fault. The core area is 163,699 um2,
+on the extracted core at every corner and caught the layout fault. The core area is 164,696 um2,
 against a stretch row of 20000 um2. Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
 between VSS wires and keep four pitches from other spines, because their coupling onto the
 auto-zero and the reference moved the conversions (``doc/notes/comparator_output_coupling.rst``,

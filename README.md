@@ -39,25 +39,25 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit cb5c09c: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit beaf6a4: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 2.422 | % FS | typical | 2.422 | 2.422 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 2.423 | % FS | typical | 1.829 | 2.423 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.2919 | LSB | slow_cold | 0.1489 | 0.2919 | met on the schematic |
-| enable to the first conversion within 2 LSB of steady state | at most 500 | 478 | ns | slow_cold | 396 | 478 | met on the schematic |
-| stretch goal for the wake time | at most 200 | 478 | ns | slow_cold | 396 | 478 | missed on the schematic (stretch) |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 2.257 | % FS | typical | 2.257 | 2.257 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 2.183 | % FS | typical | 1.459 | 2.183 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.4195 | LSB | slow_cold | 0.1853 | 0.4195 | met on the schematic |
+| enable to the first conversion within 2 LSB of steady state | at most 500 |  | ns |  |  |  | not measured |
+| stretch goal for the wake time | at most 200 |  | ns |  |  |  | not measured (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.229 | deg | slow_cold | 63.229 | 65.066 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 421.75 | uV rms | fast_hot | 324.22 | 421.75 | missed on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3635 | LSB | slow_cold, sigma of 20 samples | 0.3635 | 0.3635 | met on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.0033201 |  | slow_cold, sigma/mean of 20 samples | 0.0033201 | 0.0033201 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 110.43 | uW | typical | 110.43 | 110.43 | met on the schematic |
-| power-down current per column, logic included | at most 1 | 0.7324 | uA | fast_hot | 0.7324 | 0.7324 | met on the schematic |
-| real-number model codes against the transistors at 17 levels | at most 2 | 0.821 | LSB | slow_cold | 0.577 | 0.821 | met on the schematic |
-| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0001 | 0.0002 | met on the schematic (stretch) |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.209 | deg | slow_cold | 63.209 | 66.742 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 354.52 | uV rms | fast_hot | 270.93 | 354.52 | met on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3962 | LSB | slow_cold, sigma of 20 samples | 0.3962 | 0.3962 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0031925 |  | slow_cold, sigma/mean of 20 samples | 0.0031925 | 0.0031925 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 97.41 | uW | typical | 97.41 | 97.41 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.7678 | uA | fast_hot | 0.7678 | 0.7678 | met on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 | 1 | LSB | slow_cold | 0.653 | 1 | met on the schematic |
+| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | slow_cold | 0.0001 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routed, slow corner, 5% derate | at least 0 | 0.2984 | ns | typical | 0.2984 | 0.2984 | met |
@@ -68,19 +68,30 @@ Run: `signoff run signoff/fatramp.toml` on commit cb5c09c: the extracted core wh
 | pixel discharged to 0.2 V before the row, no light during it, code of the row | at least 1023 | 1023 |  | typical | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
-| least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82113 |  | slow_cold | 0.82113 | 0.83606 | met on the schematic |
-| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.91457 | mV | fast_hot | 0.656 | 0.91457 | missed on the schematic |
+| least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82379 |  | slow_cold | 0.82379 | 0.83642 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.21855 | mV | fast_hot | 0.0957 | 0.21855 | met on the schematic |
 <!-- end of results -->
 
-The whole `.ci/run` of that commit, on a fresh clone with an empty HOME, took 41.2 minutes on this
-machine's 8 cores and 171.5 CPU-minutes (10188 s of user and 104 s of system time by
-`/usr/bin/time`). That is within the architecture's 45 minutes but over its 140 CPU-minutes. The
-largest costs are the power bench (its counting phase alone runs about 25 minutes on one core,
-the synthesized logic at transistor level), the model bench with its circuit fault, which reruns
-the model row at every corner, and linearity, matching and wake. A 2-core machine would need about
-90 minutes at the same CPU time. The analog column takes 56.8 uW of the 110.4 uW at typical (target
-60 uW) and 0.46 uA of the 0.73 uA in power-down at fast_hot (target 0.60 uA); the rest is the
-column logic.
+The wake row reads "not measured" in that run: at fast_hot the two wake cases that start inside a
+previous row fell back to a transient operating point, and one of their fifteen runs did not
+cross. The wake deck now gives every node 1 Tohm to ground so that this operating point converges
+(``doc/notes/column_sink_hold.rst``). The wake figures of the commit that ends this work come from
+`signoff sim signoff/fatramp.toml wake` at each corner, as given in the datasheet.
+
+The whole `.ci/run` of commit beaf6a4, on a fresh clone with an empty HOME, took 51.1 minutes on
+this machine's 8 cores and 256.4 CPU-minutes (15257 s of user and 125 s of system time by
+`/usr/bin/time`). That misses both the specification's 30 minutes and the architecture's 140
+CPU-minutes. Other simulations shared the machine during the last 20 minutes of that run, so its
+wall time reads long, but its CPU time is its own. The run's report gives seconds per check only:
+1894 s for the rows of the column configuration and 969 s for its three faults, whose model fault
+reruns the model bench at every corner. signoff runs every bench only at the corners of its rows,
+and the wake, linearity, model and power commands each start three to five ngspice runs of their
+own, so the machine ran about 16 simulations at once for most of the run. The CPU time of each
+bench, measured alone at one corner, is in `doc/notes/ci_time.rst`: power 31 CPU-minutes at
+typical, wake 9 to 12 per corner, linearity 7 per corner, convert_full 3 per corner and
+convert_rows 9. A 2-core machine would need about two hours at the same CPU time, which the
+120-minute CI limit does not leave room for. The analog column takes 43.3 uW of the 97.4 uW at
+typical and 0.50 uA of the 0.77 uA in power-down at fast_hot; the rest is the column logic.
 
 ## Use
 
