@@ -199,7 +199,7 @@ folder ``build/signoff/fatramp``, verdict SIGNOFF FAIL, because the wake bench d
 fast_hot (below). Each value is the worst over the row's corners, with the corner where it occurs.
 
 Every figure in the table and in the plots below comes from this run, except the wake row, which
-comes from ``signoff sim signoff/fatramp.toml wake`` at each corner on commit WAKECOMMIT after the
+comes from ``signoff sim signoff/fatramp.toml wake`` at each corner on commit 7fd91c3 after the
 wake deck's operating point was mended. The view column says whether a
 figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
 and level shifters as schematics with estimated wire loads), from the schematic, from the
@@ -262,13 +262,13 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - wake
      - enable to the first conversion within 2 LSB of steady state
      - at most 500
-     - WAKE (slow_cold)
+     - 433 (slow_cold)
      - ns
      - extracted core
    * - wake_stretch
      - as wake (stretch)
      - at most 200
-     - WAKE (slow_cold)
+     - 433 (slow_cold)
      - ns
      - extracted core
    * - startup

@@ -27,9 +27,9 @@ def verdicts(text):
     return found
 
 
-def main(cores):
+def main(cores, benches=BENCHES):
     names = corners()
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", str(cores),
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(names), "-j", str(cores),
                "--out", "build/crossed"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build").mkdir(exist_ok=True)
@@ -61,4 +61,4 @@ def main(cores):
 
 
 if __name__ == "__main__":
-    main(int(sys.argv[1]) if len(sys.argv) > 1 else 6)
+    main(int(sys.argv[1]) if len(sys.argv) > 1 else 6, sys.argv[2:] or BENCHES)

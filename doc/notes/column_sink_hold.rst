@@ -89,6 +89,14 @@ attempts on this row:
    (commit dec03ff): 443 ns at slow_cold and 345 ns at typical. Its column settling is 0.219 mV
    at fast_hot, where the line now overshoots (``wake_line_settling.rst``).
 
+In the CI run of commit beaf6a4 the two cases that start inside a previous row fell back to a
+transient operating point at fast_hot, because the line and CSB rest on leakage alone after the
+previous row's hold, and one run did not cross. Bench inductors on the held gates with SAM high
+at the start broke the transient instead (timestep too small at slow_cold and fast_hot). The deck
+now gives every node 1 Tohm to ground. ``signoff sim signoff/fatramp.toml wake`` on commit 7fd91c3
+gave 345 ns at typical, 433 ns at slow_cold and 345 ns at fast_hot, with no transient operating
+point in any of the 45 runs.
+
 The remaining error is the amplifier's bias wake, which belongs to the core. The cut after the
 column hold keeps the 11 uA sink's cost to the first 300 cycles of the row.
 
@@ -136,7 +144,7 @@ With EN and SAM both high at the start of a deck the held gates float in the ope
 wake bench's two cases that start inside the previous row did exactly that, the operating point
 failed at slow_cold and the transient one left the bias unsettled, so those cases gave no
 crossing. The previous row is past its column hold at its end, so those cases now start with SAM
-low and raise it with the end of the row, as the sequencer does.
+low and raise it with the end of the row, as the sequencer does (see Wake above for the rest).
 
 Operating points with the gates held
 ------------------------------------

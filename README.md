@@ -75,8 +75,9 @@ Run: `signoff run signoff/fatramp.toml` on commit beaf6a4: the extracted core wh
 The wake row reads "not measured" in that run: at fast_hot the two wake cases that start inside a
 previous row fell back to a transient operating point, and one of their fifteen runs did not
 cross. The wake deck now gives every node 1 Tohm to ground so that this operating point converges
-(``doc/notes/column_sink_hold.rst``). The wake figures of the commit that ends this work come from
-`signoff sim signoff/fatramp.toml wake` at each corner, as given in the datasheet.
+(``doc/notes/column_sink_hold.rst``). `signoff sim signoff/fatramp.toml wake` on commit 7fd91c3 then gave
+345 ns at typical, 433 ns at slow_cold and 345 ns at fast_hot (extracted core), against the 500 ns
+row; the datasheet carries these figures.
 
 The whole `.ci/run` of commit beaf6a4, on a fresh clone with an empty HOME, took 51.1 minutes on
 this machine's 8 cores and 256.4 CPU-minutes (15257 s of user and 125 s of system time by
