@@ -19,3 +19,15 @@ crossing, slow_hot_high (400.6 uV against 400 uV), and the column settling row m
 eight (0.33 to 2.73 mV, worst at slow_hot_high), for the causes in column_line_noise.rst and
 wake_line_settling.rst, and both rows stand in the pending list. No block stopped working at a
 crossing, so no crossing became a row of its own.
+
+Held column sink gates
+----------------------
+
+With the column sink's gates held from wake to the column hold, ``python3
+scripts/crossed_corners.py 8 column_line noise`` on commit cf5c9d3 ran the two rows that had missed
+at the crossings. Both are met at all eight: noise is at most 325.2 uV (slow_hot_high, 400.6 uV
+before) and the column line error at most 0.249 mV (fast_hot_passives_slow, 0.33 to 2.73 mV
+before). The record in doc/crossed_corners.rst now holds these two benches only. The other five
+benches of ``make crossed`` (pixel transfer, stability, start-up, linearity and full-well
+conversion) were not rerun at the crossings after the sink change; their last crossed figures
+are those of commit c1f8809, in the record's history.
