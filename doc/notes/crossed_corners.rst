@@ -25,9 +25,16 @@ Held column sink gates
 
 With the column sink's gates held from wake to the column hold, ``python3
 scripts/crossed_corners.py 8 column_line noise`` on commit cf5c9d3 ran the two rows that had missed
-at the crossings. Both are met at all eight: noise is at most 325.2 uV (slow_hot_high, 400.6 uV
-before) and the column line error at most 0.249 mV (fast_hot_passives_slow, 0.33 to 2.73 mV
-before). The record in doc/crossed_corners.rst now holds these two benches only. The other five
-benches of ``make crossed`` (pixel transfer, stability, start-up, linearity and full-well
-conversion) were not rerun at the crossings after the sink change; their last crossed figures
-are those of commit c1f8809, in the record's history.
+at the crossings, and ``make crossed``'s script with all seven benches then ran on commit 79cad05
+(``python3 scripts/crossed_corners.py 8``), which wrote the record now in doc/crossed_corners.rst.
+Noise is met at all eight crossings, at most 325.2 uV (slow_hot_high, 400.6 uV before), and the
+column line error at most 0.249 mV (fast_hot_passives_slow, 0.33 to 2.73 mV before). Linearity
+(0.344 LSB at fs_low), full-well conversion (2.44 % FS), stability (63.7 deg) and pixel transfer
+(0.823) are met at every crossing.
+
+The start-up bench gave no value at fast_hot_passives_slow: its operating point failed and so did
+the transient one that ngspice fell back to. It is met at the other seven crossings and at the
+three locked corners. The start-up deck ties the sink's SAMHB high, so the sink is cut and its
+inner nodes rest on leakage, the state that failed the stability and wake operating points at
+fast_hot; those benches now keep the sink's nodes defined, and the start-up deck, which the core's
+own configuration shares, is not yet changed. This crossing stays open.
