@@ -3,6 +3,9 @@
 .include $ROOT/cells/level_shifter.spice
 .include $ROOT/cells/column_sink.spice
 .option method=gear
+* The cut column sink's inner nodes rest on leakage, and the operating point failed at one crossed
+* corner. 1 Tohm from every node to ground gives them a level, 1 pA per volt against the 73 nA of IREF.
+.option rshunt=1e12
 
 * supplies ramp up in 1 us, EN follows them; with ramp=0 every source starts at its final value
 .param ramp=1
