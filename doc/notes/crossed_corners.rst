@@ -37,4 +37,9 @@ the transient one that ngspice fell back to. It is met at the other seven crossi
 three locked corners. The start-up deck ties the sink's SAMHB high, so the sink is cut and its
 inner nodes rest on leakage, the state that failed the stability and wake operating points at
 fast_hot; those benches now keep the sink's nodes defined, and the start-up deck, which the core's
-own configuration shares, is not yet changed. This crossing stays open.
+own configuration shares, was not changed when the record was written. The start-up deck now
+gives every node 1 Tohm to ground, as the wake deck does, and ``signoff sim corners/crossed.toml
+startup --corner fast_hot_passives_slow`` on commit 77ee408 met the row there (I_DIS within 1 % after
+195.9 us). The same command at the three locked corners gave the figures of the CI run of commit
+beaf6a4 to 0.1 us, and ``signoff run signoff/core.toml`` passed. The record itself still shows
+the run before this change.
