@@ -6,26 +6,26 @@ xmpc R ICOL VDDH VDDH sg13_hv_pmos w=0.6u l=10u $ twice xmpr into the gate repli
 xmpq Q ICOL VDDH VDDH sg13_hv_pmos w=0.3u l=10u $ 1:1 into the cascode replica
 
 * gate replica, the sink's current density at 24 nA: 16 units of 0.3/10 are one 0.3/160 device
-xmr1 R R r1 VSS sg13_hv_nmos w=0.3u l=10u
-xmr2 r1 R r2 VSS sg13_hv_nmos w=0.3u l=10u
-xmr3 r2 R r3 VSS sg13_hv_nmos w=0.3u l=10u
-xmr4 r3 R r4 VSS sg13_hv_nmos w=0.3u l=10u
-xmr5 r4 R r5 VSS sg13_hv_nmos w=0.3u l=10u
-xmr6 r5 R r6 VSS sg13_hv_nmos w=0.3u l=10u
-xmr7 r6 R r7 VSS sg13_hv_nmos w=0.3u l=10u
-xmr8 r7 R r8 VSS sg13_hv_nmos w=0.3u l=10u
-xmr9 r8 R r9 VSS sg13_hv_nmos w=0.3u l=10u
-xmr10 r9 R r10 VSS sg13_hv_nmos w=0.3u l=10u
-xmr11 r10 R r11 VSS sg13_hv_nmos w=0.3u l=10u
-xmr12 r11 R r12 VSS sg13_hv_nmos w=0.3u l=10u
-xmr13 r12 R r13 VSS sg13_hv_nmos w=0.3u l=10u
-xmr14 r13 R r14 VSS sg13_hv_nmos w=0.3u l=10u
-xmr15 r14 R r15 VSS sg13_hv_nmos w=0.3u l=10u
-xmr16 r15 R VSS VSS sg13_hv_nmos w=0.3u l=10u
+xmr1 R R r1 VSS sg13_hv_nmos w=0.3u l=10u $ string unit, the narrow unit of the bias strings
+xmr2 r1 R r2 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr3 r2 R r3 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr4 r3 R r4 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr5 r4 R r5 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr6 r5 R r6 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr7 r6 R r7 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr8 r7 R r8 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr9 r8 R r9 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr10 r9 R r10 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr11 r10 R r11 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr12 r11 R r12 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr13 r12 R r13 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr14 r13 R r14 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr15 r14 R r15 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
+xmr16 r15 R VSS VSS sg13_hv_nmos w=0.3u l=10u $ string unit
 
 * cascode replica, two diodes at the density of the old 0.5 uA pair
-xmq1 Q Q H VSS sg13_hv_nmos w=0.3u l=8u
-xmq2 H H VSS VSS sg13_hv_nmos w=0.3u l=8u
+xmq1 Q Q H VSS sg13_hv_nmos w=0.3u l=8u $ 1/40 of the 1.5/1 um diode of old, for 12 nA in place of 0.5 uA
+xmq2 H H VSS VSS sg13_hv_nmos w=0.3u l=8u $ as xmq1, puts S near 0.6 V under G
 
 * hold switches: both gates track the replica in power-down and after the column hold, and are
 * held from wake to the column hold, so the replica's noise is frozen between the two samples
