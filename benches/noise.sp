@@ -52,9 +52,9 @@ lhg HG xsink.g 1t
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
 * amplifier with its comparator load, the sink steered to the dump
-xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
+xamp CSB X Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
 xdis X DIS VG VC1 VC2 VDD 0 discharge
-xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
+xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN VDD 0 comparator
 cwx X 0 40f
 cwy Y 0 30f
@@ -70,7 +70,7 @@ ix 0 X dc 0 ac 0
 * a second sink on a bias of its own, its drain held at a typical X level, current read by a
 * noiseless transimpedance; sharing the main bias would hang a second gate on VG
 iref2 VDD IREF2 dc {73n*iref_scale} ac 0
-xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VBC2 VDD VDD 0 bias
+xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VCN2 VBC2 VDD VDD 0 bias
 cwvg2 VG2 0 20f
 vdis2 DIS2 0 {vdd}
 xdis2 SD DIS2 VG2 VC12 VC22 VDD 0 discharge

@@ -1,10 +1,14 @@
-.subckt amplifier CSB X Y AZ OFS CLR VBN EN VDD VSS
+.subckt amplifier CSB X Y AZ OFS CLR VBN VCN EN VDD VSS
 
-* common-source stage
-xmp Y X VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4 $ gm/id near 25 at 5 uA, vsg 0.44 V at slow_cold
-xmn Y VBN NS VSS sg13_lv_nmos w=12u l=2u ng=2 $ gm/id above 20, vdsat near 0.1 V at the lowest output
+* common-source stage, cascoded load
+* X sits off its auto-zero level by Y's swing over the gain. The sampled plate holds whatever X is at
+* the column hold, so a gain that changed with Y bowed the signal conversion; the cascode and the
+* 1 um input device keep the gain near 150 to 300 over the whole swing.
+xmp Y X VDD VDD sg13_lv_pmos w=64u l=1u ng=8 $ gm/id near 25 at 5 uA; 1 um for its output resistance near VDD - vsg
+xmnc Y VCN YN VSS sg13_lv_nmos w=24u l=0.5u ng=2 $ cascode, weak inversion; leaves Y 0.07 V of room at the lowest output at slow_cold
+xmn YN VBN NS VSS sg13_lv_nmos w=14u l=2u ng=2 $ 2.3 x the diode at a lower vds, about 5 uA; vds near 0.12 V under VCN
 
-* In power-down the load's 24 um leaked 120 nA at fast_hot with Y at VDD; the series switch
+* In power-down the load leaked 120 nA at fast_hot with Y at VDD; the series switch
 * stacks it off.
 xmns NS EN VSS VSS sg13_lv_nmos w=4u l=0.13u $ switch only, 2 mV at 5 uA
 

@@ -1,4 +1,4 @@
-.subckt bias IREF EN VG VC1 VC2 VBN VBC ICOL VDD VSS
+.subckt bias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD VSS
 
 * reference diode, IREF flows in at the top
 xmr1 IREF IREF mr_1 VSS sg13_hv_nmos w=4.2u l=10u $ one string of 18 units: a quarter of the sink, same area
@@ -96,9 +96,10 @@ xbr NB IREF VSS VSS sg13_hv_nmos w=1u l=2u $ about 20 x IREF; 2 um2 of gate, bec
 xen PB EN NB VSS sg13_lv_nmos w=0.5u l=0.13u $ switch only
 xpu PB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks PB at VDD while EN is low
 xpb0 PB PB VDD VDD sg13_lv_pmos w=2u l=4u $ gm/id near 8 for low noise, gate still small for a fast start
-xpbn VBN PB VDD VDD sg13_lv_pmos w=2.7u l=4u $ 1.35 x xpb0, 2 uA into xdn for 5 uA in the amplifier
+xpbn VCN PB VDD VDD sg13_lv_pmos w=2.7u l=4u $ 1.35 x xpb0, 2 uA through xrcn into xdn
+xrcn VCN VBN VSS rppd w=0.5u l=87u $ 45 kohm: VCN sits 90 mV over VBN, the load's vds under its cascode
 xpbc VBC PB VDD VDD sg13_lv_pmos w=1.6u l=4u $ 0.8 x xpb0, about 15 uA in the comparator
-xdn VBN VBN VSS VSS sg13_lv_nmos w=6u l=2u $ half of the amplifier load, so the bias noise is doubled only once
+xdn VBN VBN VSS VSS sg13_lv_nmos w=6u l=2u $ the load mirror's diode at 2 uA
 xdc VBC VBC VSS VSS sg13_lv_nmos w=1u l=1u $ comparator tail unit
 xoffn VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the load off
 xoffc VBC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off

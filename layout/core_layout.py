@@ -130,7 +130,7 @@ def discharge():
 def bias():
     b = "bias"
     # PC ran beside EN and NB, whose edges at wake moved the discharge cascodes for microseconds
-    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VBC", "ICOL", "VDD", "VSS"],
+    block = Block("bias", ["IREF", "EN", "VG", "VC1", "VC2", "VBN", "VCN", "VBC", "ICOL", "VDD", "VSS"],
                   shielded=["VG", "IREF", "PC", "VC1", "VC2"])
 
     # cascode bias strings
@@ -171,7 +171,7 @@ def bias():
         n(b, "xpc2", "p_1_2", "VC2", "PC", "VDD"),
         n(b, "xpu", "p_0p3_0p13", "PB", "EN", "VDD"),
         n(b, "xpb0", "p_2_4", "PB", "PB", "VDD"),
-        n(b, "xpbn", "p_2p7_4", "VBN", "PB", "VDD"),
+        n(b, "xpbn", "p_2p7_4", "VCN", "PB", "VDD"),
         n(b, "xpbc", "p_1p6_4", "VBC", "PB", "VDD"),
         n(b, "xip", "p_0p6_0p13", "ENB", "EN", "VDD"),
     ], well="n", taps="n")
@@ -179,18 +179,20 @@ def bias():
         resistor(f"{b}_xrf1", part("rppd_filter"), "IREF", "RF"),
         resistor(f"{b}_xrf2", part("rppd_filter"), "RF", "VG"),
         capacitor(f"{b}_xcf", part("cap_filter"), "VG", "VSS"),
+        resistor(f"{b}_xrcn", part("rppd_cascode"), "VCN", "VBN"),
     ])
     return build_block(block)
 
 
 def amplifier(swaps=()):
     b = "amp"
-    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "EN", "VDD", "VSS"], shielded=["CSB"])
+    block = Block("amplifier", ["CSB", "X", "Y", "AZ", "OFS", "CLR", "VBN", "VCN", "EN", "VDD", "VSS"], shielded=["CSB"])
     array, _ = capacitor_array.build(LIBRARY, part("cap_unit"), swaps=swaps)
 
     # transistors, kept to two short rows so that a changed device is a local edit
     block.row([
-        n(b, "xmn", "n_12_2_x2", "Y", "VBN", "NS"),
+        n(b, "xmnc", "n_24_0p5_x2", "Y", "VCN", "YN"),
+        n(b, "xmn", "n_14_2_x2", "YN", "VBN", "NS"),
         n(b, "xmns", "n_4_0p13", "NS", "EN", "VSS"),
         n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "YC"),
         n(b, "xclx", "n_2_1", "YC", "X", "VSS"),
@@ -200,7 +202,7 @@ def amplifier(swaps=()):
         n(b, "xo2n", "n_0p6_0p13", "OFSQ", "OFSN", "VSS"),
     ])
     block.row([
-        n(b, "xmp", "p_32_0p5_x4", "Y", "X", "VDD"),
+        n(b, "xmp", "p_64_1_x8", "Y", "X", "VDD"),
         n(b, "xazp", "p_8_0p13", "X", "AZB", "Y"),
         n(b, "xa1p", "p_1_0p13", "AZB", "AZ", "VDD"),
         n(b, "xo1p", "p_0p6_0p13", "OFSN", "OFS", "VDD"),
