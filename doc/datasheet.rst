@@ -366,8 +366,10 @@ its clock input.
 
 .. image:: plots/power.png
 
-``make plots`` draws these five pictures from ``build/signoff/fatramp``, or from another run folder
-given as ``RUN=folder``. Each picture names its run and view at its foot.
+``make plots`` draws these five pictures from the whole run in ``build/signoff/fatramp``, or in
+another folder given as ``RUN=folder``. It draws nothing from a run whose verdict is not SIGNOFF
+PASS or from a ``signoff sim`` folder. Each picture names the run's configuration, commit and view
+at its foot.
 
 Power-on
 --------

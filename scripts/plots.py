@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the bench results of one signoff run folder.
+"""Datasheet plots from the bench results of one whole signoff run that reads SIGNOFF PASS.
 
-The folder is either a whole `signoff run` (it holds report.json) or a `signoff sim --out` folder.
-Every input is read and checked before the first plot is drawn, so a missing or broken file
-leaves doc/plots/ as it was.
+Each plot names the run's configuration and commit. Every input is read and checked before the
+first plot is drawn, so a refused run or a missing or broken file leaves doc/plots/ as it was.
 """
 
 import argparse
 import hashlib
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -204,40 +202,41 @@ def find_commit(inputs, root=ROOT, depth=300):
 
 
 class Run:
-    """A signoff run folder, its name for the figures, and its bench folders."""
+    """A passing whole signoff run, its name for the figures, and its bench folders."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, root=ROOT):
         self.folder = pathlib.Path(folder)
         if not self.folder.is_dir():
             raise ValueError(f"{self.folder}: no such folder")
-        if not (self.folder / "spec").is_dir():
-            raise ValueError(f"{self.folder}: no spec/ folder, so not a signoff run or sim folder")
         report = self.folder / "report.json"
-        self.whole = report.exists()
-        shown = os.path.relpath(self.folder.resolve(), ROOT) if self.folder.resolve().is_relative_to(ROOT) else str(self.folder)
-        if self.whole:
-            try:
-                data = json.loads(report.read_text())
-                verdict, inputs = data["verdict"], data["inputs"]
-            except (json.JSONDecodeError, KeyError, TypeError) as error:
-                raise ValueError(f"{report}: garbled ({error})") from None
-            if not isinstance(inputs, dict) or not isinstance(verdict, str):
-                raise ValueError(f"{report}: garbled (verdict or inputs)")
-            commit = data.get("commit") or find_commit(inputs)
-            self.label = f"run {shown}, " + (f"commit {commit[:10]}" if commit else "no commit matches its inputs") + f", {verdict}"
-        else:
-            self.label = f"signoff sim folder {shown}, no verdict"
+        if not report.is_file():
+            raise ValueError(f"{self.folder}: no report.json, so not a whole signoff run (a signoff sim folder is not drawn)")
+        try:
+            data = json.loads(report.read_text())
+            name, verdict, inputs, not_run = data["name"], data["verdict"], data["inputs"], data["not_run"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{report}: garbled ({error})") from None
+        if not (isinstance(name, str) and isinstance(verdict, str) and isinstance(inputs, dict) and isinstance(not_run, list)):
+            raise ValueError(f"{report}: garbled (name, verdict, inputs or not_run)")
+        if verdict != "PASS" or not_run:
+            left = f", {len(not_run)} checks not run" if not_run else ""
+            raise ValueError(f"{report}: verdict {verdict}{left}; only a whole run that reads SIGNOFF PASS is drawn")
+        configuration = f"signoff/{name}.toml"
+        if not (root / configuration).is_file():
+            raise ValueError(f"{report}: run of configuration {name}, but {configuration} is not in this clone")
+        commit = find_commit(inputs, root)
+        if not commit:
+            raise ValueError(f"{report}: no commit of this clone holds the run's inputs")
+        if not (self.folder / "spec").is_dir():
+            raise ValueError(f"{self.folder}: no spec/ folder, so no bench ran here")
+        self.label = f"{configuration}, commit {commit[:7]}, SIGNOFF PASS"
 
     def corners(self, bench, row):
-        """The corner folders of a bench: every corner of its row in a whole run, the ones present otherwise."""
+        """The corner folders of a bench, one for every corner of its row."""
         place = self.folder / "spec" / bench
-        wanted, known = corners_of(row)
+        wanted, _ = corners_of(row)
         if not place.is_dir():
             raise ValueError(f"{place}: no such folder, so bench {bench} did not run here")
-        if not self.whole:
-            wanted = [name for name in known if (place / name).is_dir()]
-            if not wanted:
-                raise ValueError(f"{place}: no corner folder")
         missing = [name for name in wanted if not (place / name).is_dir()]
         if missing:
             raise ValueError(f"{place}: no folder for {', '.join(missing)}")
@@ -405,7 +404,7 @@ def draw(run, data, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", nargs="?", default="build/signoff/fatramp", help="signoff run or sim folder")
+    parser.add_argument("run", nargs="?", default="build/signoff/fatramp", help="folder of a whole signoff run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--only", help=f"plots to draw, with commas between them, of {','.join(PLOTS)}")
     args = parser.parse_args(argv)

@@ -28,7 +28,11 @@ def column_wake_rows(step_mv=4.0, rise_s=1.5e-6):
     return "\n".join(rows) + "\n"
 
 
-def make_run(folder, corners=("typical",), whole=False):
+PASSING = {"name": "fatramp", "verdict": "PASS", "not_run": [], "inputs": {"benches/linearity.sp": "0" * 64}}
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+
+def make_run(folder, corners=("typical", "slow_cold", "fast_hot"), report=PASSING):
     for corner in corners:
         place = folder / "spec" / "column_line" / corner
         place.mkdir(parents=True)
@@ -40,9 +44,14 @@ def make_run(folder, corners=("typical",), whole=False):
             place.mkdir(parents=True)
             shutil.copy(CASES / source, place / name)
             (place / "cells.spice").write_text((SCHEMATIC if bench == "noise" else EXTRACTED).format(bench=bench))
-    if whole:
-        (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {}}))
+    if report is not None:
+        (folder / "report.json").write_text(json.dumps(report))
     return folder
+
+
+@pytest.fixture
+def known_commit(monkeypatch):
+    monkeypatch.setattr(plots, "find_commit", lambda inputs, root: COMMIT if inputs == PASSING["inputs"] else None)
 
 
 def test_inl_of_a_bow_both_signs():
@@ -135,40 +144,63 @@ def test_missing_inputs_fail(tmp_path, reader):
         reader(tmp_path / "absent.txt")
 
 
-def test_sim_folder_gives_every_plot_with_run_and_view(tmp_path, capsys):
-    run = make_run(tmp_path / "sim")
+def test_passing_run_gives_every_plot_named_by_configuration_and_commit(tmp_path, capsys, known_commit):
+    run = make_run(tmp_path / "fatramp")
     out = tmp_path / "plots"
     assert plots.main([str(run), "--out", str(out)]) == 0
     for name in plots.PLOTS:
         path = out / f"{name}.png"
         assert 0 < path.stat().st_size < plots.SIZE_LIMIT
         assert path.read_bytes()[16:24] == (600).to_bytes(4, "big") + (400).to_bytes(4, "big")
+    assert plots.Run(run).label == "signoff/fatramp.toml, commit 0123456, SIGNOFF PASS"
     data = plots.collect(plots.Run(run), plots.PLOTS)
     assert data["transfer"]["typical"][1] == "extracted core"
     assert data["noise"]["typical"][1] == "schematic"
-    assert "no verdict" in capsys.readouterr().out
+    assert "from signoff/fatramp.toml, commit 0123456, SIGNOFF PASS" in capsys.readouterr().out
 
 
-def test_whole_run_missing_a_corner_fails_and_draws_nothing(tmp_path, capsys):
-    run = make_run(tmp_path / "whole", whole=True)
+@pytest.mark.parametrize("report, says", [
+    (None, "no report.json"),
+    (dict(PASSING, verdict="FAIL"), "verdict FAIL"),
+    (dict(PASSING, verdict="OPEN"), "verdict OPEN"),
+    (dict(PASSING, verdict="PARTIAL", not_run=["spec"]), "not run"),
+    (dict(PASSING, not_run=["faults"]), "not run"),
+    (dict(PASSING, name="elsewhere"), "signoff/elsewhere.toml"),
+    (dict(PASSING, inputs={"benches/linearity.sp": "1" * 64}), "no commit"),
+    ({key: value for key, value in PASSING.items() if key != "verdict"}, "garbled"),
+    (dict(PASSING, inputs=["benches/linearity.sp"]), "garbled"),
+])
+def test_run_that_is_not_a_passing_whole_run_is_refused(tmp_path, capsys, known_commit, report, says):
+    run = make_run(tmp_path / "run", report=report)
+    out = tmp_path / "plots"
+    assert plots.main([str(run), "--out", str(out)]) == 1
+    assert says in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_truncated_report_is_refused(tmp_path, capsys, known_commit):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text(json.dumps(PASSING)[:30])
+    assert plots.main([str(run), "--out", str(tmp_path / "plots")]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_whole_run_missing_a_corner_fails_and_draws_nothing(tmp_path, capsys, known_commit):
+    run = make_run(tmp_path / "whole", corners=("typical",))
     out = tmp_path / "plots"
     assert plots.main([str(run), "--out", str(out)]) == 1
     assert "slow_cold" in capsys.readouterr().err
     assert not out.exists()
 
 
-def test_garbled_file_or_report_fails_and_draws_nothing(tmp_path, capsys):
-    run = make_run(tmp_path / "whole", corners=("typical", "slow_cold", "fast_hot"), whole=True)
+def test_garbled_file_fails_and_draws_nothing(tmp_path, capsys, known_commit):
+    run = make_run(tmp_path / "whole")
     out = tmp_path / "plots"
     (run / "spec" / "noise" / "fast_hot" / "post.log").write_text("sampling_uv = 12\n")
     assert plots.main([str(run), "--out", str(out)]) == 1
     assert "post.log" in capsys.readouterr().err
     shutil.copy(CASES / "plots_noise_post.log", run / "spec" / "noise" / "fast_hot" / "post.log")
-    (run / "report.json").write_text('{"verdict": "OPEN", "inp')
-    assert plots.main([str(run), "--out", str(out)]) == 1
-    assert "report.json" in capsys.readouterr().err
     (run / "spec" / "wake" / "slow_cold" / "cells.spice").unlink()
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {}}))
     assert plots.main([str(run), "--out", str(out)]) == 1
     assert not out.exists()
 

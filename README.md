@@ -111,8 +111,9 @@ CI runs `.ci/run`, which calls both. These targets are not part of CI:
 | `make layout_png` | redraws doc/core_layout.png from that GDS |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst |
 | `make model_sweep` | runs the model bench at every corner with its 1024-level sweep and writes doc/model_sweep.rst |
-| `make plots` | draws the datasheet's plots into doc/plots/ from a whole signoff run (`RUN=folder`) |
- The EDA tools come with the machine image: ngspice 45, Icarus
+| `make plots` | draws the datasheet's plots into doc/plots/ from a whole signoff run that reads SIGNOFF PASS (`RUN=folder`) |
+
+The EDA tools come with the machine image: ngspice 45, Icarus
 Verilog, Yosys, OpenROAD with its flow (`$FLOW_HOME`) and the IHP SG13G2 kit (`$PDK_ROOT`).
 `signoff` is a required tool: it is the project's sign-off, and only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
