@@ -36,7 +36,7 @@ xsg2 G SAMHB Q VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
 xch C VSS cap_cmim w=25.8u l=25.8u $ 1 pF: kT/C and the switch's charge small against the sink's 0.2 V overdrive
 xcg G VSS cap_cmim w=13u l=13u $ 0.25 pF: the cascode gate moves the current only through xms's output resistance
 
-* sink, 8 uA, cut at its cascode while EN is low and after the column hold
+* sink, 11 uA, cut at its cascode while EN is low and after the column hold
 * Below 7 uA the follower's tail into Cs and the auto-zeroed X left the line more than 0.39 mV short
 * at the signal sample.
 xms S C VSS VSS sg13_hv_nmos w=7.2u l=6u $ gm/id near 4 for low noise, about 620 x the replica

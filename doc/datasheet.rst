@@ -63,7 +63,7 @@ cell           contents
 =============  ===========================================================================
 pixel          3T pixel, hv PMOS hard reset of the photodiode to VDDH, hv NMOS follower and
                select; the photodiode is a bench model
-column_sink    cascoded 8 uA hv sink whose gates are held from wake to the column hold and
+column_sink    cascoded 11 uA hv sink whose gates are held from wake to the column hold and
                track an always-on replica on ICOL otherwise; cut in power-down and after the
                column hold, holds COL at VSS in power-down
 sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
@@ -175,7 +175,7 @@ noise is frozen before the first sample, so it cancels in the difference of the 
 interval (cycles)          sink             gates C and G
 =========================  ===============  ==========================================
 power-down                 cut, COL at VSS  track the replica
-0 to 300                   on, 8 uA         held on 1 pF and 0.25 pF
+0 to 300                   on, 11 uA        held on 1 pF and 0.25 pF
 300 to the end of the row  cut after 70 ns  track the replica
 =========================  ===============  ==========================================
 

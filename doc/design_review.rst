@@ -115,7 +115,7 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
      - serious
      - CLR pulls Y, and X through the AZ switch, down while COL rises, then the PMOS input
        pulls them up to the auto-zero level.
-     - wake (case with CSB at VSS; the row is not met yet)
+     - wake (the long power-down case, which starts with CSB at VSS, every corner)
    * - R3
      - An overexposed pixel lifts COL by more than 2 V at the pixel reset. X rises above VDD,
        charge is lost through the AZ switch and the pixel codes about 900 instead of 1023.
@@ -131,8 +131,10 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
      - serious
      - The clear device's source goes through a pull-down driven by X (xclx), so it pulls hard
        while the column pushes X up and nearly lets go near the auto-zero level. The first CLR
-       window is shorter, the third ends at cycle 1535, and the column sink is back at 5 uA.
-     - wake (all cases, pending), power, overexposed, linearity, column_settling (pending)
+       window is shorter and the third ends at cycle 1535. The clamp no longer sets the column
+       sink's current, which is 11 uA for the wake row (``column_sink_hold.rst``).
+     - wake (all three cases, every corner), column_settling (column_line, every corner), power,
+       overexposed, linearity
    * - G2
      - The reset level of PD sat 0.17 to 0.29 V above VDDH, where the select NMOS clips COL near
        2.2 V: dCOL/dPD was 0.06 to 0.15, and a pixel 100 mV below reset coded about 9.
@@ -165,11 +167,12 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
      - serious
      - The bench drives the column from a selected pixel with the column sink fed from the bias
        cell's ICOL, and the sink copy has a bias of its own. The honest estimate showed the
-       column sink's 1:16 current mirror as the largest source. The column sink mirror runs in
-       strong inversion, and the sampling path takes only X's auto-zero level, since the line
-       enters through the column path. The row stays pending at fast_hot with five recorded
-       attempts (doc/notes/column_line_noise.rst).
-     - noise (every corner), pytest (known-answer referral)
+       column sink's current mirror as the largest source. The sampling path takes only X's
+       auto-zero level, since the line enters through the column path. The sink's gates are
+       held from wake to the column hold (J2), so the mirror's noise is frozen before the first
+       sample, and the row is met at every corner (``column_line_noise.rst``).
+     - noise (every corner, steady row and first row after a long power-down), crossed corners,
+       pytest (known-answer referral)
    * - G6
      - The wake reference was the conversion 1.5 us after the same wake, which reads a 1 us
        residue 37 % low, and only the signal window was compared.
@@ -270,8 +273,8 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
      - serious
      - The sink's gate and cascode gate track an always-on replica in power-down and are held on
        capacitors from wake to the column hold, so the sink draws its current from the first
-       nanosecond. The sink runs at 8 uA, because below 7 uA the follower's tail left the line
-       short at the sample.
+       nanosecond. The sink runs at 11 uA. Below 7 uA the follower's tail left the line short at
+       the sample, and 11 uA in place of 8 uA shortened the wake at slow_cold.
      - column_settling (column_line: mid and full-well rows, each after the power-down of the
        operating point and after 0.5 us), wake (three cases), crossed corners
    * - J2
