@@ -5,8 +5,10 @@ The plan was reviewed before design work by reading it against the requirements.
 below gives the failing case, its severity, the fix taken into the plan and the bench or test of
 this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
 from the review of the first landing, H1 to H5 from the review of the revised plan, J1 to J8 from
-the review of the second landing and K1 to K8 from the review of the plan that followed it. The
-column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their rows say so.
+the review of the second landing, K1 to K8 from the review of the plan that followed it, L1 to L5
+from the review of the third landing and M1 to M3 from the review of the plan revised after it.
+The column strip (J3, K6), the fast rows (K1 to K4, K7) and the stop latch (L3, M1, M2) are not
+built yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +374,85 @@ column strip (J3) and the fast rows (K1 to K4, K7) are not built yet, and their 
      - The fine DNL comes from the logic bench and the model. The README gives every bench's CPU
        time.
      - README (time of the whole run)
+   * - L1
+     - The README timed a failing whole run of beaf6a4 taken on cores shared with other
+       simulations. On an idle machine a clone of 25d7e5b passed in 26.1 minutes but used 159.7
+       CPU-minutes against the 140 of the plan, about 85 minutes of CI's 120 on a 2-core machine.
+       A core conversion took 12.0 s of CPU at reltol=1e-3 against 17.4 s at the project's 1e-4,
+       and 273 of the run's 276 ngspice runs reached their operating point only through gmin
+       stepping.
+     - serious
+     - The solver tolerance and options of each bench are set by a convergence study, as the
+       time steps were. A looser setting is taken only where it moves no printed figure by more
+       than a tenth of its margin. No corner, level or sample is dropped.
+     - README (time of a whole run of the final commit on an idle machine, with each bench's CPU
+       time), ``solver_tolerance.rst`` (being written)
+   * - L2
+     - The INL at slow_cold grew from 0.29 to 0.42 LSB as a smooth bow with its peak at
+       mid-scale. T_sig came 1.32 ns late there against its end points, although the charge held
+       on Cs and the comparator delay were linear in the input.
+     - serious
+     - The held CSB plate carries X's offset from its auto-zero level at the column hold into the
+       crossing, and that offset bent with Y because the amplifier's gain changed over its swing.
+       The amplifier's load is cascoded (xmnc, its gate VCN 90 mV above VBN from xrcn in the bias
+       cell) and the input device is 64/1 um, so the gain stays at 150 to 300 over the swing.
+       The target is 0.25 LSB of INL at every corner.
+     - linearity (every corner), crossed corners (``make crossed``),
+       ``signal_conversion_bow.rst``
+   * - L3
+     - T_rst at slow_cold moved by 0.94 ns (0.23 LSB) between dark and full-well signal levels.
+       The discharge ran on after its crossing until the window closed, so the reset auto-zero
+       started from a state of X and Y that depended on the signal.
+     - serious
+     - Not built yet: every conversion ends in the same state, because a stop latch in the
+       discharge cell steers I_DIS to the dump once the comparator has tripped (M1).
+     - linearity (spread of T_rst over its 17 levels, a project row of at most 0.2 ns at every
+       corner, not in the configuration yet), ``stop_latch.rst`` (being written)
+   * - L4
+     - The datasheet's column plot named a machine folder and a failed run at its foot.
+     - minor
+     - ``make plots`` draws only from a whole run whose verdict is SIGNOFF PASS and names the
+       run's configuration and commit, never its folder. A ``signoff sim`` folder or a failed,
+       partial or garbled run is refused.
+     - ``make plots`` on the final whole run, pytest (plots)
+   * - L5
+     - The datasheet and the column sink's comment gave an 8 uA sink after it had moved to
+       11 uA, G1 and G5 still called wake, column settling and noise pending, and neither the
+       README nor the pending list stated the missed stretch rows for wake and core area.
+     - minor
+     - The sink current and the G1, G5, J1 and R2 rows are corrected. The README's results and
+       timing, with every missed stretch row and its figure, are written from the final whole
+       run.
+     - reading the README, the datasheet and this table against the final whole run
+   * - M1
+     - A stop taken from the synchronized comparator in the column logic would need the 250 MHz
+       clock and the co-simulated logic in every core bench, which run clockless at a 4 or
+       10 ns step today, and would add 55 to 110 CPU-minutes.
+     - serious
+     - Not built yet: a clockless latch in the core beside the discharge cell's steering pair,
+       set by the comparator's rising edge while DIS is high and cleared while DIS is low, steers
+       I_DIS to the dump while it is set. DIS stays the window and the column logic is
+       unchanged, so no core bench needs the clock.
+     - linearity (T_rst spread, every corner), powerdown (fast_hot), README (time of the whole
+       run)
+   * - M2
+     - The model fault (output clear drawn long) is caught because the residue at the second
+       auto-zero depends on the signal level. Once every conversion ends in the same state that
+       residue is the same at every level, the model's fitted Q_AZ2 takes it up, and the fault
+       may no longer fail model_agreement.
+     - serious
+     - Not built yet: the fault is rerun on the changed circuit. If model_agreement no longer
+       catches it, another circuit fault whose effect the model's equations lack is planted, and
+       both runs are recorded.
+     - the model fault of fatramp.toml (``tests/faults/output_clear_long.patch``),
+       ``stop_latch.rst`` (being written)
+   * - M3
+     - A stop written onto DIS in the column logic would keep the signal window's stop flag into
+       the reset window, so the reset discharge would start a cycle late (1 LSB low in normal
+       rows, 4 codes in fast rows), or never if the flag ignored arming. The time benches take
+       their conversions from the column's own DIS and would not see it.
+     - serious
+     - None needed. The stop is taken in the core's latch (M1), which DIS low clears, and the
+       logic takes no stop. A stop ever moved into the logic must use the window gate's own
+       term, with a logic bench case in which equal times in both windows give D = PEDESTAL.
+     - moot with the latch of M1, the logic bench if a stop is ever taken into the logic
