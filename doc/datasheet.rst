@@ -4,9 +4,9 @@ Fatramp datasheet
 Fatramp is a 10-bit column converter for a CMOS image sensor on IHP SG13G2. It converts the
 difference between a 3T pixel's reset and signal levels into a code in one 8 us row, and powers
 down between rows. One column holds the sampling switch, the column sink, an auto-zeroed
-common-source amplifier with the Cs/Cf network, a double-cascoded discharge sink, an enable bias and
-a continuous-time zero-crossing comparator. The counter and the output latch are placed in the
-column logic, and an array-level sequencer drives every column.
+common-source amplifier with a cascoded load and the Cs/Cf network, a double-cascoded discharge
+sink, an enable bias and a continuous-time zero-crossing comparator. The counter and the output
+latch are placed in the column logic, and an array-level sequencer drives every column.
 
 The figures in this manual come from the run named in `Electrical characteristics`_, unless a
 figure names its own run.
@@ -33,6 +33,13 @@ The zero crossing does not depend on the amplifier gain or on the parasitic capa
 because the crossing happens when exactly the transferred charge has been drained. The reference
 current IREF scales with the MIM capacitance at each corner, as a switched-capacitor reference on
 the same layer would, so the V-T gain holds over process.
+
+A gain that changes with Y does move the crossing. At the column hold X sits off its auto-zero
+level by Y's offset divided by the gain, and the held CSB plate carries that offset into the
+crossing, so a gain that varied over Y's swing bowed the signal conversion. The amplifier's load is
+therefore cascoded and its input device is 1 um long. The open-loop gain is 150 to 300 over the
+swing at every corner, and X bends by at most 0.09 mV over Y's range at the hold (schematic,
+``doc/notes/signal_conversion_bow.rst``).
 
 ========================================  ==============================================
 quantity                                  value
@@ -68,12 +75,14 @@ column_sink    cascoded 11 uA hv sink whose gates are held from wake to the colu
                column hold, holds COL at VSS in power-down
 sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
 level_shifter  1.2 V to 3.3 V shifter for EN and SAM
-amplifier      PMOS common-source stage with transmission-gate auto-zero switch, Cs, Cf,
-               C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
+amplifier      PMOS common-source stage (xmp, 64/1 um) on an NMOS load (xmn, 14/2 um) under
+               an NMOS cascode (xmnc, 24/0.5 um, gate VCN), transmission-gate auto-zero
+               switch, Cs, Cf, C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
 discharge      two strings of nine hv NMOS units with two lv cascodes and a steering pair
 bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink gate VG,
                always-on cascode bias, mirrors switched by EN, and ICOL, an always-on copy
-               of IREF for the column sink's replica
+               of IREF for the column sink's replica. The amplifier load's 2 uA mirror
+               current flows through a 45 kohm rppd (xrcn) and sets VCN 90 mV above VBN.
 comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X
 core           amplifier, discharge, bias and comparator
 column         core, sample switch, level shifters, column sink and wire estimates
@@ -440,7 +449,7 @@ and a reset conversion counted down           a dark pixel still crosses; the co
 amplifier and comparator off between rows     power; the reference, the sink with its
                                               cascodes and VG stay on, so the sink gate is
                                               never disturbed at wake
-SAM and AZ held through power-down           every row starts with CSB at VSS and X tied to
+SAM and AZ held through power-down            every row starts with CSB at VSS and X tied to
                                               Y, so the line settles from below at wake
 CLR clamp on Y, driven by X                   the column line moves at wake and at the pixel
                                               reset; the clamp holds X a little below its
