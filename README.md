@@ -100,14 +100,14 @@ Two commands set up the machine and run everything, from the clone's root:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs what the project uses, builds the logic, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make test` | installs what the project uses, builds the logic, and runs the project's own tests (pytest) |
+| `make signoff` | installs what the project uses, builds the logic, draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | installs what the project uses, builds the logic, draws the core, and runs the project's own tests (pytest) |
 
-CI runs `.ci/run`, which calls both. These targets are not part of CI:
+CI runs `.ci/run`, which calls both. The core is drawn by `make layout` (GDS under build/), which
+both commands run. These targets are not part of CI:
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core alone (GDS under build/) |
 | `make layout_png` | redraws doc/core_layout.png from that GDS |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst |
 | `make model_sweep` | runs the model bench at every corner with its 1024-level sweep and writes doc/model_sweep.rst |
@@ -128,7 +128,7 @@ list.
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
 | `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic (a counting part behind its supply header and an always-on output part), and the real-number column model |
 | `benches/` | ngspice decks for every row of the specification, their post-processing, and the logic and flow benches |
-| `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic |
+| `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic, the row timing reader, the results table writer, and the scripts behind `make crossed`, `make model_sweep` and `make plots` |
 | `signoff/` | the column configuration (fatramp.toml), the drawn core's configuration (core.toml), the locked limits and the pending list |
 | `doc/` | datasheet, design review, gm/ID and delay tables, and one note per design failure met |
 | `tests/` | pytest tests of every measurement script, the logic testbench, and test inputs in `tests/cases/` |
