@@ -75,7 +75,7 @@ column_sink    cascoded 11 uA hv sink whose gates are held from wake to the colu
                column hold, holds COL at VSS in power-down
 sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
 level_shifter  1.2 V to 3.3 V shifter for EN and SAM
-amplifier      PMOS common-source stage (xmp, 64/1 um) on an NMOS load (xmn, 14/2 um) under
+amplifier      PMOS common-source stage (xmp, 64/1 um) on an NMOS load (xmn, 16/2 um) under
                an NMOS cascode (xmnc, 24/0.5 um, gate VCN), transmission-gate auto-zero
                switch, Cs, Cf, C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
 discharge      two strings of nine hv NMOS units with two lv cascodes and a steering pair

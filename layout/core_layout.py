@@ -192,7 +192,7 @@ def amplifier(swaps=()):
     # transistors, kept to two short rows so that a changed device is a local edit
     block.row([
         n(b, "xmnc", "n_24_0p5_x2", "Y", "VCN", "YN"),
-        n(b, "xmn", "n_14_2_x2", "YN", "VBN", "NS"),
+        n(b, "xmn", "n_16_2_x2", "YN", "VBN", "NS"),
         n(b, "xmns", "n_4_0p13", "NS", "EN", "VSS"),
         n(b, "xclr", "n_0p6_0p13", "Y", "CLR", "YC"),
         n(b, "xclx", "n_2_1", "YC", "X", "VSS"),

@@ -67,18 +67,22 @@ Each measure was run on the same deck copies or on the linearity bench at slow_c
      - wake 397 ns (schematic)
    * - cascoded load, 14 um / 2 um under 24 um / 0.5 um, input device 64 um / 1 um
      - 0.081 LSB at slow_cold, 0.100 LSB at fast_hot (schematic)
-     - taken; wake 369 ns (schematic)
+     - wake 369 ns (schematic)
+   * - the same with a 16 um / 2 um load
+     - see Results
+     - taken; wake 350 ns (schematic), as before the change
 
 A cascode with the 12 um load drew 1.5 uA less than the 5 uA of old, because the load then sees
-0.12 V in place of Y, and the lower gm slowed the auto-zero settling after wake to 408 ns. The 14 um
-load restores the current. The 1 um input device keeps its own output resistance high near the top
+0.12 V in place of Y, and the lower gm slowed the auto-zero settling after wake to 408 ns. A 14 um
+load gave 369 ns, and the 16 um one, about 5.5 uA, gives back the 350 ns of old (wake, slow_cold,
+schematic, the long power-down case). The 1 um input device keeps its own output resistance high near the top
 of the swing, which set the bend at fast_hot once the load was cascoded (open-loop bend 0.15 mV
 with the 0.5 um device, 0.09 mV with the 1 um one).
 
 Fix
 ---
 
-The amplifier's load is cascoded (``xmnc``), its gate VCN 90 mV above VBN from 2 uA in a 45 kohm
+The amplifier's load, 16 um / 2 um, is cascoded (``xmnc``), its gate VCN 90 mV above VBN from 2 uA in a 45 kohm
 rppd (``xrcn``) between the mirror and its diode, and the input device is 64 um / 1 um. The
 open-loop gain is 150 to 300 over the swing at every corner, and the bend of X over Y's range at the
 hold is 0.045 mV at slow_cold, 0.054 mV at typical and 0.090 mV at fast_hot.
