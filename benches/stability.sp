@@ -79,6 +79,9 @@ let mag = abs(loop)
 meas ac fu_conv when mag=1 fall=1
 let ph = 180 / pi * cph(loop)
 meas ac ph_conv find ph at=fu_conv
+* the continuous phase starts at +180 or -180 with the loop's DC sign, so the crossing's phase is
+* taken into (-360, 0] before the margin
+let ph_conv = ph_conv - 360 * ceil(ph_conv / 360)
 let pm_conv = 180 + ph_conv
 echo phase_margin_conv_deg = $&pm_conv
 echo unity_conv_hz = $&fu_conv
@@ -101,6 +104,7 @@ let mag = abs(loop)
 meas ac fu_az when mag=1 fall=1
 let ph = 180 / pi * cph(loop)
 meas ac ph_az find ph at=fu_az
+let ph_az = ph_az - 360 * ceil(ph_az / 360)
 let pm_az = 180 + ph_az
 echo phase_margin_az_deg = $&pm_az
 echo unity_az_hz = $&fu_az
