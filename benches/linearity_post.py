@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Endpoint INL of the time output, one ngspice run of benches/linearity.sp for each level."""
+"""Endpoint INL of the time output and spread of the reset conversion, one ngspice run of benches/linearity.sp for each level."""
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,19 +29,20 @@ def deck(template, rig, includes, level):
 
 
 def level_times(path):
-    """Time output and comparator delay of one run, or None for each where a crossing is missing."""
+    """Time output, reset conversion time and comparator delay of one run, or None for each where a crossing is missing."""
     values = measure.printed_values(path, RUN_NAMES)
     if min(values[name] for name in RUN_NAMES) <= 0 or values["tdecide"] <= values["tcross"]:
-        return None, None
-    return values["tsig"] - values["trst"], values["tdecide"] - values["tcross"]
+        return None, None, None
+    return values["tsig"] - values["trst"], values["trst"], values["tdecide"] - values["tcross"]
 
 
 def write_table(path, results):
-    """Levels, time outputs and crossing flags in the layout of ngspice's print."""
-    lines = ["Index levels tout crossed"]
+    """Levels, time outputs, reset times and crossing flags in the layout of ngspice's print."""
+    lines = ["Index levels tout trst crossed"]
     for index in range(LEVELS):
-        tout = results[index][0]
-        words = [str(index), f"{index * STEP_V:.6e}", f"{tout or 0:.9e}", f"{float(tout is not None):.6e}"]
+        tout, trst = results[index][:2]
+        words = [str(index), f"{index * STEP_V:.6e}", f"{tout or 0:.9e}", f"{trst or 0:.9e}",
+                 f"{float(tout is not None):.6e}"]
         lines.append("\t".join(words))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -57,30 +59,38 @@ def simulate(folder, header, netlist):
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         results = list(pool.map(one, range(LEVELS)))
     write_table(folder / "linearity_times.txt", results)
-    if missed := [f"{index * STEP_V:g} V" for index, (tout, _) in enumerate(results) if tout is None]:
+    if missed := [f"{index * STEP_V:g} V" for index, (tout, _, _) in enumerate(results) if tout is None]:
         raise ValueError(f"no crossing at {', '.join(missed)}, no figure")
-    return max(delay for _, delay in results)
+    return max(delay for _, _, delay in results)
 
 
 def read_table(path):
-    """Levels and time outputs from an ngspice print table, refusing a short table or a missed crossing."""
+    """Levels, time outputs and reset times from an ngspice print table, refusing a short table or a missed crossing."""
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) == 4 and words[0].isdigit():
-            rows.append((int(words[0]), float(words[1]), float(words[2]), float(words[3])))
+        if len(words) == 5 and words[0].isdigit():
+            rows.append((int(words[0]), *(float(word) for word in words[1:])))
     if [row[0] for row in rows] != list(range(LEVELS)):
         raise ValueError(f"{path}: {len(rows)} rows, {LEVELS} expected")
-    if any(row[3] != 1 for row in rows):
+    if any(row[4] != 1 for row in rows):
         raise ValueError(f"{path}: a conversion did not cross")
-    return [row[1] for row in rows], [row[2] for row in rows]
+    return [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows]
+
+
+def spread_ns(times):
+    """Largest minus least of a set of times in s, in ns."""
+    if len(times) < 2 or not all(math.isfinite(time) and time > 0 for time in times):
+        raise ValueError("reset times: fewer than two, or one not a positive number")
+    return (max(times) - min(times)) * 1e9
 
 
 def main():
-    levels, times = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "linearity_times.txt")
+    levels, times, resets = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "linearity_times.txt")
     gain = (times[-1] - times[0]) / (levels[-1] - levels[0])
     print(f"inl_lsb = {measure.endpoint_inl_lsb(levels, times):.4f}")
     print(f"gain_ns_per_lsb = {gain * measure.LSB_V * 1e9:.4f}")
+    print(f"trst_spread_ns = {spread_ns(resets):.4f}")
 
 
 if __name__ == "__main__":

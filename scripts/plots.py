@@ -108,7 +108,7 @@ def inl_lsb(levels_v, times_s, lsb_v=measure.LSB_V):
 
 
 def read_linearity(path):
-    levels, times = linearity_post.read_table(path)
+    levels, times, _ = linearity_post.read_table(path)
     return {"levels": levels, "times": times, "inl": inl_lsb(levels, times)}
 
 

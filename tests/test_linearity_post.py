@@ -21,6 +21,40 @@ def test_half_lsb_bow_and_gain(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "inl_lsb = 0.5000" in out
     assert "gain_ns_per_lsb = 4.0000" in out
+    assert "trst_spread_ns = 0.9400" in out
+
+
+def reset_column_reversed(text):
+    lines = text.splitlines()
+    rows = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].isdigit()]
+    resets = [lines[index].split("\t")[3] for index in rows]
+    for index, reset in zip(rows, reversed(resets)):
+        words = lines[index].split("\t")
+        words[3] = reset
+        lines[index] = "\t".join(words)
+    return "\n".join(lines)
+
+
+def test_reset_spread_is_the_same_in_either_order(monkeypatch, tmp_path, capsys):
+    text = reset_column_reversed((CASES / "linearity_times_bow.txt").read_text())
+    assert text != (CASES / "linearity_times_bow.txt").read_text()
+    run(monkeypatch, tmp_path, text)
+    out = capsys.readouterr().out
+    assert "trst_spread_ns = 0.9400" in out
+    assert "inl_lsb = 0.5000" in out
+
+
+@pytest.mark.parametrize("times, spread", [([626.245e-9, 626.448e-9, 627.186e-9], 0.941),
+                                           ([627.186e-9, 626.448e-9, 626.245e-9], 0.941),
+                                           ([626.2e-9, 626.2e-9], 0.0)])
+def test_spread_of_reset_times(times, spread):
+    assert linearity_post.spread_ns(times) == pytest.approx(spread)
+
+
+@pytest.mark.parametrize("times", [[], [626e-9], [626e-9, float("nan")], [626e-9, -1.0], [626e-9, 0.0]])
+def test_spread_refuses_too_few_or_bad_times(times):
+    with pytest.raises(ValueError):
+        linearity_post.spread_ns(times)
 
 
 def test_bow_of_either_sign(monkeypatch, tmp_path, capsys):
@@ -49,14 +83,28 @@ def test_missing_short_and_garbled_tables_fail(monkeypatch, tmp_path):
         run(monkeypatch, tmp_path, text.replace("1.000000e+00", "nan", 1))
 
 
-def test_one_level_gives_signal_minus_reset_and_delay():
-    tout, delay = linearity_post.level_times(CASES / "linearity_level_good.txt")
+def test_missing_or_garbled_reset_column_fails(monkeypatch, tmp_path, capsys):
+    text = (CASES / "linearity_times_bow.txt").read_text()
+    without = "\n".join("\t".join(word for index, word in enumerate(line.split("\t")) if index != 3)
+                         if line[:1].isdigit() else line for line in text.splitlines())
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, without)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, text.replace("6.266562500e-07", "6.26656e-07x"))
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, text.replace("6.266562500e-07", "nan"))
+    assert "trst_spread_ns" not in capsys.readouterr().out
+
+
+def test_one_level_gives_signal_minus_reset_reset_and_delay():
+    tout, trst, delay = linearity_post.level_times(CASES / "linearity_level_good.txt")
     assert tout == pytest.approx(2.80734e-6 - 0.681474e-6)
+    assert trst == pytest.approx(0.681474e-6)
     assert delay == pytest.approx(2.3e-9)
 
 
 def test_missed_crossing_is_no_time():
-    assert linearity_post.level_times(CASES / "linearity_level_missed.txt") == (None, None)
+    assert linearity_post.level_times(CASES / "linearity_level_missed.txt") == (None, None, None)
 
 
 @pytest.mark.parametrize("source", ["linearity_level_garbled.txt", "no_such_level.txt"])
@@ -90,14 +138,16 @@ def fake_runs(tmp_path, monkeypatch, peak):
 @pytest.mark.parametrize("peak", [0.0, 0.4, 0.8])
 def test_worst_delay_and_table_of_levels(tmp_path, monkeypatch, capsys, peak):
     assert fake_runs(tmp_path, monkeypatch, peak) == pytest.approx(3e-9)
-    levels, times = linearity_post.read_table(tmp_path / "linearity_times.txt")
+    levels, times, resets = linearity_post.read_table(tmp_path / "linearity_times.txt")
     assert levels == pytest.approx([0.05 * index for index in range(17)])
     assert times[8] == pytest.approx(0.5e-6 + 0.4 * 5.12e-6)
+    assert resets[8] == pytest.approx(0.5e-6 + 0.4e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     linearity_post.main()
     out = capsys.readouterr().out
     assert "inl_lsb = 0.0000" in out
     assert "gain_ns_per_lsb = 4.0000" in out
+    assert "trst_spread_ns = 0.8000" in out
 
 
 @pytest.mark.parametrize("script, error", [

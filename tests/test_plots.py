@@ -46,7 +46,7 @@ def make_run(folder, corners=("typical",), whole=False):
 
 
 def test_inl_of_a_bow_both_signs():
-    levels, times = plots.linearity_post.read_table(CASES / "plots_linearity_bowed.txt")
+    levels, times, _ = plots.linearity_post.read_table(CASES / "plots_linearity_bowed.txt")
     up = plots.inl_lsb(levels, times)
     assert up[8] == pytest.approx(0.75, abs=1e-4)
     assert up[4] == pytest.approx(0.5625, abs=1e-4)
