@@ -16,10 +16,13 @@ ccol COL 0 1p
 xlsen EN ENH ENHB VDD VDDH 0 level_shifter
 xls SAM SAMH SAMHB VDD VDDH 0 level_shifter
 xsink COL ICOL ENH ENHB SAMHB VDDH 0 column_sink
-xdut COL IREF ICOL EN AZ OFS ON CLR CMP VDD 0 core
-von ON 0 {vdd}
+xdut COL IREF ICOL EN AZ OFS DIS CLR CMP VDD 0 core
+
+* DIS is the row's, so that the stop latch starts cleared and the steering moves at the window
+* start as in a row. Y is held 10 mV below X, as before a crossing, because the comparator at its
+* threshold would set the latch and steer the current away from X.
 vx xdut.x 0 PWL(0 {x_off} {at(0)} {x_off} {at(clear_wake_end)} {vaz})
-vy xdut.y 0 PWL(0 {x_off} {at(0)} {x_off} {at(clear_wake_end)} {vaz})
+vy xdut.y 0 PWL(0 {x_off-0.01} {at(0)} {x_off-0.01} {at(clear_wake_end)} {vaz-0.01})
 
 .control
 set num_threads=1

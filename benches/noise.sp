@@ -53,7 +53,7 @@ xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
 * amplifier with its comparator load, the sink steered to the dump
 xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
-xdis X DIS VG VC1 VC2 VDD 0 discharge
+xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN VDD 0 comparator
 cwx X 0 40f
@@ -72,8 +72,10 @@ ix 0 X dc 0 ac 0
 iref2 VDD IREF2 dc {73n*iref_scale} ac 0
 xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VBC2 VDD VDD 0 bias
 cwvg2 VG2 0 20f
+* its stop latch holds either state with DIS high, so the operating point is led to the cleared one
 vdis2 DIS2 0 {vdd}
-xdis2 SD DIS2 VG2 VC12 VC22 VDD 0 discharge
+xdis2 SD DIS2 0 VG2 VC12 VC22 VDD 0 discharge
+.nodeset v(xdis2.stop)=0
 vsense SX SD 0
 vsx SX 0 {vdd-0.4}
 hsense SINK 0 vsense 1

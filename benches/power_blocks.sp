@@ -46,7 +46,7 @@ xlssam sam samh samhb vdd_shift vddh_shift 0 level_shifter
 xsink col icol enh enhb samhb vddh_sink 0 column_sink
 xsw col csb samh samhb vddh_sink 0 sample_switch
 xamp csb x y az ofs clr vbn en vdd_amp 0 amplifier
-xdisch x dis vg vc1 vc2 vdd_dis 0 discharge
+xdisch x dis cmp vg vc1 vc2 vdd_dis 0 discharge
 xbias iref en vg vc1 vc2 vbn vbc icol vdd_bias 0 bias
 xcmp y x cmp vbc en vdd_cmp 0 comparator
 cwcol col 0 20f

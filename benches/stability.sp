@@ -32,7 +32,7 @@ lhg xsink.q xsink.g 1t
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
 xamp CSB X Y AZ OFS CLR VBN EN VDD 0 amplifier
-xdis X DIS VG VC1 VC2 VDD 0 discharge
+xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN VDD 0 comparator
 cwx X 0 40f

@@ -1,6 +1,6 @@
 .subckt core CSB IREF ICOL EN AZ OFS DIS CLR CMP VDD VSS
 xamp CSB X Y AZ OFS CLR VBN EN VDD VSS amplifier
-xdis X DIS VG VC1 VC2 VDD VSS discharge
+xdis X DIS CMP VG VC1 VC2 VDD VSS discharge
 xbias IREF EN VG VC1 VC2 VBN VBC ICOL VDD VSS bias
 xcmp Y X CMP VBC EN VDD VSS comparator
 .ends

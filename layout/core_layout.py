@@ -109,21 +109,37 @@ def discharge():
     b = "dis"
     # the cascode gates run between VSS tracks; beside each other and DIS they were kicked at every
     # window start and moved I_DIS through the conversion
-    block = Block("discharge", ["X", "DIS", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True,
-                  shielded=["VG", "IREF", "VC1", "VC2"])
+    block = Block("discharge", ["X", "DIS", "CMP", "VG", "VC1", "VC2", "IREF", "VDD", "VSS"], ring=True,
+                  shielded=["VG", "IREF", "VC1", "VC2", "CMP"])
     block.row(strings_row(b))
+
+    # the small rows end beside the spines, so that CMP, the latch and the steering nets stay short
     block.row([
         n(b, "xc1", "n_2_1", "S1", "VC1", "S0"),
         n(b, "xc2", "n_2_1", "S2", "VC2", "S1"),
         n(b, "xon", "n_2_0p13", "X", "DISQ", "S2"),
         n(b, "xdump", "n_2_0p13", "VDD", "DISN", "S2"),
-        n(b, "xi1n", "n_0p3_0p13", "DISN", "DIS", "VSS"),
+        n(b, "xi1n", "n_0p3_0p13", "DISN", "DIS", "dn_1"),
+        n(b, "xi1s", "n_0p3_0p13", "dn_1", "STOPB", "VSS"),
         n(b, "xi2n", "n_0p3_0p13", "DISQ", "DISN", "VSS"),
-    ])
+        n(b, "xsb1", "n_0p3_0p13", "STOPB", "DIS", "sb_1"),
+        n(b, "xsb2", "n_0p3_0p13", "sb_1", "STOP", "VSS"),
+        n(b, "xst1", "n_0p3_0p13", "STOP", "SN", "st_1"),
+        n(b, "xst2", "n_0p3_0p13", "st_1", "STOPB", "VSS"),
+        n(b, "xsn2", "n_0p3_0p13", "sn_1", "DIS", "VSS"),
+        n(b, "xsn1", "n_0p3_0p13", "SN", "CMP", "sn_1"),
+    ], right=True)
     block.row([
         n(b, "xi1p", "p_0p6_0p13", "DISN", "DIS", "VDD"),
+        n(b, "xi1q", "p_0p6_0p13", "DISN", "STOPB", "VDD"),
         n(b, "xi2p", "p_0p6_0p13", "DISQ", "DISN", "VDD"),
-    ], well="n", taps="n")
+        n(b, "xsb3", "p_0p3_0p13", "STOPB", "DIS", "VDD"),
+        n(b, "xsb4", "p_0p3_0p13", "STOPB", "STOP", "VDD"),
+        n(b, "xst3", "p_0p3_1", "STOP", "SN", "VDD"),
+        n(b, "xst4", "p_0p3_1", "STOP", "STOPB", "VDD"),
+        n(b, "xsn4", "p_0p3_0p13", "SN", "DIS", "VDD"),
+        n(b, "xsn3", "p_0p3_0p13", "SN", "CMP", "VDD"),
+    ], well="n", taps="n", right=True)
     return build_block(block)
 
 

@@ -192,8 +192,9 @@ class Block:
         self.isolated = set(isolated) | self.shielded
         self.rows = []
 
-    def row(self, devices, well=None, taps="p", gap=GAP):
-        self.rows.append((devices, well, taps, gap))
+    def row(self, devices, well=None, taps="p", gap=GAP, right=False):
+        # a right-aligned row ends beside the spines, so its tracks stay short
+        self.rows.append((devices, well, taps, gap, right))
 
     def build(self, library, ptap, ntap, spine_order=None):
         cell = gdstk.Cell(self.name)
@@ -203,7 +204,7 @@ class Block:
 
         # place each row's devices left to right
         layouts = []
-        for index, (devices, well, taps, gap) in enumerate(self.rows):
+        for index, (devices, well, taps, gap, _) in enumerate(self.rows):
             row = list(devices)
             if taps == "p":
                 # a substrate tie within 20 um of all n+ (LU.b)
@@ -229,6 +230,10 @@ class Block:
                 x += device.x1 - device.x0 + self.rows[len(x_positions)][3]
             x_positions.append(positions)
         width = max(p[-1] + d[-1].x1 for p, d in zip(x_positions, layouts))
+        for index, row in enumerate(layouts):
+            if self.rows[index][4]:
+                shift = snap(width - x_positions[index][-1] - row[-1].x1, 0.01)
+                x_positions[index] = [snap(x + shift, 0.01) for x in x_positions[index]]
 
         channels = {}
         for index, (row, positions) in enumerate(zip(layouts, x_positions)):

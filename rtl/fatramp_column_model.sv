@@ -37,6 +37,7 @@ module fatramp_column_model #(
   realtime last = 0;
   logic zeroing = 1'b1;
   logic discharging = 1'b0;
+  logic stopped = 1'b0;
   logic holding = 1'b0;
   logic after_window = 1'b0;
   logic decision = 1'b0;
@@ -54,7 +55,14 @@ module fatramp_column_model #(
 
   initial cmp = 1'b0;
 
-  always @(en, sam, az, ofs, dis, clr, col, wake) begin
+  // stop latch: CMP high in a window steers I_DIS to the dump until DIS falls, so Y stops once
+  // CMP has followed the crossing
+  always @(cmp, dis) begin
+    if (!dis) stopped = 1'b0;
+    else if (cmp) stopped = 1'b1;
+  end
+
+  always @(en, sam, az, ofs, dis, clr, col, wake, stopped) begin
     real delta;
     real step;
     real plate;
@@ -89,7 +97,7 @@ module fatramp_column_model #(
     zeroing = az || !en;
     if (!en) after_window = 1'b0;
     else if (dis) after_window = 1'b1;
-    discharging = en && dis;
+    discharging = en && dis && !stopped;
 
     // amplifier output about its auto-zero level; CLR holds Y low
     y = clr ? 0.0 : V_AZ - charge / CF_LOOP;
