@@ -30,27 +30,26 @@ xc2 S2 VC2 S1 VSS sg13_lv_nmos w=2u l=1u $ same as xc1
 xon X DISQ S2 VSS sg13_lv_nmos w=2u l=0.13u $ wide enough to sit in triode, so S2 follows X and leaves the cascodes room
 xdump VDD DISN S2 VSS sg13_lv_nmos w=2u l=0.13u $ matches xon so S2 barely moves when steering
 
-* stop latch
-* CMP's first rise in a window sets STOP and steers I_DIS to the dump, so Y parks just past the
-* crossing after every signal level; DIS low clears it. The latch leaks in power-down with DIS and
-* CMP low, where SN, STOPB and DISN are high and STOP and DISQ low. The lv nmos of this kit leaks
-* least at its shortest length (0.5 nA at 0.3/0.13 um against 5.6 nA at 0.3/0.5 um, fast_hot), the
-* pmos at its longest.
-xsn1 SN CMP sn_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ least gate on CMP, which also drives the synchronizer
+* stop latch, SN = NAND(CMP, DIS), STOP = NAND(SN, STOPB), STOPB = NAND(DIS, STOP)
+* The first rise of CMP in a window sets STOP, which steers I_DIS to the dump until DIS falls, so
+* every conversion leaves Y just past its crossing. In power-down STOP is the one latch node held
+* low, by two pmos. This kit's lv nmos leaks least at its shortest length (0.5 nA at 0.3/0.13 um
+* against 5.6 nA at 0.3/0.5 um, fast_hot), so only those two pmos are long.
+xsn1 SN CMP sn_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ smallest gate on CMP, which also drives the synchronizer
 xsn2 sn_1 DIS VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ off in power-down, stacked under xsn1
-xsn3 SN CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ least gate on CMP; on in power-down, so no leakage path
-xsn4 SN DIS VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in power-down
-xst1 STOP SN st_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down, shortest for least gate current
-xst2 st_1 STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same as xst1
-xst3 STOP SN VDD VDD sg13_lv_pmos w=0.3u l=1u $ off in power-down at full vds, long for 0.08 nA at fast_hot; sets STOP once a window
-xst4 STOP STOPB VDD VDD sg13_lv_pmos w=0.3u l=1u $ same as xst3
+xsn3 SN CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ smallest gate on CMP
+xsn4 SN DIS VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic drive
+xst1 STOP SN st_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down, shortest for the least gate current
+xst2 st_1 STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as xst1
+xst3 STOP SN VDD VDD sg13_lv_pmos w=0.3u l=1u $ off in power-down, 0.08 nA at fast_hot against 1.6 nA at 0.13 um; switches once a window
+xst4 STOP STOPB VDD VDD sg13_lv_pmos w=0.3u l=1u $ as xst3
 xsb1 STOPB DIS sb_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ off in power-down, stacked with xsb2
-xsb2 sb_1 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ off in power-down
-xsb3 STOPB DIS VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in power-down, clears the latch
-xsb4 STOPB STOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ on in power-down
+xsb2 sb_1 STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as xsb1
+xsb3 STOPB DIS VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clears the latch while DIS is low
+xsb4 STOPB STOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic drive
 
-* steering drive, DISN = NAND(DIS, STOPB) and DISQ its inverse
-xi1n DISN DIS dn_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive, off in power-down as the former inverter's
+* steering drive, DISN = NAND(DIS, STOPB)
+xi1n DISN DIS dn_1 VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive, off in power-down as in the former inverter
 xi1s dn_1 STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
 xi1p DISN DIS VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
 xi1q DISN STOPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ turns xdump on at the stop
