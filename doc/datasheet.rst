@@ -18,7 +18,9 @@ The amplifier is auto-zeroed with Cs on the column line, so the signal level V_s
 C_ofs is then stepped from VSS to VDD, which adds a fixed charge, and the pixel is reset. The upward
 step of the column line moves the charge Cs(V_rst - V_sig) onto Cf. When DIS is asserted, I_DIS
 drains the summing node X until the amplifier output Y returns to its auto-zero level, where the
-comparator trips. The signal conversion takes
+comparator trips. A latch in the discharge cell then steers I_DIS into the dump for the rest of the
+window, so every conversion leaves Y a few mV past its auto-zero level, whatever the signal. The
+signal conversion takes
 
    T_sig = [Cs(V_rst - V_sig) + C_ofs VDD] / I_DIS + t_d
 
@@ -52,6 +54,30 @@ sink's compliance at slow_cold. On the extracted core the linearity bench of the
 measures 4.056 to 4.075 ns per LSB, 1.4 to 1.9 % above the design value, mostly because Y still
 couples about 40 fF onto the held CSB plate in the capacitor array.
 
+Discharge
+---------
+
+The discharge sink draws I_DIS = 4 x IREF at all times. Two strings of nine hv units set the
+current, two lv cascodes hold the strings' drain, and a steering pair sends the current either into
+the summing node X (xon) or into VDD (xdump, the dump). The stop latch beside the pair chooses the
+branch. It is set while DIS and CMP are both high and cleared while DIS is low, with no clock.
+
+==========================================  ==========  ==============================
+condition                                   latch       I_DIS
+==========================================  ==========  ==============================
+DIS low (between windows, power-down)       cleared     dump
+DIS high, CMP not yet high in this window   cleared     X
+DIS high, CMP has risen in this window      set         dump, until DIS falls
+==========================================  ==========  ==============================
+
+Each conversion therefore stops once CMP has risen, t_d after the crossing, and Y parks a few mV
+past its auto-zero level (t_d of about 95 ns on a 0.09 V/us ramp at slow_cold). The second
+auto-zero and the next row then start from the same state after every signal level. A comparator
+that never trips, as in an over-range or overexposed row, leaves the discharge on for the whole
+window, and one that is already high when DIS rises stops it at once, so the code clamps to 0. The
+latch is cleared throughout power-down, so the first row after a power-down of any length
+converts like every other.
+
 Blocks
 ------
 
@@ -70,7 +96,9 @@ sample_switch  hv transmission gate from COL to the bottom plate of Cs (CSB)
 level_shifter  1.2 V to 3.3 V shifter for EN and SAM
 amplifier      PMOS common-source stage with transmission-gate auto-zero switch, Cs, Cf,
                C_ofs, a 5.5 pF MIM load on Y and the CLR clamp
-discharge      two strings of nine hv NMOS units with two lv cascodes and a steering pair
+discharge      two strings of nine hv NMOS units with two lv cascodes, a steering pair and the
+               stop latch, which holds I_DIS in the dump from CMP's first rise in a window
+               until DIS falls
 bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink gate VG,
                always-on cascode bias, mirrors switched by EN, and ICOL, an always-on copy
                of IREF for the column sink's replica
@@ -95,7 +123,8 @@ EN      logic   in         power enable, high during the row read
 SAM     logic   in         closes the sampling switch
 AZ      logic   in         auto-zero of the amplifier
 OFS     logic   in         offset charge step
-DIS     logic   in         steers I_DIS into the summing node
+DIS     logic   in         opens the discharge window; I_DIS drains the summing node
+                           until CMP rises
 CLR     logic   in         pulls Y down while the column line moves
 CMP     logic   out        zero-crossing comparator output, high when Y is above X
 VDD             supply     1.2 V (1.08 to 1.32 V)
@@ -147,7 +176,9 @@ LATCH                               1874 to 1875
 power-down, COL held at VSS         1875 to 2000
 ==================================  ===========================================
 
-The signal level is sampled when AZ is released at cycle 125 and the reset level at cycle 1570.
+I_DIS drains X from the rise of DIS until CMP rises, and flows into the dump for the rest of each
+window and between windows. The signal level is sampled when AZ is released at cycle 125 and the
+reset level at cycle 1570.
 OFS follows each release by 5 cycles and leads DIS by at least 40 cycles, because the comparator
 must settle after the offset step before the count window opens. SAM and AZ stay asserted through
 power-down and while the array is idle, so CSB follows the held column line to VSS and X stays tied
@@ -412,7 +443,8 @@ The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed
 ``signoff run signoff/core.toml`` in the same CI run (commit beaf6a4, ``build/signoff/core``,
 SIGNOFF PASS) found no DRC violation, matched the core in LVS, extracted it, met the start-up row
 on the extracted core at every corner and caught the layout fault. The core area is 164,696 um2,
-against a stretch row of 20000 um2. Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
+against a stretch row of 20000 um2, and 176,468 um2 with the stop latch (commit 2e7bb47,
+``doc/notes/stop_latch.rst``). Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
 between VSS wires and keep four pitches from other spines, because their coupling onto the
 auto-zero and the reference moved the conversions (``doc/notes/comparator_output_coupling.rst``,
 ``cascode_gate_coupling.rst``, ``wake_reference.rst``).
@@ -438,8 +470,11 @@ and a reset conversion counted down           a dark pixel still crosses; the co
 amplifier and comparator off between rows     power; the reference, the sink with its
                                               cascodes and VG stay on, so the sink gate is
                                               never disturbed at wake
-SAM and AZ held through power-down           every row starts with CSB at VSS and X tied to
+SAM and AZ held through power-down            every row starts with CSB at VSS and X tied to
                                               Y, so the line settles from below at wake
+stop latch on the discharge steering          the discharge ends t_d after the crossing in
+                                              every conversion, so the second auto-zero
+                                              starts from the same state after any signal
 CLR clamp on Y, driven by X                   the column line moves at wake and at the pixel
                                               reset; the clamp holds X a little below its
                                               auto-zero level, so the charge of a rising

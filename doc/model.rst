@@ -4,9 +4,10 @@ Real-number model of the column
 The column is modelled in SystemVerilog with real-valued charges and times
 (rtl/fatramp_column_model.sv). The model follows the charge on the summing node X from the last
 auto-zero: the sampling plate CSB follows COL while SAM is high, the offset step adds C_ofs VDD,
-the pixel's reset step adds Cs (V_rst - V_sig), and the discharge removes I_DIS for as long as DIS
-is high. The comparator decides when Y - X reaches its offset, and CMP follows t_d later. With CSB
-held and the amplifier ideal this gives the architecture's equations,
+the pixel's reset step adds Cs (V_rst - V_sig), and the discharge removes I_DIS while DIS is high.
+The comparator decides when Y - X reaches its offset, and CMP follows t_d later. As in the discharge
+cell's stop latch, CMP high in a window stops the discharge until DIS falls, so Y stays where it was
+when CMP rose. With CSB held and the amplifier ideal this gives the architecture's equations,
 
 T_sig = [Cs (V_rst - V_sig) + C_ofs VDD] / I_DIS + t_d and T_rst = C_ofs VDD / I_DIS + t_d.
 
@@ -27,7 +28,7 @@ en      logic      power enable; low clears the model and holds CMP low
 sam     logic      sampling switch; CSB follows col while high
 az      logic      auto-zero; X and Y shorted while high
 ofs     logic      offset step, C_ofs from VSS to VDD
-dis     logic      discharge of X at I_DIS
+dis     logic      discharge of X at I_DIS, stopped once cmp is high in the window
 clr     logic      output clear; holds Y low and CMP low
 col     real       column level in volts
 cmp     logic      comparator output, high once Y - X has passed the offset
@@ -67,7 +68,9 @@ The discharge current is not the DC value. At the wake X falls from its power-do
 at typical) to the auto-zero level and COL rises from VSS, and both steps couple into the sink's
 filtered gate, whose time constant is longer than a row. The current therefore differs from its DC
 value by a few tenths of a percent through the whole row, and the model takes it from a row of the
-core in which X, Y and COL make these steps.
+core in which X, Y and COL make these steps. DIS follows the row's phase table in that run, and Y is
+held 10 mV below X as before a crossing, so that CMP stays low and the stop latch keeps the current
+on X.
 
 Instantiation
 -------------

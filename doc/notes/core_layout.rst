@@ -19,7 +19,8 @@ comparator and amplifier cells sit side by side above it.
 cell         contents
 ============ ======================================================================================
 discharge    one row of 38 hv units (sink strings A and B, reference string R, interleaved as
-             A R B R, a dummy at each end), cascodes, steering pair and DIS buffer, in a p+ ring
+             A R B R, a dummy at each end), and two short rows with the cascodes, steering
+             pair, DIS buffer and stop latch, which end beside the spines, in a p+ ring
 bias         cascode bias strings, the two lv diode strings folded over three rows, mirrors,
              the bent rppd filter (2 x 2.25 Mohm) and the 1.5 pF filter capacitor
 comparator   input pair as dummy, A, B, B, A, dummy (each half 5/1 um), later stages, output
@@ -54,7 +55,8 @@ Each cell is built from rows. Drains, sources, resistor ends and capacitor plate
 to Metal3 tracks in a channel below their row, gates to a channel above. A net used in more than
 one channel gets a Metal2 spine at the right of the rows that it joins, and a port's spine runs out
 of the top of the cell, where the level above picks it up in the same way. The core's ports end
-as labelled Metal2 pins at the top edge.
+as labelled Metal2 pins at the top edge. The discharge cell's two short rows end at the right,
+beside the spines, so that CMP, the latch and the steering nets reach them on short tracks.
 
 Tracks are on a 0.9 um pitch. A few nets run between two empty tracks and keep an empty place
 beside their spines: CMP and the comparator's OUT (their edges kick X), VG (1 mV on the sink gate
