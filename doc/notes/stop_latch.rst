@@ -144,8 +144,9 @@ Results
 
 Every run was ``signoff sim signoff/fatramp.toml BENCH --corner CORNER`` on the extracted core, one
 ngspice run at a time (``LINEARITY_PROCESSES``, ``MODEL_PROCESSES`` and ``WAKE_PROCESSES`` set to
-1). Before is commit f19f175 (the bench change alone), after is commit 2e7bb47. CPU is user plus
-system time by ``/usr/bin/time``.
+1), but matching, which ran two samples at a time (``--samples 20 -j 2``). Before is commit
+f19f175 (the bench change alone), after is commit 2e7bb47. CPU is user plus system time by
+``/usr/bin/time``.
 
 =================================  =========  ==========  ==========  ==========  ==========
 figure                             corner     before      after       CPU before  CPU after
@@ -172,6 +173,8 @@ wake (ns)                          typical    345         346         231 s     
 wake (ns)                          slow_cold  433         433         235 s       258 s
 wake (ns)                          fast_hot   345         344         234 s       244 s
 powerdown (uA)                     fast_hot   0.7678      0.7684      81 s        80 s
+matching_offset, 20 samples (LSB)  slow_cold  0.3962      0.2463      688 s       740 s
+matching_gain, 20 samples          slow_cold  0.00319     0.00289
 =================================  =========  ==========  ==========  ==========  ==========
 
 The INL moves by 0.02 LSB or less at each corner, and the T_rst that remains has no trend with
@@ -182,7 +185,8 @@ shorter than before, so its own INL is 0.439 LSB. The former circuit has a small
 same level, and the first layout, where CMP had 0.42 fF to X, made the step from 0.55 to 0.6 V
 0.75 ns shorter than before. It is taken to be the auto-zero kick of
 ``comparator_output_coupling.rst``, which grows with CMP's coupling to X.
-Power-down grows by 0.6 nA, as the leakage figures above predict.
+Power-down grows by 0.6 nA, as the leakage figures above predict. The offset sigma falls from
+0.396 to 0.246 LSB with the same 20 seeds.
 
 These checks were run once after the change, on the same commit:
 
