@@ -231,7 +231,8 @@ fast_hot (below). Each value is the worst over the row's corners, with the corne
 
 Every figure in the table and in the plots below comes from this run, except the wake row, which
 comes from ``signoff sim signoff/fatramp.toml wake`` at each corner on commit 7fd91c3 after the
-wake deck's operating point was mended. The view column says whether a
+wake deck's operating point was mended, and the reset_time_spread row, which comes from
+``signoff sim signoff/fatramp.toml linearity`` at each corner on commit 2e7bb47 with the stop latch. The view column says whether a
 figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
 and level shifters as schematics with estimated wire loads), from the schematic, from the
 real-number model or from the logic flow. The noise and stability benches open the core's loops,
@@ -289,6 +290,12 @@ no periodic noise analysis. Stretch rows gate nothing.
      - at most 1
      - 0.4195 (slow_cold)
      - LSB
+     - extracted core
+   * - reset_time_spread
+     - T_rst, largest minus least over the 17 linearity levels
+     - at most 0.2
+     - 0.0645 (typical)
+     - ns
      - extracted core
    * - wake
      - enable to the first conversion within 2 LSB of steady state

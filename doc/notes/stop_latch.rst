@@ -144,7 +144,7 @@ Results
 
 Every run was ``signoff sim signoff/fatramp.toml BENCH --corner CORNER`` on the extracted core, one
 ngspice run at a time (``LINEARITY_PROCESSES``, ``MODEL_PROCESSES`` and ``WAKE_PROCESSES`` set to
-1), but matching, which ran two samples at a time (``--samples 20 -j 2``). Before is commit
+1), except matching, which ran two samples at a time (``--samples 20 -j 2``). Before is commit
 f19f175 (the bench change alone), after is commit 2e7bb47. CPU is user plus system time by
 ``/usr/bin/time``.
 
