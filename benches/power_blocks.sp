@@ -48,7 +48,7 @@ xsw col csb samh samhb vddh_sink 0 sample_switch
 xamp csb x y az ofs clr vbn vcn en vdd_amp 0 amplifier
 xdisch x dis cmp vg vc1 vc2 vdd_dis 0 discharge
 xbias iref en vg vc1 vc2 vbn vcn vbc icol vdd_bias 0 bias
-xcmp y x cmp vbc en vdd_cmp 0 comparator
+xcmp y x cmp vbc en az vdd_cmp 0 comparator
 cwcol col 0 20f
 cwcsb csb 0 20f
 cwicol icol 0 15f

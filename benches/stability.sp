@@ -34,7 +34,7 @@ lhg xsink.q xsink.g 1t
 xamp CSB X Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
 xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD 0 bias
-xcmp Y X CMP VBC EN VDD 0 comparator
+xcmp Y X CMP VBC EN AZ VDD 0 comparator
 cwx X 0 40f
 cwy Y 0 30f
 ccmp CMP 0 5f

@@ -1,4 +1,4 @@
-.subckt comparator INP INN OUT VBC EN VDD VSS
+.subckt comparator INP INN OUT VBC EN AZ VDD VSS
 
 * first stage, most of the current for low noise
 xt1 T1 VBC TS VSS sg13_lv_nmos w=4u l=1u $ 4 tail units, 6 uA
@@ -41,6 +41,13 @@ xoff O4 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ switch only
 xcsp OC O4 VDD VDD sg13_lv_pmos w=1u l=0.5u $ trips near vsg 0.4 V, well inside the O4 swing
 xcsn OC VBC TS VSS sg13_lv_nmos w=1u l=1u $ one tail unit, 1.5 uA pull-down
 xoffc OC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds OUT low while the tails are off
-xb2n OUT OC VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the synchronizer flop
-xb2p OUT OC VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the synchronizer flop
+
+* output NOR with AZ
+* During each auto-zero X and Y are tied and the comparator sits at its threshold. OUT toggled there
+* by itself, and its level when AZ opened set a kick onto X that changed from one input level to the
+* next, so OUT is held low while AZ is high.
+xb2n OUT OC VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the synchronizer flop and the stop latch
+xb2a OUT AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds OUT low during auto-zero
+xb2q OQ AZ VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ in series with xb2p, both twice the former 1.2 um pull-up
+xb2p OUT OC OQ VDD sg13_lv_pmos w=2.4u l=0.13u $ drives the synchronizer flop and the stop latch
 .ends

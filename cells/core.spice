@@ -2,7 +2,7 @@
 xamp CSB X Y AZ OFS CLR VBN VCN EN VDD VSS amplifier
 xdis X DIS CMP VG VC1 VC2 VDD VSS discharge
 xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD VSS bias
-xcmp Y X CMP VBC EN VDD VSS comparator
+xcmp Y X CMP VBC EN AZ VDD VSS comparator
 .ends
 
 .include amplifier.spice

@@ -41,7 +41,7 @@ def build_block(block):
 
 def comparator():
     b = "cmp"
-    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "VDD", "VSS"], ring=True,
+    block = Block("comparator", ["INP", "INN", "OUT", "VBC", "EN", "AZ", "VDD", "VSS"], ring=True,
                   isolated=["A1M", "A1P", "A2M", "A2P", "A3M", "A3P"], shielded=["OUT"])
 
     # input pair, common centroid between dummies
@@ -65,6 +65,7 @@ def comparator():
         n(b, "xn4", "n_2_0p5", "O4", "A3M", "T4"),
         n(b, "xcsn", "n_1_1", "OC", "VBC", "TS"),
         n(b, "xb2n", "n_0p6_0p13", "OUT", "OC", "VSS"),
+        n(b, "xb2a", "n_0p3_0p13", "OUT", "AZ", "VSS"),
         n(b, "xts", "n_8_0p13", "TS", "EN", "VSS"),
     ])
     block.row([
@@ -73,7 +74,8 @@ def comparator():
         n(b, "xoff", "p_0p3_0p13", "O4", "EN", "VDD"),
         n(b, "xcsp", "p_1_0p5", "OC", "O4", "VDD"),
         n(b, "xoffc", "p_0p3_0p13", "OC", "EN", "VDD"),
-        n(b, "xb2p", "p_1p2_0p13", "OUT", "OC", "VDD"),
+        n(b, "xb2q", "p_2p4_0p13", "OQ", "AZ", "VDD"),
+        n(b, "xb2p", "p_2p4_0p13", "OUT", "OC", "OQ"),
     ], well="n", taps="n")
     block.row([
         resistor(f"{b}_xr1m", part("rppd_100k"), "VDD", "A1M"),
