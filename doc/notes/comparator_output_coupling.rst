@@ -46,3 +46,19 @@ linearity --corner slow_cold`` gave 0.379 LSB with every step between 261.7 and 
 ``signoff sim signoff/fatramp.toml matching --corner slow_cold --samples 20`` gave an offset sigma of
 0.405 LSB and a gain sigma/mean of 0.0036. DRC, LVS and extraction of signoff/core.toml still pass,
 and the area grew from 135,285 to 136,241 um2.
+
+Output held during auto-zero
+----------------------------
+
+The stop latch put CMP's wire into the discharge cell, where it crosses X, and the extraction gave
+0.22 fF from CMP to X in place of 0.10 fF. The toggling during each auto-zero then showed again in
+the linearity bench at slow_cold (``signoff sim signoff/fatramp.toml linearity --corner
+slow_cold``, extracted core of 2466f56): every step between levels was 262.0 to 262.1 ns except the
+last, from 0.75 to 0.8 V, which was 261.3 ns, and the INL was 0.175 LSB. A kick of 0.22 fF x
+1.08 V is 0.24 fC, 0.74 ns of discharge at 0.32 uA, and it follows CMP's level at the release of AZ.
+
+The comparator's output buffer is now a NOR with AZ (``xb2a``, ``xb2q``), so CMP is held low
+through every auto-zero and no longer toggles while X and Y are tied. Its level at the release is
+the same after every row, and what kick remains is the same at every level and cancels in the code.
+The same bench on a8abd04 gave every step between 261.9 and 262.2 ns and an INL of 0.034 LSB. The
+logic counts CMP only inside DIS, which never overlaps AZ, and in power-down CMP was already low.
