@@ -7,8 +7,8 @@ this project that covers it. Findings R1 to R3 come from a second reading of the
 from the review of the first landing, H1 to H5 from the review of the revised plan, J1 to J8 from
 the review of the second landing, K1 to K8 from the review of the plan that followed it, L1 to L5
 from the review of the third landing and M1 to M3 from the review of the plan revised after it.
-The column strip (J3, K6), the fast rows (K1 to K4, K7) and the stop latch (L3, M1, M2) are not
-built yet, and their rows say so.
+The column strip (J3, K6) and the fast rows (K1 to K4, K7) are not built yet, and their rows say
+so.
 
 .. list-table::
    :header-rows: 1
@@ -404,10 +404,11 @@ built yet, and their rows say so.
        The discharge ran on after its crossing until the window closed, so the reset auto-zero
        started from a state of X and Y that depended on the signal.
      - serious
-     - Not built yet: every conversion ends in the same state, because a stop latch in the
-       discharge cell steers I_DIS to the dump once the comparator has tripped (M1).
-     - linearity (spread of T_rst over its 17 levels, a project row of at most 0.2 ns at every
-       corner, not in the configuration yet), ``stop_latch.rst`` (being written)
+     - Every conversion ends in the same state: a stop latch in the discharge cell steers I_DIS
+       to the dump from the comparator's first rise in a window until DIS falls (M1), so Y parks
+       about 10 mV past its auto-zero level after every level.
+     - reset_time_spread (linearity, spread of T_rst over its 17 levels, at most 0.2 ns at every
+       corner), ``stop_latch.rst``
    * - L4
      - The datasheet's column plot named a machine folder and a failed run at its foot.
      - minor
@@ -429,10 +430,10 @@ built yet, and their rows say so.
        clock and the co-simulated logic in every core bench, which run clockless at a 4 or
        10 ns step today, and would add 55 to 110 CPU-minutes.
      - serious
-     - Not built yet: a clockless latch in the core beside the discharge cell's steering pair,
-       set by the comparator's rising edge while DIS is high and cleared while DIS is low, steers
-       I_DIS to the dump while it is set. DIS stays the window and the column logic is
-       unchanged, so no core bench needs the clock.
+     - A clockless latch in the core beside the discharge cell's steering pair, set by the
+       comparator's rising edge while DIS is high and cleared while DIS is low, steers I_DIS to
+       the dump while it is set. DIS stays the window and the column logic is unchanged, so no
+       core bench needs the clock.
      - linearity (T_rst spread, every corner), powerdown (fast_hot), README (time of the whole
        run)
    * - M2
@@ -441,11 +442,11 @@ built yet, and their rows say so.
        residue is the same at every level, the model's fitted Q_AZ2 takes it up, and the fault
        may no longer fail model_agreement.
      - serious
-     - Not built yet: the fault is rerun on the changed circuit. If model_agreement no longer
-       catches it, another circuit fault whose effect the model's equations lack is planted, and
-       both runs are recorded.
+     - The fault was rerun on the changed circuit. It still fails model_agreement at slow_cold,
+       because most of its error is in the signal conversion and not in the second auto-zero, so
+       no other fault was planted.
      - the model fault of fatramp.toml (``tests/faults/output_clear_long.patch``),
-       ``stop_latch.rst`` (being written)
+       ``stop_latch.rst``
    * - M3
      - A stop written onto DIS in the column logic would keep the signal window's stop flag into
        the reset window, so the reset discharge would start a cycle late (1 LSB low in normal
