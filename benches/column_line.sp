@@ -209,5 +209,6 @@ let icol_max_v = held[8]
 print settle_long_mid_mv settle_long_full_mv settle_short_mid_mv settle_short_full_mv settle_mv
 print pd_drift_mv_per_us step_mid_v step_full_v signal_mid_v signal_full_v hold_v icol_max_v
 print gate_open_mv gate_wake_mv gate_droop_uv cascode_open_mv cascode_wake_mv cascode_droop_uv
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -26,5 +26,6 @@ tran 1.9n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_over.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -25,5 +25,6 @@ meas tran trst trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=
 meas tran tcross when v(xdut.y)=v(xdut.x) rise=1 td=$&after1
 meas tran tdecide when v(cmp)=$&vhalf rise=1 td=$&after1
 print tdis1 tdis2 tsig trst tcross tdecide > linearity_level.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

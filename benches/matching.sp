@@ -46,5 +46,6 @@ let offset = tout[0] / 4n
 let span = (tout[1] - tout[0]) / 4n
 echo offset_lsb = $&offset
 echo fs_span_lsb = $&span
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

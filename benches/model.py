@@ -265,6 +265,7 @@ meas tran trst trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=
 let fraction1 = low1 / vhalf
 let fraction2 = low2 / vhalf
 echo conversion $&tsig $&trst $&fraction1 $&fraction2 $&col_sig $&col_rst
+shell python3 {ROOT}/scripts/bench_cpu.py
 .endc
 .end
 """

@@ -60,5 +60,6 @@ let vhalf = 0.5 * v(vdd)[0]
 let trip = -1
 meas dc trip when v(cmp4)=$&vhalf rise=1
 echo dc_trip $&trip
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -84,5 +84,6 @@ let unit_current = 1
 meas tran unit_current avg i(vunit) from=200n to=800n
 let unit_c = -unit_current / 1e6
 echo block_unit $&unit_c
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

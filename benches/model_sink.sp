@@ -26,5 +26,6 @@ set num_threads=1
 save i(vx)
 tran 4n 6.2u
 wrdata sink.txt i(vx)
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -215,5 +215,6 @@ wrdata noise_decision.txt onoise_spectrum
 alter ix acmag=1
 ac dec 20 10 10g
 wrdata decision_transfer.txt v(xcmp.a3p,xcmp.a3m) v(y,x) v(y)
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

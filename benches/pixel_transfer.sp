@@ -102,5 +102,6 @@ echo "feedthrough_v = $&feedthrough_v"
 echo "col_reset_v = $&col_reset_v"
 echo "pd_swing_v = $&pd_swing_v"
 echo "slope_min = $&slope_min"
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

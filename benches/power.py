@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,6 +14,7 @@ import power_post  # noqa: E402
 
 # count window opens (up_from) and the crossing comes (cmp_from), in cycles; 1000 is never
 PHASES = {"logic_clock": (1000, 1000), "logic_count": (2, 1000), "logic_window": (2, 6)}
+PROCESSES = int(os.environ.get("POWER_PROCESSES", "5"))
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small")
 
 
@@ -21,27 +23,26 @@ def cell_text(name):
     return "\n".join(line for line in (ROOT / "cells" / name).read_text().splitlines() if not line.lower().startswith(".include"))
 
 
-def start(folder, name, includes, deck, params=""):
+def run(folder, name, includes, deck, params=""):
     """One ngspice run in a folder of its own, so that each writes its own result file."""
     place = folder / name
     place.mkdir(exist_ok=True)
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     body = body.replace("\n.control", f"\n{params}\n.control", 1) if params else body
     (place / "run.sp").write_text(f"* {name}\n" + "".join(f".include {path}\n" for path in includes) + body)
-    log = open(place / "run.log", "w")
-    return place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with open(place / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    return place, status
 
 
 def finish(runs):
-    """Wait for every run, then refuse the lot if any of them failed."""
-    for place, log, process in runs.values():
-        process.wait()
-        log.close()
-    failed = [str(place / "run.log") for place, _, process in runs.values()
-              if process.returncode or ERROR.search((place / "run.log").read_text())]
+    """Refuse the lot if any run failed."""
+    failed = [str(place / "run.log") for place, status in runs.values()
+              if status or ERROR.search((place / "run.log").read_text())]
     if failed:
         sys.exit("power: ngspice failed; see " + ", ".join(failed))
-    return {name: place for name, (place, _, _) in runs.items()}
+    return {name: place for name, (place, _) in runs.items()}
 
 
 def phase_params(phase):
@@ -60,12 +61,15 @@ def main():
     if missing := [str(path) for path in logic if not path.is_file()]:
         sys.exit(f"power: {', '.join(missing)} missing; run make synth")
 
-    # the logic phases are slow at transistor level, so all five runs go side by side;
+    # the logic phases are slow at transistor level, so the runs go side by side, the counting phase first;
     # logic_supply comes from the run's netlist
-    runs = {"row": start(folder, "row", [header, netlist, assemblies], "power_row.sp"),
-            "blocks": start(folder, "blocks", [header, netlist], "power_blocks.sp")}
-    for phase in PHASES:
-        runs[phase] = start(folder, phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
+    jobs = {phase: (phase, [header, netlist, cells] + logic, "power_logic.sp", phase_params(phase))
+            for phase in ("logic_count", "logic_window", "logic_clock")}
+    jobs["row"] = ("row", [header, netlist, assemblies], "power_row.sp")
+    jobs["blocks"] = ("blocks", [header, netlist], "power_blocks.sp")
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        started = {name: pool.submit(run, folder, *job) for name, job in jobs.items()}
+        runs = {name: job.result() for name, job in started.items()}
     places = finish(runs)
 
     values = power_post.read_phases(places["row"] / "power_row.txt", power_post.ROW_NAMES)

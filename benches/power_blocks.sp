@@ -77,5 +77,6 @@ meas tran comparator_vdd avg i(vsup_cmp) from=20n to=8.02u
 meas tran row_vddh avg i(vsup_rowh) from=20n to=8.02u
 meas tran row_vdd avg i(vsup_rowl) from=20n to=8.02u
 print line_vddh sink_vddh shifters_vddh shifters_vdd amplifier_vdd discharge_vdd bias_vdd comparator_vdd row_vddh row_vdd > power_blocks.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

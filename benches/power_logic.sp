@@ -62,5 +62,6 @@ if ( wake_charge < 0 & settled > 5n & phase_current < 0 & stopped_current < 0 )
   let vddc_settle_ns = (settled - 5n) * 1e9
   print logic_wake logic_phase logic_stopped vddc_settle_ns > power_logic.txt
 end
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -45,5 +45,6 @@ let after2 = tdis2 + 10n
 meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=$&after1
 meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=$&after2
 print analog_vdd analog_vddh signal_s reset_s > power_row.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

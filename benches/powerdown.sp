@@ -100,5 +100,6 @@ print held
 if held > 0.5
   print analog_vdd analog_vddh logic_vdd header_vdd > powerdown_currents.txt
 end
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

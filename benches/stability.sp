@@ -114,5 +114,6 @@ if ac1.pm_conv < pm_az
   let worst = ac1.pm_conv
 end
 echo phase_margin_deg = $&worst
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -110,5 +110,6 @@ if failed = 1
 end
 echo full_scale_settled_us = $&full_scale_us
 echo settled = $&all_settled
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

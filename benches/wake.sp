@@ -97,5 +97,6 @@ meas tran pdh find v(PD) at=$&thold
 meas tran cols find v(COL) at=$&tsample
 meas tran colh find v(COL) at=$&thold
 print tsig trst pds pdh cols colh > wake_run.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end
