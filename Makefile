@@ -18,7 +18,10 @@ test: setup all
 signoff: setup all
 	status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
-	done; $(MAKE) --no-print-directory pending; exit $$status
+	done; $(MAKE) --no-print-directory pending; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "ngspice CPU time of $$config:"; $(PYTHON) scripts/bench_cpu.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending

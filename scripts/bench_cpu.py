@@ -82,7 +82,7 @@ def collect(folder):
 
 
 def table(runs):
-    """Lines of a text table: bench, where, points, ngspice runs, unrecorded runs, CPU seconds and minutes."""
+    """A Markdown table by bench and where it ran (the rows, or a fault): points, ngspice runs, unrecorded runs, CPU."""
     totals = {}
     for (group, bench, point), seconds in runs.items():
         entry = totals.setdefault((bench, group), {"points": set(), "runs": 0, "missing": 0, "seconds": 0.0})
@@ -90,15 +90,14 @@ def table(runs):
         entry["runs"] += len(seconds)
         entry["missing"] += sum(value is None for value in seconds)
         entry["seconds"] += sum(value for value in seconds if value is not None)
-    rows = sorted(totals.items(), key=lambda item: -item[1]["seconds"])
-    lines = [f"{'bench':<16}{'where':<30}{'points':>7}{'runs':>6}{'unrecorded':>11}{'cpu_s':>10}{'cpu_min':>9}"]
-    for (bench, group), entry in rows:
-        lines.append(f"{bench:<16}{group or '-':<30}{len(entry['points']):>7}{entry['runs']:>6}{entry['missing']:>11}"
-                     f"{entry['seconds']:>10.1f}{entry['seconds'] / 60:>9.2f}")
+    lines = ["| Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |", "|---|---|---|---|---|---|---|"]
+    for (bench, group), entry in sorted(totals.items(), key=lambda item: -item[1]["seconds"]):
+        lines.append(f"| {bench} | {group or 'rows'} | {len(entry['points'])} | {entry['runs']} | {entry['missing']} | "
+                     f"{entry['seconds']:.1f} | {entry['seconds'] / 60:.2f} |")
     seconds = sum(entry["seconds"] for entry in totals.values())
+    count = sum(entry["runs"] for entry in totals.values())
     missing = sum(entry["missing"] for entry in totals.values())
-    runs_count = sum(entry["runs"] for entry in totals.values())
-    lines.append(f"{'total':<46}{'':>7}{runs_count:>6}{missing:>11}{seconds:>10.1f}{seconds / 60:>9.2f}")
+    lines.append(f"| total | | | {count} | {missing} | {seconds:.1f} | {seconds / 60:.2f} |")
     return lines
 
 

@@ -1,12 +1,21 @@
 #!/usr/bin/env python3
-"""Copies the results table of a whole signoff run into the README, between its results markers."""
+"""Copies the results table of a whole signoff run, and the CPU time of its benches, into the README between their markers."""
 
 import pathlib
 import subprocess
 import sys
 
+import bench_cpu
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 START, END = "<!-- results: written by scripts/results_table.py -->", "<!-- end of results -->"
+CPU_START, CPU_END = "<!-- cpu: written by scripts/results_table.py -->", "<!-- end of cpu -->"
+
+
+def replace(text, start, end, block):
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{start}\n{block}{end}{tail}"
 
 
 def main(run_folder="build/signoff/fatramp", commit=None):
@@ -17,12 +26,17 @@ def main(run_folder="build/signoff/fatramp", commit=None):
     if commit is None:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
+    try:
+        cpu = bench_cpu.table(bench_cpu.collect(ROOT / run_folder))
+    except (OSError, ValueError) as error:
+        sys.exit(f"results_table: {error}")
     readme = (ROOT / "README.md").read_text()
-    head, rest = readme.split(START, 1)
-    _, tail = rest.split(END, 1)
     text = (f"Run: `signoff run signoff/fatramp.toml` on commit {commit}: the extracted core wherever core or column is "
             f"instantiated, schematics for the other cells.\n\n{table}\n")
-    (ROOT / "README.md").write_text(f"{head}{START}\n{text}{END}{tail}")
+    readme = replace(readme, START, END, text)
+    text = (f"CPU time of the ngspice runs of that run on commit {commit}, by bench, from the records in their logs "
+            f"(`python3 scripts/bench_cpu.py {run_folder}`):\n\n" + "\n".join(cpu) + "\n")
+    (ROOT / "README.md").write_text(replace(readme, CPU_START, CPU_END, text))
 
 
 if __name__ == "__main__":

@@ -31,17 +31,17 @@ def test_known_totals(run_folder):
     assert len(runs) == 4
 
     lines = bench_cpu.table(runs)
-    wake = next(line for line in lines if line.startswith("wake"))
-    assert wake.split()[-5:] == ["2", "3", "0", "130.2", "2.17"]
-    assert lines[-1].split()[-4:] == ["5", "0", "242.8", "4.05"]
+    assert lines[2:5] == ["| wake | rows | 2 | 3 | 0 | 130.2 | 2.17 |",
+                          "| model | faults/output_clear_long | 1 | 1 | 0 | 100.0 | 1.67 |",
+                          "| noise | rows | 1 | 1 | 0 | 12.5 | 0.21 |"]
+    assert lines[-1] == "| total | | | 5 | 0 | 242.8 | 4.05 |"
 
 
 def test_unrecorded_run_is_counted(run_folder):
     write(run_folder, "spec/noise/typical/run.log", "total_uv = 300\n")
     runs = bench_cpu.collect(run_folder)
     assert runs[("", "noise", "typical")] == [None]
-    noise = next(line for line in bench_cpu.table(runs) if line.startswith("noise"))
-    assert noise.split()[-5:] == ["2", "2", "1", "12.5", "0.21"]
+    assert "| noise | rows | 2 | 2 | 1 | 12.5 | 0.21 |" in bench_cpu.table(runs)
 
 
 @pytest.mark.parametrize("line", ["ngspice cpu time twelve s", "ngspice cpu time -3 s", "ngspice cpu time 3", "ngspice cpu time nan s"])
