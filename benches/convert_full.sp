@@ -1,7 +1,8 @@
 convert_full: one full-well row through one column, logic co-simulated
 
 .include column_rig.sp
-.option klu
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * photodiodes: 10 fF with the exposure already integrated
 * the first row is 0.82 V below the reset level (about 0.1 V above VDDH), the rows that are not read stay dark

@@ -1,7 +1,8 @@
 convert_over: one overexposed row through one column, logic co-simulated, light during the row
 
 .include column_rig.sp
-.option klu
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * photodiodes: 10 fF with the exposure already integrated
 * the first row is overexposed, with PD discharged to 0.2 V, and lit by iph all through the row

@@ -1,7 +1,8 @@
 convert_rows: dark, mid and full-well rows read in order through one column, logic co-simulated
 
 .include column_rig.sp
-.option klu
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * photodiodes: 10 fF with the exposure already integrated
 * The pixel resets PD to about 0.1 V above VDDH (feedthrough of the reset device at typical).

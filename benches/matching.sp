@@ -2,6 +2,8 @@
 .param vin=0.4 vrst=1.9 t0=100n
 .include $ROOT/benches/core_rig.sp
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * MOS, resistor and MIM mismatch: signoff loads the corner's mismatch sections for each sample
 * and drops these lines, which only mark the deck as statistical.

@@ -238,6 +238,7 @@ def conversion_deck(header, netlist, level, timing):
 .param vin={level} vrst={RESET_LEVEL} t0={ROW_START * 1e9:g}n
 {rig.replace("$ROOT", str(ROOT))}
 .option method=gear
+.option klu reltol=1e-3
 
 .control
 set num_threads=1

@@ -35,6 +35,9 @@ xcmp COL IREF4 ICOL4 ON OFF OFF OFF OFF CMP4 VDD 0 core
 vxc xcmp.x 0 0.8
 vyc xcmp.y 0 0.8
 
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
+
 .control
 set num_threads=1
 op

@@ -3,6 +3,8 @@
 .param t0=100n edge=0.15n vrst=1.9
 .func at(c) {t0 + c*cycle}
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * the second auto-zero comes 250 cycles after the signal window opens, not 1280, to keep the run short
 .param shift=1030

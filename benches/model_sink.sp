@@ -6,6 +6,8 @@
 .param t0=100n vrst=1.9
 .include $ROOT/benches/row_controls.inc
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}

@@ -7,6 +7,8 @@ power_blocks: the 8 us row of power_row.sp on the column's schematic blocks, eac
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/comparator.spice
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 .param t0=20n
 .include $ROOT/benches/row_timing.inc

@@ -1,6 +1,8 @@
 power_row: one 8 us row of the column, full-well input, controls from the phase table
 
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 .param t0=20n
 .include $ROOT/benches/row_timing.inc

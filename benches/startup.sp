@@ -2,7 +2,7 @@
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/level_shifter.spice
 .include $ROOT/cells/column_sink.spice
-.option method=gear
+.option method=gear klu
 * The cut column sink's inner nodes rest on leakage, and the operating point failed at one crossed
 * corner. 1 Tohm from every node to ground gives them a level, 1 pA per volt against the 73 nA of IREF.
 .option rshunt=1e12
@@ -69,7 +69,8 @@ let ref_vc2 = v(xdut.vc2)
 
 alterparam ramp=1
 reset
-tran 20n 400u uic
+* the bias settles over about 200 us, and a 100 ns step moves its 1 % settling times by under 0.01 us
+tran 100n 400u uic
 let dev_dis = abs(i(vrdis) / op1.ref_dis - 1)
 let dev_load = abs(i(vrload) / op1.ref_load - 1)
 let dev_tail = abs(i(vrtail) / op1.ref_tail - 1)

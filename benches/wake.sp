@@ -1,7 +1,7 @@
 * wake from power-down, one case and one EN to signal sample delay, signal and reset conversions of the row
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/core.spice
-.option method=gear
+.option method=gear klu
 
 .include $ROOT/benches/row_timing.inc
 * benches/wake_post.py sets the case (tpd, active) and the delay on the next line for each run
