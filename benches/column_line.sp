@@ -3,7 +3,7 @@
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/core.spice
 .include $ROOT/benches/row_timing.inc
-.option method=gear klu
+.option method=gear
 
 * supplies and reference
 vdd VDD 0 {vdd}
