@@ -113,3 +113,6 @@ The linearity, matching and model decks spend their time in the PSP devices of t
 core at a 4 ns step, which a coarser step shortens little ("Time step of the core conversions",
 section Linearity). The model bench runs a second time at every corner under its fault, and
 convert_over runs nine rows. These benches still take most of the CPU time.
+
+"Solver tolerance of the benches" gives the solver settings chosen afterwards, and the CPU time of
+each bench at them.

@@ -81,3 +81,6 @@ KLU shortens the core decks little, because the time goes into the PSP device ev
 level (0.4 V) of the linearity deck at typical on the extracted core took 27.8 s with the default
 solver and 25.6 s with KLU, with the same signal and reset times to 1 ps. The linearity, matching
 and model decks keep the default solver.
+
+The later study in "Solver tolerance of the benches" found KLU twice as fast on these decks at
+slow_cold, and they now run with KLU at reltol=1e-3.

@@ -79,20 +79,21 @@ cross. The wake deck now gives every node 1 Tohm to ground so that this operatin
 345 ns at typical, 433 ns at slow_cold and 345 ns at fast_hot (extracted core), against the 500 ns
 row; the datasheet carries these figures.
 
-The whole `.ci/run` of commit beaf6a4, on a fresh clone with an empty HOME, took 51.1 minutes on
-this machine's 8 cores and 256.4 CPU-minutes (15257 s of user and 125 s of system time by
-`/usr/bin/time`). That misses both the specification's 30 minutes and the architecture's 140
-CPU-minutes. Other simulations shared the machine during the last 20 minutes of that run, so its
-wall time reads long, but its CPU time is its own. The run's report gives seconds per check only:
-1894 s for the rows of the column configuration and 969 s for its three faults, whose model fault
-reruns the model bench at every corner. signoff runs every bench only at the corners of its rows,
-and the wake, linearity, model and power commands each start three to five ngspice runs of their
-own, so the machine ran about 16 simulations at once for most of the run. The CPU time of each
-bench, measured alone at one corner, is in `doc/notes/ci_time.rst`: power 31 CPU-minutes at
-typical, wake 9 to 12 per corner, linearity 7 per corner, convert_full 3 per corner and
-convert_rows 9. A 2-core machine would need about two hours at the same CPU time, which the
-120-minute CI limit does not leave room for. The analog column takes 43.3 uW of the 97.4 uW at
-typical and 0.50 uA of the 0.77 uA in power-down at fast_hot; the rest is the column logic.
+The whole `.ci/run` of commit 25d7e5b, on a fresh clone with an empty HOME and an idle machine,
+took 26.1 minutes on 8 cores and 159.7 CPU-minutes (9499 s of user and 83 s of system time by
+`/usr/bin/time`), above the architecture's 140 CPU-minutes. signoff runs every bench only at the
+corners of its rows, and the wake, linearity, model and power commands each start several ngspice
+runs of their own. Each bench now runs with the solver settings of `doc/notes/solver_tolerance.rst`,
+which take an estimated 31 CPU-minutes of ngspice time out of a run, so the next whole run should
+read between about 115 and 129 CPU-minutes. Every ngspice run writes its CPU time into its log, and
+`scripts/results_table.py` copies the CPU time of each bench from the same run as the results above:
+
+<!-- cpu: written by scripts/results_table.py -->
+No whole run has recorded its CPU time yet.
+<!-- end of cpu -->
+
+The analog column takes 43.3 uW of the 97.4 uW at typical and 0.50 uA of the 0.77 uA in power-down
+at fast_hot; the rest is the column logic.
 
 ## Use
 
