@@ -98,7 +98,8 @@ reltol=1e-4         361 s   0.4195     4.0592          94.826
 
 reltol=1e-3 moves the INL by 0.023 LSB, 3e-3 by 0.113 LSB, more than the tenth. With 1e-3 and KLU
 the INL was 0.2341 LSB at typical (0.2278 before) and 0.1984 LSB at fast_hot (0.1853 before), and
-the 17 levels took 118 s and 121 s (192 s and 180 s before). An 8 ns step at 1e-3 with KLU missed
+the 17 levels took 118 s and 121 s (192 s and 180 s before). Started side by side at slow_cold,
+one ngspice run at a time each, the two settings took 209 s and 447 s. An 8 ns step at 1e-3 with KLU missed
 the crossing of the 0.7 V level and quantized the others to about 2.6 ns, so the step stays 4 ns.
 
 Model
@@ -119,7 +120,8 @@ reltol=1e-4         415 s   1.000        0.0002       95.30   320.54 nA
 ==================  ======  ===========  ===========  ======  =========
 
 C_S stays 1665.8 fF in every run. At 1e-3 with KLU the error read 0.816 LSB at typical (0.808
-before) and 0.656 LSB at fast_hot (0.653 before), in 137 s and 127 s (205 s and 180 s before). 3e-3
+before) and 0.656 LSB at fast_hot (0.653 before), in 137 s and 127 s (205 s and 180 s before).
+Started side by side at slow_cold, one ngspice run at a time each, they took 235 s and 469 s. 3e-3
 moves the error by 0.101 LSB, just over the tenth.
 
 Matching

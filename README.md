@@ -128,7 +128,7 @@ list.
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
 | `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic (a counting part behind its supply header and an always-on output part), and the real-number column model |
 | `benches/` | ngspice decks for every row of the specification, their post-processing, and the logic and flow benches |
-| `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic |
+| `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic, the CPU time of a run by bench |
 | `signoff/` | the column configuration (fatramp.toml), the drawn core's configuration (core.toml), the locked limits and the pending list |
 | `doc/` | datasheet, design review, gm/ID and delay tables, and one note per design failure met |
 | `tests/` | pytest tests of every measurement script, the logic testbench, and test inputs in `tests/cases/` |
