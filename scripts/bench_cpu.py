@@ -17,7 +17,7 @@ LOGS = ("run.log",)
 
 
 def process_cpu(pid):
-    """User and system time of one process in seconds, and its parent's id, from /proc."""
+    """Name, parent's id, and user plus system seconds of one process, from /proc."""
     text = Path(f"/proc/{pid}/stat").read_text()
     name = text[text.index("(") + 1:text.rindex(")")]
     fields = text[text.rindex(")") + 2:].split()
@@ -26,7 +26,7 @@ def process_cpu(pid):
 
 
 def caller_cpu():
-    """CPU time of the nearest ngspice above this process; ngspice's shell command starts us through sh."""
+    """CPU time of the nearest ngspice above this process, since ngspice's shell command runs it through sh."""
     pid = os.getppid()
     while pid > 1:
         name, parent, seconds = process_cpu(pid)
