@@ -1,7 +1,8 @@
 convert_full: one full-well row through one column, logic co-simulated
 
 .include column_rig.sp
-.option klu
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * photodiodes: 10 fF with the exposure already integrated
 * the first row is 0.82 V below the reset level (about 0.1 V above VDDH), the rows that are not read stay dark
@@ -22,5 +23,6 @@ tran 1.5n 7.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_full.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 1"
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

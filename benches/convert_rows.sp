@@ -1,7 +1,8 @@
 convert_rows: dark, mid and full-well rows read in order through one column, logic co-simulated
 
 .include column_rig.sp
-.option klu
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * photodiodes: 10 fF with the exposure already integrated
 * The pixel resets PD to about 0.1 V above VDDH (feedthrough of the reset device at typical).
@@ -23,5 +24,6 @@ tran 1.5n 23.62u
 linearize v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata convert_rows.txt v(en) v(valid) v(xcol.csb) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 echo "rows = 3"
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

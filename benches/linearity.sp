@@ -2,6 +2,8 @@
 .param vin=0.4 vrst=1.9 t0=100n
 .include $ROOT/benches/core_rig.sp
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 .control
 set num_threads=1
@@ -25,5 +27,6 @@ meas tran trst trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=
 meas tran tcross when v(xdut.y)=v(xdut.x) rise=1 td=$&after1
 meas tran tdecide when v(cmp)=$&vhalf rise=1 td=$&after1
 print tdis1 tdis2 tsig trst tcross tdecide > linearity_level.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

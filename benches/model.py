@@ -238,6 +238,7 @@ def conversion_deck(header, netlist, level, timing):
 .param vin={level} vrst={RESET_LEVEL} t0={ROW_START * 1e9:g}n
 {rig.replace("$ROOT", str(ROOT))}
 .option method=gear
+.option klu reltol=1e-3
 
 .control
 set num_threads=1
@@ -265,6 +266,7 @@ meas tran trst trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=
 let fraction1 = low1 / vhalf
 let fraction2 = low2 / vhalf
 echo conversion $&tsig $&trst $&fraction1 $&fraction2 $&col_sig $&col_rst
+shell python3 {ROOT}/scripts/bench_cpu.py
 .endc
 .end
 """

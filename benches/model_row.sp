@@ -3,6 +3,8 @@
 .param t0=100n edge=0.15n vrst=1.9
 .func at(c) {t0 + c*cycle}
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 * the second auto-zero comes 250 cycles after the signal window opens, not 1280, to keep the run short
 .param shift=1030
@@ -84,5 +86,6 @@ let unit_current = 1
 meas tran unit_current avg i(vunit) from=200n to=800n
 let unit_c = -unit_current / 1e6
 echo block_unit $&unit_c
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -6,6 +6,8 @@
 .param t0=100n vrst=1.9
 .include $ROOT/benches/row_controls.inc
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 vdd VDD 0 {vdd}
 vddh VDDH 0 {vddh}
@@ -29,5 +31,6 @@ set num_threads=1
 save i(vx)
 tran 4n 6.2u
 wrdata sink.txt i(vx)
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -7,6 +7,8 @@ power_blocks: the 8 us row of power_row.sp on the column's schematic blocks, eac
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/comparator.spice
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 .param t0=20n
 .include $ROOT/benches/row_timing.inc
@@ -77,5 +79,6 @@ meas tran comparator_vdd avg i(vsup_cmp) from=20n to=8.02u
 meas tran row_vddh avg i(vsup_rowh) from=20n to=8.02u
 meas tran row_vdd avg i(vsup_rowl) from=20n to=8.02u
 print line_vddh sink_vddh shifters_vddh shifters_vdd amplifier_vdd discharge_vdd bias_vdd comparator_vdd row_vddh row_vdd > power_blocks.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

@@ -1,6 +1,8 @@
 power_row: one 8 us row of the column, full-well input, controls from the phase table
 
 .option method=gear
+* reltol=1e-3 here wins over the 1e-4 of signoff's header (doc/notes/solver_tolerance.rst)
+.option klu reltol=1e-3
 
 .param t0=20n
 .include $ROOT/benches/row_timing.inc
@@ -45,5 +47,6 @@ let after2 = tdis2 + 10n
 meas tran signal_s trig v(dis) val=$&vhalf rise=1 targ v(cmp) val=$&vhalf rise=1 td=$&after1
 meas tran reset_s trig v(dis) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf rise=1 td=$&after2
 print analog_vdd analog_vddh signal_s reset_s > power_row.txt
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end
