@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Copies the results table of a whole signoff run, and the CPU time of its benches, into the README between their markers."""
 
+import json
 import pathlib
 import subprocess
 import sys
@@ -20,6 +21,12 @@ def replace(text, start, end, block):
 
 def main(run_folder="build/signoff/fatramp", commit=None):
     """The run's folder, and its commit where the run was made on another checkout."""
+    try:
+        verdict = json.loads((ROOT / run_folder / "report.json").read_text())["verdict"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        sys.exit(f"results_table: {run_folder}/report.json gives no verdict ({error})")
+    if verdict not in ("PASS", "OPEN"):
+        sys.exit(f"results_table: {run_folder} ended {verdict}; only a run that ends SIGNOFF PASS or OPEN goes into the README")
     table = (ROOT / run_folder / "spec" / "table.md").read_text().strip()
     if not table.startswith("| Row |"):
         sys.exit(f"{run_folder}/spec/table.md is not a results table")
@@ -31,8 +38,8 @@ def main(run_folder="build/signoff/fatramp", commit=None):
     except (OSError, ValueError) as error:
         sys.exit(f"results_table: {error}")
     readme = (ROOT / "README.md").read_text()
-    text = (f"Run: `signoff run signoff/fatramp.toml` on commit {commit}: the extracted core wherever core or column is "
-            f"instantiated, schematics for the other cells.\n\n{table}\n")
+    text = (f"Run: `signoff run signoff/fatramp.toml` on commit {commit}, SIGNOFF {verdict}: the extracted core wherever "
+            f"core or column is instantiated, schematics for the other cells.\n\n{table}\n")
     readme = replace(readme, START, END, text)
     text = (f"CPU time of the ngspice runs of that run on commit {commit}, by bench, from the records in their logs "
             f"(`python3 scripts/bench_cpu.py {run_folder}`):\n\n" + "\n".join(cpu) + "\n")
