@@ -31,6 +31,8 @@ def main(cores, benches=BENCHES):
     names = corners()
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(names), "-j", str(cores),
                "--out", "build/crossed"]
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / "build" / "crossed.log").write_text(result.stdout + result.stderr)
@@ -42,8 +44,8 @@ def main(cores, benches=BENCHES):
         "Crossed corners",
         "===============",
         "",
-        f"Written by ``scripts/crossed_corners.py`` (``make crossed``) from ``{' '.join(command)}``,",
-        "the extracted core where core or column is instantiated. The corners are those of",
+        f"Written by ``scripts/crossed_corners.py`` (``make crossed``) from ``{' '.join(command)}``",
+        f"on commit {commit}, the extracted core where core or column is instantiated. The corners are those of",
         "``corners/crossed.toml``. Do not edit by hand.",
         "",
         "Verdicts",
