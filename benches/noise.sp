@@ -72,10 +72,12 @@ ix 0 X dc 0 ac 0
 iref2 VDD IREF2 dc {73n*iref_scale} ac 0
 xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VCN2 VBC2 VDD VDD 0 bias
 cwvg2 VG2 0 20f
-* its stop latch holds either state with DIS high, so the operating point is led to the cleared one
+* Its stop latch holds either state with DIS high, and a nodeset still let the operating point set it
+* at slow_cold, which steered the sink to the dump and read no sink noise. STOP is held at VSS, where
+* the latch's own drive holds it once cleared, so the source carries no current.
 vdis2 DIS2 0 {vdd}
 xdis2 SD DIS2 0 VG2 VC12 VC22 VDD 0 discharge
-.nodeset v(xdis2.stop)=0
+vstop2 xdis2.stop 0 0
 vsense SX SD 0
 vsx SX 0 {vdd-0.4}
 hsense SINK 0 vsense 1

@@ -37,6 +37,8 @@ SAMPLE_SPACING_S = RESET_SAMPLE_S - SIGNAL_SAMPLE_S
 FULL_SCALE_S = 1024 * CYCLE_S
 GAIN_FREQUENCY_HZ = 1e5
 GAIN_LIMIT = 2.0
+# the second sink's current; outside this range it is steered away or not biased, and reads no noise
+SINK_RANGE_A = (100e-9, 1e-6)
 # a row in steady operation, and the first row after a long power-down
 CASES = {"steady": "", "first_row": "_first"}
 
@@ -122,6 +124,8 @@ def main():
     temperature = temperature_k()
     known = values(folder / "noise_values.txt")
     cs, cf, rtest = known["cs"], known["cf"], known["rtest"]
+    if not SINK_RANGE_A[0] < known.get("isink", 0.0) < SINK_RANGE_A[1]:
+        raise ValueError(f"the sink copy carries {known.get('isink')} A, not a discharge current, so its noise is not read")
 
     freq, psd = spectrum(folder / "noise_rppd.txt")
     rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)

@@ -168,3 +168,10 @@ def test_held_gate_values_missing_or_garbled(white_spectra, tmp_path):
     (tmp_path / "hold_values.txt").unlink()
     with pytest.raises(FileNotFoundError):
         noise_post.main()
+
+
+def test_sink_without_current_is_refused(white_spectra, tmp_path):
+    for line in ("isink = 3.9e-14\n", "isink = -2.9e-7\n", ""):
+        (tmp_path / "noise_values.txt").write_text(f"cs = 1e-12\ncf = 3e-12\nrtest = 1e5\n{line}")
+        with pytest.raises(ValueError):
+            noise_post.main()
