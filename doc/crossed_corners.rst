@@ -2,7 +2,7 @@ Crossed corners
 ===============
 
 Written by ``scripts/crossed_corners.py`` (``make crossed``) from ``signoff sim corners/crossed.toml pixel_transfer column_line stability startup noise linearity convert_full --corner slow_hot_high,fast_cold_low,sf_low,sf_high,fs_low,fs_high,slow_cold_passives_fast,fast_hot_passives_slow -j 8 --out build/crossed``
-on commit 95968e8, the extracted core where core or column is instantiated. The corners are those of
+on commit 74fde94, the extracted core where core or column is instantiated. The corners are those of
 ``corners/crossed.toml``. Do not edit by hand.
 
 Verdicts
@@ -14,7 +14,7 @@ Verdicts
     linearity: met on the schematic: 0.1108 LSB (at most 1) at slow_hot_high; 8 values from 0.0511 to 0.1108
     startup: met on the schematic: 1 (at least 1) at slow_hot_high; 8 values from 1 to 1
     stability: met on the schematic: 62.9877 deg (at least 60) at slow_cold_passives_fast; 8 values from 62.988 to 64.468
-    noise: met on the schematic: 331.42 uV rms (at most 400) at slow_hot_high; 8 values from 183.36 to 331.42
+    noise: met on the schematic: 331.42 uV rms (at most 400) at slow_hot_high; 8 values from 308.26 to 331.42
     pixel_transfer: met on the schematic: 0.823415 (at least 0.8) at slow_cold_passives_fast; 8 values from 0.82342 to 0.83723
     column_settling: met on the schematic: 0.2572762 mV (at most 0.39) at fast_hot_passives_slow; 8 values from 0.0479 to 0.25728
     reset_time_spread: met on the schematic: 0.1207 ns (at most 0.2) at fast_hot_passives_slow; 8 values from 0.0021 to 0.1207
@@ -62,7 +62,7 @@ Figures
     noise sf_high: sampling_uv=115.47, column_uv=113.65, hold_uv=1.98, sink_uv=169.05, reference_uv=173.17, decision_uv=106.87, hold_offset_uv=53.38, steady_uv=310.23, first_row_uv=310.23, dark_uv=214.56, full_scale_uv=310.23, comparator_enbw_mhz=4.171, filter_corner_hz=12589, rppd_noise_ratio=1.013, total_uv=310.23
     noise fs_low: sampling_uv=114.35, column_uv=111.42, hold_uv=1.11, sink_uv=170.01, reference_uv=176.22, decision_uv=114.11, hold_offset_uv=52.27, steady_uv=313.8, first_row_uv=313.8, dark_uv=216.8, full_scale_uv=313.8, comparator_enbw_mhz=4.076, filter_corner_hz=11220, rppd_noise_ratio=1.013, total_uv=313.8
     noise fs_high: sampling_uv=114.96, column_uv=112.25, hold_uv=1.82, sink_uv=170.02, reference_uv=176.22, decision_uv=109.66, hold_offset_uv=53.14, steady_uv=312.74, first_row_uv=312.74, dark_uv=215.26, full_scale_uv=312.74, comparator_enbw_mhz=4.206, filter_corner_hz=11220, rppd_noise_ratio=1.013, total_uv=312.74
-    noise slow_cold_passives_fast: sampling_uv=108.2, column_uv=106.48, hold_uv=1.29, sink_uv=0.17, reference_uv=0, decision_uv=102.83, hold_offset_uv=47.24, steady_uv=183.36, first_row_uv=183.36, dark_uv=183.36, full_scale_uv=183.36, comparator_enbw_mhz=4.671, filter_corner_hz=14125, rppd_noise_ratio=1.014, total_uv=183.36
+    noise slow_cold_passives_fast: sampling_uv=108.2, column_uv=106.48, hold_uv=1.29, sink_uv=171.36, reference_uv=179.66, decision_uv=102.83, hold_offset_uv=47.24, steady_uv=308.65, first_row_uv=308.65, dark_uv=205.75, full_scale_uv=308.65, comparator_enbw_mhz=4.671, filter_corner_hz=14125, rppd_noise_ratio=1.014, total_uv=308.65
     noise fast_hot_passives_slow: sampling_uv=122.37, column_uv=118.98, hold_uv=1.71, sink_uv=167.69, reference_uv=166.11, decision_uv=128.96, hold_offset_uv=52.48, steady_uv=318.56, first_row_uv=318.56, dark_uv=232.27, full_scale_uv=318.56, comparator_enbw_mhz=3.708, filter_corner_hz=10000, rppd_noise_ratio=1.012, total_uv=318.56
     pixel_transfer slow_hot_high: pd_reset=3.7067, col_reset=2.1368, pd_low=2.7468, slope_worst=0.82498, pd_reset_v=3.7067, feedthrough_v=0.10674, col_reset_v=2.1368, pd_swing_v=0.95993, slope_min=0.82498
     pixel_transfer fast_cold_low: pd_reset=3.0944, col_reset=1.8386, pd_low=2.1466, slope_worst=0.83633, pd_reset_v=3.0944, feedthrough_v=0.09443, col_reset_v=1.8386, pd_swing_v=0.94781, slope_min=0.83633
