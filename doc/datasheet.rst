@@ -58,8 +58,9 @@ column line                               1 pF plus the junctions of the pixel r
 
 Cf is twice Cs, so the amplifier output swings 0.4 V at full scale and stays within the discharge
 sink's compliance at slow_cold. On the extracted core the linearity bench of the run named below
-measures 4.056 to 4.075 ns per LSB, 1.4 to 1.9 % above the design value, mostly because Y still
-couples about 40 fF onto the held CSB plate in the capacitor array.
+measures 4.077 to 4.104 ns per LSB, 1.9 to 2.6 % above the design value, mostly because Y still
+couples about 40 fF onto the held CSB plate in the capacitor array. With the amplifier's gain near
+250, X no longer moves that plate the other way, which made up about 1 % of it before.
 
 Discharge
 ---------

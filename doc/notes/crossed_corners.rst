@@ -43,3 +43,18 @@ startup --corner fast_hot_passives_slow`` on commit 77ee408 met the row there (I
 195.9 us). The same command at the three locked corners gave the figures of the CI run of commit
 beaf6a4 to 0.1 us, and ``signoff run signoff/core.toml`` passed. The record itself still shows
 the run before this change.
+
+Straight conversion
+-------------------
+
+With the cascoded amplifier, the stop latch and the comparator's output held during auto-zero,
+``python3 scripts/crossed_corners.py 8`` on commit 74fde94 wrote the record now in
+doc/crossed_corners.rst. Every row is met at all eight crossings. The INL is at most 0.111 LSB
+(slow_hot_high), against 0.344 LSB before, and the spread of T_rst over the 17 levels at most
+0.121 ns (fast_hot_passives_slow). Noise is at most 331.4 uV, column settling at most 0.257 mV,
+stability at least 63.0 deg and the full-well conversion error at most 3.35 % FS (fast_cold_low),
+up from 2.44 % FS because the V-T gain is now about 2.5 % high at every corner (the datasheet's
+Conversion section gives the cause). A first run of the same script on commit 95968e8 gave 183.4
+uV of noise at slow_cold_passives_fast, where the noise bench's copy of the sink had its stop latch
+set and read no sink noise (``stop_latch.rst``, section Noise bench); the bench now holds that
+latch cleared.

@@ -75,14 +75,39 @@ Each measure was run on the same deck copies or on the linearity bench at slow_c
 A cascode with the 12 um load drew 1.5 uA less than the 5 uA of old, because the load then sees
 0.12 V in place of Y, and the lower gm slowed the auto-zero settling after wake to 408 ns. A 14 um
 load gave 369 ns, and the 16 um one, about 5.5 uA, gives back the 350 ns of old (wake, slow_cold,
-schematic, the long power-down case). The 1 um input device keeps its own output resistance high near the top
-of the swing, which set the bend at fast_hot once the load was cascoded (open-loop bend 0.15 mV
-with the 0.5 um device, 0.09 mV with the 1 um one).
+schematic, the long power-down case). The 1 um input device keeps its own output resistance high
+near the top of the swing, which set the bend at fast_hot once the load was cascoded (open-loop
+bend 0.15 mV with the 0.5 um device, 0.09 mV with the 1 um one).
 
 Fix
 ---
 
-The amplifier's load, 16 um / 2 um, is cascoded (``xmnc``), its gate VCN 90 mV above VBN from 2 uA in a 45 kohm
-rppd (``xrcn``) between the mirror and its diode, and the input device is 64 um / 1 um. The
-open-loop gain is 150 to 300 over the swing at every corner, and the bend of X over Y's range at the
-hold is 0.045 mV at slow_cold, 0.054 mV at typical and 0.090 mV at fast_hot.
+The amplifier's load, 16 um / 2 um, is cascoded (``xmnc``), its gate VCN 90 mV above VBN from 2 uA
+in a 45 kohm rppd (``xrcn``) between the mirror and its diode, and the input device is 64 um /
+1 um. The open-loop gain is 150 to 300 over the swing at every corner, and the bend of X over Y's
+range at the hold is 0.045 mV at slow_cold, 0.054 mV at typical and 0.090 mV at fast_hot (open-loop
+sweeps of the amplifier with its bias, schematic).
+
+Results
+-------
+
+``signoff sim signoff/fatramp.toml linearity`` on the extracted core of commit 35ac03b, before the
+stop latch, gave an INL of 0.105 LSB at slow_cold, 0.034 LSB at typical and 0.062 LSB at fast_hot
+(0.420, 0.228 and 0.185 LSB before the change). T_sig alone bent by 0.062 LSB at slow_cold. With
+the stop latch the slow_cold INL first read 0.175 LSB, from a kick of the comparator's output onto
+X at the release of auto-zero that the latch's wiring made larger; holding that output low during
+auto-zero removed it (``comparator_output_coupling.rst``), and the final figures are those of the
+README's results table and of doc/crossed_corners.rst (at most 0.111 LSB at the eight crossings).
+
+The other rows moved as follows on the same extracted core (``signoff sim`` at each corner, commit
+35ac03b, against the CI run of beaf6a4): stability 62.3 to 64.5 deg (63.2), noise at fast_hot
+360.1 uV (354.5), wake at slow_cold 448 ns (433), model agreement at slow_cold 0.51 LSB (1.0),
+power-down 0.768 uA (0.768). Noise rose because the cascode and the larger load add to the
+sampled noise of the auto-zero (134 uV against 115 uV with a long load alone).
+
+The gain that no longer varies is also higher, so X at the hold is closer to its auto-zero level
+and no longer moves the held plate against the charge that Y couples onto it (about 40 fF in the
+capacitor array). The V-T gain is therefore about 1 % higher than before, 4.08 to 4.10 ns per LSB
+on the extracted core, and the full-well conversion error is 2.3 to 3.1 % FS at the locked corners
+and at most 3.35 % FS at the crossings, against 5 % FS. That coupling is a fault of the present
+drawing (J3), which the column strip removes.

@@ -230,3 +230,26 @@ patch's context in ``layout/parts.py`` was renewed for the new pmos size, and it
 unchanged. The other faults are still caught: ``output_load_unit`` fails stability at every
 corner (44.0, 51.1 and 43.7 deg at typical, slow_cold and fast_hot), ``logic_armed_without_low``
 fails the logic bench (3 failures), and ``array_cf_pair_as_cs`` fails LVS.
+
+Noise bench
+-----------
+
+The noise bench reads the sink's current noise from a second discharge cell on a bias of its own,
+with DIS held high. Its latch then holds either state, and the ``.nodeset`` that was to lead the
+operating point to the cleared one did not at slow_cold: the whole CI run of commit ac2d5dd gave
+3.9e-14 A through that copy, 0.14 uV of sink noise and no reference noise, and a total of 164 uV
+where 275 uV is right. The row passed, because its worst corner (fast_hot) was unaffected. The
+copy's STOP node is now held at VSS by a 0 V source, where the latch's own gates hold it once
+cleared, and ``benches/noise_post.py`` refuses a copy that carries less than 100 nA or more than
+1 uA. ``signoff sim signoff/fatramp.toml noise`` on commit 74fde94 then gave 275.12, 311.86 and
+360.08 uV at slow_cold, typical and fast_hot.
+
+With the cascoded amplifier
+---------------------------
+
+The figures above come from the amplifier as it was. Merged with the cascoded amplifier and with
+the comparator's output held low during auto-zero (``comparator_output_coupling.rst``), the
+linearity bench gives a T_rst spread of 0.004 to 0.007 ns at the three corners and at most
+0.121 ns at the eight crossings, and the model fault still fails model_agreement at slow_cold
+(33.9 LSB on commit 2466f56, with the latch and the cascoded amplifier). The README's results
+table gives the figures of the final run.
