@@ -235,15 +235,10 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit beaf6a4,
-folder ``build/signoff/fatramp``, verdict SIGNOFF FAIL, because the wake bench did not run at
-fast_hot (below). Each value is the worst over the row's corners, with the corner where it occurs.
-
-Every figure in the table and in the plots below comes from this run, except the wake row, which
-comes from ``signoff sim signoff/fatramp.toml wake`` at each corner on commit 7fd91c3 after the
-wake deck's operating point was mended, and the reset_time_spread row, which comes from
-``signoff sim signoff/fatramp.toml linearity`` at each corner on commit 2e7bb47 with the stop latch. The view column says whether a
-figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 3bf6e11,
+verdict SIGNOFF PASS. Each value is the worst over the row's corners, with the corner where it
+occurs. Every figure in the table and in the plots below comes from this run. The view column says
+whether a figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
 and level shifters as schematics with estimated wire loads), from the schematic, from the
 real-number model or from the logic flow. The noise and stability benches open the core's loops,
 so they include its subcells as schematics. Noise is an estimate from .noise, because ngspice has
@@ -268,13 +263,13 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - conversion_error
      - worst code error of those three rows, typical
      - at most 5
-     - 2.257 (typical)
+     - 3.061 (typical)
      - % FS
      - extracted core
    * - conversion_full_well
      - full-well row, every corner
      - at most 5
-     - 2.183 (typical)
+     - 3.088 (typical)
      - % FS
      - extracted core
    * - overexposed
@@ -292,31 +287,31 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - column_settling
      - column line error at the 500 ns signal sample
      - at most 0.39
-     - 0.2186 (fast_hot)
+     - 0.2541 (fast_hot)
      - mV
      - extracted core
    * - linearity
      - time-output INL at 17 levels, endpoint fit
      - at most 1
-     - 0.4195 (slow_cold)
+     - 0.088 (fast_hot)
      - LSB
      - extracted core
    * - reset_time_spread
      - T_rst, largest minus least over the 17 linearity levels
      - at most 0.2
-     - 0.0645 (typical)
+     - 0.007 (fast_hot)
      - ns
      - extracted core
    * - wake
      - enable to the first conversion within 2 LSB of steady state
      - at most 500
-     - 433 (slow_cold)
+     - 447 (slow_cold)
      - ns
      - extracted core
    * - wake_stretch
      - as wake (stretch)
      - at most 200
-     - 433 (slow_cold)
+     - 447 (slow_cold)
      - ns
      - extracted core
    * - startup
@@ -328,49 +323,49 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - stability
      - amplifier loop phase margin, worst feedback configuration
      - at least 60
-     - 63.21 (slow_cold)
+     - 62.33 (slow_cold)
      - deg
      - schematic
    * - noise
      - input-referred, both samples, worse of dark and full scale
      - at most 400
-     - 354.5 (fast_hot)
+     - 360.1 (fast_hot)
      - uV rms
      - schematic
    * - matching_offset
      - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
      - at most 1
-     - 0.3962 (slow_cold, sigma of 20 samples)
+     - 0.3448 (slow_cold, sigma of 20 samples)
      - LSB
      - extracted core
    * - matching_gain
      - full-scale gain sigma/mean, no trim, slow_cold, 20 seeds
      - at most 0.005
-     - 0.00319 (slow_cold, sigma/mean of 20 samples)
+     - 0.00369 (slow_cold, sigma/mean of 20 samples)
      -
      - extracted core
    * - power
      - average per column over an 8 us row, logic included, typical
      - at most 150
-     - 97.41 (typical)
+     - 98.36 (typical)
      - uW
      - extracted core
    * - powerdown
      - power-down current per column, logic included, fast_hot
      - at most 1
-     - 0.7678 (fast_hot)
+     - 0.7661 (fast_hot)
      - uA
      - extracted core
    * - model_agreement
      - real-number model against the transistors at 17 levels
      - at most 2
-     - 1.0 (slow_cold)
+     - 0.324 (slow_cold)
      - LSB
      - model
    * - model_dnl
      - model DNL over 1024 levels (stretch)
      - at most 0.5
-     - 0.0002 (slow_cold)
+     - 0.0002 (typical)
      - LSB
      - model
    * - logic_bench, logic_reset
@@ -459,11 +454,11 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit beaf6a4, ``build/signoff/core``,
-SIGNOFF PASS) found no DRC violation, matched the core in LVS, extracted it, met the start-up row
-on the extracted core at every corner and caught the layout fault. The core area is 164,696 um2,
-against a stretch row of 20000 um2, and 176,468 um2 with the stop latch (commit 2e7bb47,
-``doc/notes/stop_latch.rst``). Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
+``signoff run signoff/core.toml`` in the same CI run (commit 3bf6e11, SIGNOFF PASS) found no DRC
+violation, matched the core in LVS, extracted it, met the start-up row on the extracted core at
+every corner and caught the layout fault. The core area is 178,851 um2 against a stretch row of
+20,000 um2, which is missed. It was 164,696 um2 before the stop latch and the cascoded load (the
+latch's rows add about 12,000 um2, ``doc/notes/stop_latch.rst``). Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
 between VSS wires and keep four pitches from other spines, because their coupling onto the
 auto-zero and the reference moved the conversions (``doc/notes/comparator_output_coupling.rst``,
 ``cascode_gate_coupling.rst``, ``wake_reference.rst``).
@@ -511,8 +506,7 @@ degrees of phase margin.
 Rows not met
 ------------
 
-No row of the column configuration stands in ``signoff/pending``. Noise and column settling, the
-two rows left open by the second landing, are met at every corner and at the crossed corners with
-the held column sink gates (``column_line_noise.rst``, ``wake_line_settling.rst``,
-``column_sink_hold.rst``). The stretch rows (wake within 200 ns, core area within 20,000 um2) gate
-nothing and are missed, as the table above shows.
+Every row of the column configuration is met at every corner, and at the eight crossed corners
+(``doc/crossed_corners.rst``). Two stretch rows gate nothing and are missed, and ``signoff/pending``
+lists them: the wake time is 447 ns at slow_cold against 200 ns, and the core area is 178,851 um2
+against 20,000 um2.

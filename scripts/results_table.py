@@ -42,7 +42,7 @@ def main(run_folder="build/signoff/fatramp", commit=None):
             f"core or column is instantiated, schematics for the other cells.\n\n{table}\n")
     readme = replace(readme, START, END, text)
     text = (f"CPU time of the ngspice runs of that run on commit {commit}, by bench, from the records in their logs "
-            f"(`python3 scripts/bench_cpu.py {run_folder}`):\n\n" + "\n".join(cpu) + "\n")
+            f"(`python3 scripts/bench_cpu.py build/signoff/{pathlib.Path(run_folder).name}` in the clone that ran it):\n\n" + "\n".join(cpu) + "\n")
     (ROOT / "README.md").write_text(replace(readme, CPU_START, CPU_END, text))
 
 

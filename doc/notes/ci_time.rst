@@ -116,3 +116,14 @@ convert_over runs nine rows. These benches still take most of the CPU time.
 
 "Solver tolerance of the benches" gives the solver settings chosen afterwards, and the CPU time of
 each bench at them.
+
+Whole run with the solver settings
+----------------------------------
+
+The whole ``.ci/run`` of commit 3bf6e11, on a fresh clone with an empty HOME and nothing else
+running on the machine's 8 cores, took 20.4 minutes and 121.0 CPU-minutes by ``/usr/bin/time``
+(7200 s of user and 59 s of system time), against 26.1 minutes and 159.7 CPU-minutes for commit
+25d7e5b. Its ngspice runs took 113.1 CPU-minutes by their own records, and the README gives each
+bench's share. The largest are the power bench (19.8), wake (18.1), convert_over (15.0) and the
+model bench with its fault (21.9). On 2 cores the same CPU time needs about 61 minutes. An earlier
+whole run of commit ac2d5dd, also on an idle machine, took 21.3 minutes and 124.8 CPU-minutes.

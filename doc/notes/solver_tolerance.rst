@@ -321,3 +321,9 @@ CPU times on this machine, which other simulations shared, varied by about 10 % 
 the same run, and by up to 40 % when the machine was loaded more heavily. Every saving above is
 therefore taken from runs made at about the same time, and the largest ones were repeated side by
 side.
+
+The whole CI run of commit 3bf6e11, with these settings and the circuit changes that followed the
+study (cascoded amplifier, stop latch), took 121.0 CPU-minutes on an idle machine, of which the
+ngspice runs recorded 113.1. Every figure of that run holds its row, and the linearity INL, the
+model agreement and the matching sigmas are the rows the study watched most closely: 0.088 LSB,
+0.324 LSB and 0.345 LSB with 0.0037.

@@ -39,25 +39,25 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit beaf6a4: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit 3bf6e11, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 2.257 | % FS | typical | 2.257 | 2.257 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 2.183 | % FS | typical | 1.459 | 2.183 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.4195 | LSB | slow_cold | 0.1853 | 0.4195 | met on the schematic |
-| enable to the first conversion within 2 LSB of steady state | at most 500 |  | ns |  |  |  | not measured |
-| stretch goal for the wake time | at most 200 |  | ns |  |  |  | not measured (stretch) |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 3.061 | % FS | typical | 3.061 | 3.061 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 3.088 | % FS | typical | 2.256 | 3.088 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.088 | LSB | fast_hot | 0.0429 | 0.088 | met on the schematic |
+| enable to the first conversion within 2 LSB of steady state | at most 500 | 447 | ns | slow_cold | 347 | 447 | met on the schematic |
+| stretch goal for the wake time | at most 200 | 447 | ns | slow_cold | 347 | 447 | missed on the schematic (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 63.209 | deg | slow_cold | 63.209 | 66.742 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 354.52 | uV rms | fast_hot | 270.93 | 354.52 | met on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3962 | LSB | slow_cold, sigma of 20 samples | 0.3962 | 0.3962 | met on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.0031925 |  | slow_cold, sigma/mean of 20 samples | 0.0031925 | 0.0031925 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 97.41 | uW | typical | 97.41 | 97.41 | met on the schematic |
-| power-down current per column, logic included | at most 1 | 0.7678 | uA | fast_hot | 0.7678 | 0.7678 | met on the schematic |
-| real-number model codes against the transistors at 17 levels | at most 2 | 1 | LSB | slow_cold | 0.653 | 1 | met on the schematic |
-| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | slow_cold | 0.0001 | 0.0002 | met on the schematic (stretch) |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.333 | deg | slow_cold | 62.333 | 64.477 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 360.08 | uV rms | fast_hot | 275.12 | 360.08 | met on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3448 | LSB | slow_cold, sigma of 20 samples | 0.3448 | 0.3448 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0036948 |  | slow_cold, sigma/mean of 20 samples | 0.0036948 | 0.0036948 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 98.36 | uW | typical | 98.36 | 98.36 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.7661 | uA | fast_hot | 0.7661 | 0.7661 | met on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 | 0.324 | LSB | slow_cold | 0.18 | 0.324 | met on the schematic |
+| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0002 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routed, slow corner, 5% derate | at least 0 | 0.2984 | ns | typical | 0.2984 | 0.2984 | met |
@@ -69,30 +69,64 @@ Run: `signoff run signoff/fatramp.toml` on commit beaf6a4: the extracted core wh
 | pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
 | least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82379 |  | slow_cold | 0.82379 | 0.83642 | met on the schematic |
-| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.21855 | mV | fast_hot | 0.0957 | 0.21855 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.25413 | mV | fast_hot | 0.0623 | 0.25413 | met on the schematic |
+| reset conversion time, largest minus least over the 17 linearity levels, extracted core | at most 0.2 | 0.007 | ns | fast_hot | 0.0038 | 0.007 | met on the schematic |
 <!-- end of results -->
 
-The wake row reads "not measured" in that run: at fast_hot the two wake cases that start inside a
-previous row fell back to a transient operating point, and one of their fifteen runs did not
-cross. The wake deck now gives every node 1 Tohm to ground so that this operating point converges
-(``doc/notes/column_sink_hold.rst``). `signoff sim signoff/fatramp.toml wake` on commit 7fd91c3 then gave
-345 ns at typical, 433 ns at slow_cold and 345 ns at fast_hot (extracted core), against the 500 ns
-row; the datasheet carries these figures.
+Every row is met at every corner of its own in that run, and the drawn core's configuration ends
+SIGNOFF PASS too (DRC, LVS, extraction, the start-up of the extracted bias and the layout fault).
+Two stretch rows are missed, and they gate nothing: the wake time is 447 ns at slow_cold against
+the stretch goal of 200 ns (347 and 348 ns at typical and fast_hot), set by the auto-zero after a
+long power-down and the column line's settling, and the drawn core covers 178,850 um2 against the
+20,000 um2 of core.area_um2, because it is still drawn in rows with wiring channels. Both stand in
+`signoff/pending`. The rows of the eight crossed corners are in `doc/crossed_corners.rst` (INL at
+most 0.111 LSB, every row met).
 
-The whole `.ci/run` of commit 25d7e5b, on a fresh clone with an empty HOME and an idle machine,
-took 26.1 minutes on 8 cores and 159.7 CPU-minutes (9499 s of user and 83 s of system time by
-`/usr/bin/time`), above the architecture's 140 CPU-minutes. signoff runs every bench only at the
-corners of its rows, and the wake, linearity, model and power commands each start several ngspice
-runs of their own. Each bench now runs with the solver settings of `doc/notes/solver_tolerance.rst`,
-which take an estimated 31 CPU-minutes of ngspice time out of a run, so the next whole run should
-read between about 115 and 129 CPU-minutes. Every ngspice run writes its CPU time into its log, and
-`scripts/results_table.py` copies the CPU time of each bench from the same run as the results above:
+The signal conversion is straight and keeps no memory. The amplifier's load is cascoded, so X at
+the column hold no longer carries a gain that changes with Y into the held plate
+(`doc/notes/signal_conversion_bow.rst`), and a latch in the discharge cell stops each conversion at
+its own crossing, so the second auto-zero starts from the same state after every level
+(`doc/notes/stop_latch.rst`). The comparator's output is held low during auto-zero
+(`doc/notes/comparator_output_coupling.rst`). The INL at slow_cold fell from 0.42 to 0.04 LSB and
+the spread of the reset conversion over the 17 levels from 0.94 to 0.004 ns. The V-T gain is now
+about 2.5 % above its design value at every corner, because Y couples onto the held plate in the
+present drawing, and the full-well conversion error is at most 3.1 % FS against 5 % FS.
+
+The whole `.ci/run` of commit 3bf6e11, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 20.4 minutes and 121.0 CPU-minutes (7200 s of user and 59 s
+of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
+140 CPU-minutes. 113.1 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+in its log; the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
+2-core machine needs about 61 minutes of CI's 120 at that CPU time. Each bench runs with the solver
+settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
+that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
+start-up, 0.73 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-No whole run has recorded its CPU time yet.
+CPU time of the ngspice runs of that run on commit 3bf6e11, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+
+| Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
+|---|---|---|---|---|---|---|
+| power | rows | 1 | 5 | 0 | 1188.0 | 19.80 |
+| wake | rows | 3 | 45 | 0 | 1084.4 | 18.07 |
+| convert_over | rows | 9 | 9 | 0 | 897.1 | 14.95 |
+| model | rows | 3 | 60 | 0 | 718.4 | 11.97 |
+| linearity | rows | 3 | 51 | 0 | 598.2 | 9.97 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 594.1 | 9.90 |
+| matching | rows | 20 | 20 | 0 | 534.0 | 8.90 |
+| convert_rows | rows | 1 | 1 | 0 | 304.3 | 5.07 |
+| convert_full | rows | 3 | 3 | 0 | 299.3 | 4.99 |
+| column_line | rows | 3 | 3 | 0 | 232.9 | 3.88 |
+| powerdown | rows | 1 | 1 | 0 | 94.8 | 1.58 |
+| noise | rows | 3 | 3 | 0 | 76.1 | 1.27 |
+| startup | rows | 3 | 3 | 0 | 65.6 | 1.09 |
+| pixel_transfer | rows | 3 | 3 | 0 | 30.9 | 0.52 |
+| stability | rows | 3 | 3 | 0 | 12.2 | 0.20 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 9.9 | 0.17 |
+| total | | | 273 | 0 | 6740.3 | 112.34 |
 <!-- end of cpu -->
 
-The analog column takes 43.3 uW of the 97.4 uW at typical and 0.50 uA of the 0.77 uA in power-down
+The analog column takes 43.9 uW of the 98.4 uW at typical and 0.49 uA of the 0.77 uA in power-down
 at fast_hot; the rest is the column logic.
 
 ## Use
