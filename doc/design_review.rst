@@ -384,9 +384,11 @@ so.
      - serious
      - The solver tolerance and options of each bench are set by a convergence study, as the
        time steps were. A looser setting is taken only where it moves no printed figure by more
-       than a tenth of its margin. No corner, level or sample is dropped.
+       than a tenth of its margin. No corner, level or sample is dropped. Every deck records its
+       own CPU time, so the README gives each bench's share of the run it reports. The whole run
+       of 3bf6e11 on an idle machine took 20.4 minutes and 121.0 CPU-minutes.
      - README (time of a whole run of the final commit on an idle machine, with each bench's CPU
-       time), ``solver_tolerance.rst`` (being written)
+       time), ``solver_tolerance.rst``, ``ci_time.rst``
    * - L2
      - The INL at slow_cold grew from 0.29 to 0.42 LSB as a smooth bow with its peak at
        mid-scale. T_sig came 1.32 ns late there against its end points, although the charge held
