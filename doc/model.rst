@@ -31,7 +31,7 @@ ofs     logic      offset step, C_ofs from VSS to VDD
 dis     logic      discharge of X at I_DIS, stopped once cmp is high in the window
 clr     logic      output clear; holds Y low and CMP low
 col     real       column level in volts
-cmp     logic      comparator output, high once Y - X has passed the offset
+cmp     logic      comparator output, high once Y - X has passed the offset, low during auto-zero
 ======  =========  ==========================================================
 
 Parameters

@@ -105,9 +105,10 @@ module fatramp_column_model #(
     if (y > VDD) y = VDD;
     x = V_AZ - (y - V_AZ) / A;
 
-    // comparator, with 0.1 ps of margin for the wake-up's rounding to the time step
+    // comparator, held low while AZ is high, with 0.1 ps of margin for the wake-up's rounding to the
+    // time step
     rate = I_DIS / (holding ? HOLD_FEEDBACK : 1.0);
-    decision = en && !clr && (zeroing ? V_OS <= 0.0 : charge <= THRESHOLD + rate * 1e-13);
+    decision = en && !clr && !zeroing && charge <= THRESHOLD + rate * 1e-13;
 
     // wake up again when the discharge brings Y to the threshold
     if (discharging && !zeroing && !decision) begin
