@@ -14,7 +14,7 @@ ROW_CYCLES = TIMING["row_length"]
 WINDOW_CYCLES = (TIMING["signal_window_end"] - TIMING["signal_window_start"]
                  + TIMING["reset_window_end"] - TIMING["reset_window_start"])
 ACTIVE_CYCLES = TIMING["row_end"]
-DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd", "header_vdd"]
+DOWN_NAMES = ["analog_vdd", "analog_vddh", "logic_vdd", "header_vdd", "clock_vdd"]
 ROW_NAMES = ["analog_vdd", "analog_vddh", "signal_s", "reset_s"]
 LOGIC_NAMES = ["logic_clock", "logic_count", "logic_window", "logic_stopped", "logic_wake"]
 NAMES = ROW_NAMES + LOGIC_NAMES

@@ -1,4 +1,4 @@
-powerdown: supply current of one column between rows, clock stopped, logic at transistor level
+powerdown: supply current of one column between rows, clock running, logic at transistor level
 
 .option method=gear
 
@@ -8,18 +8,18 @@ powerdown: supply current of one column between rows, clock stopped, logic at tr
 .include $ROOT/build/synth/fatramp_column_count.spice
 .include $ROOT/build/synth/fatramp_column_hold.spice
 
-.param cyc=4n tr=150p lag=0.3n t0=40n
-.func at(cycle) {t0 + cycle*cyc}
+.param cyc=4n tr=150p t0=40n
 
-* supplies and reference; IREF is drawn from vdd, so it is counted; the always-on logic and the
-* header each have their own source
+* supplies and reference; IREF is drawn from vdd, so it is counted; the always-on logic, the header
+* and the column's clock input buffer each have their own source
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vddl vddl 0 {vdd}
 vhdr vhdr 0 {vdd}
+vclkbuf vclkbuf 0 {vdd}
 iref vdd iref {73n*iref_scale}
 
-* every analog control low through its driver, but SAM and AZ, which the sequencer holds high
+* every control low through its driver, but SAM and AZ, which the sequencer holds high
 ren ens 0 0
 vhold holds 0 {vdd}
 rens ens en 1k
@@ -30,6 +30,9 @@ rofs ens ofs 1k
 rdis ens dis 1k
 rsel ens sel_in 1k
 rrst ens rst_in 1k
+rload ens load 1k
+rlatch ens latch 1k
+vhigh rst_n 0 {vdd}
 
 * one pixel row, deselected
 xlssel sel_in sel sel_b vdd vddh 0 level_shifter
@@ -41,25 +44,17 @@ ccol col 0 1p
 xcol col iref en sam az ofs dis clr cmp vdd vddh 0 column
 ccmp cmp 0 5f
 
-* the end of a row for the logic: load with pedestal 63, latch code 63, then EN low and the clock
-* stopped low; the code and VALID must hold
-vlen lens 0 pwl(0 0 5n 0 {5n+tr} {vdd} {at(5)+lag} {vdd} {at(5)+lag+tr} 0)
-vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} 5)
-vload loads 0 pwl(0 0 {at(0)+lag} 0 {at(0)+lag+tr} {vdd} {at(1)+lag} {vdd} {at(1)+lag+tr} 0)
-vlatch latchs 0 pwl(0 0 {at(3)+lag} 0 {at(3)+lag+tr} {vdd} {at(4)+lag} {vdd} {at(4)+lag+tr} 0)
-rlen lens len 1k
+* the 250 MHz clock runs between rows as the sequencer's does, into the column's clock input
+* buffer
+vclk clks 0 pulse(0 {vdd} {t0} {tr} {tr} {cyc/2-tr} {cyc})
 rclk clks clkin 1k
-rload loads load 1k
-rlatch latchs latch 1k
-* the clock driver belongs to the array, so its leakage is not the column's
-vclkdrv clkdrv 0 {vdd}
-xclock clk clkin clkdrv 0 sg13g2_buf_1
-vhigh rst_n 0 {vdd}
+xclock clk clkin vclkbuf 0 sg13g2_buf_1
+cwclk clk 0 5f
 
-xsupply len vhdr vddc 0 logic_supply
+xsupply en vhdr vddc 0 logic_supply
 xcount clk rst_n cmp rst_n rst_n rst_n rst_n rst_n rst_n load 0 0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddc 0 fatramp_column_count
-xhold clk rst_n len load latch c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+xhold clk rst_n en load latch c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid vddl 0 fatramp_column_hold
 cq9 q9 0 2f
 cq8 q8 0 2f
@@ -73,15 +68,35 @@ cq1 q1 0 2f
 cq0 q0 0 2f
 cvalid valid 0 2f
 
+* A power-down of any length ends in the operating point with EN low, where VDDC has decayed
+* through the header's leakage (about 2.5 us at fast_hot). The run starts there, with the output
+* latches holding code 63 and VALID as the last row left them, set on each latch's own loop.
+.ic v(xhold.xbit_latch_0__latch_latch.qint)={vdd} v(xhold.xbit_latch_0__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_1__latch_latch.qint)={vdd} v(xhold.xbit_latch_1__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_2__latch_latch.qint)={vdd} v(xhold.xbit_latch_2__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_3__latch_latch.qint)={vdd} v(xhold.xbit_latch_3__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_4__latch_latch.qint)={vdd} v(xhold.xbit_latch_4__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_5__latch_latch.qint)={vdd} v(xhold.xbit_latch_5__latch_latch.qint_b)=0
+.ic v(xhold.xbit_latch_6__latch_latch.qint)=0 v(xhold.xbit_latch_6__latch_latch.qint_b)={vdd}
+.ic v(xhold.xbit_latch_7__latch_latch.qint)=0 v(xhold.xbit_latch_7__latch_latch.qint_b)={vdd}
+.ic v(xhold.xbit_latch_8__latch_latch.qint)=0 v(xhold.xbit_latch_8__latch_latch.qint_b)={vdd}
+.ic v(xhold.xbit_latch_9__latch_latch.qint)=0 v(xhold.xbit_latch_9__latch_latch.qint_b)={vdd}
+.ic v(xhold.xvalid_latch_latch.qint)={vdd} v(xhold.xvalid_latch_latch.qint_b)=0
+
 .control
 set num_threads=1
 option klu
-tran 10n 3u
-meas tran analog_vdd avg i(vdd) from=2u to=3u
-meas tran analog_vddh avg i(vddh) from=2u to=3u
-meas tran logic_vdd avg i(vddl) from=2u to=3u
-meas tran header_vdd avg i(vhdr) from=2u to=3u
-* code 63 and VALID held through the power-down, read at the end
+save i(vdd) i(vddh) i(vddl) i(vhdr) i(vclkbuf) v(vddc) v(vddl) v(q0) v(q1) v(q2) v(q3) v(q4)
++ v(q5) v(q6) v(q7) v(q8) v(q9) v(valid)
+tran 1n 240n
+* 25 whole cycles, after 20 cycles of the running clock
+meas tran analog_vdd avg i(vdd) from=120n to=220n
+meas tran analog_vddh avg i(vddh) from=120n to=220n
+meas tran logic_vdd avg i(vddl) from=120n to=220n
+meas tran header_vdd avg i(vhdr) from=120n to=220n
+meas tran clock_vdd avg i(vclkbuf) from=120n to=220n
+meas tran vddc_end find v(vddc) at=220n
+* code 63 and VALID held, read at the end
 let code = 0
 let bit = 0
 let high = v(vddl)[0] / 2
@@ -98,7 +113,7 @@ end
 print held
 * the currents count only for a column that still holds its code
 if held > 0.5
-  print analog_vdd analog_vddh logic_vdd header_vdd > powerdown_currents.txt
+  print analog_vdd analog_vddh logic_vdd header_vdd clock_vdd > powerdown_currents.txt
 end
 shell python3 $ROOT/scripts/bench_cpu.py
 .endc

@@ -52,12 +52,15 @@ def test_reads_print_output(tmp_path):
 
 
 def test_powerdown_sum_and_sign():
-    values = {"analog_vdd": -0.4e-6, "analog_vddh": -0.05e-6, "logic_vdd": -0.3e-6, "header_vdd": -0.02e-6}
-    assert power_post.powerdown_current(values) == pytest.approx(0.77e-6)
+    values = {"analog_vdd": -0.4e-6, "analog_vddh": -0.05e-6, "logic_vdd": -0.3e-6, "header_vdd": -0.02e-6,
+              "clock_vdd": -0.01e-6}
+    assert power_post.powerdown_current(values) == pytest.approx(0.78e-6)
     with pytest.raises(ValueError):
         power_post.powerdown_current(dict(values, logic_vdd=0.3e-6))
     with pytest.raises(ValueError):
         power_post.powerdown_current(dict(values, header_vdd=0.02e-6))
+    with pytest.raises(ValueError):
+        power_post.powerdown_current(dict(values, clock_vdd=0.01e-6))
     with pytest.raises(KeyError):
         power_post.powerdown_current({k: v for k, v in values.items() if k != "header_vdd"})
 
