@@ -11,7 +11,7 @@ module cosim_top (
 
     logic       CLK, RST_N, CMP;
     logic       EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST;
-    logic       LOAD, UP, DOWN, LATCH;
+    logic       LOAD, UP, DOWN, LATCH, COLUMN_CLK;
     logic [9:0] D;
     logic       VALID;
     logic [2:0] SEL, RST;
@@ -47,11 +47,11 @@ module cosim_top (
     fatramp_sequencer sequencer (
         .CLK, .RST_N, .START(start),
         .EN, .SAM, .AZ, .OFS, .DIS, .CLR, .PX_SEL, .PX_RST,
-        .LOAD, .UP, .DOWN, .LATCH
+        .LOAD, .UP, .DOWN, .LATCH, .COLUMN_CLK
     );
 
     fatramp_column_logic column (
-        .CLK, .RST_N, .EN, .CMP, .PEDESTAL(6'd0),
+        .CLK(COLUMN_CLK), .RST_N, .EN, .CMP, .PEDESTAL(6'd0),
         .LOAD, .UP, .DOWN, .LATCH,
         .D, .VALID
     );

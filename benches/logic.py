@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import row_timing  # noqa: E402
 
 SOURCES = [
+    "rtl/fatramp_clock_gate.sv",
     "rtl/fatramp_sequencer.sv",
     "rtl/fatramp_column.sv",
     "rtl/fatramp_column_model.sv",

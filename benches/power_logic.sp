@@ -2,8 +2,9 @@ power_logic: synthesized column logic on the kit's cells, counting part behind i
 
 * The script sets up_from and cmp_from for each phase (the clock alone, counting, and the window
 * after the crossing). The phase current is averaged over cycles 10 to 42, which take the ripple
-* counter through 32 counts, a whole period of its five low stages. EN falls and the clock stops
-* after cycle 44, and the power-down current is averaged from 52 ns later.
+* counter through 32 counts, a whole period of its five low stages. EN falls after cycle 44, and the
+* clock stops after the edge on which it falls, as the sequencer's column clock gate stops it. The
+* power-down current is averaged from 52 ns later.
 
 .option method=gear
 .param cyc=4n tr=150p lag=0.3n t0=60n up_from=1000 cmp_from=1000 cycles=44
@@ -12,7 +13,7 @@ vddl vddl 0 {vdd}
 
 * controls through 1 kohm, the clock through the column's input buffer
 ven ens 0 pwl(0 0 5n 0 {5n+tr} {vdd} {at(cycles)+lag} {vdd} {at(cycles)+lag+tr} 0)
-vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} {cycles})
+vclk clks 0 pulse(0 {vdd} {at(0)} {tr} {tr} {cyc/2-tr} {cyc} {cycles+1})
 vrstn rstns 0 pwl(0 0 3n 0 {3n+tr} {vdd})
 vload loads 0 pwl(0 0 {at(0)+lag} 0 {at(0)+lag+tr} {vdd} {at(1)+lag} {vdd} {at(1)+lag+tr} 0)
 vup ups 0 pwl(0 0 {at(up_from)-1n} 0 {at(up_from)-1n+tr} {vdd})

@@ -8,7 +8,7 @@ powerdown: supply current of one column between rows, clock running, logic at tr
 .include $ROOT/build/synth/fatramp_column_count.spice
 .include $ROOT/build/synth/fatramp_column_hold.spice
 
-.param cyc=4n tr=150p t0=40n
+.param cyc=4n tr=150p t0=10n
 
 * supplies and reference; IREF is drawn from vdd, so it is counted; the always-on logic, the header
 * and the column's clock input buffer each have their own source
@@ -44,10 +44,14 @@ ccol col 0 1p
 xcol col iref en sam az ofs dis clr cmp vdd vddh 0 column
 ccmp cmp 0 5f
 
-* the 250 MHz clock runs between rows as the sequencer's does, into the column's clock input
-* buffer
+* The 250 MHz clock runs between rows. It reaches the column through the sequencer's column clock
+* gate, whose enable is EN, and the column's clock input buffer. The gate is shared by the array,
+* so its current is printed but not counted.
 vclk clks 0 pulse(0 {vdd} {t0} {tr} {tr} {cyc/2-tr} {cyc})
-rclk clks clkin 1k
+rclk clks clkarray 1k
+varray varray 0 {vdd}
+xgate clkin clkarray en varray 0 sg13g2_lgcp_1
+cwgate clkin 0 5f
 xclock clk clkin vclkbuf 0 sg13g2_buf_1
 cwclk clk 0 5f
 
@@ -86,16 +90,18 @@ cvalid valid 0 2f
 .control
 set num_threads=1
 option klu
-save i(vdd) i(vddh) i(vddl) i(vhdr) i(vclkbuf) v(vddc) v(vddl) v(q0) v(q1) v(q2) v(q3) v(q4)
+save i(vdd) i(vddh) i(vddl) i(vhdr) i(vclkbuf) i(varray) v(clk) v(vddc) v(vddl) v(q0) v(q1) v(q2) v(q3) v(q4)
 + v(q5) v(q6) v(q7) v(q8) v(q9) v(valid)
-tran 1n 240n
-* 25 whole cycles, after 20 cycles of the running clock
-meas tran analog_vdd avg i(vdd) from=120n to=220n
-meas tran analog_vddh avg i(vddh) from=120n to=220n
-meas tran logic_vdd avg i(vddl) from=120n to=220n
-meas tran header_vdd avg i(vhdr) from=120n to=220n
-meas tran clock_vdd avg i(vclkbuf) from=120n to=220n
-meas tran vddc_end find v(vddc) at=220n
+tran 1n 70n
+* ten whole cycles, after five cycles of the running clock
+meas tran analog_vdd avg i(vdd) from=30n to=70n
+meas tran analog_vddh avg i(vddh) from=30n to=70n
+meas tran logic_vdd avg i(vddl) from=30n to=70n
+meas tran header_vdd avg i(vhdr) from=30n to=70n
+meas tran clock_vdd avg i(vclkbuf) from=30n to=70n
+meas tran array_gate avg i(varray) from=30n to=70n
+meas tran column_clock_max max v(clk) from=30n to=70n
+meas tran vddc_end find v(vddc) at=70n
 * code 63 and VALID held, read at the end
 let code = 0
 let bit = 0

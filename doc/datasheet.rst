@@ -143,14 +143,16 @@ VSS             supply     ground
 ======  ======  =========  ==========================================================
 
 The IREF pin sits at 0.73 to 0.92 V (fast_hot to slow_cold), and the chip's reference source must
-have that compliance. The column logic (``fatramp_column_logic``) runs on the 250 MHz clock. Its
-counting part (``fatramp_column_count``) runs from VDDC behind the header, and its output latches
-and VALID (``fatramp_column_hold``) from VDD behind isolation gates held by EN.
+have that compliance. The column logic (``fatramp_column_logic``) runs on the sequencer's column
+clock COLUMN_CLK. Its counting part (``fatramp_column_count``) runs from VDDC behind the header,
+and its output latches and VALID (``fatramp_column_hold``) from VDD behind isolation gates held by
+EN.
 
 =========  ==========  =========  ========================================================
 port       width       direction  function
 =========  ==========  =========  ========================================================
-CLK        1           in         250 MHz clock
+CLK        1           in         column clock (COLUMN_CLK), 250 MHz while EN is high, low
+                                  while EN is low
 RST_N      1           in         asynchronous reset, active low
 EN         1           in         row enable; low turns VDDC off and isolates D and VALID
 CMP        1           in         comparator output, synchronized by two flops
@@ -194,6 +196,11 @@ must settle after the offset step before the count window opens. SAM and AZ stay
 power-down and while the array is idle, so CSB follows the held column line to VSS and X stays tied
 to Y, and every row starts from the same state. D and VALID are taken in the low half of cycle 1874
 and hold through the power-down until the next row's LOAD releases VALID.
+
+The sequencer's 250 MHz clock runs at all times. A clock gate in the sequencer (sg13g2_lgcp_1)
+latches EN while the clock is low and passes the edges that start cycles 1 to 1875 to every column
+as COLUMN_CLK. The last of them is the edge on which EN falls, which closes the output latches.
+COLUMN_CLK then stays low until the next row, so no clock pin of a column moves in power-down.
 
 The synchronizer is clocked only from the start of each count window until the crossing, so it
 holds the previous window's CMP for two edges. Each window ignores its first two edges, which

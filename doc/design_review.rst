@@ -6,7 +6,8 @@ below gives the failing case, its severity, the fix taken into the plan and the 
 this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
 from the review of the first landing, H1 to H5 from the review of the revised plan, J1 to J8 from
 the review of the second landing, K1 to K8 from the review of the plan that followed it, L1 to L5
-from the review of the third landing and M1 to M3 from the review of the plan revised after it.
+from the review of the third landing, M1 to M3 from the review of the plan revised after it, and
+N1 from a reading of the powerdown bench against the sequencer.
 The column strip (J3, K6) and the fast rows (K1 to K4, K7) are not built yet, and their rows say
 so.
 
@@ -459,3 +460,9 @@ so.
        logic takes no stop. A stop ever moved into the logic must use the window gate's own
        term, with a logic bench case in which equal times in both windows give D = PEDESTAL.
      - moot with the latch of M1, the logic bench if a stop is ever taken into the logic
+   * - N1
+     - Between rows the running 250 MHz clock toggled the column logic's clock pins and input
+       buffer, and the column drew 7.45 uA at fast_hot against 1 uA.
+     - serious
+     - A clock gate in the sequencer stops the column clock while EN is low.
+     - powerdown (clock running), logic bench

@@ -9,9 +9,9 @@ export FATRAMP_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export FATRAMP_SDC := $(FATRAMP_FLOW)$(FATRAMP_MODULE).sdc
 
 ifeq ($(FATRAMP_MODULE),fatramp_sequencer)
-export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_sequencer.sv
+export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_clock_gate.sv $(FATRAMP_FLOW)../rtl/fatramp_sequencer.sv
 else
-export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_column.sv
+export VERILOG_FILES = $(FATRAMP_FLOW)../rtl/fatramp_clock_gate.sv $(FATRAMP_FLOW)../rtl/fatramp_column.sv
 endif
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FATRAMP_SDC)

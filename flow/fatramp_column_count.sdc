@@ -5,7 +5,8 @@ set budget [expr {0.25 * $period}]
 
 create_clock -name CLK -period $period [get_ports CLK]
 
-# window controls and reset come registered from the sequencer on the same clock
+# CLK is the sequencer's gated column clock, and the window controls and reset come registered
+# from the sequencer on the clock ahead of that gate
 set_input_delay $budget -clock CLK [get_ports {LOAD UP DOWN RST_N}]
 
 # CMP is asynchronous and enters through the synchronizer, PEDESTAL is static

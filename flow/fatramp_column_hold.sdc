@@ -5,7 +5,8 @@ set budget [expr {0.25 * $period}]
 
 create_clock -name CLK -period $period [get_ports CLK]
 
-# controls and reset come registered from the sequencer on the same clock
+# CLK is the sequencer's gated column clock, and the controls and reset come registered from the
+# sequencer on the clock ahead of that gate
 set_input_delay $budget -clock CLK [get_ports {EN LOAD LATCH RST_N}]
 
 # the code settles at least three cycles before the latch opens

@@ -9,18 +9,18 @@ LOGIC_CELL_SPICE := $(LOGIC_CELLS)/spice/sg13g2_stdcell.spice
 LOGIC_OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 LOGIC_SCRATCH ?= /tmp/fatramp/logic
 
-LOGIC_RTL := rtl/fatramp_sequencer.sv rtl/fatramp_column.sv
+LOGIC_RTL := rtl/fatramp_clock_gate.sv rtl/fatramp_sequencer.sv rtl/fatramp_column.sv
 LOGIC_MODULES := fatramp_column_count fatramp_column_hold fatramp_sequencer
 LOGIC_SYNTH := $(foreach module,$(LOGIC_MODULES),build/synth/$(module).v build/synth/$(module).spice)
 
-source_of_fatramp_column_count := rtl/fatramp_column.sv
-source_of_fatramp_column_hold := rtl/fatramp_column.sv
-source_of_fatramp_sequencer := rtl/fatramp_sequencer.sv
+source_of_fatramp_column_count := rtl/fatramp_clock_gate.sv rtl/fatramp_column.sv
+source_of_fatramp_column_hold := rtl/fatramp_clock_gate.sv rtl/fatramp_column.sv
+source_of_fatramp_sequencer := rtl/fatramp_clock_gate.sv rtl/fatramp_sequencer.sv
 
 # subcircuit port order, buses highest bit first, then VDD VSS
 ports_of_fatramp_column_count := CLK RST_N CMP PEDESTAL LOAD UP DOWN CODE_N
 ports_of_fatramp_column_hold := CLK RST_N EN LOAD LATCH CODE_N D VALID
-ports_of_fatramp_sequencer := CLK RST_N START EN SAM AZ OFS DIS CLR PX_SEL PX_RST LOAD UP DOWN LATCH
+ports_of_fatramp_sequencer := CLK RST_N START EN SAM AZ OFS DIS CLR PX_SEL PX_RST LOAD UP DOWN LATCH COLUMN_CLK
 
 .SECONDARY: $(foreach module,$(LOGIC_MODULES),build/synth/$(module).json)
 .PHONY: rtl synth logic cosim_smoke logic_spice_smoke flow
@@ -33,8 +33,8 @@ build/rtl/cosim_top.vvp: $(LOGIC_RTL) benches/cosim_top.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
-# the column instantiates its clock gates (sg13g2_lgcp_1) and output latches (sg13g2_dlhrq_1) under
-# SYNTHESIS, so abc must not use them
+# the clock gates (sg13g2_lgcp_1) and the column's output latches (sg13g2_dlhrq_1) are instantiated
+# under SYNTHESIS, so abc must not use them
 build/synth/%.json: $(LOGIC_RTL) mk/logic.mk
 	mkdir -p $(@D)
 	yosys -q -l build/synth/$*.log -p " \

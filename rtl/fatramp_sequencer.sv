@@ -15,7 +15,8 @@ module fatramp_sequencer (
     output logic LOAD,
     output logic UP,
     output logic DOWN,
-    output logic LATCH
+    output logic LATCH,
+    output logic COLUMN_CLK
 );
 
     localparam int ROW_CYCLES = 2000;
@@ -82,5 +83,10 @@ module fatramp_sequencer (
             LATCH  <= active_next && during(cycle_next, 1874, 1875);
         end
     end
+
+    // the columns' clock runs only while EN is high, so that no column clock pin toggles in
+    // power-down; the last edge it passes is the one on which EN falls, which closes the columns'
+    // output latches
+    fatramp_clock_gate column_gate (.CLK, .GATE(EN), .GCLK(COLUMN_CLK));
 
 endmodule

@@ -53,7 +53,7 @@ let latch_cycle = (valid_rise - 26n) / 4n
 let en_end_cycle = (en_fall - 26n) / 4n
 print code dis_cycle dis_end_cycle dis2_cycle dis2_end_cycle reset_cycle latch_cycle en_end_cycle
 * edges come 100 ps (d_cosim) and 75 ps (half the bridge's edge) after the clock
-let ok = (code eq 370) * (floor(dis_cycle) eq 230) * (floor(dis_end_cycle) eq 1510) * (floor(dis2_cycle) eq 1615) * (floor(dis2_end_cycle) eq 1871) * (floor(reset_cycle) eq 135) * (floor(latch_cycle) eq 1875) * (floor(en_end_cycle) eq 1875) * (sel0_high gt 0.9) * (sel1_high lt 0.1)
+let ok = (code eq 370) * (floor(dis_cycle) eq 230) * (floor(dis_end_cycle) eq 1510) * (floor(dis2_cycle) eq 1615) * (floor(dis2_end_cycle) eq 1871) * (floor(reset_cycle) eq 135) * (floor(latch_cycle) eq 1874) * (floor(en_end_cycle) eq 1875) * (sel0_high gt 0.9) * (sel1_high lt 0.1)
 if ok > 0.5
   echo "smoke_ok = 1"
 else

@@ -24,10 +24,10 @@ xcount clk rst_n cmp 0 0 0 high 0 high load up 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 v
 xhold clk rst_n high load latch c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 fatramp_column_hold
 
-* sequencer: start in cycle 2
+* sequencer: start in cycle 2; its column clock runs from the edge after EN rises
 vstart start 0 pwl(0 0 {at(2)} 0 {at(2) + edge} {vdd} {at(3)} {vdd} {at(3) + edge} 0)
 xsequencer clk rst_n start en sam az ofs dis clr px_sel px_rst
-+ seq_load seq_up seq_down seq_latch vdd 0 fatramp_sequencer
++ seq_load seq_up seq_down seq_latch col_clk vdd 0 fatramp_sequencer
 
 .control
 set num_threads=1
@@ -44,10 +44,12 @@ meas tran code_before find bits at=67n
 meas tran en_rise when v(en)=0.6 rise=1
 meas tran load_max max v(seq_load)
 meas tran az_end find v(az) at=79n
+meas tran col_clk_before max v(col_clk) from=0 to=15n
+meas tran col_clk_after max v(col_clk) from=18n to=22n
 meas tran idd avg i(vdd) from=0 to=80n
 let en_cycle = (en_rise - 2n) / 4n
-print code code_before valid_end en_cycle load_max az_end idd
-let ok = (code eq 11) * (code_before eq 0) * (valid_end gt 1.1) * (floor(en_cycle) eq 3) * (load_max lt 0.6) * (az_end gt 1.1)
+print code code_before valid_end en_cycle load_max az_end col_clk_before col_clk_after idd
+let ok = (code eq 11) * (code_before eq 0) * (valid_end gt 1.1) * (floor(en_cycle) eq 3) * (load_max lt 0.6) * (az_end gt 1.1) * (col_clk_before lt 0.6) * (col_clk_after gt 1.1)
 if ok > 0.5
   echo "smoke_ok = 1"
 else

@@ -24,7 +24,7 @@ module tb_fatramp_logic;
     logic       clock_running = 1'b1;
 
     logic       EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST;
-    logic       LOAD, UP, DOWN, LATCH;
+    logic       LOAD, UP, DOWN, LATCH, COLUMN_CLK;
     logic [9:0] D;
     logic       VALID;
 
@@ -38,7 +38,7 @@ module tb_fatramp_logic;
     fatramp_sequencer sequencer (
         .CLK, .RST_N, .START,
         .EN, .SAM, .AZ, .OFS, .DIS, .CLR, .PX_SEL, .PX_RST,
-        .LOAD, .UP, .DOWN, .LATCH
+        .LOAD, .UP, .DOWN, .LATCH, .COLUMN_CLK
     );
 
     // the real-number column model converts its column level for the rows that use it; the other
@@ -56,7 +56,7 @@ module tb_fatramp_logic;
     assign column_cmp = use_model ? model_cmp : CMP;
 
     fatramp_column_logic column (
-        .CLK, .RST_N, .EN, .CMP(column_cmp), .PEDESTAL,
+        .CLK(COLUMN_CLK), .RST_N, .EN, .CMP(column_cmp), .PEDESTAL,
         .LOAD, .UP, .DOWN, .LATCH,
         .D, .VALID
     );
@@ -76,7 +76,7 @@ module tb_fatramp_logic;
     bit  row_active = 1'b0;
     bit  row_latched = 1'b0;
     int  window_edges = 0;
-    int  latch_edges = 0;
+    int  column_edges = 0;
 
     function automatic bit during(input int c, input int first, input int last);
         return c >= first && c < last;
@@ -127,6 +127,7 @@ module tb_fatramp_logic;
             row_cycle = 0;
             phase_failed = '0;
             window_edges = 0;
+            column_edges = 0;
         end else if (row_active) begin
             if (row_cycle == ROW_CYCLES - 1) begin
                 row_active = 1'b0;
@@ -157,6 +158,29 @@ module tb_fatramp_logic;
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
             if (row_active && row_cycle >= `ROW_ROW_END && VALID !== 1'b1)
                 fail($sformatf("VALID is %b in cycle %0d", VALID, row_cycle));
+        end
+    end
+
+    // the column clock passes the edges that start cycles 1 to row_end and no other, so the
+    // output latches close on the edge on which EN falls and no column clock pin toggles in
+    // power-down
+
+    always @(posedge COLUMN_CLK) begin
+        checks++;
+        if (!EN)
+            fail($sformatf("column clock ran with EN low in cycle %0d (active %0d)", row_cycle, row_active));
+        else if (CLK !== 1'b1)
+            fail($sformatf("column clock rose without the clock in cycle %0d", row_cycle));
+        else if (row_active)
+            column_edges++;
+    end
+
+    always @(posedge CLK) begin
+        #1;
+        if (RST_N && row_active && row_cycle == `ROW_ROW_END) begin
+            checks++;
+            if (column_edges != `ROW_ROW_END)
+                fail($sformatf("column clock ran %0d edges in the row, expected %0d", column_edges, `ROW_ROW_END));
         end
     end
 
@@ -266,12 +290,13 @@ module tb_fatramp_logic;
     // unknown outputs after reset
 
     task automatic count_unknowns(input int cycles);
-        logic [22:0] outputs;
+        logic [23:0] outputs;
         repeat (cycles) begin
             @(posedge CLK);
             #1;
-            outputs = {EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST, LOAD, UP, DOWN, LATCH, D, VALID};
-            for (int i = 0; i < 23; i++)
+            outputs = {EN, SAM, AZ, OFS, DIS, CLR, PX_SEL, PX_RST, LOAD, UP, DOWN, LATCH, COLUMN_CLK, D,
+                       VALID};
+            for (int i = 0; i < 24; i++)
                 if ($isunknown(outputs[i])) reset_unknowns++;
         end
     endtask

@@ -21,7 +21,7 @@ one column with no pipeline stages.
     VSS in power-down)     └──────────► [discharge] ── I_DIS     │ CMP
                                                                  ▼
                   sequencer (array): EN SAM AZ OFS DIS CLR ──► column logic: sync,
-                                                               counter, D[9:0], VALID
+                  COLUMN_CLK (stopped while EN is low) ──────► counter, D[9:0], VALID
 ```
 
 ## Results
@@ -161,7 +161,7 @@ list.
 | `cells/` | one SPICE subcircuit per block: pixel, level_shifter, sample_switch, column_sink, amplifier, discharge, bias, comparator, logic_supply, and the assemblies core and column |
 | `layout/` | the drawn core: a KLayout script that makes the kit's PCells, and the gdstk script that places and wires them (`make layout`, GDS under build/) |
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
-| `rtl/` | conversion control in SystemVerilog: the array-level sequencer and the column logic (a counting part behind its supply header and an always-on output part), and the real-number column model |
+| `rtl/` | conversion control in SystemVerilog: the array-level sequencer, which also gates the columns' clock with EN, the column logic (a counting part behind its supply header and an always-on output part), the clock gate that both use, and the real-number column model |
 | `benches/` | ngspice decks for every row of the specification, their post-processing, and the logic and flow benches |
 | `scripts/` | gm/ID and delay table generators, the measurement functions, the netlist writer for the synthesized logic, the row timing reader, the results table writer, the CPU time of a run by bench, and the scripts behind `make crossed`, `make model_sweep` and `make plots` |
 | `signoff/` | the column configuration (fatramp.toml), the drawn core's configuration (core.toml), the locked limits and the pending list |
