@@ -242,7 +242,7 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 3bf6e11,
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit fe68258,
 verdict SIGNOFF PASS. Each value is the worst over the row's corners, with the corner where it
 occurs. Every figure in the table and in the plots below comes from this run. The view column says
 whether a figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
@@ -358,9 +358,9 @@ no periodic noise analysis. Stretch rows gate nothing.
      - uW
      - extracted core
    * - powerdown
-     - power-down current per column, logic included, fast_hot
+     - power-down current per column, logic and clock input included, clock running, fast_hot
      - at most 1
-     - 0.7661 (fast_hot)
+     - 0.765 (fast_hot)
      - uA
      - extracted core
    * - model_agreement
@@ -416,6 +416,14 @@ its clock input.
 
 .. image:: plots/power.png
 
+Between rows the sequencer's clock keeps running, and its column clock gate holds COLUMN_CLK low.
+The powerdown bench runs the 250 MHz clock through that gate and the column's clock input buffer
+(sg13g2_buf_1, counted with the column) into the column logic. It starts from the operating point
+with EN low, which a power-down of any length reaches once VDDC has decayed through the header.
+At fast_hot the analog column draws 0.456 uA from VDD with IREF and 0.036 uA from VDDH, the hold
+part 0.245 uA, the header 0.021 uA and the clock input buffer 0.006 uA. The sequencer's clock gate
+draws 3.77 uA, once for the whole array.
+
 ``make plots`` draws these five pictures from the whole run in ``build/signoff/fatramp``, or in
 another folder given as ``RUN=folder``. It draws nothing from a run whose verdict is not SIGNOFF
 PASS or from a ``signoff sim`` folder. Each picture names the run's configuration, commit and view
@@ -433,12 +441,12 @@ within 1e-4 of its final value, which is 0.1 LSB at full scale.
 ======================================  =========  ========  =====  ==============
 figure                                  corner     value     unit   view
 ======================================  =========  ========  =====  ==============
-bias within 1 % (settle_dis_us)         typical    188.7     us     extracted core
-bias within 1 % (settle_dis_us)         slow_cold  196.1     us     extracted core
-bias within 1 % (settle_dis_us)         fast_hot   184.3     us     extracted core
-power-on time (full_scale_settled_us)   typical    310.1     us     extracted core
-power-on time (full_scale_settled_us)   slow_cold  320.8     us     extracted core
-power-on time (full_scale_settled_us)   fast_hot   306.1     us     extracted core
+bias within 1 % (settle_dis_us)         typical    189.0     us     extracted core
+bias within 1 % (settle_dis_us)         slow_cold  196.4     us     extracted core
+bias within 1 % (settle_dis_us)         fast_hot   184.6     us     extracted core
+power-on time (full_scale_settled_us)   typical    310.9     us     extracted core
+power-on time (full_scale_settled_us)   slow_cold  321.4     us     extracted core
+power-on time (full_scale_settled_us)   fast_hot   306.7     us     extracted core
 ======================================  =========  ========  =====  ==============
 
 Rows converted before the power-on time code low and must be discarded. Between rows the reference,
@@ -461,7 +469,7 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit 3bf6e11, SIGNOFF PASS) found no DRC
+``signoff run signoff/core.toml`` in the same CI run (commit fe68258, SIGNOFF PASS) found no DRC
 violation, matched the core in LVS, extracted it, met the start-up row on the extracted core at
 every corner and caught the layout fault. The core area is 178,851 um2 against a stretch row of
 20,000 um2, which is missed. It was 164,696 um2 before the stop latch and the cascoded load (the

@@ -48,7 +48,8 @@ costs 0.8 to 1.6 uA at 1.32 V and 250 MHz.
 
 The same bench with the gate between the clock source and the column's buffer gives 0.765 uA at
 fast_hot, 0.0059 uA of it in the clock input buffer, and the column clock stays within 10 uV of
-VSS. The gate itself draws 3.77 uA, once for the whole array.
+VSS (whole CI run of commit fe68258, extracted core, schematic logic cells). The gate itself draws
+3.77 uA, once for the whole array.
 
 The logic bench now checks that COLUMN_CLK never rises while EN is low and passes exactly 1875
 edges in each row, and the reset test counts COLUMN_CLK among the outputs. In the flow the gate's
@@ -67,7 +68,8 @@ column's current at that operating point was within 1e-6 of its average over 2 t
 former bench (0.4573 uA).
 
 The measure covers ten whole cycles after five cycles of the running clock. Against 25 cycles after
-20, run on the same netlists at fast_hot, no current moved by more than 0.25 %:
+20, run as copies of one ``signoff sim`` deck on the same netlists at fast_hot, no current moved by
+more than 0.25 %:
 
 =========================================  ===================  ===================
 run                                        20 + 25 cycles       5 + 10 cycles

@@ -39,7 +39,7 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 3bf6e11, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit fe68258, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Run: `signoff run signoff/fatramp.toml` on commit 3bf6e11, SIGNOFF PASS: the ext
 | column offset after digital CDS, no trim, extracted core | at most 1 | 0.3448 | LSB | slow_cold, sigma of 20 samples | 0.3448 | 0.3448 | met on the schematic |
 | full-scale gain, no trim, extracted core | at most 0.005 | 0.0036948 |  | slow_cold, sigma/mean of 20 samples | 0.0036948 | 0.0036948 | met on the schematic |
 | average per column over an 8 us row, logic included | at most 150 | 98.36 | uW | typical | 98.36 | 98.36 | met on the schematic |
-| power-down current per column, logic included | at most 1 | 0.7661 | uA | fast_hot | 0.7661 | 0.7661 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.765 | uA | fast_hot | 0.765 | 0.765 | met on the schematic |
 | real-number model codes against the transistors at 17 levels | at most 2 | 0.324 | LSB | slow_cold | 0.18 | 0.324 | met on the schematic |
 | model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0002 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -92,42 +92,44 @@ the spread of the reset conversion over the 17 levels from 0.94 to 0.004 ns. The
 about 2.5 % above its design value at every corner, because Y couples onto the held plate in the
 present drawing, and the full-well conversion error is at most 3.1 % FS against 5 % FS.
 
-The whole `.ci/run` of commit 3bf6e11, on a fresh clone with an empty HOME and with nothing else
-running on this machine's 8 cores, took 20.4 minutes and 121.0 CPU-minutes (7200 s of user and 59 s
+The whole `.ci/run` of commit fe68258, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 18.5 minutes and 109.5 CPU-minutes (6517 s of user and 53 s
 of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
-140 CPU-minutes. 113.1 of those CPU-minutes are ngspice runs, each of which records its own CPU time
-in its log; the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
-2-core machine needs about 61 minutes of CI's 120 at that CPU time. Each bench runs with the solver
+140 CPU-minutes. 102.6 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+in its log, and the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
+2-core machine needs about 55 minutes of CI's 120 at that CPU time. Each bench runs with the solver
 settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
 that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
-start-up, 0.73 CPU-minutes, comes from `build/signoff/core`):
+start-up, 0.80 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit 3bf6e11, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit fe68258, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| power | rows | 1 | 5 | 0 | 1188.0 | 19.80 |
-| wake | rows | 3 | 45 | 0 | 1084.4 | 18.07 |
-| convert_over | rows | 9 | 9 | 0 | 897.1 | 14.95 |
-| model | rows | 3 | 60 | 0 | 718.4 | 11.97 |
-| linearity | rows | 3 | 51 | 0 | 598.2 | 9.97 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 594.1 | 9.90 |
-| matching | rows | 20 | 20 | 0 | 534.0 | 8.90 |
-| convert_rows | rows | 1 | 1 | 0 | 304.3 | 5.07 |
-| convert_full | rows | 3 | 3 | 0 | 299.3 | 4.99 |
-| column_line | rows | 3 | 3 | 0 | 232.9 | 3.88 |
-| powerdown | rows | 1 | 1 | 0 | 94.8 | 1.58 |
-| noise | rows | 3 | 3 | 0 | 76.1 | 1.27 |
-| startup | rows | 3 | 3 | 0 | 65.6 | 1.09 |
-| pixel_transfer | rows | 3 | 3 | 0 | 30.9 | 0.52 |
-| stability | rows | 3 | 3 | 0 | 12.2 | 0.20 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 9.9 | 0.17 |
-| total | | | 273 | 0 | 6740.3 | 112.34 |
+| wake | rows | 3 | 45 | 0 | 1026.5 | 17.11 |
+| power | rows | 1 | 5 | 0 | 1006.1 | 16.77 |
+| convert_over | rows | 9 | 9 | 0 | 791.1 | 13.18 |
+| model | rows | 3 | 60 | 0 | 715.7 | 11.93 |
+| linearity | rows | 3 | 51 | 0 | 535.2 | 8.92 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 506.6 | 8.44 |
+| matching | rows | 20 | 20 | 0 | 484.4 | 8.07 |
+| convert_rows | rows | 1 | 1 | 0 | 293.3 | 4.89 |
+| convert_full | rows | 3 | 3 | 0 | 288.9 | 4.81 |
+| column_line | rows | 3 | 3 | 0 | 200.0 | 3.33 |
+| noise | rows | 3 | 3 | 0 | 77.8 | 1.30 |
+| powerdown | rows | 1 | 1 | 0 | 66.2 | 1.10 |
+| startup | rows | 3 | 3 | 0 | 63.8 | 1.06 |
+| pixel_transfer | rows | 3 | 3 | 0 | 30.6 | 0.51 |
+| stability | rows | 3 | 3 | 0 | 12.9 | 0.22 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 10.3 | 0.17 |
+| total | | | 273 | 0 | 6109.4 | 101.82 |
 <!-- end of cpu -->
 
-The analog column takes 43.9 uW of the 98.4 uW at typical and 0.49 uA of the 0.77 uA in power-down
-at fast_hot; the rest is the column logic.
+The analog column takes 43.9 uW of the 98.4 uW at typical, and the rest is the column logic with
+its clock input. In power-down at fast_hot the analog column draws 0.49 uA of the 0.765 uA, the
+column logic and its header 0.27 uA and the column's clock input buffer 0.006 uA, because the
+sequencer stops the columns' clock while EN is low (`doc/notes/column_clock_power_down.rst`).
 
 ## Use
 
