@@ -51,8 +51,10 @@ vclk clks 0 pulse(0 {vdd} {t0} {tr} {tr} {cyc/2-tr} {cyc})
 rclk clks clkarray 1k
 varray varray 0 {vdd}
 xgate clkin clkarray en varray 0 sg13g2_lgcp_1
-cwgate clkin 0 5f
 xclock clk clkin vclkbuf 0 sg13g2_buf_1
+
+* wire estimates, gate to buffer and buffer to both clock pins
+cwgate clkin 0 5f
 cwclk clk 0 5f
 
 xsupply en vhdr vddc 0 logic_supply

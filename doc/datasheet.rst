@@ -421,8 +421,9 @@ The powerdown bench runs the 250 MHz clock through that gate and the column's cl
 (sg13g2_buf_1, counted with the column) into the column logic. It starts from the operating point
 with EN low, which a power-down of any length reaches once VDDC has decayed through the header.
 At fast_hot the analog column draws 0.456 uA from VDD with IREF and 0.036 uA from VDDH, the hold
-part 0.245 uA, the header 0.021 uA and the clock input buffer 0.006 uA. The sequencer's clock gate
-draws 3.77 uA, once for the whole array.
+part 0.245 uA, the header 0.021 uA and the clock input buffer 0.006 uA (extracted core, with the
+logic cells and the rest of the column as schematics, in the run named above). The sequencer's
+clock gate draws 3.77 uA in the same run, once for the whole array.
 
 ``make plots`` draws these five pictures from the whole run in ``build/signoff/fatramp``, or in
 another folder given as ``RUN=folder``. It draws nothing from a run whose verdict is not SIGNOFF

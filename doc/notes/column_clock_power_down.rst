@@ -44,7 +44,8 @@ takes as its CLK. The gate latches EN while the clock is low, so it passes the e
 cycles 1 to 1875 of a row, including the edge on which EN falls, which still closes the output
 latches. From there on COLUMN_CLK stays low and no clock pin of the column moves. The row timing
 is unchanged. A gate in each column was not taken, because its own clock pin on the running clock
-costs 0.8 to 1.6 uA at 1.32 V and 250 MHz.
+would cost 0.8 to 1.6 uA at 1.32 V and 250 MHz, by the kit's Liberty pin capacitances of 2.3 to
+4.9 fF (a calculation, not a run).
 
 The same bench with the gate between the clock source and the column's buffer gives 0.765 uA at
 fast_hot, 0.0059 uA of it in the clock input buffer, and the column clock stays within 10 uV of

@@ -129,7 +129,8 @@ CPU time of the ngspice runs of that run on commit fe68258, by bench, from the r
 The analog column takes 43.9 uW of the 98.4 uW at typical, and the rest is the column logic with
 its clock input. In power-down at fast_hot the analog column draws 0.49 uA of the 0.765 uA, the
 column logic and its header 0.27 uA and the column's clock input buffer 0.006 uA, because the
-sequencer stops the columns' clock while EN is low (`doc/notes/column_clock_power_down.rst`).
+sequencer stops the columns' clock while EN is low (`doc/notes/column_clock_power_down.rst`). These
+shares come from the same whole run, with the core extracted and the other cells as schematics.
 
 ## Use
 
