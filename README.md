@@ -39,7 +39,7 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit fe68258, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit 516d523, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -92,38 +92,40 @@ the spread of the reset conversion over the 17 levels from 0.94 to 0.004 ns. The
 about 2.5 % above its design value at every corner, because Y couples onto the held plate in the
 present drawing, and the full-well conversion error is at most 3.1 % FS against 5 % FS.
 
-The whole `.ci/run` of commit fe68258, on a fresh clone with an empty HOME and with nothing else
-running on this machine's 8 cores, took 18.5 minutes and 109.5 CPU-minutes (6517 s of user and 53 s
+The whole `.ci/run` of commit 516d523, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 20.4 minutes and 116.6 CPU-minutes (6942 s of user and 55 s
 of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
-140 CPU-minutes. 102.6 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+140 CPU-minutes. 109.4 of those CPU-minutes are ngspice runs, each of which records its own CPU time
 in its log, and the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
-2-core machine needs about 55 minutes of CI's 120 at that CPU time. Each bench runs with the solver
+2-core machine needs about 58 minutes of CI's 120 at that CPU time. Two earlier whole runs of the
+same circuits and benches, on fe68258 and 8ec3ad9, took 109.5 and 108.7 CPU-minutes with the same
+results table. Each bench runs with the solver
 settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
 that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
-start-up, 0.80 CPU-minutes, comes from `build/signoff/core`):
+start-up, 1.14 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit fe68258, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit 516d523, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| wake | rows | 3 | 45 | 0 | 1026.5 | 17.11 |
-| power | rows | 1 | 5 | 0 | 1006.1 | 16.77 |
-| convert_over | rows | 9 | 9 | 0 | 791.1 | 13.18 |
-| model | rows | 3 | 60 | 0 | 715.7 | 11.93 |
-| linearity | rows | 3 | 51 | 0 | 535.2 | 8.92 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 506.6 | 8.44 |
-| matching | rows | 20 | 20 | 0 | 484.4 | 8.07 |
-| convert_rows | rows | 1 | 1 | 0 | 293.3 | 4.89 |
-| convert_full | rows | 3 | 3 | 0 | 288.9 | 4.81 |
-| column_line | rows | 3 | 3 | 0 | 200.0 | 3.33 |
-| noise | rows | 3 | 3 | 0 | 77.8 | 1.30 |
-| powerdown | rows | 1 | 1 | 0 | 66.2 | 1.10 |
-| startup | rows | 3 | 3 | 0 | 63.8 | 1.06 |
-| pixel_transfer | rows | 3 | 3 | 0 | 30.6 | 0.51 |
-| stability | rows | 3 | 3 | 0 | 12.9 | 0.22 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 10.3 | 0.17 |
-| total | | | 273 | 0 | 6109.4 | 101.82 |
+| power | rows | 1 | 5 | 0 | 999.3 | 16.65 |
+| wake | rows | 3 | 45 | 0 | 954.4 | 15.91 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 789.3 | 13.16 |
+| linearity | rows | 3 | 51 | 0 | 727.7 | 12.13 |
+| model | rows | 3 | 60 | 0 | 703.2 | 11.72 |
+| convert_over | rows | 9 | 9 | 0 | 685.3 | 11.42 |
+| matching | rows | 20 | 20 | 0 | 604.1 | 10.07 |
+| convert_rows | rows | 1 | 1 | 0 | 305.6 | 5.09 |
+| convert_full | rows | 3 | 3 | 0 | 296.6 | 4.94 |
+| column_line | rows | 3 | 3 | 0 | 206.1 | 3.43 |
+| powerdown | rows | 1 | 1 | 0 | 71.4 | 1.19 |
+| noise | rows | 3 | 3 | 0 | 66.7 | 1.11 |
+| startup | rows | 3 | 3 | 0 | 43.3 | 0.72 |
+| pixel_transfer | rows | 3 | 3 | 0 | 21.7 | 0.36 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 10.9 | 0.18 |
+| stability | rows | 3 | 3 | 0 | 7.5 | 0.13 |
+| total | | | 273 | 0 | 6493.2 | 108.22 |
 <!-- end of cpu -->
 
 The analog column takes 43.9 uW of the 98.4 uW at typical, and the rest is the column logic with
