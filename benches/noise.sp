@@ -52,7 +52,11 @@ lhg HG xsink.g 1t
 xsw COL CSB SAMH SAMHB VDDH 0 sample_switch
 
 * amplifier with its comparator load, the sink steered to the dump
-xamp CSB X Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
+* The auto-zero switch reaches X through a 0 V source. Its current, integrated, is the charge that
+* each opening freezes on X, whatever the parasitics of X.
+xamp CSB X XAZ Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
+vazsense XAZ X 0
+hazsense AZI 0 vazsense 1
 xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN AZ VDD 0 comparator
@@ -171,12 +175,11 @@ noise v(rt) itest dec 5 1k 1meg
 setplot previous
 wrdata noise_rppd.txt onoise_spectrum
 
-* sampling: the level of X that the auto-zero leaves; the line's part at that instant is in the
-* column path, and at the second auto-zero the column is already held
+* sampling: the auto-zero switch's current, whose integral is the charge frozen on X at each opening
 * column: charge that the sampling switch holds on Cs at its opening, auto-zero open
 * each for a row in steady operation, then with the gates held at their power-down levels
 alter vaz dc=$supply
-noise v(x) vpd dec 20 10 100g
+noise v(azi) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling.txt onoise_spectrum
 alter vaz dc=0
@@ -186,7 +189,7 @@ wrdata noise_column.txt onoise_spectrum
 alter vhc dc=$shift_gate
 alter vhg dc=$shift_cascode
 alter vaz dc=$supply
-noise v(x) vpd dec 20 10 100g
+noise v(azi) vpd dec 20 10 100g
 setplot previous
 wrdata noise_sampling_first.txt onoise_spectrum
 alter vaz dc=0

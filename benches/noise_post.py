@@ -4,8 +4,12 @@
 Every figure is an estimate from .noise, since ngspice has no periodic noise analysis. Each path is
 weighted by the difference that digital CDS takes: the two auto-zero samples, the two discharge
 windows and the two comparator decisions. The column line is held on Cs when the sampling switch
-opens, so it adds its change from the first auto-zero sample to that hold, and the sampling path
-holds only the level of X that each auto-zero leaves.
+opens, so it adds its change from the first auto-zero sample to that hold.
+
+The conversion drains the charge frozen on X when the auto-zero switch opens, not the voltage of X.
+That charge is the integral of the switch's current, so the sampling path divides the current's
+spectrum by (2 pi f Cs)^2. It holds the switch's own kT/C across Cf and the weight of X's
+parasitic capacitance, which the voltage of X misses.
 
 The column sink's gates are held on capacitors from wake to the column hold. Their kT/C is frozen
 before the first sample, so it reaches the difference of the two samples only through the change of
@@ -63,6 +67,15 @@ def transfer(path, pairs):
     columns = measure.read_columns(path, 3 * pairs)
     freq = numpy.array(columns[0])
     return freq, [numpy.array(columns[3 * k + 1]) + 1j * numpy.array(columns[3 * k + 2]) for k in range(pairs)]
+
+
+def charge_referred(freq, psd_current, cs):
+    """Spectrum of a current's integral over cs, in V^2/Hz, from the current's spectrum in A^2/Hz."""
+    if not cs > 0:
+        raise ValueError(f"Cs is {cs}")
+    if numpy.any(freq <= 0):
+        raise ValueError("a charge spectrum needs frequencies above zero")
+    return psd_current / (2 * math.pi * freq * cs) ** 2
 
 
 def window(freq, length):
@@ -130,11 +143,12 @@ def main():
     freq, psd = spectrum(folder / "noise_rppd.txt")
     rppd_ratio = psd[0] / (4 * BOLTZMANN * temperature * rtest)
 
-    # X's auto-zero level at each sample and the line from the first sample to the hold, in a steady
+    # charge frozen on X at each sample and the line from the first sample to the hold, in a steady
     # row and in the first row after a long power-down
     line_paths = {}
     for case, suffix in CASES.items():
         freq, psd = spectrum(folder / f"noise_sampling{suffix}.txt")
+        psd = charge_referred(freq, psd, cs)
         sampling = measure.integrate_psd(freq, psd * difference_weight(freq, SAMPLE_SPACING_S), freq[0], freq[-1])
         freq, psd = spectrum(folder / f"noise_column{suffix}.txt")
         column = measure.integrate_psd(freq, psd * difference_weight(freq, HOLD_SPACING_S), freq[0], freq[-1])

@@ -47,7 +47,7 @@ xlsen en enh enhb vdd_shift vddh_shift 0 level_shifter
 xlssam sam samh samhb vdd_shift vddh_shift 0 level_shifter
 xsink col icol enh enhb samhb vddh_sink 0 column_sink
 xsw col csb samh samhb vddh_sink 0 sample_switch
-xamp csb x y az ofs clr vbn vcn en vdd_amp 0 amplifier
+xamp csb x x y az ofs clr vbn vcn en vdd_amp 0 amplifier
 xdisch x dis cmp vg vc1 vc2 vdd_dis 0 discharge
 xbias iref en vg vc1 vc2 vbn vcn vbc icol vdd_bias 0 bias
 xcmp y x cmp vbc en az vdd_cmp 0 comparator

@@ -31,7 +31,7 @@ lhc xsink.r xsink.c 1t
 lhg xsink.q xsink.g 1t
 
 * amplifier with its real loads: the steered sink on X, the comparator on X and Y
-xamp CSB X Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
+xamp CSB X X Y AZ OFS CLR VBN VCN EN VDD 0 amplifier
 xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN AZ VDD 0 comparator
@@ -44,8 +44,8 @@ ccmp CMP 0 5f
 rdc Y X 100meg
 
 * The auto-zero loop is closed through a bench copy of the cell's switch (xazn, xazp) with a Tian probe
-* in series, because the cell's own switch has no node to break. The cell's switch stays off and adds its
-* off capacitance, which makes the margin slightly pessimistic.
+* in series. The cell's switch stays off and adds its off capacitance, which makes the margin slightly
+* pessimistic.
 vtgn TGN 0 0
 vtgp TGP 0 {vdd}
 xtgn T TGN Y 0 sg13_lv_nmos w=4u l=0.13u

@@ -1,4 +1,4 @@
-.subckt amplifier CSB X Y AZ OFS CLR VBN VCN EN VDD VSS
+.subckt amplifier CSB X XAZ Y AZ OFS CLR VBN VCN EN VDD VSS
 
 * common-source stage, cascoded load
 * X sits off its auto-zero level by Y's swing over the gain. The sampled plate holds whatever X is at
@@ -60,8 +60,10 @@ xo2n OFSQ OFSN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ settles 125 fF in well unde
 xo2p OFSQ OFSN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ settles 125 fF in well under 1 ns
 
 * auto-zero switch
-xazn X AZ Y VSS sg13_lv_nmos w=4u l=0.13u $ both halves near 0.45 V of drive at slow_cold, switch pole well above the loop crossover
-xazp X AZB Y VDD sg13_lv_pmos w=8u l=0.13u $ twice xazn for the weaker pmos
+* Its X side is a port of its own, tied to X in the core, so that a testbench can read the charge
+* that the switch leaves on X through a 0 V source.
+xazn XAZ AZ Y VSS sg13_lv_nmos w=4u l=0.13u $ both halves near 0.45 V of drive at slow_cold, switch pole well above the loop crossover
+xazp XAZ AZB Y VDD sg13_lv_pmos w=8u l=0.13u $ twice xazn for the weaker pmos
 xa1n AZB AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives the switch gate
 xa1p AZB AZ VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the switch gate
 

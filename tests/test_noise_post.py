@@ -72,10 +72,11 @@ def white_spectra(tmp_path, monkeypatch):
     temperature = 85 + 273.15
     (tmp_path / "noise_values.txt").write_text(f"cs = {cs}\ncf = {cf}\nrtest = 1e5\nisink = 2.9e-7\n")
     write_white(tmp_path / "noise_rppd.txt", freq, 4 * noise_post.BOLTZMANN * temperature * 1e5)
-    write_white(tmp_path / "noise_sampling.txt", freq, 1e-16)
+    # the auto-zero switch's current, white, in A^2/Hz
+    write_white(tmp_path / "noise_sampling.txt", freq, 1e-26)
     write_white(tmp_path / "noise_column.txt", freq, 4e-16)
     # the first row after a long power-down: same sampling, a larger line
-    write_white(tmp_path / "noise_sampling_first.txt", freq, 1e-16)
+    write_white(tmp_path / "noise_sampling_first.txt", freq, 1e-26)
     write_white(tmp_path / "noise_column_first.txt", freq, 9e-16)
     # gate: 1 pF, the line's response 0.7 at reset and 0.6 at full scale; cascode: no difference
     (tmp_path / "hold_values.txt").write_text(
@@ -103,8 +104,9 @@ def test_white_spectra_give_known_paths(white_spectra, capsys):
     band, cs, cf = white_spectra["band"], white_spectra["cs"], white_spectra["cf"]
     full_scale_s = noise_post.RESET_WINDOW_S + noise_post.FULL_SCALE_S
 
-    # a difference of two samples doubles white noise power
-    assert figures["sampling_uv"] == pytest.approx(math.sqrt(2 * 1e-16 * band) * 1e6, rel=0.02)
+    # white current integrated between the two samples: S T / 2 of charge, over Cs
+    spacing = noise_post.SAMPLE_SPACING_S
+    assert figures["sampling_uv"] == pytest.approx(math.sqrt(1e-26 * spacing / 2) / cs * 1e6, rel=0.02)
     # the worst case is the first row, whose line is the larger
     assert figures["column_uv"] == pytest.approx(math.sqrt(2 * 9e-16 * band) * 1e6, rel=0.02)
     assert figures["first_row_uv"] > figures["steady_uv"]
@@ -136,6 +138,19 @@ def test_garbled_spectrum_is_refused(white_spectra, tmp_path):
     (tmp_path / "noise_column.txt").write_text("1e3 2e-9\n2e3\n")
     with pytest.raises(ValueError):
         noise_post.main()
+
+
+def test_charge_spectrum_of_a_current():
+    # 1 nA/rtHz at 1 MHz is 1.59e-16 C/rtHz, 159 uV/rtHz over 1 pF; Cs enters squared
+    freq = numpy.array([1e6, 2e6])
+    psd = noise_post.charge_referred(freq, numpy.array([1e-18, 1e-18]), 1e-12)
+    assert math.sqrt(psd[0]) == pytest.approx(1.5915e-4, rel=1e-4)
+    assert psd[1] == pytest.approx(psd[0] / 4)
+    assert noise_post.charge_referred(freq, numpy.array([1e-18, 1e-18]), 2e-12)[0] == pytest.approx(psd[0] / 4)
+    with pytest.raises(ValueError):
+        noise_post.charge_referred(freq, psd, 0.0)
+    with pytest.raises(ValueError):
+        noise_post.charge_referred(numpy.array([0.0, 1e6]), psd, 1e-12)
 
 
 def test_column_hold_spacing_follows_the_phase_table():
