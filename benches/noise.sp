@@ -60,10 +60,16 @@ hazsense AZI 0 vazsense 1
 xdis X DIS CMP VG VC1 VC2 VDD 0 discharge
 xbias IREF EN VG VC1 VC2 VBN VCN VBC ICOL VDD 0 bias
 xcmp Y X CMP VBC EN AZ VDD 0 comparator
-cwx X 0 40f
-cwy Y 0 30f
+
+* wires of X, Y and VG as the drawn core's extraction gives them, rounded
+* X carries half of Cs in wire and gates, and the charge frozen on X counts all of it.
+cwx X 0 250f
+cwxy X Y 90f
+cwxc X CSB 20f
+cwy Y 0 250f
+cwyc Y CSB 40f
 ccmp CMP 0 5f
-cwvg VG 0 20f
+cwvg VG 0 330f
 
 * A 1 GH bench inductor holds X at Y in the conversion operating point and opens above 1 Hz.
 * A resistor there carried the gate and junction leakage of X, and even 0.2 mV of the offset that
@@ -75,7 +81,7 @@ ix 0 X dc 0 ac 0
 * noiseless transimpedance; sharing the main bias would hang a second gate on VG
 iref2 VDD IREF2 dc {73n*iref_scale} ac 0
 xbias2 IREF2 EN VG2 VC12 VC22 VBN2 VCN2 VBC2 VDD VDD 0 bias
-cwvg2 VG2 0 20f
+cwvg2 VG2 0 330f
 * Its stop latch holds either state with DIS high, and a nodeset still let the operating point set it
 * at slow_cold, which steered the sink to the dump and read no sink noise. STOP is held at VSS, where
 * the latch's own drive holds it once cleared, so the source carries no current.

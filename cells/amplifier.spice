@@ -6,7 +6,7 @@
 * 1 um input device keep the gain near 150 to 300 over the whole swing.
 xmp Y X VDD VDD sg13_lv_pmos w=64u l=1u ng=8 $ gm/id near 25 at 5 uA; 1 um for its output resistance near VDD - vsg
 xmnc Y VCN YN VSS sg13_lv_nmos w=24u l=0.5u ng=2 $ cascode, weak inversion; leaves Y 0.07 V of room at the lowest output at slow_cold
-xmn YN VBN NS VSS sg13_lv_nmos w=16u l=2u ng=2 $ 2.7 x the diode at a lower vds, about 5.5 uA; vds near 0.12 V under VCN
+xmn YN VBN NS VSS sg13_lv_nmos w=16u l=2u ng=2 $ 0.9 x the diode at a lower vds, about 5.5 uA; vds near 0.12 V under VCN
 
 * In power-down the load leaked 120 nA at fast_hot with Y at VDD; the series switch
 * stacks it off.

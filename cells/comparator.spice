@@ -23,8 +23,8 @@ xp3 A3M A2P T3 VSS sg13_lv_nmos w=2u l=0.5u $ gm/id near 20
 xn3 A3P A2M T3 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp3
 xr3m VDD A3M VSS rppd w=0.5u l=385u $ 200 kohm, gain near 5
 xr3p VDD A3P VSS rppd w=0.5u l=385u $ 200 kohm
-xc3m A3M VSS cap_cmim w=15.2u l=15.2u $ 350 fF, the last pole sets the noise bandwidth near 5 MHz for every stage
-xc3p A3P VSS cap_cmim w=15.2u l=15.2u $ 350 fF
+xc3m A3M VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF, the last pole sets the noise bandwidth near 1.6 MHz for every stage; 1.4 pF ran the reset conversion past its window at slow_cold
+xc3p A3P VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF
 
 * output stage to CMOS levels
 xt4 T4 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA

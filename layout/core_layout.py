@@ -177,7 +177,7 @@ def bias():
 
     block.row([
         n(b, "xen", "n_0p5_0p13", "PB", "EN", "NB"),
-        n(b, "xdn", "n_6_2", "VBN", "VBN", "VSS"),
+        n(b, "xdn", "n_18_2_x3", "VBN", "VBN", "VSS"),
         n(b, "xdc", "n_1_1", "VBC", "VBC", "VSS"),
         n(b, "xoffn", "n_0p3_0p13", "VBN", "ENB", "VSS"),
         n(b, "xoffc", "n_0p3_0p13", "VBC", "ENB", "VSS"),
@@ -188,8 +188,9 @@ def bias():
         n(b, "xpc1", "p_1_2", "VC1", "PC", "VDD"),
         n(b, "xpc2", "p_1_2", "VC2", "PC", "VDD"),
         n(b, "xpu", "p_0p3_0p13", "PB", "EN", "VDD"),
-        n(b, "xpb0", "p_2_4", "PB", "PB", "VDD"),
+        n(b, "xpb0", "p_4_4_x2", "PB", "PB", "VDD"),
         n(b, "xpbn", "p_2p7_4", "VCN", "PB", "VDD"),
+        n(b, "xpbm", "p_5p4_4_x2", "VBN", "PB", "VDD"),
         n(b, "xpbc", "p_1p6_4", "VBC", "PB", "VDD"),
         n(b, "xip", "p_0p6_0p13", "ENB", "EN", "VDD"),
     ], well="n", taps="n")
