@@ -1,14 +1,14 @@
 .subckt comparator INP INN OUT VBC EN AZ VDD VSS
 
 * first stage, most of the current for low noise
-xt1 T1 VBC TS VSS sg13_lv_nmos w=4u l=1u $ 4 tail units, 6 uA
-xp1 A1M INP T1 VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/id near 20, vgs 0.35 V leaves the tail 0.3 V at a 0.64 V input, 10 um2 against flicker noise
+xt1 T1 VBC TS VSS sg13_lv_nmos w=8u l=1u $ 8 tail units, about 16 uA: the pair's gm sets most of the decision noise
+xp1 A1M INP T1 VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/id near 20, vgs 0.39 V leaves the tail 0.26 V at a 0.65 V input at slow_cold, 10 um2 against flicker noise
 xn1 A1P INN T1 VSS sg13_lv_nmos w=10u l=1u ng=2 $ matches xp1
-xr1m VDD A1M VSS rppd w=0.5u l=192u $ 100 kohm, gain near 5
-xr1p VDD A1P VSS rppd w=0.5u l=192u $ 100 kohm
+xr1m VDD A1M VSS rppd w=0.5u l=96u $ 50 kohm, gain near 5 at the doubled current
+xr1p VDD A1P VSS rppd w=0.5u l=96u $ 50 kohm
 
 * every tail returns through one switch, which stacks their leakage off in power-down
-xts TS EN VSS VSS sg13_lv_nmos w=8u l=0.13u $ switch only, 5 mV at 16.5 uA
+xts TS EN VSS VSS sg13_lv_nmos w=8u l=0.13u $ switch only, 2 mV at 25 uA
 
 * second stage
 xt2 T2 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA
@@ -23,8 +23,17 @@ xp3 A3M A2P T3 VSS sg13_lv_nmos w=2u l=0.5u $ gm/id near 20
 xn3 A3P A2M T3 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp3
 xr3m VDD A3M VSS rppd w=0.5u l=385u $ 200 kohm, gain near 5
 xr3p VDD A3P VSS rppd w=0.5u l=385u $ 200 kohm
-xc3m A3M VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF, the last pole sets the noise bandwidth near 1.6 MHz for every stage; 1.4 pF ran the reset conversion past its window at slow_cold
+xc3m A3M VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF, the last pole sets the noise bandwidth, 1.3 to 1.9 MHz, for every stage
 xc3p A3P VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF
+
+* third-stage equalizer
+* With the slow last pole, CMP rose after most auto-zero releases and, in half of the slow_cold
+* matching samples, had not fallen again when the reset window opened, 40 cycles after the offset
+* step. A3M and A3P are shorted while AZ is high, so the third stage leaves every auto-zero from
+* balance.
+xeq A3M AZB A3P VDD sg13_lv_pmos w=1u l=0.13u $ a few kohm, settles 1 pF in a few ns
+xain AZB AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
+xaip AZB AZ VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
 
 * output stage to CMOS levels
 xt4 T4 VBC TS VSS sg13_lv_nmos w=2u l=1u $ 2 tail units, 3 uA

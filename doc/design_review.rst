@@ -6,8 +6,9 @@ below gives the failing case, its severity, the fix taken into the plan and the 
 this project that covers it. Findings R1 to R3 come from a second reading of the plan, G1 to G13
 from the review of the first landing, H1 to H5 from the review of the revised plan, J1 to J8 from
 the review of the second landing, K1 to K8 from the review of the plan that followed it, L1 to L5
-from the review of the third landing, M1 to M3 from the review of the plan revised after it, and
-N1 from a reading of the powerdown bench against the sequencer.
+from the review of the third landing, M1 to M3 from the review of the plan revised after it,
+N1 from a reading of the powerdown bench against the sequencer, and N2 from a reading of the noise
+bench against the conversion.
 The column strip (J3, K6) and the fast rows (K1 to K4, K7) are not built yet, and their rows say
 so.
 
@@ -466,3 +467,9 @@ so.
      - serious
      - A clock gate in the sequencer stops the column clock while EN is low.
      - powerdown (clock running), logic bench
+   * - N2
+     - The noise bench took X's voltage for the charge frozen at each auto-zero opening, missing
+       the switch's kT/C across Cf and X's wiring: 412 uV at fast_hot.
+     - minor
+     - The bench reads the switch's charge. Quieter load bias, narrower comparator band.
+     - noise

@@ -47,7 +47,7 @@ def comparator():
     # input pair, common centroid between dummies
     dummy = ("VSS", "VSS", "VSS")
     halves = {"A": ("A1M", "INP", "T1"), "B": ("A1P", "INN", "T1")}
-    pair = [n(b, "xt1", "n_4_1", "T1", "VBC", "TS"), n(b, "dummy1", "n_5_1", *dummy)]
+    pair = [n(b, "xt1", "n_8_1", "T1", "VBC", "TS"), n(b, "dummy1", "n_5_1", *dummy)]
     for index, side in enumerate("ABBA"):
         pair.append(n(b, f"x{'p' if side == 'A' else 'n'}1_{index}", "n_5_1", *halves[side]))
     pair.append(n(b, "dummy2", "n_5_1", *dummy))
@@ -67,6 +67,7 @@ def comparator():
         n(b, "xb2n", "n_0p6_0p13", "OUT", "OC", "VSS"),
         n(b, "xb2a", "n_0p3_0p13", "OUT", "AZ", "VSS"),
         n(b, "xts", "n_8_0p13", "TS", "EN", "VSS"),
+        n(b, "xain", "n_0p3_0p13", "AZB", "AZ", "VSS"),
     ])
     block.row([
         n(b, "xm4a", "p_2_0p5", "D4", "D4", "VDD"),
@@ -75,11 +76,13 @@ def comparator():
         n(b, "xcsp", "p_1_0p5", "OC", "O4", "VDD"),
         n(b, "xoffc", "p_0p3_0p13", "OC", "EN", "VDD"),
         n(b, "xb2q", "p_2p4_0p13", "OQ", "AZ", "VDD"),
+        n(b, "xeq", "p_1_0p13", "A3M", "AZB", "A3P"),
+        n(b, "xaip", "p_0p6_0p13", "AZB", "AZ", "VDD"),
         n(b, "xb2p", "p_2p4_0p13", "OUT", "OC", "OQ"),
     ], well="n", taps="n")
     block.row([
-        resistor(f"{b}_xr1m", part("rppd_100k"), "VDD", "A1M"),
-        resistor(f"{b}_xr1p", part("rppd_100k"), "VDD", "A1P"),
+        resistor(f"{b}_xr1m", part("rppd_50k"), "VDD", "A1M"),
+        resistor(f"{b}_xr1p", part("rppd_50k"), "VDD", "A1P"),
         resistor(f"{b}_xr2m", part("rppd_200k"), "VDD", "A2M"),
         resistor(f"{b}_xr2p", part("rppd_200k"), "VDD", "A2P"),
         resistor(f"{b}_xr3m", part("rppd_200k"), "VDD", "A3M"),
@@ -188,7 +191,7 @@ def bias():
         n(b, "xpc1", "p_1_2", "VC1", "PC", "VDD"),
         n(b, "xpc2", "p_1_2", "VC2", "PC", "VDD"),
         n(b, "xpu", "p_0p3_0p13", "PB", "EN", "VDD"),
-        n(b, "xpb0", "p_4_4_x2", "PB", "PB", "VDD"),
+        n(b, "xpb0", "p_8_4_x4", "PB", "PB", "VDD"),
         n(b, "xpbn", "p_2p7_4", "VCN", "PB", "VDD"),
         n(b, "xpbm", "p_5p4_4_x2", "VBN", "PB", "VDD"),
         n(b, "xpbc", "p_1p6_4", "VBC", "PB", "VDD"),

@@ -218,7 +218,16 @@ class Block:
                     run += width
                 row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
             elif taps == "n":
-                row = [tap(f"{self.name}_n{index}a", ntap, "VDD")] + row + [tap(f"{self.name}_n{index}b", ntap, "VDD")]
+                # a well tie within 20 um of all p+ in the well (LU.a)
+                row, run = [tap(f"{self.name}_n{index}a", ntap, "VDD")], 0.0
+                for device in devices:
+                    width = device.x1 - device.x0 + gap
+                    if run + width > 25.0 and run > 0:
+                        row.append(tap(f"{self.name}_n{index}m{len(row)}", ntap, "VDD"))
+                        run = 0.0
+                    row.append(device)
+                    run += width
+                row.append(tap(f"{self.name}_n{index}b", ntap, "VDD"))
             layouts.append(row)
 
         # channel contents first, to know each channel's height

@@ -19,8 +19,9 @@ not remove.
 Fixes
 -----
 
-The bandwidth-setting capacitors (350 fF) are on the third-stage outputs, so that every stage is
-filtered to a noise bandwidth of 3.4 to 4.9 MHz over the corners. The first-stage pair is 10 um2
+The bandwidth-setting capacitors are on the third-stage outputs, so that every stage is filtered.
+At 350 fF they gave a noise bandwidth of 3.4 to 4.9 MHz over the corners. They are now 1.05 pF,
+for the charge frozen on X (``sampled_charge_noise.rst``). The first-stage pair is 10 um2
 (``w=10u l=1u``). The noise bench biases the conversion loop through 100 Mohm and reads its gains at
 100 kHz. Together with the load bias fix of amplifier_load_noise.rst, the decision noise is 122 to
 207 uV over the corners.

@@ -1,0 +1,75 @@
+Charge frozen on X at the auto-zero openings
+=============================================
+
+Each conversion drains the charge that the auto-zero switch leaves on X when it opens. The noise
+bench took the sampling path as the voltage of X to ground with AZ closed, and its estimate at
+fast_hot was 360.08 uV rms against at most 400 (schematic).
+
+Failure
+-------
+
+The voltage of X misses two parts of that charge. The switch's own thermal noise moves charge
+between X and Y across Cf, and X's capacitance to ground (Cs's share aside) weights the voltage by
+(Cs + Cp) / Cs. The bench also hung 40 fF of wire on X where the drawn core's extraction has
+360 fF (90 fF of it to Y and 20 fF to CSB), 30 fF on Y where it has 385 fF, and 20 fF on VG where
+it has 330 fF.
+
+Read as the integral of the switch's current, the sampling path rose from 134.43 to 241.97 uV and
+the total to 412.47 uV at fast_hot (``signoff sim signoff/fatramp.toml noise --corner fast_hot``,
+commit b33e934, schematic). With the extracted wire loads it was 417.14 uV (the same run on a
+work tree of b33e934).
+
+Cause
+-----
+
+A .noise run of each path with a summary point per frequency gave the devices' shares at fast_hot
+(work tree of b33e934, schematic, 40 fF on X):
+
+=========================================================  ===========
+path and source                                            uV rms
+=========================================================  ===========
+sampling: auto-zero switch (xazp, kT/C across Cf)          166.6
+sampling: pixel follower, through the line at the sample    99.8
+sampling: load bias chain (xpb0, xdn, xpbn, xbr)           56.7, 55.1, 53.6, 47.8
+column: pixel follower, sampling switch, column sink       75.8, 45.0, 41.1
+sink and reference, full scale: the two sink strings       196
+sink and reference, full scale: filter resistors on VG     147
+sink and reference, full scale: reference diode            102
+=========================================================  ===========
+
+The switch's share is set by Cf and by X's and Y's capacitance, and the sink's by its gm/id at the
+current that the V-T gain fixes. Three cheaper levers remained: the amplifier load's bias chain,
+which is far noisier than the load itself, the comparator's noise bandwidth of 4.9 MHz, and the
+wire estimates, which had to grow.
+
+Fix
+---
+
+- The noise bench reads the auto-zero switch's current through a 0 V source between the switch and
+  X (the amplifier's XAZ port, tied to X in the core) and refers its integral through Cs. X, Y and
+  VG carry the extracted wire loads.
+- The load's bias chain carries more current at the same densities. xbr is 1.4/1.4 um (twice the
+  current on the same 2 um2 of gate), xpb0 is twice as wide, and xpbm feeds twice xpbn's current
+  straight into xdn, now three of the former 6 um fingers. VBN, the load current and PB's gate area
+  per uA of xbr are unchanged, so PB falls as fast at wake.
+- The comparator's third-stage capacitors are 1.05 pF in place of 350 fF, which narrows its noise
+  bandwidth to 1.9 MHz at fast_hot.
+
+The noise at fast_hot is then 388.56 uV (commit d167f9b, schematic with the extracted wire loads),
+and the wake at slow_cold is 428 ns against 447 ns before (work tree of d167f9b, extracted core).
+The figures of the whole run are in the README and the datasheet.
+
+Attempts that failed
+--------------------
+
+- xdn as one 16.2 um finger at the former current density put VBN 25 mV lower at slow_cold than the
+  6 um finger did, the load fell from 6.0 to 3.2 uA, and the wake grew to 485 ns (work tree,
+  extracted core). Fingers of the former width keep VBN.
+- 1.4 pF on the comparator's third stage moved its delay so far that one wake run at slow_cold
+  (50 us power-down, 5000 ns delay) had no crossing in the reset window.
+- A larger capacitor on VG was not tried. The bias start-up takes 196.7 us of the bench's 200 us at
+  slow_cold, because IREF alone charges VG, and every pF adds about 25 us.
+- A lower gm/id in the sink strings has no headroom at slow_cold, where the upper cascode of the
+  bench's sink copy already sits at 39 mV against a vdsat of 98 mV.
+- A ten times narrower auto-zero switch cut its own share but raised the loop's (252.0 against
+  242.0 uV for the sampling path), and the second auto-zero has 140 ns after CLR to settle.
