@@ -119,6 +119,14 @@ module fatramp_column_model #(
     end
   end
 
-  always @(decision) cmp <= #(T_D * 1e9) decision;
+  // The comparator's last pole swallows a decision shorter than its delay, such as the one between
+  // an auto-zero release and the offset step, so CMP takes only a decision that has held for T_D.
+  logic delayed = 1'b0;
+  realtime decided = 0;
+  always @(decision) begin
+    decided = $realtime;
+    delayed <= #(T_D * 1e9) decision;
+  end
+  always @(delayed) if ($realtime - decided >= T_D * 1e9 - 1e-3) cmp = delayed;
 
 endmodule
