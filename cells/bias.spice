@@ -92,14 +92,14 @@ xcol7 col_6 IREF col_7 VSS sg13_hv_nmos w=0.3u l=10u $ string unit
 xcol8 col_7 IREF VSS VSS sg13_hv_nmos w=0.3u l=10u $ string unit
 
 * enabled mirrors
-xbr NB IREF VSS VSS sg13_hv_nmos w=2u l=1u $ about 75 x IREF; still 2 um2 of gate, because its drain falls to VSS in power-down and the channel charge it gives back at EN moves VG
+xbr NB IREF VSS VSS sg13_hv_nmos w=1.4u l=1.4u $ about 40 x IREF; still 2 um2 of gate, because its drain falls to VSS in power-down and the channel charge it gives back at EN moves VG
 xen PB EN NB VSS sg13_lv_nmos w=0.5u l=0.13u $ switch only
 xpu PB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks PB at VDD while EN is low
-xpb0 PB PB VDD VDD sg13_lv_pmos w=8u l=4u ng=4 $ gm/id near 8 for low noise; fewer of PB's gates per uA of xbr than before, so PB falls no slower at wake
-xpbn VCN PB VDD VDD sg13_lv_pmos w=2.7u l=4u $ 0.34 x xpb0, 2 uA through xrcn into xdn
+xpb0 PB PB VDD VDD sg13_lv_pmos w=4u l=4u ng=2 $ gm/id near 8 for low noise; PB's gates per uA of xbr as before, so PB falls as fast at wake
+xpbn VCN PB VDD VDD sg13_lv_pmos w=2.7u l=4u $ 0.68 x xpb0, 2 uA through xrcn into xdn
 xpbm VBN PB VDD VDD sg13_lv_pmos w=5.4u l=4u ng=2 $ twice xpbn, straight into xdn
 xrcn VCN VBN VSS rppd w=0.5u l=87u $ 45 kohm: VCN sits 90 mV over VBN, the load's vds under its cascode
-xpbc VBC PB VDD VDD sg13_lv_pmos w=1.6u l=4u $ 0.2 x xpb0, about 25 uA in the comparator
+xpbc VBC PB VDD VDD sg13_lv_pmos w=1.6u l=4u $ 0.4 x xpb0, about 25 uA in the comparator
 * The load's current noise in the auto-zero sets the charge frozen on X, and the chain's share of it
 * falls with the current in xbr, xpb0 and xdn. xdn is three of the former 6 um diode at 6 uA, the same
 * density, so VBN and the load current stay as they were.

@@ -23,15 +23,15 @@ xp3 A3M A2P T3 VSS sg13_lv_nmos w=2u l=0.5u $ gm/id near 20
 xn3 A3P A2M T3 VSS sg13_lv_nmos w=2u l=0.5u $ matches xp3
 xr3m VDD A3M VSS rppd w=0.5u l=385u $ 200 kohm, gain near 5
 xr3p VDD A3P VSS rppd w=0.5u l=385u $ 200 kohm
-xc3m A3M VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF, the last pole sets the noise bandwidth, 1.3 to 1.9 MHz, for every stage
-xc3p A3P VSS cap_cmim w=26.4u l=26.4u $ 1.05 pF
+xc3m A3M VSS cap_cmim w=21.5u l=21.5u $ 700 fF, the last pole sets the noise bandwidth, 2.0 to 2.7 MHz, for every stage; 1.05 pF bent the dark end of the transfer at slow_cold
+xc3p A3P VSS cap_cmim w=21.5u l=21.5u $ 700 fF
 
 * third-stage equalizer
 * With the slow last pole, CMP rose after most auto-zero releases and, in half of the slow_cold
 * matching samples, had not fallen again when the reset window opened, 40 cycles after the offset
 * step. A3M and A3P are shorted while AZ is high, so the third stage leaves every auto-zero from
 * balance.
-xeq A3M AZB A3P VDD sg13_lv_pmos w=1u l=0.13u $ a few kohm, settles 1 pF in a few ns
+xeq A3M AZB A3P VDD sg13_lv_pmos w=1u l=0.13u $ a few kohm, settles 0.7 pF in a few ns
 xain AZB AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
 xaip AZB AZ VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
 

@@ -191,7 +191,7 @@ def bias():
         n(b, "xpc1", "p_1_2", "VC1", "PC", "VDD"),
         n(b, "xpc2", "p_1_2", "VC2", "PC", "VDD"),
         n(b, "xpu", "p_0p3_0p13", "PB", "EN", "VDD"),
-        n(b, "xpb0", "p_8_4_x4", "PB", "PB", "VDD"),
+        n(b, "xpb0", "p_4_4_x2", "PB", "PB", "VDD"),
         n(b, "xpbn", "p_2p7_4", "VCN", "PB", "VDD"),
         n(b, "xpbm", "p_5p4_4_x2", "VBN", "PB", "VDD"),
         n(b, "xpbc", "p_1p6_4", "VBC", "PB", "VDD"),

@@ -39,25 +39,25 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 516d523, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit defff66, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 3.061 | % FS | typical | 3.061 | 3.061 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 3.088 | % FS | typical | 2.256 | 3.088 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.088 | LSB | fast_hot | 0.0429 | 0.088 | met on the schematic |
-| enable to the first conversion within 2 LSB of steady state | at most 500 | 447 | ns | slow_cold | 347 | 447 | met on the schematic |
-| stretch goal for the wake time | at most 200 | 447 | ns | slow_cold | 347 | 447 | missed on the schematic (stretch) |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 3.15 | % FS | typical | 3.15 | 3.15 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 3.057 | % FS | typical | 2.31 | 3.057 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.3161 | LSB | slow_cold | 0.094 | 0.3161 | met on the schematic |
+| enable to the first conversion within 2 LSB of steady state | at most 500 | 441 | ns | fast_hot | 345 | 441 | met on the schematic |
+| stretch goal for the wake time | at most 200 | 441 | ns | fast_hot | 345 | 441 | missed on the schematic (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.333 | deg | slow_cold | 62.333 | 64.477 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 360.08 | uV rms | fast_hot | 275.12 | 360.08 | met on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 0.3448 | LSB | slow_cold, sigma of 20 samples | 0.3448 | 0.3448 | met on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.0036948 |  | slow_cold, sigma/mean of 20 samples | 0.0036948 | 0.0036948 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 98.36 | uW | typical | 98.36 | 98.36 | met on the schematic |
-| power-down current per column, logic included | at most 1 | 0.765 | uA | fast_hot | 0.765 | 0.765 | met on the schematic |
-| real-number model codes against the transistors at 17 levels | at most 2 | 0.324 | LSB | slow_cold | 0.18 | 0.324 | met on the schematic |
-| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0002 | 0.0002 | met on the schematic (stretch) |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.766 | deg | slow_cold | 62.766 | 64.393 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 383.06 | uV rms | fast_hot | 305.9 | 383.06 | met on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.49315 | LSB | slow_cold, sigma of 20 samples | 0.49315 | 0.49315 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0022697 |  | slow_cold, sigma/mean of 20 samples | 0.0022697 | 0.0022697 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 117.76 | uW | typical | 117.76 | 117.76 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.7686 | uA | fast_hot | 0.7686 | 0.7686 | met on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 | 0.367 | LSB | slow_cold | 0.203 | 0.367 | met on the schematic |
+| model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0001 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routed, slow corner, 5% derate | at least 0 | 0.2984 | ns | typical | 0.2984 | 0.2984 | met |
@@ -69,8 +69,8 @@ Run: `signoff run signoff/fatramp.toml` on commit 516d523, SIGNOFF PASS: the ext
 | pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
 | least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82379 |  | slow_cold | 0.82379 | 0.83642 | met on the schematic |
-| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.25413 | mV | fast_hot | 0.0623 | 0.25413 | met on the schematic |
-| reset conversion time, largest minus least over the 17 linearity levels, extracted core | at most 0.2 | 0.007 | ns | fast_hot | 0.0038 | 0.007 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.32959 | mV | fast_hot | 0.0823 | 0.32959 | met on the schematic |
+| reset conversion time, largest minus least over the 17 linearity levels, extracted core | at most 0.2 | 0.0502 | ns | slow_cold | 0.0018 | 0.0502 | met on the schematic |
 <!-- end of results -->
 
 Every row is met at every corner of its own in that run, and the drawn core's configuration ends
@@ -105,27 +105,27 @@ that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for
 start-up, 1.14 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit 516d523, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit defff66, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| power | rows | 1 | 5 | 0 | 999.3 | 16.65 |
-| wake | rows | 3 | 45 | 0 | 954.4 | 15.91 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 789.3 | 13.16 |
-| linearity | rows | 3 | 51 | 0 | 727.7 | 12.13 |
-| model | rows | 3 | 60 | 0 | 703.2 | 11.72 |
-| convert_over | rows | 9 | 9 | 0 | 685.3 | 11.42 |
-| matching | rows | 20 | 20 | 0 | 604.1 | 10.07 |
-| convert_rows | rows | 1 | 1 | 0 | 305.6 | 5.09 |
-| convert_full | rows | 3 | 3 | 0 | 296.6 | 4.94 |
-| column_line | rows | 3 | 3 | 0 | 206.1 | 3.43 |
-| powerdown | rows | 1 | 1 | 0 | 71.4 | 1.19 |
-| noise | rows | 3 | 3 | 0 | 66.7 | 1.11 |
-| startup | rows | 3 | 3 | 0 | 43.3 | 0.72 |
-| pixel_transfer | rows | 3 | 3 | 0 | 21.7 | 0.36 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 10.9 | 0.18 |
-| stability | rows | 3 | 3 | 0 | 7.5 | 0.13 |
-| total | | | 273 | 0 | 6493.2 | 108.22 |
+| wake | rows | 3 | 45 | 0 | 953.2 | 15.89 |
+| power | rows | 1 | 5 | 0 | 886.5 | 14.77 |
+| convert_over | rows | 9 | 9 | 0 | 707.6 | 11.79 |
+| linearity | rows | 3 | 51 | 0 | 674.1 | 11.23 |
+| model | rows | 3 | 60 | 0 | 590.1 | 9.83 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 444.1 | 7.40 |
+| matching | rows | 20 | 20 | 0 | 428.1 | 7.13 |
+| convert_full | rows | 3 | 3 | 0 | 296.5 | 4.94 |
+| convert_rows | rows | 1 | 1 | 0 | 269.0 | 4.48 |
+| column_line | rows | 3 | 3 | 0 | 160.5 | 2.67 |
+| noise | rows | 3 | 3 | 0 | 58.2 | 0.97 |
+| powerdown | rows | 1 | 1 | 0 | 58.2 | 0.97 |
+| startup | rows | 3 | 3 | 0 | 50.3 | 0.84 |
+| pixel_transfer | rows | 3 | 3 | 0 | 19.6 | 0.33 |
+| stability | rows | 3 | 3 | 0 | 8.6 | 0.14 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 7.0 | 0.12 |
+| total | | | 273 | 0 | 5611.3 | 93.52 |
 <!-- end of cpu -->
 
 The analog column takes 43.9 uW of the 98.4 uW at typical, and the rest is the column logic with
