@@ -32,6 +32,7 @@ xc3p A3P VSS cap_cmim w=21.5u l=21.5u $ 700 fF
 * step. A3M and A3P are shorted while AZ is high, so the third stage leaves every auto-zero from
 * balance.
 xeq A3M AZB A3P VDD sg13_lv_pmos w=1u l=0.13u $ a few kohm, settles 0.7 pF in a few ns
+xew A3M AZB VDD VDD sg13_lv_pmos w=0.3u l=1u $ about 2 uA through xeq holds A3M 1.5 mV over A3P, off the output stage's trip point, where the operating point failed at two crossed corners
 xain AZB AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ logic drive
 xaip AZB AZ VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ logic drive
 

@@ -52,7 +52,7 @@ V-T gain                                  4 ns per LSB, full scale 4.096 us
 Cs, Cf, C_ofs                             1.5 pF (12 units of 125 fF), 3 pF (24), 125 fF (1)
 I_DIS                                     4 x IREF, 293 nA at typical
 signal window, reset window               1280 cycles, 256 cycles
-comparator delay t_d                      at most 100 ns
+comparator delay t_d                      118 to 152 ns
 column line                               1 pF plus the junctions of the pixel rows
 ========================================  ==============================================
 
@@ -78,8 +78,8 @@ DIS high, CMP not yet high in this window   cleared     X
 DIS high, CMP has risen in this window      set         dump, until DIS falls
 ==========================================  ==========  ==============================
 
-Each conversion therefore stops once CMP has risen, t_d after the crossing, and Y parks a few mV
-past its auto-zero level (t_d of about 95 ns on a 0.09 V/us ramp at slow_cold). The second
+Each conversion therefore stops once CMP has risen, t_d after the crossing, and Y parks about 14 mV
+past its auto-zero level (t_d of about 150 ns on a 0.09 V/us ramp at slow_cold). The second
 auto-zero and the next row then start from the same state after every signal level. A comparator
 that never trips, as in an over-range or overexposed row, leaves the discharge on for the whole
 window, and one that is already high when DIS rises stops it at once, so the code clamps to 0. The
@@ -110,9 +110,11 @@ discharge      two strings of nine hv NMOS units with two lv cascodes, a steerin
                until DIS falls
 bias           hv reference diode on IREF, rppd and 1.5 pF low-pass to the sink gate VG,
                always-on cascode bias, mirrors switched by EN, and ICOL, an always-on copy
-               of IREF for the column sink's replica. The amplifier load's 2 uA mirror
-               current flows through a 45 kohm rppd (xrcn) and sets VCN 90 mV above VBN.
-comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X
+               of IREF for the column sink's replica. The amplifier load's diode takes
+               about 6 uA, of which 2 uA flow through a 45 kohm rppd (xrcn) and set VCN
+               90 mV above VBN.
+comparator     three rppd-loaded NMOS differential stages and an output stage, inputs Y and X;
+               the third stage's outputs are shorted while AZ is high
 core           amplifier, discharge, bias and comparator
 column         core, sample switch, level shifters, column sink and wire estimates
 logic_supply   PMOS header from VDD to VDDC, the supply of the counting logic, off while
@@ -242,14 +244,15 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit fe68258,
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 646a663,
 verdict SIGNOFF PASS. Each value is the worst over the row's corners, with the corner where it
 occurs. Every figure in the table and in the plots below comes from this run. The view column says
 whether a figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
 and level shifters as schematics with estimated wire loads), from the schematic, from the
 real-number model or from the logic flow. The noise and stability benches open the core's loops,
-so they include its subcells as schematics. Noise is an estimate from .noise, because ngspice has
-no periodic noise analysis. Stretch rows gate nothing.
+so they include its subcells as schematics, and the noise bench loads X, Y and VG with the wiring
+of the extracted core. Noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -270,13 +273,13 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - conversion_error
      - worst code error of those three rows, typical
      - at most 5
-     - 3.061 (typical)
+     - 3.167 (typical)
      - % FS
      - extracted core
    * - conversion_full_well
      - full-well row, every corner
      - at most 5
-     - 3.088 (typical)
+     - 3.075 (typical)
      - % FS
      - extracted core
    * - overexposed
@@ -294,31 +297,31 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - column_settling
      - column line error at the 500 ns signal sample
      - at most 0.39
-     - 0.2541 (fast_hot)
+     - 0.2741 (fast_hot)
      - mV
      - extracted core
    * - linearity
      - time-output INL at 17 levels, endpoint fit
      - at most 1
-     - 0.088 (fast_hot)
+     - 0.093 (fast_hot)
      - LSB
      - extracted core
    * - reset_time_spread
      - T_rst, largest minus least over the 17 linearity levels
      - at most 0.2
-     - 0.007 (fast_hot)
+     - 0.0027 (typical)
      - ns
      - extracted core
    * - wake
      - enable to the first conversion within 2 LSB of steady state
      - at most 500
-     - 447 (slow_cold)
+     - 426 (slow_cold)
      - ns
      - extracted core
    * - wake_stretch
      - as wake (stretch)
      - at most 200
-     - 447 (slow_cold)
+     - 426 (slow_cold)
      - ns
      - extracted core
    * - startup
@@ -330,19 +333,19 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - stability
      - amplifier loop phase margin, worst feedback configuration
      - at least 60
-     - 62.33 (slow_cold)
+     - 62.47 (slow_cold)
      - deg
      - schematic
    * - noise
      - input-referred, both samples, worse of dark and full scale
      - at most 400
-     - 360.1 (fast_hot)
+     - 388.1 (fast_hot)
      - uV rms
      - schematic
    * - matching_offset
      - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
      - at most 1
-     - 0.3448 (slow_cold, sigma of 20 samples)
+     - 0.3441 (slow_cold, sigma of 20 samples)
      - LSB
      - extracted core
    * - matching_gain
@@ -354,19 +357,19 @@ no periodic noise analysis. Stretch rows gate nothing.
    * - power
      - average per column over an 8 us row, logic included, typical
      - at most 150
-     - 98.36 (typical)
+     - 116.28 (typical)
      - uW
      - extracted core
    * - powerdown
      - power-down current per column, logic and clock input included, clock running, fast_hot
      - at most 1
-     - 0.765 (fast_hot)
+     - 0.769 (fast_hot)
      - uA
      - extracted core
    * - model_agreement
      - real-number model against the transistors at 17 levels
      - at most 2
-     - 0.324 (slow_cold)
+     - 0.336 (typical)
      - LSB
      - model
    * - model_dnl
@@ -401,9 +404,12 @@ to the photodiode level of the reference row, through the pixel's slope from tha
 
 .. image:: plots/wake.png
 
-The noise estimate splits into six paths: the two auto-zero samples, the column line from the
-first sample to the hold on Cs, the kT/C of the sink's held gates, the discharge sink in both
-windows, the reference diode and the filter on VG, and the comparator at the two decisions. The
+The noise estimate splits into six paths: the charge frozen on X at the two auto-zero openings,
+the column line from the first sample to the hold on Cs, the kT/C of the sink's held gates, the
+discharge sink in both windows, the reference diode and the filter on VG, and the comparator at the
+two decisions. The sampling path is the integral of the auto-zero switch's current, read through
+a 0 V source on the amplifier's XAZ port and referred through Cs, so it holds the switch's own
+kT/C across Cf and every capacitance on X. The
 held gates' kT/C is frozen before the first sample, so only the change of the line's response to
 it between the reset and full-scale levels enters. The bench gives the total for a row in steady
 operation and for the first row after a long power-down, with the gates held at the level of the
@@ -420,7 +426,7 @@ Between rows the sequencer's clock keeps running, and its column clock gate hold
 The powerdown bench runs the 250 MHz clock through that gate and the column's clock input buffer
 (sg13g2_buf_1, counted with the column) into the column logic. It starts from the operating point
 with EN low, which a power-down of any length reaches once VDDC has decayed through the header.
-At fast_hot the analog column draws 0.456 uA from VDD with IREF and 0.036 uA from VDDH, the hold
+At fast_hot the analog column draws 0.460 uA from VDD with IREF and 0.036 uA from VDDH, the hold
 part 0.245 uA, the header 0.021 uA and the clock input buffer 0.006 uA (extracted core, with the
 logic cells and the rest of the column as schematics, in the run named above). The sequencer's
 clock gate draws 3.77 uA in the same run, once for the whole array.
@@ -442,12 +448,12 @@ within 1e-4 of its final value, which is 0.1 LSB at full scale.
 ======================================  =========  ========  =====  ==============
 figure                                  corner     value     unit   view
 ======================================  =========  ========  =====  ==============
-bias within 1 % (settle_dis_us)         typical    189.0     us     extracted core
-bias within 1 % (settle_dis_us)         slow_cold  196.4     us     extracted core
-bias within 1 % (settle_dis_us)         fast_hot   184.6     us     extracted core
-power-on time (full_scale_settled_us)   typical    310.9     us     extracted core
-power-on time (full_scale_settled_us)   slow_cold  321.4     us     extracted core
-power-on time (full_scale_settled_us)   fast_hot   306.7     us     extracted core
+bias within 1 % (settle_dis_us)         typical    189.3     us     extracted core
+bias within 1 % (settle_dis_us)         slow_cold  196.7     us     extracted core
+bias within 1 % (settle_dis_us)         fast_hot   184.9     us     extracted core
+power-on time (full_scale_settled_us)   typical    311.3     us     extracted core
+power-on time (full_scale_settled_us)   slow_cold  321.8     us     extracted core
+power-on time (full_scale_settled_us)   fast_hot   307.1     us     extracted core
 ======================================  =========  ========  =====  ==============
 
 Rows converted before the power-on time code low and must be discarded. Between rows the reference,
@@ -470,11 +476,12 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit fe68258, SIGNOFF PASS) found no DRC
+``signoff run signoff/core.toml`` in the same CI run (commit 646a663, SIGNOFF PASS) found no DRC
 violation, matched the core in LVS, extracted it, met the start-up row on the extracted core at
-every corner and caught the layout fault. The core area is 178,851 um2 against a stretch row of
+every corner and caught the layout fault. The core area is 189,029 um2 against a stretch row of
 20,000 um2, which is missed. It was 164,696 um2 before the stop latch and the cascoded load (the
-latch's rows add about 12,000 um2, ``doc/notes/stop_latch.rst``). Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
+latch's rows add about 12,000 um2, ``doc/notes/stop_latch.rst``), and 178,851 um2 before the
+bias and comparator changes for the noise (``doc/notes/sampled_charge_noise.rst``). Much of it is wiring: CMP, VG, IREF, PC, VC1, VC2 and CSB run
 between VSS wires and keep four pitches from other spines, because their coupling onto the
 auto-zero and the reference moved the conversions (``doc/notes/comparator_output_coupling.rst``,
 ``cascode_gate_coupling.rst``, ``wake_reference.rst``).
@@ -524,5 +531,5 @@ Rows not met
 
 Every row of the column configuration is met at every corner, and at the eight crossed corners
 (``doc/crossed_corners.rst``). Two stretch rows gate nothing and are missed, and ``signoff/pending``
-lists them: the wake time is 447 ns at slow_cold against 200 ns, and the core area is 178,851 um2
+lists them: the wake time is 426 ns at slow_cold against 200 ns, and the core area is 189,029 um2
 against 20,000 um2.

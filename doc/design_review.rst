@@ -469,7 +469,7 @@ so.
      - powerdown (clock running), logic bench
    * - N2
      - The noise bench took X's voltage for the charge frozen at each auto-zero opening, missing
-       the switch's kT/C across Cf and X's wiring: 412 uV at fast_hot.
+       the switch's kT/C and X's wiring: 412 uV at fast_hot.
      - minor
-     - The bench reads the switch's charge. Quieter load bias, narrower comparator band.
+     - The bench reads the switch's charge. Quieter bias, narrower comparator band.
      - noise

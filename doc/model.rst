@@ -5,7 +5,9 @@ The column is modelled in SystemVerilog with real-valued charges and times
 (rtl/fatramp_column_model.sv). The model follows the charge on the summing node X from the last
 auto-zero: the sampling plate CSB follows COL while SAM is high, the offset step adds C_ofs VDD,
 the pixel's reset step adds Cs (V_rst - V_sig), and the discharge removes I_DIS while DIS is high.
-The comparator decides when Y - X reaches its offset, and CMP follows t_d later. As in the discharge
+The comparator decides when Y - X reaches its offset, and CMP follows t_d later. A decision that
+reverts within t_d, such as the one between an auto-zero release and the offset step, never reaches
+CMP, because the comparator's last pole swallows it. As in the discharge
 cell's stop latch, CMP high in a window stops the discharge until DIS falls, so Y stays where it was
 when CMP rose. With CSB held and the amplifier ideal this gives the architecture's equations,
 
@@ -78,16 +80,17 @@ Instantiation
 .. code-block:: systemverilog
 
    fatramp_column_model #(
-       .CS(1.5167e-12), .CF(3.0943e-12), .C_OFS(136.98e-15), .C_X(5.0155e-12),
-       .C_CSB(1.6812e-12), .C_YC(72.24e-15), .C_OC(19.09e-15), .VDD(1.2), .A(43.66),
-       .I_DIS(291.6e-9), .T_D(83.7e-9), .V_OS(-50e-6), .Q_AZ1(0.0), .Q_AZ2(-13.3e-15),
-       .V_AZ(0.8383)
+       .CS(1.5180e-12), .CF(3.0910e-12), .C_OFS(153.96e-15), .C_X(4.9875e-12),
+       .C_CSB(1.6796e-12), .C_YC(40.43e-15), .C_OC(2.69e-15), .VDD(1.2), .A(238.4),
+       .I_DIS(291.7e-9), .T_D(130.8e-9), .V_OS(-50e-6), .Q_AZ1(-0.39e-15), .Q_AZ2(-14.8e-15),
+       .V_AZ(0.8499)
    ) column (
        .en(EN), .sam(SAM), .az(AZ), .ofs(OFS), .dis(DIS), .clr(CLR), .col(col_level), .cmp(CMP)
    );
 
-The values above are rounded from the typical corner of the model bench. A bench that needs the
-values of one corner reads them from model_parameters.txt in that corner's run folder.
+The values above are rounded from the typical corner of the model bench in the CI run of commit
+646a663. A bench that needs the values of one corner reads them from model_parameters.txt in that
+corner's run folder.
 
 Model bench
 -----------

@@ -77,6 +77,7 @@ def comparator():
         n(b, "xoffc", "p_0p3_0p13", "OC", "EN", "VDD"),
         n(b, "xb2q", "p_2p4_0p13", "OQ", "AZ", "VDD"),
         n(b, "xeq", "p_1_0p13", "A3M", "AZB", "A3P"),
+        n(b, "xew", "p_0p3_1", "A3M", "AZB", "VDD"),
         n(b, "xaip", "p_0p6_0p13", "AZB", "AZ", "VDD"),
         n(b, "xb2p", "p_2p4_0p13", "OUT", "OC", "OQ"),
     ], well="n", taps="n")

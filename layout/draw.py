@@ -178,6 +178,20 @@ def guard_ring(cell, x0, y0, x1, y1, width=0.6):
                 square(cell, CONT, (a + c) / 2, b + offset, 0.16)
 
 
+def tied(devices, gap, tie):
+    """The devices with a tie at each end and one wherever the run since the last tie passes 25 um."""
+    row, run = [tie(0)], 0.0
+    for device in devices:
+        width = device.x1 - device.x0 + gap
+        if run + width > 25.0 and run > 0:
+            row.append(tie(len(row)))
+            run = 0.0
+        row.append(device)
+        run += width
+    row.append(tie(len(row)))
+    return row
+
+
 class Block:
     """Rows of devices, each with a channel of Metal3 tracks below and above, joined by Metal2 spines.
 
@@ -208,26 +222,10 @@ class Block:
             row = list(devices)
             if taps == "p":
                 # a substrate tie within 20 um of all n+ (LU.b)
-                row, run = [tap(f"{self.name}_t{index}_0", ptap, "VSS")], 0.0
-                for device in devices:
-                    width = device.x1 - device.x0 + gap
-                    if run + width > 25.0 and run > 0:
-                        row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
-                        run = 0.0
-                    row.append(device)
-                    run += width
-                row.append(tap(f"{self.name}_t{index}_{len(row)}", ptap, "VSS"))
+                row = tied(devices, gap, lambda k: tap(f"{self.name}_t{index}_{k}", ptap, "VSS"))
             elif taps == "n":
                 # a well tie within 20 um of all p+ in the well (LU.a)
-                row, run = [tap(f"{self.name}_n{index}a", ntap, "VDD")], 0.0
-                for device in devices:
-                    width = device.x1 - device.x0 + gap
-                    if run + width > 25.0 and run > 0:
-                        row.append(tap(f"{self.name}_n{index}m{len(row)}", ntap, "VDD"))
-                        run = 0.0
-                    row.append(device)
-                    run += width
-                row.append(tap(f"{self.name}_n{index}b", ntap, "VDD"))
+                row = tied(devices, gap, lambda k: tap(f"{self.name}_n{index}_{k}", ntap, "VDD"))
             layouts.append(row)
 
         # channel contents first, to know each channel's height

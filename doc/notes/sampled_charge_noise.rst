@@ -9,10 +9,9 @@ Failure
 -------
 
 The voltage of X misses two parts of that charge. The switch's own thermal noise moves charge
-between X and Y across Cf, and X's capacitance to ground (Cs's share aside) weights the voltage by
-(Cs + Cp) / Cs. The bench also hung 40 fF of wire on X where the drawn core's extraction has
-360 fF (90 fF of it to Y and 20 fF to CSB), 30 fF on Y where it has 385 fF, and 20 fF on VG where
-it has 330 fF.
+between X and Y across Cf, and X's capacitance to ground weights the voltage by (Cs + Cp) / Cs.
+The bench also hung 40 fF of wire on X where the drawn core's extraction has 360 fF (90 fF of it to
+Y and 20 fF to CSB), 30 fF on Y where it has 385 fF, and 20 fF on VG where it has 330 fF.
 
 Read as the integral of the switch's current, the sampling path rose from 134.43 to 241.97 uV and
 the total to 412.47 uV at fast_hot (``signoff sim signoff/fatramp.toml noise --corner fast_hot``,
@@ -25,9 +24,9 @@ Cause
 A .noise run of each path with a summary point per frequency gave the devices' shares at fast_hot
 (work tree of b33e934, schematic, 40 fF on X):
 
-=========================================================  ===========
+=========================================================  =====================
 path and source                                            uV rms
-=========================================================  ===========
+=========================================================  =====================
 sampling: auto-zero switch (xazp, kT/C across Cf)          166.6
 sampling: pixel follower, through the line at the sample    99.8
 sampling: load bias chain (xpb0, xdn, xpbn, xbr)           56.7, 55.1, 53.6, 47.8
@@ -35,12 +34,12 @@ column: pixel follower, sampling switch, column sink       75.8, 45.0, 41.1
 sink and reference, full scale: the two sink strings       196
 sink and reference, full scale: filter resistors on VG     147
 sink and reference, full scale: reference diode            102
-=========================================================  ===========
+=========================================================  =====================
 
 The switch's share is set by Cf and by X's and Y's capacitance, and the sink's by its gm/id at the
-current that the V-T gain fixes. Three cheaper levers remained: the amplifier load's bias chain,
-which is far noisier than the load itself, the comparator's noise bandwidth of 4.9 MHz, and the
-wire estimates, which had to grow.
+current that the V-T gain fixes. The comparator's first stage, with its 4.9 MHz noise bandwidth,
+gave about 159 uV at the decisions. The levers left were the amplifier load's bias chain, which was
+far noisier than the load itself, and the comparator.
 
 Fix
 ---
@@ -52,12 +51,13 @@ Fix
   current on the same 2 um2 of gate), xpb0 is twice as wide, and xpbm feeds twice xpbn's current
   straight into xdn, now three of the former 6 um fingers. VBN, the load current and PB's gate area
   per uA of xbr are unchanged, so PB falls as fast at wake.
-- The comparator's third-stage capacitors are 1.05 pF in place of 350 fF, which narrows its noise
-  bandwidth to 1.9 MHz at fast_hot.
-
-The noise at fast_hot is then 388.56 uV (commit d167f9b, schematic with the extracted wire loads),
-and the wake at slow_cold is 428 ns against 447 ns before (work tree of d167f9b, extracted core).
-The figures of the whole run are in the README and the datasheet.
+- The comparator's first stage runs at twice the current on 50 kohm loads, and its third-stage
+  capacitors are 700 fF in place of 350 fF, which narrows its noise bandwidth to 2.7 MHz at
+  fast_hot. A PMOS switch shorts the third stage's outputs while AZ is high, so the stage leaves
+  every auto-zero from balance, and a weak pull-up holds A3M 1.5 mV over A3P meanwhile, off the
+  output stage's trip point.
+- The column model's comparator passes only a decision that has held for its delay, as the
+  transistor comparator's last pole does.
 
 Attempts that failed
 --------------------
@@ -65,8 +65,22 @@ Attempts that failed
 - xdn as one 16.2 um finger at the former current density put VBN 25 mV lower at slow_cold than the
   6 um finger did, the load fell from 6.0 to 3.2 uA, and the wake grew to 485 ns (work tree,
   extracted core). Fingers of the former width keep VBN.
-- 1.4 pF on the comparator's third stage moved its delay so far that one wake run at slow_cold
-  (50 us power-down, 5000 ns delay) had no crossing in the reset window.
+- 1.05 pF on the comparator's third stage, without the equalizer, left CMP high when the reset
+  window opened in 10 of the 20 matching samples at slow_cold (whole CI run of d167f9b). CMP rises
+  after most auto-zero releases, and the slow stage did not fall again in the 40 cycles after the
+  offset step. With the equalizer it recovered 103 ns before the window, but the first step of the
+  transfer (dark to 50 mV) came out about 1 ns long at slow_cold, and the INL there grew from 0.04
+  to 0.32 LSB (whole CI run of defff66). 700 fF keeps the INL and recovers 105 ns before the window.
+  1.4 pF had no crossing in a reset window of the wake bench at slow_cold.
+- The short alone left the output stage at its trip point during auto-zero, and the operating
+  point failed in two runs at the crossed corners (pixel_transfer at fast_hot_passives_slow and
+  noise at sf_low, ``make crossed`` on 646a663). Pulling A3M to VDD in place of the short, or
+  pulling O4 high beside it, cured that, but the reset conversion then remembered the signal level
+  (0.059 and 0.071 ns of spread at slow_cold, against 0.0014 ns with the weak pull-up; work trees
+  of 646a663, extracted core).
+- xbr at W/L 2 and xpb0 twice as wide again took 1.9 uV off the noise, but lowered the amplifier
+  load to 4.96 uA at typical, and the column line error at fast_hot grew from 0.254 to 0.330 mV
+  (whole CI run of defff66).
 - A larger capacitor on VG was not tried. The bias start-up takes 196.7 us of the bench's 200 us at
   slow_cold, because IREF alone charges VG, and every pF adds about 25 us.
 - A lower gm/id in the sink strings has no headroom at slow_cold, where the upper cascode of the
