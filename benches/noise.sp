@@ -71,6 +71,10 @@ cwyc Y CSB 40f
 ccmp CMP 0 5f
 cwvg VG 0 330f
 
+* Every node has 1 Tohm to ground, so that the operating point with the switch current's 0 V source
+* in the loop converges at the crossed corners without the transient fallback.
+.option rshunt=1e12
+
 * A 1 GH bench inductor holds X at Y in the conversion operating point and opens above 1 Hz.
 * A resistor there carried the gate and junction leakage of X, and even 0.2 mV of the offset that
 * it left drove the comparator out of its linear range. Gains are read at 100 kHz.

@@ -244,7 +244,7 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 646a663,
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 351324a,
 verdict SIGNOFF PASS. Each value is the worst over the row's corners, with the corner where it
 occurs. Every figure in the table and in the plots below comes from this run. The view column says
 whether a figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
@@ -273,13 +273,13 @@ analysis. Stretch rows gate nothing.
    * - conversion_error
      - worst code error of those three rows, typical
      - at most 5
-     - 3.167 (typical)
+     - 3.072 (typical)
      - % FS
      - extracted core
    * - conversion_full_well
      - full-well row, every corner
      - at most 5
-     - 3.075 (typical)
+     - 3.074 (typical)
      - % FS
      - extracted core
    * - overexposed
@@ -297,19 +297,19 @@ analysis. Stretch rows gate nothing.
    * - column_settling
      - column line error at the 500 ns signal sample
      - at most 0.39
-     - 0.2741 (fast_hot)
+     - 0.2717 (fast_hot)
      - mV
      - extracted core
    * - linearity
      - time-output INL at 17 levels, endpoint fit
      - at most 1
-     - 0.093 (fast_hot)
+     - 0.087 (fast_hot)
      - LSB
      - extracted core
    * - reset_time_spread
      - T_rst, largest minus least over the 17 linearity levels
      - at most 0.2
-     - 0.0027 (typical)
+     - 0.005 (fast_hot)
      - ns
      - extracted core
    * - wake
@@ -345,19 +345,19 @@ analysis. Stretch rows gate nothing.
    * - matching_offset
      - offset sigma after digital CDS, no trim, slow_cold, 20 seeds
      - at most 1
-     - 0.3441 (slow_cold, sigma of 20 samples)
+     - 0.3862 (slow_cold, sigma of 20 samples)
      - LSB
      - extracted core
    * - matching_gain
      - full-scale gain sigma/mean, no trim, slow_cold, 20 seeds
      - at most 0.005
-     - 0.00369 (slow_cold, sigma/mean of 20 samples)
+     - 0.00326 (slow_cold, sigma/mean of 20 samples)
      -
      - extracted core
    * - power
      - average per column over an 8 us row, logic included, typical
      - at most 150
-     - 116.28 (typical)
+     - 116.33 (typical)
      - uW
      - extracted core
    * - powerdown
@@ -369,7 +369,7 @@ analysis. Stretch rows gate nothing.
    * - model_agreement
      - real-number model against the transistors at 17 levels
      - at most 2
-     - 0.336 (typical)
+     - 0.331 (typical)
      - LSB
      - model
    * - model_dnl
@@ -476,7 +476,7 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit 646a663, SIGNOFF PASS) found no DRC
+``signoff run signoff/core.toml`` in the same CI run (commit 351324a, SIGNOFF PASS) found no DRC
 violation, matched the core in LVS, extracted it, met the start-up row on the extracted core at
 every corner and caught the layout fault. The core area is 189,029 um2 against a stretch row of
 20,000 um2, which is missed. It was 164,696 um2 before the stop latch and the cascoded load (the

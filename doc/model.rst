@@ -82,14 +82,14 @@ Instantiation
    fatramp_column_model #(
        .CS(1.5180e-12), .CF(3.0910e-12), .C_OFS(153.96e-15), .C_X(4.9875e-12),
        .C_CSB(1.6796e-12), .C_YC(40.43e-15), .C_OC(2.69e-15), .VDD(1.2), .A(238.4),
-       .I_DIS(291.7e-9), .T_D(130.8e-9), .V_OS(-50e-6), .Q_AZ1(-0.39e-15), .Q_AZ2(-14.8e-15),
+       .I_DIS(291.7e-9), .T_D(130.8e-9), .V_OS(-50e-6), .Q_AZ1(-0.47e-15), .Q_AZ2(-14.9e-15),
        .V_AZ(0.8499)
    ) column (
        .en(EN), .sam(SAM), .az(AZ), .ofs(OFS), .dis(DIS), .clr(CLR), .col(col_level), .cmp(CMP)
    );
 
 The values above are rounded from the typical corner of the model bench in the CI run of commit
-646a663. A bench that needs the values of one corner reads them from model_parameters.txt in that
+351324a. A bench that needs the values of one corner reads them from model_parameters.txt in that
 corner's run folder.
 
 Model bench

@@ -20,8 +20,8 @@ Fixes
 -----
 
 The bandwidth-setting capacitors are on the third-stage outputs, so that every stage is filtered.
-At 350 fF they gave a noise bandwidth of 3.4 to 4.9 MHz over the corners. They are now 1.05 pF,
-for the charge frozen on X (``sampled_charge_noise.rst``). The first-stage pair is 10 um2
-(``w=10u l=1u``). The noise bench biases the conversion loop through 100 Mohm and reads its gains at
-100 kHz. Together with the load bias fix of amplifier_load_noise.rst, the decision noise is 122 to
-207 uV over the corners.
+At 350 fF they gave a noise bandwidth of 3.4 to 4.9 MHz over the corners. They are now 700 fF, and
+the first stage runs at twice the current, for the charge frozen on X
+(``sampled_charge_noise.rst``). The first-stage pair is 10 um2 (``w=10u l=1u``). The noise bench
+biases the conversion loop through 100 Mohm and reads its gains at 100 kHz. Together with the load
+bias fix of amplifier_load_noise.rst, the decision noise was 122 to 207 uV over the corners.

@@ -46,7 +46,10 @@ Fix
 
 - The noise bench reads the auto-zero switch's current through a 0 V source between the switch and
   X (the amplifier's XAZ port, tied to X in the core) and refers its integral through Cs. X, Y and
-  VG carry the extracted wire loads.
+  VG carry the extracted wire loads. With that source in the loop the operating point fell back to
+  the transient at the crossed corners and failed at fast_cold_low (``make crossed`` on 351324a),
+  so every node of the bench has 1 Tohm to ground (rshunt), which moves the three corners' figures
+  by less than 0.1 uV.
 - The load's bias chain carries more current at the same densities. xbr is 1.4/1.4 um (twice the
   current on the same 2 um2 of gate), xpb0 is twice as wide, and xpbm feeds twice xpbn's current
   straight into xdn, now three of the former 6 um fingers. VBN, the load current and PB's gate area
@@ -70,8 +73,9 @@ Attempts that failed
   after most auto-zero releases, and the slow stage did not fall again in the 40 cycles after the
   offset step. With the equalizer it recovered 103 ns before the window, but the first step of the
   transfer (dark to 50 mV) came out about 1 ns long at slow_cold, and the INL there grew from 0.04
-  to 0.32 LSB (whole CI run of defff66). 700 fF keeps the INL and recovers 105 ns before the window.
-  1.4 pF had no crossing in a reset window of the wake bench at slow_cold.
+  to 0.32 LSB (whole CI run of defff66). 700 fF keeps the INL at 0.06 LSB and recovers 105 ns before
+  the window (work tree of d167f9b). 1.4 pF had no crossing in a reset window of the wake bench at
+  slow_cold.
 - The short alone left the output stage at its trip point during auto-zero, and the operating
   point failed in two runs at the crossed corners (pixel_transfer at fast_hot_passives_slow and
   noise at sf_low, ``make crossed`` on 646a663). Pulling A3M to VDD in place of the short, or

@@ -39,24 +39,24 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 646a663, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit 351324a, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dark, mid and full-well rows coded in order, each code valid (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 3.167 | % FS | typical | 3.167 | 3.167 | met on the schematic |
-| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 3.075 | % FS | typical | 2.336 | 3.075 | met on the schematic |
-| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.0931 | LSB | fast_hot | 0.0607 | 0.0931 | met on the schematic |
+| worst \|code - ideal\| of the three rows, ideal from the measured column step at 0.78125 mV/LSB | at most 5 | 3.072 | % FS | typical | 3.072 | 3.072 | met on the schematic |
+| full-well row coded at every corner: \|code - ideal\| with the ideal from the measured column step | at most 5 | 3.074 | % FS | typical | 2.327 | 3.074 | met on the schematic |
+| time-output INL at 17 levels, endpoint fit, extracted V-T core | at most 1 | 0.0871 | LSB | fast_hot | 0.0699 | 0.0871 | met on the schematic |
 | enable to the first conversion within 2 LSB of steady state | at most 500 | 426 | ns | slow_cold | 346 | 426 | met on the schematic |
 | stretch goal for the wake time | at most 200 | 426 | ns | slow_cold | 346 | 426 | missed on the schematic (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.465 | deg | slow_cold | 62.465 | 64.408 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 388.1 | uV rms | fast_hot | 308.32 | 388.1 | met on the schematic |
-| column offset after digital CDS, no trim, extracted core | at most 1 | 0.34408 | LSB | slow_cold, sigma of 20 samples | 0.34408 | 0.34408 | met on the schematic |
-| full-scale gain, no trim, extracted core | at most 0.005 | 0.0036923 |  | slow_cold, sigma/mean of 20 samples | 0.0036923 | 0.0036923 | met on the schematic |
-| average per column over an 8 us row, logic included | at most 150 | 116.28 | uW | typical | 116.28 | 116.28 | met on the schematic |
-| power-down current per column, logic included | at most 1 | 0.7686 | uA | fast_hot | 0.7686 | 0.7686 | met on the schematic |
-| real-number model codes against the transistors at 17 levels | at most 2 | 0.336 | LSB | typical | 0.288 | 0.336 | met on the schematic |
+| amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.465 | deg | slow_cold | 62.465 | 64.407 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 388.09 | uV rms | fast_hot | 308.17 | 388.09 | met on the schematic |
+| column offset after digital CDS, no trim, extracted core | at most 1 | 0.38623 | LSB | slow_cold, sigma of 20 samples | 0.38623 | 0.38623 | met on the schematic |
+| full-scale gain, no trim, extracted core | at most 0.005 | 0.0032602 |  | slow_cold, sigma/mean of 20 samples | 0.0032602 | 0.0032602 | met on the schematic |
+| average per column over an 8 us row, logic included | at most 150 | 116.33 | uW | typical | 116.33 | 116.33 | met on the schematic |
+| power-down current per column, logic included | at most 1 | 0.7687 | uA | fast_hot | 0.7687 | 0.7687 | met on the schematic |
+| real-number model codes against the transistors at 17 levels | at most 2 | 0.331 | LSB | typical | 0.294 | 0.331 | met on the schematic |
 | model DNL over 1024 levels | at most 0.5 | 0.0002 | LSB | typical | 0.0001 | 0.0002 | met on the schematic (stretch) |
 | self-checking bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -69,8 +69,8 @@ Run: `signoff run signoff/fatramp.toml` on commit 646a663, SIGNOFF PASS: the ext
 | pixel discharged to 0.2 V before the row, 3 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=3n | 1023 | 1023 | met on the schematic |
 | pixel discharged to 0.2 V before the row, 20 nA of photocurrent during it, code of the row | at least 1023 | 1023 |  | typical iph=20n | 1023 | 1023 | met on the schematic |
 | least dCOL/dPD over the PD swing that moves the column by 0.8 V down from its reset level | at least 0.8 | 0.82379 |  | slow_cold | 0.82379 | 0.83642 | met on the schematic |
-| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.27407 | mV | fast_hot | 0.0678 | 0.27407 | met on the schematic |
-| reset conversion time, largest minus least over the 17 linearity levels, extracted core | at most 0.2 | 0.0027 | ns | typical | 0.0017 | 0.0027 | met on the schematic |
+| column line error at the 500 ns signal sample, mid and full-well rows on three pixels | at most 0.39 | 0.27172 | mV | fast_hot | 0.0666 | 0.27172 | met on the schematic |
+| reset conversion time, largest minus least over the 17 linearity levels, extracted core | at most 0.2 | 0.005 | ns | fast_hot | 0.0014 | 0.005 | met on the schematic |
 <!-- end of results -->
 
 Every row is met at every corner of its own in that run, and the drawn core's configuration ends
@@ -88,52 +88,52 @@ the column hold no longer carries a gain that changes with Y into the held plate
 its own crossing, so the second auto-zero starts from the same state after every level
 (`doc/notes/stop_latch.rst`). The comparator's output is held low during auto-zero
 (`doc/notes/comparator_output_coupling.rst`), and its slow third stage is shorted then, so that it
-leaves every auto-zero from balance. The INL is at most 0.093 LSB and the spread of the reset
-conversion over the 17 levels at most 0.003 ns. The V-T gain is 1.9 to 2.6 % above its design
+leaves every auto-zero from balance. The INL is at most 0.087 LSB and the spread of the reset
+conversion over the 17 levels at most 0.005 ns. The V-T gain is 1.9 to 2.6 % above its design
 value, because Y couples onto the held plate in the present drawing, and the full-well conversion
 error is at most 3.1 % FS against 5 % FS.
 
 The noise row counts the charge that each auto-zero opening freezes on X, read as the integral of
 the auto-zero switch's current, with the wire loads of the extracted core on X, Y and VG. At
-fast_hot it is 388.1 uV rms against 400: 238.2 uV from the two samples, 192.97 and 177.6 uV from
+fast_hot it is 388.1 uV rms against 400: 238.2 uV from the two samples, 193.0 and 177.6 uV from
 the discharge sink and its reference over the full-scale windows, 115.6 uV from the column line
 and 108.4 uV from the comparator (`doc/notes/sampled_charge_noise.rst`).
 
-The whole `.ci/run` of commit 646a663, on a fresh clone with an empty HOME and with nothing else
-running on this machine's 8 cores, took 16.4 minutes and 100.0 CPU-minutes (5954 s of user and 46 s
+The whole `.ci/run` of commit 351324a, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 17.3 minutes and 104.0 CPU-minutes (6192 s of user and 47 s
 of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
-140 CPU-minutes. 93.6 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+140 CPU-minutes. 97.2 of those CPU-minutes are ngspice runs, each of which records its own CPU time
 in its log, and the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
-2-core machine needs about 50 minutes of CI's 120 at that CPU time. Each bench runs with the solver
+2-core machine needs about 52 minutes of CI's 120 at that CPU time. Each bench runs with the solver
 settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
 that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
-start-up, 0.58 CPU-minutes, comes from `build/signoff/core`):
+start-up, 0.76 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit 646a663, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit 351324a, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| power | rows | 1 | 5 | 0 | 937.5 | 15.63 |
-| wake | rows | 3 | 45 | 0 | 889.9 | 14.83 |
-| convert_over | rows | 9 | 9 | 0 | 731.7 | 12.19 |
-| model | rows | 3 | 60 | 0 | 603.2 | 10.05 |
-| linearity | rows | 3 | 51 | 0 | 539.6 | 8.99 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 493.8 | 8.23 |
-| matching | rows | 20 | 20 | 0 | 403.2 | 6.72 |
-| convert_full | rows | 3 | 3 | 0 | 269.6 | 4.49 |
-| column_line | rows | 3 | 3 | 0 | 254.2 | 4.24 |
-| convert_rows | rows | 1 | 1 | 0 | 252.0 | 4.20 |
-| powerdown | rows | 1 | 1 | 0 | 58.7 | 0.98 |
-| noise | rows | 3 | 3 | 0 | 53.0 | 0.88 |
-| startup | rows | 3 | 3 | 0 | 52.4 | 0.87 |
-| pixel_transfer | rows | 3 | 3 | 0 | 29.3 | 0.49 |
-| stability | rows | 3 | 3 | 0 | 8.3 | 0.14 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 7.5 | 0.12 |
-| total | | | 273 | 0 | 5583.9 | 93.06 |
+| power | rows | 1 | 5 | 0 | 919.5 | 15.32 |
+| wake | rows | 3 | 45 | 0 | 895.8 | 14.93 |
+| convert_over | rows | 9 | 9 | 0 | 711.5 | 11.86 |
+| model | rows | 3 | 60 | 0 | 709.6 | 11.83 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 628.9 | 10.48 |
+| linearity | rows | 3 | 51 | 0 | 585.3 | 9.75 |
+| matching | rows | 20 | 20 | 0 | 392.9 | 6.55 |
+| convert_full | rows | 3 | 3 | 0 | 268.5 | 4.48 |
+| convert_rows | rows | 1 | 1 | 0 | 265.7 | 4.43 |
+| column_line | rows | 3 | 3 | 0 | 190.4 | 3.17 |
+| powerdown | rows | 1 | 1 | 0 | 67.5 | 1.13 |
+| noise | rows | 3 | 3 | 0 | 60.6 | 1.01 |
+| startup | rows | 3 | 3 | 0 | 49.3 | 0.82 |
+| pixel_transfer | rows | 3 | 3 | 0 | 22.2 | 0.37 |
+| stability | rows | 3 | 3 | 0 | 9.1 | 0.15 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 8.5 | 0.14 |
+| total | | | 273 | 0 | 5785.4 | 96.42 |
 <!-- end of cpu -->
 
-The analog column takes 59.4 uW of the 116.3 uW at typical, and the rest is the column logic with
+The analog column takes 59.5 uW of the 116.3 uW at typical, and the rest is the column logic with
 its clock input. In power-down at fast_hot the analog column draws 0.50 uA of the 0.769 uA, the
 column logic and its header 0.27 uA and the column's clock input buffer 0.006 uA, because the
 sequencer stops the columns' clock while EN is low (`doc/notes/column_clock_power_down.rst`). These
