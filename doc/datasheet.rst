@@ -244,7 +244,7 @@ gates then keep their level through the hold.
 Electrical characteristics
 --------------------------
 
-Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 351324a,
+Run: ``signoff run signoff/fatramp.toml`` within ``.ci/run`` on a fresh clone of commit 50731f1,
 verdict SIGNOFF PASS. Each value is the worst over the row's corners, with the corner where it
 occurs. Every figure in the table and in the plots below comes from this run. The view column says
 whether a figure comes from the extracted core (capacitance only, with the pixel, column sink, sampling switch
@@ -339,7 +339,7 @@ analysis. Stretch rows gate nothing.
    * - noise
      - input-referred, both samples, worse of dark and full scale
      - at most 400
-     - 388.1 (fast_hot)
+     - 388.0 (fast_hot)
      - uV rms
      - schematic
    * - matching_offset
@@ -476,7 +476,7 @@ comparator's input pair is common-centroid with dummies. Magic extracts capacita
 The picture shows the drawing layers of ``build/layout/core.gds`` and is renewed by
 ``make layout_png``.
 
-``signoff run signoff/core.toml`` in the same CI run (commit 351324a, SIGNOFF PASS) found no DRC
+``signoff run signoff/core.toml`` in the same CI run (commit 50731f1, SIGNOFF PASS) found no DRC
 violation, matched the core in LVS, extracted it, met the start-up row on the extracted core at
 every corner and caught the layout fault. The core area is 189,029 um2 against a stretch row of
 20,000 um2, which is missed. It was 164,696 um2 before the stop latch and the cascoded load (the

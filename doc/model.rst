@@ -89,7 +89,7 @@ Instantiation
    );
 
 The values above are rounded from the typical corner of the model bench in the CI run of commit
-351324a. A bench that needs the values of one corner reads them from model_parameters.txt in that
+50731f1. A bench that needs the values of one corner reads them from model_parameters.txt in that
 corner's run folder.
 
 Model bench

@@ -39,7 +39,7 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 351324a, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit 50731f1, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Run: `signoff run signoff/fatramp.toml` on commit 351324a, SIGNOFF PASS: the ext
 | stretch goal for the wake time | at most 200 | 426 | ns | slow_cold | 346 | 426 | missed on the schematic (stretch) |
 | bias starts from all nodes at 0 V and settles within 1% (1 = yes) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
 | amplifier loop phase margin, worst of its feedback configurations | at least 60 | 62.465 | deg | slow_cold | 62.465 | 64.407 | met on the schematic |
-| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 388.09 | uV rms | fast_hot | 308.17 | 388.09 | met on the schematic |
+| input-referred, reset and signal samples together, worst of dark and full scale, .noise estimate | at most 400 | 388.01 | uV rms | fast_hot | 308.07 | 388.01 | met on the schematic |
 | column offset after digital CDS, no trim, extracted core | at most 1 | 0.38623 | LSB | slow_cold, sigma of 20 samples | 0.38623 | 0.38623 | met on the schematic |
 | full-scale gain, no trim, extracted core | at most 0.005 | 0.0032602 |  | slow_cold, sigma/mean of 20 samples | 0.0032602 | 0.0032602 | met on the schematic |
 | average per column over an 8 us row, logic included | at most 150 | 116.33 | uW | typical | 116.33 | 116.33 | met on the schematic |
@@ -80,7 +80,7 @@ the stretch goal of 200 ns (346 and 349 ns at typical and fast_hot), set by the 
 long power-down and the column line's settling, and the drawn core covers 189,029 um2 against the
 20,000 um2 of core.area_um2, because it is still drawn in rows with wiring channels. Both stand in
 `signoff/pending`. The rows of the eight crossed corners are in `doc/crossed_corners.rst` (INL at
-most 0.111 LSB, every row met).
+most 0.136 LSB, noise at most 362.9 uV rms, every row met).
 
 The signal conversion is straight and keeps no memory. The amplifier's load is cascoded, so X at
 the column hold no longer carries a gain that changes with Y into the held plate
@@ -95,42 +95,45 @@ error is at most 3.1 % FS against 5 % FS.
 
 The noise row counts the charge that each auto-zero opening freezes on X, read as the integral of
 the auto-zero switch's current, with the wire loads of the extracted core on X, Y and VG. At
-fast_hot it is 388.1 uV rms against 400: 238.2 uV from the two samples, 193.0 and 177.6 uV from
+fast_hot it is 388.0 uV rms against 400: 238.2 uV from the two samples, 192.9 and 177.5 uV from
 the discharge sink and its reference over the full-scale windows, 115.6 uV from the column line
 and 108.4 uV from the comparator (`doc/notes/sampled_charge_noise.rst`).
 
-The whole `.ci/run` of commit 351324a, on a fresh clone with an empty HOME and with nothing else
-running on this machine's 8 cores, took 17.3 minutes and 104.0 CPU-minutes (6192 s of user and 47 s
+The whole `.ci/run` of commit 50731f1, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 18.8 minutes and 112.7 CPU-minutes (6709 s of user and 53 s
 of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
-140 CPU-minutes. 97.2 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+140 CPU-minutes. 105.8 of those CPU-minutes are ngspice runs, each of which records its own CPU time
 in its log, and the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
-2-core machine needs about 52 minutes of CI's 120 at that CPU time. Each bench runs with the solver
+2-core machine needs about 57 minutes of CI's 120 at that CPU time. The whole run of 351324a, whose
+benches differ only in the noise bench's 1 Tohm shunts and whose results table differs only in the
+noise row, took 17.3 minutes and 104.0 CPU-minutes, so the CPU time of one whole run on this shared
+machine varies by about 8 %. Each bench runs with the solver
 settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
 that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
-start-up, 0.76 CPU-minutes, comes from `build/signoff/core`):
+start-up, 1.31 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit 351324a, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit 50731f1, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| power | rows | 1 | 5 | 0 | 919.5 | 15.32 |
-| wake | rows | 3 | 45 | 0 | 895.8 | 14.93 |
-| convert_over | rows | 9 | 9 | 0 | 711.5 | 11.86 |
-| model | rows | 3 | 60 | 0 | 709.6 | 11.83 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 628.9 | 10.48 |
-| linearity | rows | 3 | 51 | 0 | 585.3 | 9.75 |
-| matching | rows | 20 | 20 | 0 | 392.9 | 6.55 |
-| convert_full | rows | 3 | 3 | 0 | 268.5 | 4.48 |
-| convert_rows | rows | 1 | 1 | 0 | 265.7 | 4.43 |
-| column_line | rows | 3 | 3 | 0 | 190.4 | 3.17 |
-| powerdown | rows | 1 | 1 | 0 | 67.5 | 1.13 |
-| noise | rows | 3 | 3 | 0 | 60.6 | 1.01 |
-| startup | rows | 3 | 3 | 0 | 49.3 | 0.82 |
-| pixel_transfer | rows | 3 | 3 | 0 | 22.2 | 0.37 |
-| stability | rows | 3 | 3 | 0 | 9.1 | 0.15 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 8.5 | 0.14 |
-| total | | | 273 | 0 | 5785.4 | 96.42 |
+| power | rows | 1 | 5 | 0 | 1021.4 | 17.02 |
+| wake | rows | 3 | 45 | 0 | 969.6 | 16.16 |
+| convert_over | rows | 9 | 9 | 0 | 786.0 | 13.10 |
+| linearity | rows | 3 | 51 | 0 | 767.3 | 12.79 |
+| model | rows | 3 | 60 | 0 | 691.0 | 11.52 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 567.6 | 9.46 |
+| matching | rows | 20 | 20 | 0 | 436.0 | 7.27 |
+| convert_full | rows | 3 | 3 | 0 | 325.3 | 5.42 |
+| convert_rows | rows | 1 | 1 | 0 | 280.5 | 4.67 |
+| column_line | rows | 3 | 3 | 0 | 208.2 | 3.47 |
+| powerdown | rows | 1 | 1 | 0 | 71.3 | 1.19 |
+| startup | rows | 3 | 3 | 0 | 50.4 | 0.84 |
+| noise | rows | 3 | 3 | 0 | 46.5 | 0.78 |
+| pixel_transfer | rows | 3 | 3 | 0 | 29.3 | 0.49 |
+| stability | rows | 3 | 3 | 0 | 8.4 | 0.14 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 7.8 | 0.13 |
+| total | | | 273 | 0 | 6266.8 | 104.45 |
 <!-- end of cpu -->
 
 The analog column takes 59.5 uW of the 116.3 uW at typical, and the rest is the column logic with
