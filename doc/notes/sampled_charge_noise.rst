@@ -56,9 +56,10 @@ Fix
   per uA of xbr are unchanged, so PB falls as fast at wake.
 - The comparator's first stage runs at twice the current on 50 kohm loads, and its third-stage
   capacitors are 700 fF in place of 350 fF, which narrows its noise bandwidth to 2.7 MHz at
-  fast_hot. A PMOS switch shorts the third stage's outputs while AZ is high, so the stage leaves
-  every auto-zero from balance, and a weak pull-up holds A3M 1.5 mV over A3P meanwhile, off the
-  output stage's trip point.
+  fast_hot (whole CI run of 50731f1, schematic). A PMOS switch shorts the third stage's outputs
+  while AZ is high, so the stage leaves every auto-zero from balance, and a weak pull-up holds A3M
+  1.5 mV over A3P meanwhile, off the output stage's trip point (operating point at fast_hot on a
+  work tree of 646a663, schematic).
 - The column model's comparator passes only a decision that has held for its delay, as the
   transistor comparator's last pole does.
 
@@ -91,3 +92,16 @@ Attempts that failed
   bench's sink copy already sits at 39 mV against a vdsat of 98 mV.
 - A ten times narrower auto-zero switch cut its own share but raised the loop's (252.0 against
   242.0 uV for the sampling path), and the second auto-zero has 140 ns after CLR to settle.
+
+Other failures on the way
+-------------------------
+
+- The core's DRC failed LU.a in the whole CI run of d167f9b. The bias block's pmos row, wider with
+  xpbm and the wider xpb0, had p+ more than 20 um from the well ties at its two ends. n-well rows
+  now get a tie wherever the run since the last one passes 25 um, as p-tap rows did.
+- The model bench found no reset crossing at typical and 177 LSB of error at slow_cold once the
+  comparator delay (177 and 203 ns with 1.05 pF) exceeded the 180 ns from the second auto-zero
+  release to the reset window. The model passed the short decision between the release and the
+  offset step to CMP after T_D, inside the window, and the stop latch ended the conversion at once.
+  The transistor comparator's last pole swallows that pulse, so the model's CMP now takes only a
+  decision that has held for T_D.
