@@ -83,8 +83,9 @@ past its auto-zero level (t_d of about 150 ns on a 0.09 V/us ramp at slow_cold).
 auto-zero and the next row then start from the same state after every signal level. A comparator
 that never trips, as in an over-range or overexposed row, leaves the discharge on for the whole
 window, and one that is already high when DIS rises stops it at once, so the code clamps to 0. The
-latch is cleared throughout power-down, so the first row after a power-down of any length
-converts like every other.
+latch is cleared throughout power-down, so it starts every row in the same state. After a long
+power-down the V-T gain settles over the first rows, as VG's filter recovers from the charge that EN
+and DIS return in each row.
 
 Blocks
 ------
@@ -301,13 +302,15 @@ analysis. Stretch rows gate nothing.
      - mV
      - extracted core
    * - linearity
-     - time-output INL at 17 levels, endpoint fit
+     - time-output INL at 17 levels, endpoint fit, each level converted as the first row after a
+       long power-down
      - at most 1
      - 0.087 (fast_hot)
      - LSB
      - extracted core
    * - reset_time_spread
-     - T_rst, largest minus least over the 17 linearity levels
+     - T_rst, largest minus least over the 17 linearity levels, each level converted as the first
+       row after a long power-down
      - at most 0.2
      - 0.005 (fast_hot)
      - ns
