@@ -39,7 +39,7 @@ column reads "on the schematic" for every analog row of the column configuration
 its cells are schematics; the core inside those runs is the extracted one.
 
 <!-- results: written by scripts/results_table.py -->
-Run: `signoff run signoff/fatramp.toml` on commit 4cd7ff4, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
+Run: `signoff run signoff/fatramp.toml` on commit 088c83b, SIGNOFF PASS: the extracted core wherever core or column is instantiated, schematics for the other cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,40 +99,40 @@ fast_hot it is 388.0 uV rms against 400: 238.2 uV from the two samples, 192.9 an
 the discharge sink and its reference over the full-scale windows, 115.6 uV from the column line
 and 108.4 uV from the comparator (`doc/notes/sampled_charge_noise.rst`).
 
-The whole `.ci/run` of commit 4cd7ff4, on a fresh clone with an empty HOME and with nothing else
-running on this machine's 8 cores, took 16.1 minutes and 97.5 CPU-minutes (5807 s of user and 44 s
+The whole `.ci/run` of commit 088c83b, on a fresh clone with an empty HOME and with nothing else
+running on this machine's 8 cores, took 18.2 minutes and 110.9 CPU-minutes (6603 s of user and 50 s
 of system time by `/usr/bin/time`), within the specification's 30 minutes and the architecture's
-140 CPU-minutes. 91.5 of those CPU-minutes are ngspice runs, each of which records its own CPU time
+140 CPU-minutes. 103.5 of those CPU-minutes are ngspice runs, each of which records its own CPU time
 in its log, and the rest is signoff's extraction, DRC and LVS, the logic flow, Icarus and the tests. A
-2-core machine needs about 49 minutes of CI's 120 at that CPU time. Whole runs of the same circuits,
-benches and results table on 50731f1, 6d755ef and c7483f4 took 103.0 to 115.3 CPU-minutes, so the
-CPU time of one whole run on this shared machine varies by about 18 %. Each bench runs with the solver
+2-core machine needs about 56 minutes of CI's 120 at that CPU time. Whole runs of the same circuits,
+benches and results table on 50731f1, 6d755ef, c7483f4 and 4cd7ff4 took 97.5 to 115.3 CPU-minutes, so
+the CPU time of one whole run on this shared machine varies by about 18 %. Each bench runs with the solver
 settings of the convergence study in `doc/notes/solver_tolerance.rst`. The CPU time of each bench in
 that run, by `python3 scripts/bench_cpu.py` over the run's folders (one line for the drawn core's
-start-up, 0.63 CPU-minutes, comes from `build/signoff/core`):
+start-up, 0.65 CPU-minutes, comes from `build/signoff/core`):
 
 <!-- cpu: written by scripts/results_table.py -->
-CPU time of the ngspice runs of that run on commit 4cd7ff4, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
+CPU time of the ngspice runs of that run on commit 088c83b, by bench, from the records in their logs (`python3 scripts/bench_cpu.py build/signoff/fatramp` in the clone that ran it):
 
 | Bench | Run | Points | ngspice runs | Unrecorded | CPU s | CPU min |
 |---|---|---|---|---|---|---|
-| wake | rows | 3 | 45 | 0 | 910.9 | 15.18 |
-| power | rows | 1 | 5 | 0 | 903.2 | 15.05 |
-| convert_over | rows | 9 | 9 | 0 | 748.2 | 12.47 |
-| linearity | rows | 3 | 51 | 0 | 585.6 | 9.76 |
-| model | rows | 3 | 60 | 0 | 551.3 | 9.19 |
-| model | faults/output_clear_long | 3 | 60 | 0 | 482.4 | 8.04 |
-| matching | rows | 20 | 20 | 0 | 369.9 | 6.17 |
-| convert_full | rows | 3 | 3 | 0 | 280.2 | 4.67 |
-| convert_rows | rows | 1 | 1 | 0 | 240.4 | 4.01 |
-| column_line | rows | 3 | 3 | 0 | 179.1 | 2.99 |
-| powerdown | rows | 1 | 1 | 0 | 54.6 | 0.91 |
-| startup | rows | 3 | 3 | 0 | 51.1 | 0.85 |
-| noise | rows | 3 | 3 | 0 | 49.7 | 0.83 |
-| pixel_transfer | rows | 3 | 3 | 0 | 25.6 | 0.43 |
-| stability | rows | 3 | 3 | 0 | 9.4 | 0.16 |
-| stability | faults/output_load_unit | 3 | 3 | 0 | 7.8 | 0.13 |
-| total | | | 273 | 0 | 5449.7 | 90.83 |
+| power | rows | 1 | 5 | 0 | 1020.7 | 17.01 |
+| wake | rows | 3 | 45 | 0 | 987.2 | 16.45 |
+| model | rows | 3 | 60 | 0 | 835.1 | 13.92 |
+| convert_over | rows | 9 | 9 | 0 | 803.4 | 13.39 |
+| linearity | rows | 3 | 51 | 0 | 609.5 | 10.16 |
+| model | faults/output_clear_long | 3 | 60 | 0 | 522.7 | 8.71 |
+| matching | rows | 20 | 20 | 0 | 393.0 | 6.55 |
+| convert_full | rows | 3 | 3 | 0 | 301.6 | 5.03 |
+| convert_rows | rows | 1 | 1 | 0 | 297.9 | 4.97 |
+| column_line | rows | 3 | 3 | 0 | 172.5 | 2.88 |
+| powerdown | rows | 1 | 1 | 0 | 74.0 | 1.23 |
+| startup | rows | 3 | 3 | 0 | 58.9 | 0.98 |
+| noise | rows | 3 | 3 | 0 | 52.9 | 0.88 |
+| pixel_transfer | rows | 3 | 3 | 0 | 22.8 | 0.38 |
+| stability | rows | 3 | 3 | 0 | 9.1 | 0.15 |
+| stability | faults/output_load_unit | 3 | 3 | 0 | 8.3 | 0.14 |
+| total | | | 273 | 0 | 6169.7 | 102.83 |
 <!-- end of cpu -->
 
 The analog column takes 59.5 uW of the 116.3 uW at typical, and the rest is the column logic with
